@@ -1,0 +1,41 @@
+"""Post script of the quiescent bench: mean supply current at rest, the worst of three inputs.
+
+Reads quiescent.dat (time, v(out), v(inp), i(Vdd), v(gp), v(gn)) and run.log in $SIGNOFF_DIR.
+Each level's reading is void unless sapdrive.measure.quiescent_ok passes on it (finding R6).
+"""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sapdrive import measure  # noqa: E402
+
+# (input, start and end of the reading window): the last 20 us of each 60 us level in quiescent.sp
+LEVELS = ((0.3, 40e-6, 60e-6), (1.65, 100e-6, 120e-6), (2.7, 160e-6, 180e-6))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    measure.check_log((folder / "run.log").read_text(errors="replace"))
+    names = ["v(out)", "v(inp)", "i(vdd)", "v(xdut.xcore.gp)", "v(xdut.xcore.gn)"]
+    t, w = measure.load_wrdata(folder / "quiescent.dat", names)
+    worst = 0.0
+    for vin, t0, t1 in LEVELS:
+        inside = (t >= t0) & (t <= t1)
+        measure.quiescent_ok(w["v(out)"][inside], vin, w["v(xdut.xcore.gp)"][inside],
+                             w["v(xdut.xcore.gn)"][inside], vdd)
+        iq = -measure.mean_current(t, w["i(vdd)"], t0, t1)   # the source's current is negative
+        if not iq > 0:
+            raise measure.MeasureError(f"the supply current at {vin} V is {iq:g} A, not positive")
+        print(f"iq_{str(vin).replace('.', 'p')}_ua = {iq * 1e6:.4f}")
+        worst = max(worst, iq)
+    print(f"iq_ua = {worst * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"quiescent: no figure: {error}")
+        sys.exit(1)

@@ -1,0 +1,571 @@
+"""Measurements for the sapdrive benches.
+
+The benches are plain ngspice decks; their post scripts read the waveforms written by
+``wrdata`` and the printed values, and compute the figures here. A function that cannot
+measure raises MeasureError and gives no figure, so a broken run fails instead of passing
+with a default (design review, findings R5, R6 and R7).
+
+Units: volts, seconds, amperes, hertz, degrees.
+"""
+
+from __future__ import annotations
+
+import math
+import re
+from pathlib import Path
+from typing import NamedTuple, Sequence
+
+import numpy as np
+
+__all__ = [
+    "MeasureError",
+    "Settling",
+    "Wake",
+    "Loop",
+    "load_wrdata",
+    "settling",
+    "wake_time",
+    "phase_margin",
+    "mean_current",
+    "check_log",
+    "read_value",
+    "quiescent_ok",
+]
+
+
+class MeasureError(ValueError):
+    """A figure cannot be measured from the data given."""
+
+
+class Settling(NamedTuple):
+    """One settle edge: ts (s, from the input step), overshoot (V, >= 0), final (V)."""
+
+    ts: float
+    overshoot: float
+    final: float
+
+
+class Wake(NamedTuple):
+    """Wake from en: twake (s, from the en edge), overshoot above the input (V, >= 0)."""
+
+    twake: float
+    overshoot: float
+
+
+class Loop(NamedTuple):
+    """Open-loop figures: phase margin (deg), unity-gain frequency (Hz), |T| at the lowest
+    frequency."""
+
+    pm_deg: float
+    f_u: float
+    dc_gain: float
+
+
+# --------------------------------------------------------------------------------------
+# wrdata files
+
+
+def _parse_float(token: str, where: str) -> float:
+    try:
+        value = float(token)
+    except ValueError:
+        raise MeasureError(f"{where}: garbled value {token!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{where}: non-finite value {token!r}")
+    return value
+
+
+def _is_number(token: str) -> bool:
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def load_wrdata(path, names: Sequence[str], complex_: bool = False):
+    """Read an ngspice ``wrdata`` file.
+
+    ngspice writes, for every saved vector, its scale (x) column and then the vector:
+    x, y for a real vector, x, re, im for a complex one. ``names`` are the vector names in
+    the order they were saved. Returns ``(x, {name: y})`` with float arrays, or complex
+    arrays when ``complex_`` is true.
+
+    Accepted beyond the plain numeric table: blank lines, lines whose first character is
+    ``#`` (a comment, e.g. the header of a generated test file), and the one header line
+    that ngspice writes with ``set wr_vecnames``, whose vector names must then match
+    ``names``. Raises MeasureError for a missing, empty or garbled file, a column count
+    that is not (2 or 3) x len(names), fewer than 2 rows, a non-finite value, or x columns
+    that differ.
+    """
+    names = list(names)
+    if not names:
+        raise MeasureError("load_wrdata: no vector names given")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"load_wrdata: repeated vector names {names}")
+    per = 3 if complex_ else 2
+    ncol = per * len(names)
+    p = Path(path)
+    try:
+        text = p.read_text(encoding="ascii")
+    except FileNotFoundError:
+        raise MeasureError(f"{p}: no such wrdata file") from None
+    except (OSError, UnicodeDecodeError) as exc:
+        raise MeasureError(f"{p}: cannot read wrdata file: {exc}") from None
+
+    rows: list[list[float]] = []
+    header_seen = False
+    for lineno, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("#"):
+            continue
+        tokens = stripped.split()
+        where = f"{p}:{lineno}"
+        if not rows and not header_seen and not any(_is_number(tok) for tok in tokens):
+            # The header that 'set wr_vecnames' adds: x name, then per vector its name
+            # (twice for a complex vector, real and imaginary part).
+            header_seen = True
+            if len(tokens) != ncol:
+                raise MeasureError(
+                    f"{where}: header has {len(tokens)} columns, expected {ncol} "
+                    f"for {len(names)} {'complex' if complex_ else 'real'} vectors"
+                )
+            got = [tokens[per * k + 1] for k in range(len(names))]
+            if [g.lower() for g in got] != [n.lower() for n in names]:
+                raise MeasureError(f"{where}: header names {got} do not match {names}")
+            continue
+        if len(tokens) != ncol:
+            raise MeasureError(
+                f"{where}: {len(tokens)} columns, expected {ncol} "
+                f"({per} per vector for {len(names)} "
+                f"{'complex' if complex_ else 'real'} vectors {names})"
+            )
+        rows.append([_parse_float(tok, where) for tok in tokens])
+
+    if not rows:
+        raise MeasureError(f"{p}: wrdata file holds no data rows")
+    if len(rows) < 2:
+        raise MeasureError(f"{p}: wrdata file holds {len(rows)} row, need at least 2")
+
+    data = np.array(rows, dtype=float)
+    x = data[:, 0].copy()
+    out = {}
+    for k, name in enumerate(names):
+        xk = data[:, per * k]
+        if not np.array_equal(xk, x):
+            bad = int(np.flatnonzero(xk != x)[0])
+            raise MeasureError(
+                f"{p}: x column of vector {name!r} differs from the first at data row "
+                f"{bad + 1} ({xk[bad]!r} against {x[bad]!r})"
+            )
+        if complex_:
+            out[name] = data[:, per * k + 1] + 1j * data[:, per * k + 2]
+        else:
+            out[name] = data[:, per * k + 1].copy()
+    return x, out
+
+
+# --------------------------------------------------------------------------------------
+# waveform helpers
+
+
+def _as_wave(t, v, what: str):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1:
+        raise MeasureError(f"{what}: time and value must be 1-D arrays")
+    if t.size != v.size:
+        raise MeasureError(f"{what}: {t.size} time points but {v.size} values")
+    if t.size < 2:
+        raise MeasureError(f"{what}: {t.size} samples, need at least 2")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError(f"{what}: non-finite samples")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError(f"{what}: time is not increasing")
+    return t, v
+
+
+def _window(t, v, t0: float, t1: float, what: str, min_inside: int = 2):
+    """Samples of [t0, t1] with the ends interpolated in; raises unless the window lies
+    inside the data and holds at least ``min_inside`` samples of its own."""
+    if not (math.isfinite(t0) and math.isfinite(t1)):
+        raise MeasureError(f"{what}: window ends must be finite")
+    if not t1 > t0:
+        raise MeasureError(f"{what}: empty window [{t0:.6g}, {t1:.6g}] s")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(
+            f"{what}: window [{t0:.6g}, {t1:.6g}] s is outside the data "
+            f"[{t[0]:.6g}, {t[-1]:.6g}] s"
+        )
+    inside = (t >= t0) & (t <= t1)
+    n = int(np.count_nonzero(inside))
+    if n < min_inside:
+        raise MeasureError(
+            f"{what}: window [{t0:.6g}, {t1:.6g}] s holds {n} samples, need at least "
+            f"{min_inside}"
+        )
+    tw = t[inside]
+    vw = v[inside]
+    if tw[0] > t0:
+        tw = np.concatenate(([t0], tw))
+        vw = np.concatenate(([np.interp(t0, t, v)], vw))
+    if tw[-1] < t1:
+        tw = np.concatenate((tw, [t1]))
+        vw = np.concatenate((vw, [np.interp(t1, t, v)]))
+    return tw, vw
+
+
+def _last_exit(tw, vw, centre: float, band: float):
+    """Time of the last exit from centre +- band: the last sample outside the band,
+    interpolated to where the waveform crosses the band edge on its way in. None if no
+    sample is outside."""
+    outside = np.flatnonzero(np.abs(vw - centre) > band)
+    if outside.size == 0:
+        return None
+    k = int(outside[-1])
+    if k == vw.size - 1:
+        return None  # still outside at the window's end: the caller has raised before
+    edge = centre + band * math.copysign(1.0, vw[k] - centre)
+    dv = vw[k + 1] - vw[k]
+    frac = 0.0 if dv == 0 else (edge - vw[k]) / dv
+    frac = min(max(frac, 0.0), 1.0)
+    return float(tw[k] + frac * (tw[k + 1] - tw[k]))
+
+
+def _crossed(vw, level: float, direction: float) -> bool:
+    """True if the waveform passes level in the given direction (+1 up, -1 down)."""
+    s = direction * (vw - level)
+    return bool(np.any((s[:-1] < 0) & (s[1:] >= 0)))
+
+
+def _check_fraction(still_frac: float, what: str) -> None:
+    if not (0.0 < still_frac < 1.0):
+        raise MeasureError(f"{what}: still_frac must be in (0, 1), got {still_frac}")
+
+
+def _still(t, v, t_start, t_end, centre, band, still_frac, what, against):
+    """Raise unless the last still_frac of [t_start, t_end] stays inside centre +- band."""
+    t_still = t_end - still_frac * (t_end - t_start)
+    ts_, vs_ = _window(t, v, t_still, t_end, f"{what}, still part", min_inside=2)
+    dev = np.abs(vs_ - centre)
+    worst = int(np.argmax(dev))
+    if dev[worst] > band:
+        raise MeasureError(
+            f"{what}: not still: in the last {still_frac:.0%} of the window "
+            f"([{t_still:.6g}, {t_end:.6g}] s) the output is {1e3 * (vs_[worst] - centre):+.3f} "
+            f"mV off {against} at {ts_[worst]:.6g} s, beyond +-{1e3 * band:.3f} mV"
+        )
+
+
+# --------------------------------------------------------------------------------------
+# settle and wake
+
+
+def settling(
+    t,
+    v,
+    t_step: float,
+    t_end: float,
+    v_from: float,
+    v_to: float,
+    band: float = 3e-3,
+    still_frac: float = 0.2,
+    target_tol: float = 5e-3,
+) -> Settling:
+    """Settling of one edge in the window [t_step, t_end] (finding R6).
+
+    final = v(t_end), interpolated. No figure (MeasureError) unless the window is
+    sampled, its last still_frac stays inside final +- band, final is within target_tol
+    of v_to, and the output crosses (v_from + v_to) / 2 inside the window. ts is the last
+    exit from final +- band, from t_step; overshoot is the largest excursion beyond final
+    in the direction of the step, not less than 0.
+    """
+    what = f"settling {v_from:g} -> {v_to:g} V at {t_step:.6g} s"
+    t, v = _as_wave(t, v, what)
+    if not band > 0:
+        raise MeasureError(f"{what}: band must be positive, got {band}")
+    if not target_tol >= 0:
+        raise MeasureError(f"{what}: target_tol must not be negative, got {target_tol}")
+    _check_fraction(still_frac, what)
+    step = v_to - v_from
+    if not (math.isfinite(step) and step != 0):
+        raise MeasureError(f"{what}: the step must be nonzero and finite")
+    direction = math.copysign(1.0, step)
+
+    # (a) the window is sampled
+    tw, vw = _window(t, v, t_step, t_end, what, min_inside=3)
+    final = float(vw[-1])
+    # (b) still over the last still_frac of the window
+    _still(t, v, t_step, t_end, final, band, still_frac, what, "its final value")
+    # (c) at the input
+    if abs(final - v_to) > target_tol:
+        raise MeasureError(
+            f"{what}: final value {final:.6f} V is {1e3 * (final - v_to):+.3f} mV off "
+            f"the input {v_to:.6f} V, not within {1e3 * target_tol:.3f} mV of inp"
+        )
+    # (d) crossed 50 % of the step inside the window
+    mid = 0.5 * (v_from + v_to)
+    if not _crossed(vw, mid, direction):
+        raise MeasureError(
+            f"{what}: the output never crossed 50 % of the step ({mid:.4f} V) "
+            f"{'upwards' if direction > 0 else 'downwards'} inside the window"
+        )
+    t_exit = _last_exit(tw, vw, final, band)
+    if t_exit is None:
+        raise MeasureError(
+            f"{what}: the output never left final +- {1e3 * band:.3f} mV although it "
+            f"crossed 50 % of the step; the step is smaller than the band"
+        )
+    overshoot = max(0.0, float(np.max(direction * (vw - final))))
+    return Settling(ts=t_exit - t_step, overshoot=overshoot, final=final)
+
+
+def wake_time(
+    t,
+    v,
+    t_en: float,
+    t_end: float,
+    v_in: float,
+    band: float = 3e-3,
+    min_window: float = 60e-6,
+    still_frac: float = 0.2,
+) -> Wake:
+    """Wake from en over [t_en, t_end], the pin starting low (finding R6).
+
+    No figure (MeasureError) unless the window is at least min_window long and sampled,
+    its last still_frac stays inside v_in +- band, and the output rises through v_in / 2
+    inside it. twake is the last exit from v_in +- band, from t_en (not the first
+    crossing); overshoot is max(v - v_in, 0) over the window.
+    """
+    what = f"wake to {v_in:g} V from {t_en:.6g} s"
+    t, v = _as_wave(t, v, what)
+    if not band > 0:
+        raise MeasureError(f"{what}: band must be positive, got {band}")
+    _check_fraction(still_frac, what)
+    if not (math.isfinite(v_in) and v_in > 0):
+        raise MeasureError(f"{what}: v_in must be positive, got {v_in}")
+    if not (t_end - t_en >= min_window):
+        raise MeasureError(
+            f"{what}: window of {1e6 * (t_end - t_en):.3f} us is shorter than "
+            f"{1e6 * min_window:.3f} us"
+        )
+    tw, vw = _window(t, v, t_en, t_end, what, min_inside=3)
+    _still(t, v, t_en, t_end, v_in, band, still_frac, what, "the input")
+    if not _crossed(vw, 0.5 * v_in, +1.0):
+        raise MeasureError(
+            f"{what}: the output never rose through half the input ({0.5 * v_in:.4f} V) "
+            f"inside the window"
+        )
+    t_exit = _last_exit(tw, vw, v_in, band)
+    if t_exit is None:
+        raise MeasureError(f"{what}: the output never left v_in +- band; cannot time the wake")
+    overshoot = max(0.0, float(np.max(vw - v_in)))
+    return Wake(twake=t_exit - t_en, overshoot=overshoot)
+
+
+# --------------------------------------------------------------------------------------
+# loop
+
+
+def phase_margin(freq, v_out, v_fb, min_dc_gain: float = 10.0) -> Loop:
+    """Phase margin from the loop bench's AC run (findings R5, R7).
+
+    The AC source drives fb; out is the open loop's response, so the loop gain is
+    T = -v_out / v_fb. Raises if |T| at the lowest frequency is below min_dc_gain (fb
+    joined to out gives |T| = 1), if Re(T) there is not positive (wrong polarity), or if
+    |T| never falls through 1. f_u is the first fall through 1, interpolated in
+    log f / log |T|; pm = 180 + phase(T(f_u)) in degrees, the phase unwrapped from the
+    lowest frequency.
+    """
+    what = "phase margin"
+    f = np.asarray(freq)
+    vo = np.asarray(v_out)
+    vf = np.asarray(v_fb)
+    if np.iscomplexobj(f):
+        if np.any(f.imag != 0):
+            raise MeasureError(f"{what}: frequency has an imaginary part")
+        f = f.real
+    f = f.astype(float)
+    if not (np.iscomplexobj(vo) and np.iscomplexobj(vf)):
+        raise MeasureError(f"{what}: v_out and v_fb must be complex AC data")
+    if not (f.ndim == vo.ndim == vf.ndim == 1) or not (f.size == vo.size == vf.size):
+        raise MeasureError(
+            f"{what}: freq, v_out and v_fb must be 1-D of one length, got "
+            f"{f.shape}, {vo.shape}, {vf.shape}"
+        )
+    if f.size < 2:
+        raise MeasureError(f"{what}: {f.size} frequency points, need at least 2")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(vo)) and np.all(np.isfinite(vf))):
+        raise MeasureError(f"{what}: non-finite AC data")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasureError(f"{what}: frequencies must be positive and increasing")
+    if np.any(vf == 0):
+        raise MeasureError(f"{what}: v(fb) is zero at some frequency; the loop is not driven")
+    if not min_dc_gain >= 1:
+        raise MeasureError(f"{what}: min_dc_gain must be at least 1, got {min_dc_gain}")
+
+    T = -vo / vf
+    mag = np.abs(T)
+    dc_gain = float(mag[0])
+    if dc_gain < min_dc_gain:
+        raise MeasureError(
+            f"{what}: loop gain at {f[0]:.4g} Hz is {dc_gain:.4g}, below {min_dc_gain:g}: "
+            f"the loop is not open (fb joined to out gives |T| = 1)"
+        )
+    if not T[0].real > 0:
+        raise MeasureError(
+            f"{what}: loop gain at {f[0]:.4g} Hz is {T[0].real:.4g}{T[0].imag:+.4g}j, "
+            f"not positive real: wrong polarity (positive feedback or swapped nodes)"
+        )
+    if np.any(mag == 0):
+        raise MeasureError(f"{what}: |T| is zero at some frequency")
+    falls = np.flatnonzero((mag[:-1] >= 1.0) & (mag[1:] < 1.0))
+    if falls.size == 0:
+        raise MeasureError(
+            f"{what}: |T| never falls through 1 between {f[0]:.4g} and {f[-1]:.4g} Hz "
+            f"(|T| at the top: {mag[-1]:.4g})"
+        )
+    k = int(falls[0])
+    lf = np.log(f[k : k + 2])
+    lm = np.log(mag[k : k + 2])
+    frac = (0.0 - lm[0]) / (lm[1] - lm[0])
+    lf_u = lf[0] + frac * (lf[1] - lf[0])
+    phase = np.unwrap(np.angle(T))
+    ph_u = phase[k] + frac * (phase[k + 1] - phase[k])
+    pm = 180.0 + math.degrees(float(ph_u))
+    return Loop(pm_deg=pm, f_u=float(math.exp(lf_u)), dc_gain=dc_gain)
+
+
+# --------------------------------------------------------------------------------------
+# currents
+
+
+def mean_current(t, i, t0: float, t1: float) -> float:
+    """Time average of i over [t0, t1] (trapezoid, window ends interpolated)."""
+    what = f"mean current over [{t0:.6g}, {t1:.6g}] s"
+    t, i = _as_wave(t, i, what)
+    tw, iw = _window(t, i, t0, t1, what, min_inside=2)
+    return float(np.trapezoid(iw, tw) / (t1 - t0))
+
+
+# --------------------------------------------------------------------------------------
+# logs and printed values
+
+_LOG_RULES = (
+    (re.compile(r"transient op", re.IGNORECASE),
+     "ngspice fell back to a transient operating point; a DC reading is void (R7)"),
+    (re.compile(r"^\s*error\b", re.IGNORECASE), "ngspice reported an error"),
+    (re.compile(r"timestep too small", re.IGNORECASE), "the transient failed (timestep too small)"),
+    (re.compile(r"simulation\(s\) aborted", re.IGNORECASE), "the simulation was aborted"),
+)
+
+
+def check_log(text: str) -> None:
+    """Raise MeasureError if an ngspice log shows a void or failed run: the transient-op
+    fallback note (finding R7), a line starting with "Error", "Timestep too small" or
+    "simulation(s) aborted". An empty log also raises (nothing ran). Returns None when
+    clean. Pass the log with ngspice's stderr, where the fallback notes go."""
+    if not isinstance(text, str):
+        raise MeasureError(f"check_log: expected the log text, got {type(text).__name__}")
+    if not text.strip():
+        raise MeasureError("check_log: the ngspice log is empty; nothing ran")
+    problems = []
+    for lineno, line in enumerate(text.splitlines(), start=1):
+        for pattern, meaning in _LOG_RULES:
+            if pattern.search(line):
+                problems.append(f"line {lineno}: {line.strip()!r}: {meaning}")
+                break
+    if problems:
+        shown = "; ".join(problems[:5])
+        more = f" (and {len(problems) - 5} more)" if len(problems) > 5 else ""
+        raise MeasureError(f"ngspice log is not clean: {shown}{more}")
+    return None
+
+
+def read_value(text: str, name: str) -> float:
+    """The last value printed as ``name = number`` (as ngspice's print and .meas write
+    it, any spacing, anything after the number ignored). Raises MeasureError if it is
+    missing, printed as failed, or not one finite number."""
+    if not isinstance(text, str):
+        raise MeasureError(f"read_value: expected the log text, got {type(text).__name__}")
+    if not name or not name.strip():
+        raise MeasureError("read_value: empty name")
+    pattern = re.compile(
+        r"^[ \t]*" + re.escape(name.strip()) + r"[ \t]*=[ \t]*(.*?)[ \t]*$",
+        re.IGNORECASE | re.MULTILINE,
+    )
+    matches = pattern.findall(text)
+    if not matches:
+        raise MeasureError(f"read_value: {name!r} is not printed in the log")
+    rest = matches[-1]
+    token = rest.split()[0] if rest.split() else ""
+    if not token:
+        raise MeasureError(f"read_value: {name!r} is printed with no value")
+    if token.lower().startswith("fail"):
+        raise MeasureError(f"read_value: {name!r} is printed as failed ({rest!r})")
+    try:
+        value = float(token)
+    except ValueError:
+        raise MeasureError(f"read_value: {name!r} = {token!r} is garbled") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"read_value: {name!r} = {token!r} is not a finite number")
+    return value
+
+
+# --------------------------------------------------------------------------------------
+# quiescent validity
+
+
+def quiescent_ok(
+    v_out,
+    v_in,
+    v_gp,
+    v_gn,
+    vdd: float,
+    track_tol: float = 5e-3,
+    still_pp: float = 1e-3,
+    rail_gap: float = 0.3,
+) -> None:
+    """Raise MeasureError unless a quiescent reading is valid (finding R6): the pin
+    tracks the input (|mean(v_out) - v_in| <= track_tol; v_in a number or samples, then
+    its mean), is still (peak-to-peak of v_out < still_pp), and gp and gn stay inside
+    [rail_gap, vdd - rail_gap] at every sample (vss = 0). Returns None when valid."""
+    what = "quiescent"
+    arrays = {}
+    for label, arr in (("v(out)", v_out), ("v(gp)", v_gp), ("v(gn)", v_gn)):
+        a = np.asarray(arr, dtype=float).ravel()
+        if a.size == 0:
+            raise MeasureError(f"{what}: no samples of {label}")
+        if not np.all(np.isfinite(a)):
+            raise MeasureError(f"{what}: non-finite samples of {label}")
+        arrays[label] = a
+    vin = np.asarray(v_in, dtype=float).ravel()
+    if vin.size == 0 or not np.all(np.isfinite(vin)):
+        raise MeasureError(f"{what}: no finite input voltage")
+    vin_mean = float(np.mean(vin))
+    if not (math.isfinite(vdd) and vdd > 2 * rail_gap):
+        raise MeasureError(f"{what}: vdd {vdd} V leaves no room for a {rail_gap} V rail gap")
+    out = arrays["v(out)"]
+    if out.size < 2:
+        raise MeasureError(f"{what}: {out.size} sample of v(out), need at least 2")
+    err = float(np.mean(out)) - vin_mean
+    if abs(err) > track_tol:
+        raise MeasureError(
+            f"{what}: the pin does not track the input: mean v(out) is {1e3 * err:+.3f} mV "
+            f"off {vin_mean:.4f} V (limit {1e3 * track_tol:.3f} mV)"
+        )
+    pp = float(np.ptp(out))
+    if not pp < still_pp:
+        raise MeasureError(
+            f"{what}: the pin is not still: {1e3 * pp:.3f} mV peak-to-peak "
+            f"(limit {1e3 * still_pp:.3f} mV)"
+        )
+    lo, hi = rail_gap, vdd - rail_gap
+    for label in ("v(gp)", "v(gn)"):
+        a = arrays[label]
+        if a.min() < lo or a.max() > hi:
+            raise MeasureError(
+                f"{what}: {label} spans {a.min():.4f} to {a.max():.4f} V, not at least "
+                f"{rail_gap} V off both rails ({lo:.4f} to {hi:.4f} V): a railed gate"
+            )
+    return None
