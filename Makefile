@@ -1,0 +1,28 @@
+# sapdrive: the project's commands. `signoff` (the machine's sign-off tool) runs every bench.
+CONFIG := signoff/sapdrive.toml
+SIM := signoff sim $(CONFIG)
+STEP_RUN := build/signoff/sapdrive.sim.settle/spec/settle/tt_cload_1n
+
+.PHONY: step test signoff blocks clean
+
+# The main job: a 1 nF step at typical, its settling time, and a PNG of the step.
+step:
+	$(SIM) settle --corner tt --at cload=1n
+	python3 docs/plot_step.py $(STEP_RUN) build/step_1n_tt.png
+	@echo "plot: build/step_1n_tt.png"
+
+# The unit tests of the measurements and the trim search.
+test:
+	python3 -m pytest -q tests
+
+# The whole sign-off (every locked row at every corner, 100 trim samples).
+signoff:
+	signoff run $(CONFIG)
+
+# Block runs for findings R1-R3 (docs/notes.md): node poles and G_m, and the boosted-path headroom.
+blocks:
+	$(SIM) poles --corner tt,ss_cold,ff_cold --at vout=0.3,1.65,2.7
+	$(SIM) headroom --corner ss_cold,ss_hot --at vin=0.3,1.65,2.7 --at dir=1,-1
+
+clean:
+	rm -rf build

@@ -1,0 +1,63 @@
+* headroom: block run for finding R2 (no row). The core with fb held at the far rail from inp (a full
+* error, the pairs fully steered) and the pin held at inp by a source. An extra current, swept from 0
+* to 20 uA, is added to both tails (the boost: 10-20 x the 1 uA rest tail). At each point the post
+* script (headroom_post.py) takes min(VDS - Vdsat) over the boosted path: the pairs, their loads and
+* the load copies, the summing diodes, the selector copies and the boost mirrors. Run at ss_cold and
+* ss_hot (3.0 V), with inp at 0.3, 1.65 and 2.7 V ({vin}) and the step up or down ({dir} = 1 or -1).
+.include ../cells/sapdrive_core.spice
+.include ../cells/sapdrive_trim.spice
+.param vdd=3.3 vin=2.7 dir=1
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vbias vb 0 {vdd}
+Bib vb ibias I=1u*(1-exp(-max(v(vb)-v(ibias),0)/0.05))
+Ven en 0 {vdd}
+Vt4 t4 0 {vdd}
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+Vin inp 0 {vin}
+Vfb fb 0 {dir > 0 ? 0.3 : 2.7}
+Vout out 0 {vin}
+Xcore vdd vss ibias inp fb out en vbt trima trimb sapdrive_core
+Xtrim vdd vss vbt t4 t3 t2 t1 t0 trima trimb sapdrive_trim
+Ibn xcore.ibn 0 0
+Ibp 0 xcore.ibp 0
+.control
+let k = 0
+while k < 5
+  let iextra = k * 5u
+  alter Ibn dc = iextra
+  alter Ibp dc = iextra
+  op
+  echo "point $&k"
+  print iextra
+  print @m.xcore.xin.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xin.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xin.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xin.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xin.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xin.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xin.xmnda.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xin.xmnda.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xin.xmnda.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xin.xmndb.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xin.xmndb.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xin.xmndb.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xin.xmncb.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xin.xmncb.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xin.xmncb.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xsel.xmspa.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xsel.xmspa.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmspa.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xsel.xmsna.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xsel.xmsna.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmsna.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xsel.xmswpa.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xsel.xmswpa.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmswpa.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xsel.xmswna.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xsel.xmswna.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmswna.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xin.xmtn.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xin.xmtn.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xin.xmtn.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xout.xmfcn.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xout.xmfcn.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xout.xmfcn.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xin.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xin.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xin.xmpl1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmpl1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmpl1.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xin.xmpl2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmpl2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmpl2.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xin.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xin.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xin.xmpdb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmpdb.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmpdb.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xsel.xmspb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xsel.xmspb.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmspb.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xsel.xmsnb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xsel.xmsnb.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmsnb.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xsel.xmswpb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xsel.xmswpb.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmswpb.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xsel.xmswnb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xsel.xmswnb.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmswnb.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xin.xmtp.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmtp.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmtp.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xout.xmfcp.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xout.xmfcp.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xout.xmfcp.msky130_fd_pr__pfet_g5v0d10v5[id]
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""Post script of the loop bench: the phase margin of sapdrive's open loop.
+
+Runs after benches/loop.sp in the project's root; the deck's run folder is $SIGNOFF_DIR, where
+the deck wrote loop.dat (wrdata of the AC run: v(out), v(fb), complex) and signoff kept the deck's
+output, ngspice's stderr included, as run.log.
+
+Prints pm_deg (degrees), fu_hz (the unity-gain frequency) and dc_gain_db (|T| at the lowest
+frequency), once each, only when the run is valid (design review, findings R5 and R7):
+- the log is clean: no transient-op fallback, no error (measure.check_log);
+- the operating point that the deck printed is right: |v(out) - v(fb)| < 1 mV (the break is
+  closed at DC), |v(out) - v(inp)| < 20 mV (the loop holds the pin at the input), and gp and gn
+  at least 0.2 V off both rails (the rest loop is alive, no gate is railed);
+- measure.phase_margin finds an open loop with a unity crossing.
+Otherwise it prints why, and no figure, so that the row gets no value and fails. It exits
+non-zero only when it is run without $SIGNOFF_DIR.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from sapdrive.measure import MeasureError, check_log, load_wrdata, phase_margin, read_value  # noqa: E402
+
+OUT_FB_MAX = 1e-3  # V: the 1 GH inductor is a short at DC
+OUT_INP_MAX = 20e-3  # V: the pin follows the input at the operating point
+RAIL_GAP = 0.2  # V: gp and gn off both rails
+VDD_TOL = 1e-3  # V: the deck's supply against the corner's
+
+
+def operating_point(log: str) -> dict:
+    """The deck's printed operating point, checked; raises MeasureError if it is not right."""
+    names = ("op_out_fb", "op_out_inp", "op_gp", "op_gn", "op_vdd")
+    op = {name: read_value(log, name) for name in names}
+    told = os.environ.get("SIGNOFF_VDD")
+    if told is not None:
+        try:
+            vdd_corner = float(told)
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_VDD is {told!r}, not a number") from None
+        if abs(op["op_vdd"] - vdd_corner) > VDD_TOL:
+            raise MeasureError(
+                f"the deck ran at vdd {op['op_vdd']:.4f} V, not at the corner's {vdd_corner:.4f} V"
+            )
+    vdd = op["op_vdd"]
+    problems = []
+    if not abs(op["op_out_fb"]) < OUT_FB_MAX:
+        problems.append(
+            f"v(out) - v(fb) is {1e3 * op['op_out_fb']:+.4f} mV, not within "
+            f"+-{1e3 * OUT_FB_MAX:g} mV: the break is not closed at DC (transient operating point?)"
+        )
+    if not abs(op["op_out_inp"]) < OUT_INP_MAX:
+        problems.append(
+            f"v(out) - v(inp) is {1e3 * op['op_out_inp']:+.3f} mV, not within "
+            f"+-{1e3 * OUT_INP_MAX:g} mV: the loop does not hold the pin at the input"
+        )
+    for name in ("op_gp", "op_gn"):
+        v = op[name]
+        if not (RAIL_GAP <= v <= vdd - RAIL_GAP):
+            problems.append(
+                f"v({name[3:]}) is {v:.4f} V, not at least {RAIL_GAP} V off both rails "
+                f"(0 and {vdd:.4f} V): a railed gate"
+            )
+    if problems:
+        raise MeasureError("operating point not right: " + "; ".join(problems))
+    return op
+
+
+def main() -> int:
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("loop_post: SIGNOFF_DIR is not set; run the bench through signoff sim", file=sys.stderr)
+        return 2
+    folder = Path(folder)
+    try:
+        log_path = folder / "run.log"
+        try:
+            log = log_path.read_text(errors="replace")
+        except OSError as exc:
+            raise MeasureError(f"cannot read the deck's log {log_path}: {exc}") from None
+        check_log(log)
+        operating_point(log)
+        freq, v = load_wrdata(folder / "loop.dat", ["v(out)", "v(fb)"], complex_=True)
+        loop = phase_margin(freq, v["v(out)"], v["v(fb)"])
+    except MeasureError as exc:
+        # stdout only: signoff keeps the post's stdout and stderr in one log (post.log)
+        print(f"loop: no pm_deg: {exc}")
+        return 0
+
+    mag = np.abs(v["v(out)"] / v["v(fb)"])
+    crossings = int(np.count_nonzero((mag[:-1] >= 1.0) & (mag[1:] < 1.0)))
+    if crossings > 1:
+        print(f"loop: note: |T| falls through 1 {crossings} times; pm_deg is at the first")
+    print(f"pm_deg = {loop.pm_deg:.4f}")
+    print(f"fu_hz = {loop.f_u:.6g}")
+    print(f"dc_gain_db = {20 * math.log10(loop.dc_gain):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,61 @@
+"""Post script of the poles block run (findings R1, R3): R, C and pole of each node, and G_m.
+
+Reads poles_gm (i(Vm) with 1 V AC at inp) and poles_NODE (the node voltages with 1 A AC into NODE)
+that the deck wrote in $SIGNOFF_DIR.
+"""
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sapdrive import measure  # noqa: E402
+
+NODES = ("gp", "gn", "na", "nb", "pb", "xa", "xb")
+PROBES = ["v(xcore.gp)", "v(xcore.gn)", "v(trima)", "v(trimb)", "v(xcore.pb)", "v(xcore.xin.xa)", "v(xcore.xin.xb)"]
+
+
+def corner(f, z):
+    """Low-frequency |Z| and the first frequency where |Z| falls below it by 3 dB."""
+    r = abs(z[0])
+    below = np.nonzero(np.abs(z) < r / math.sqrt(2))[0]
+    if not below.size:
+        raise measure.MeasureError("the node impedance never falls by 3 dB in the sweep")
+    i = below[0]
+    # interpolate in log f between the two points around the corner
+    a, b = np.log10(f[i - 1]), np.log10(f[i])
+    za, zb = abs(z[i - 1]), abs(z[i])
+    x = a + (b - a) * (za - r / math.sqrt(2)) / (za - zb)
+    return r, 10 ** x
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    measure.check_log((folder / "run.log").read_text(errors="replace"))
+    f, w = measure.load_wrdata(folder / "poles_gm", ["i(vm)"], complex_=True)
+    gm = abs(w["i(vm)"][0])
+    fu150, fu1n = gm / (2 * math.pi * 150e-12), gm / (2 * math.pi * 1e-9)
+    print(f"gm_us = {gm * 1e6:.2f}")
+    print(f"fu_150p_khz = {fu150 / 1e3:.1f}")
+    print(f"fu_1n_khz = {fu1n / 1e3:.2f}")
+    phase = 0.0
+    for node, probe in zip(NODES, PROBES):
+        f, w = measure.load_wrdata(folder / f"poles_{node}", PROBES, complex_=True)
+        r, fc = corner(f, w[probe])
+        print(f"r_{node}_mohm = {r / 1e6:.4f}")
+        print(f"c_{node}_ff = {1e15 / (2 * math.pi * fc * r):.1f}")
+        print(f"fp_{node}_mhz = {fc / 1e6:.3f}")
+        print(f"ratio_{node} = {fc / fu150:.2f}")
+        phase += math.degrees(math.atan(fu150 / fc))
+    # every node in one sum: the A and B paths run in parallel, so this overstates the lag
+    print(f"phase_sum_deg = {phase:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"poles: no figure: {error}")
+        sys.exit(1)

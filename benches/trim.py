@@ -1,0 +1,283 @@
+"""trim: the production offset trim on one mismatch sample, and its residual.
+
+A command bench (signoff runs it once per corner and mismatch sample, from the project's
+root). One ngspice process takes every reading, so that the sample's mismatch draw is the
+same in all of them: DC operating points of the macro in unity feedback, no load
+capacitor (design review, finding R7), 1 uA of bench bias into ibias, en high. A reading
+is the offset v(out) - v(inp) at one trim code:
+  - all 32 codes at 27 C, inp 1.65 V: the production search picks the code from these;
+  - all 32 codes at -40 C and at 85 C, inp 1.65 V: the residual over temperature;
+  - all 32 codes at 27 C, inp 0.3 V and 2.7 V: the post-trim offset at the ends.
+The temperature is changed with `option temp` inside the run; the log's "Doing analysis
+at TEMP" lines and the bias diode's voltage (vbn) printed at each temperature show that
+the models were re-evaluated.
+
+Figures (mV): pretrim_mv (signed, code 16), residual_mv (largest |offset| at the chosen
+code over -40, 27 and 85 C, 1.65 V), post_low_mv and post_high_mv (signed, chosen code,
+27 C, 0.3 and 2.7 V). Also trim_code, trim_step_mv (mean |step| between adjacent codes at
+27 C, 1.65 V) and a few more for the review. The run is void (non-zero exit, no figure) if
+ngspice fails, its log holds an error or the transient-op fallback note, a reading is
+missing, repeated or garbled, a reading comes from a loop that is not at rest (gp or gn
+near a rail, or the pin far off its input), the temperature was not applied, or the
+search cannot pick a code. ngspice runs with signoff's .spiceinit settings (one thread,
+hsa compatibility) and with its stdout line-buffered, so that its notes on stderr cannot
+split a line of the shared log.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sapdrive.measure import MeasureError, check_log, read_value  # noqa: E402
+from sapdrive.trim import TrimError, search  # noqa: E402
+
+BITS = 5
+CODES = range(1 << BITS)
+MID_CODE = 1 << (BITS - 1)  # code 16: no differential trim current
+T_TRIM = 27.0
+V_MID, V_LOW, V_HIGH = 1.65, 0.3, 2.7
+# (label, temperature C, input V): the trim condition first, in this order in the deck
+CONDITIONS = (
+    ("t27_v165", T_TRIM, V_MID),
+    ("tm40_v165", -40.0, V_MID),
+    ("t85_v165", 85.0, V_MID),
+    ("t27_v030", T_TRIM, V_LOW),
+    ("t27_v270", T_TRIM, V_HIGH),
+)
+# Validity of a reading (the loop at rest, in regulation): both floor-held gates gp and gn
+# at least RAIL_GAP off their rails (as in the quiescent bench), and the offset within
+# MAX_READING. The end codes give up to about +-110 mV at inp 0.3 V (only the P pair's
+# gm there), so the bound only catches a pin stuck at a rail or far off its input.
+RAIL_GAP = 0.3  # V
+MAX_READING = 0.25  # V
+# The bias diode's voltage must move by more than this between the temperatures.
+MIN_VBN_SHIFT = 1e-3  # V
+NGSPICE_TIMEOUT = 600  # s
+
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+def env(name: str) -> str:
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise MeasureError(f"environment variable {name} is not set; run through signoff")
+    return value
+
+
+def reading_name(label: str, code: int, what: str = "off") -> str:
+    return f"{what}_{label}_c{code:02d}"
+
+
+def deck(header: Path, netlist: Path, macro: Path) -> tuple[str, list[float]]:
+    """The deck text and the temperature of each operating point, in order."""
+    lines = [
+        "* trim: offset readings of sapdrive, all codes, for the trim search and residual",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {macro}",
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "* the bench bias: 1 uA into ibias, with compliance up to vdd",
+        "Bib vdd ibias I=1u*(1-exp(-max(v(vdd)-v(ibias),0)/0.05))",
+        "Ven en 0 {vdd}",
+        "* trim code pins, t4 the MSB; set to 0 or vdd by alter below",
+        "Vt4 t4 0 0",
+        "Vt3 t3 0 0",
+        "Vt2 t2 0 0",
+        "Vt1 t1 0 0",
+        "Vt0 t0 0 0",
+        f"Vinp inp 0 {V_MID}",
+        "* unity feedback (fb joined to out inside sapdrive), no load capacitor (R7)",
+        "Xdut vdd vss ibias inp out en t4 t3 t2 t1 t0 sapdrive",
+        ".option reltol=1e-4",
+        ".control",
+        f"option temp={T_TRIM:g}",
+        "op",
+        "let vd = v(vdd)",
+        "print vd",
+        "* a control variable, not a vector: it outlives 'destroy all'",
+        "set vdval = $&vd",
+    ]
+    temps = [T_TRIM]
+    for label, temp, vin in CONDITIONS:
+        lines += [
+            f"* condition {label}: {temp:g} C, inp {vin:g} V",
+            f"option temp={temp:g}",
+            f"alter vinp dc = {vin:g}",
+        ]
+        for code in CODES:
+            for bit in range(BITS - 1, -1, -1):
+                level = "$vdval" if (code >> bit) & 1 else "0"
+                lines.append(f"alter vt{bit} dc = {level}")
+            lines.append("op")
+            temps.append(temp)
+            # the reading, and the floor-held gates that show the loop is at rest
+            for what, expr in (("off", "v(out) - v(inp)"), ("gp", "v(xdut.xcore.gp)"),
+                               ("gn", "v(xdut.xcore.gn)")):
+                name = reading_name(label, code, what)
+                lines += [f"let {name} = {expr}", f"print {name}"]
+            if code == 0:
+                # temperature witness: the bias diode (1 uA) at this condition
+                lines += [f"let vbn_{label} = v(xdut.xcore.vbn)", f"print vbn_{label}"]
+        lines.append("destroy all")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), temps
+
+
+def once(text: str, name: str) -> float:
+    """The value printed as 'name = number', which must be printed exactly once."""
+    n = len(re.findall(r"^[ \t]*" + re.escape(name) + r"[ \t]*=", text, re.I | re.M))
+    if n != 1:
+        raise MeasureError(f"{name} is printed {n} times in the log, expected once")
+    return read_value(text, name)
+
+
+def check_not_interleaved(text: str) -> None:
+    """Raise if a stderr message sits inside a stdout line: the log check and the
+    readings both rely on whole lines."""
+    for lineno, line in enumerate(text.splitlines(), start=1):
+        m = re.search(r"(Note|Warning|Error|ERROR)\b", line)
+        if m and line[: m.start()].strip():
+            raise MeasureError(f"log line {lineno} mixes stdout and stderr: {line.strip()!r}")
+
+
+def check_temperatures(text: str, expected: list[float]) -> None:
+    got = [float(x) for x in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", text)]
+    if len(got) != len(expected) or any(abs(g - e) > 1e-6 for g, e in zip(got, expected)):
+        raise MeasureError(
+            f"the log shows {len(got)} analyses at temperatures that do not match the "
+            f"{len(expected)} expected ({sorted(set(got))} against {sorted(set(expected))})"
+        )
+
+
+def run() -> dict:
+    run_dir = Path(env("SIGNOFF_DIR")).resolve()
+    header = Path(env("SIGNOFF_HEADER")).resolve()
+    netlist = Path(env("SIGNOFF_NETLIST")).resolve()
+    vdd = float(env("SIGNOFF_VDD"))
+    macro = (Path.cwd() / "cells" / "sapdrive.spice").resolve()
+    for p in (header, netlist, macro):
+        if not p.is_file():
+            raise MeasureError(f"{p}: no such file")
+    run_dir.mkdir(parents=True, exist_ok=True)
+
+    text, temps = deck(header, netlist, macro)
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    (run_dir / "trim.sp").write_text(text)
+    log_path = run_dir / "trim.log"
+    t0 = time.monotonic()
+    with open(log_path, "wb") as log:
+        try:
+            proc = subprocess.run(
+                # line-buffered stdout: ngspice's notes and errors (stderr) then start
+                # their own lines in the shared log instead of splitting a reading
+                ["stdbuf", "-oL", "-eL", "ngspice", "-b", "trim.sp"], cwd=run_dir, stdin=subprocess.DEVNULL,
+                stdout=log, stderr=subprocess.STDOUT, timeout=NGSPICE_TIMEOUT,
+            )
+        except subprocess.TimeoutExpired:
+            raise MeasureError(f"ngspice ran over {NGSPICE_TIMEOUT} s; see {log_path}") from None
+    elapsed = time.monotonic() - t0
+    log_text = log_path.read_text(errors="replace")
+    if proc.returncode != 0:
+        raise MeasureError(f"ngspice exited with {proc.returncode}; see {log_path}")
+    check_log(log_text)
+    check_not_interleaved(log_text)
+    check_temperatures(log_text, temps)
+
+    vd = once(log_text, "vd")
+    if abs(vd - vdd) > 1e-9 * max(1.0, vdd):
+        raise MeasureError(f"the deck's supply is {vd} V, SIGNOFF_VDD is {vdd} V")
+
+    vbn = {label: once(log_text, f"vbn_{label}") for label, _, _ in CONDITIONS}
+    cold, mid, hot = vbn["tm40_v165"], vbn["t27_v165"], vbn["t85_v165"]
+    if min(abs(cold - mid), abs(hot - mid), abs(hot - cold)) < MIN_VBN_SHIFT:
+        raise MeasureError(
+            f"vbn is {cold:.6f}, {mid:.6f}, {hot:.6f} V at -40, 27, 85 C: the temperature "
+            f"change did not reach the models"
+        )
+
+    off: dict[str, dict[int, float]] = {}
+    for label, _, _ in CONDITIONS:
+        off[label] = {}
+        for code in CODES:
+            name = reading_name(label, code)
+            value = once(log_text, name)
+            if abs(value) > MAX_READING:
+                raise MeasureError(
+                    f"{name} = {1e3 * value:+.3f} mV is beyond +-{1e3 * MAX_READING:g} mV: "
+                    f"the loop does not track its input"
+                )
+            for gate in ("gp", "gn"):
+                gname = reading_name(label, code, gate)
+                vg = once(log_text, gname)
+                if not RAIL_GAP <= vg <= vd - RAIL_GAP:
+                    raise MeasureError(
+                        f"{gname} = {vg:.4f} V is within {RAIL_GAP} V of a rail: the loop "
+                        f"is not at rest, so {name} is void"
+                    )
+            off[label][code] = value
+
+    at_trim = off["t27_v165"]
+
+    def read(code: int) -> float:
+        if code not in at_trim:
+            raise MeasureError(f"no reading at code {code}")
+        return at_trim[code]
+
+    trim = search(read, bits=BITS)
+    code = trim.code
+    residual = max(abs(off[label][code]) for label in ("tm40_v165", "t27_v165", "t85_v165"))
+    steps = [abs(at_trim[c + 1] - at_trim[c]) for c in range(len(CODES) - 1)]
+    figures = {
+        "pretrim_mv": 1e3 * at_trim[MID_CODE],
+        "residual_mv": 1e3 * residual,
+        "post_low_mv": 1e3 * off["t27_v030"][code],
+        "post_high_mv": 1e3 * off["t27_v270"][code],
+        "trim_code": code,
+        "trim_step_mv": 1e3 * sum(steps) / len(steps),
+        "trim_offset_mv": 1e3 * trim.offset,
+        "trim_cold_mv": 1e3 * off["tm40_v165"][code],
+        "trim_hot_mv": 1e3 * off["t85_v165"][code],
+        "trim_polarity": trim.polarity,
+        "trim_reads": len(trim.readings),
+    }
+    # the run time goes to stderr: stdout holds only figures that a rerun repeats
+    print(f"trim: ngspice took {elapsed:.1f} s for {len(temps)} operating points",
+          file=sys.stderr)
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    return figures
+
+
+def main() -> int:
+    try:
+        figures = run()
+    except (MeasureError, TrimError, OSError, ValueError) as exc:
+        print(f"trim: no figures: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
