@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sapdrive import measure  # noqa: E402
 
 NODES = ("gp", "gn", "na", "nb", "pb", "xa", "xb")
+IDLE_OHMS = 10e6   # a node above this at low frequency carries no current
 PROBES = ["v(xcore.gp)", "v(xcore.gn)", "v(trima)", "v(trimb)", "v(xcore.pb)", "v(xcore.xin.xa)", "v(xcore.xin.xb)"]
 
 
@@ -43,6 +44,10 @@ def main():
     phase = 0.0
     for node, probe in zip(NODES, PROBES):
         f, w = measure.load_wrdata(folder / f"poles_{node}", PROBES, complex_=True)
+        if abs(w[probe][0]) > IDLE_OHMS:
+            # a node of the pair that is off at this output level carries no current: out of the loop
+            print(f"# {node}: idle, |Z| {abs(w[probe][0]) / 1e6:.0f} MOhm at {f[0]:g} Hz")
+            continue
         r, fc = corner(f, w[probe])
         print(f"r_{node}_mohm = {r / 1e6:.4f}")
         print(f"c_{node}_ff = {1e15 / (2 * math.pi * fc * r):.1f}")

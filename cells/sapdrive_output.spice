@@ -19,13 +19,13 @@ XMOP2 out gpw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=3 L=0.5 ad={3*0.29} as={3*0
 XMON2 out gnw vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 ad={3*0.29} as={3*0.29} pd={2*3.29} ps={2*3.29} $ wide pull-down: W/L 6, about 0.45 mA at VGS 3.3 V (the 5 V NMOS gives about 0.15 mA a um here)
 * boost from the wide pull-up gate
 XMFP fbn gpw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*0.71} ps={2*0.71} $ 1:7 replica of MOP2
-XMFDN fbn fbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad={2*0.29} as={2*0.29} pd={2*2.29} ps={2*2.29} $ diode of the boost mirror
-XMFCN ibn fbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad={1*0.29} as={1*0.29} pd={2*1.29} ps={2*1.29} $ 1:2 into the N tail
+XMFDN fbn fbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=1 ad={20*0.29} as={20*0.29} pd={2*20.29} ps={2*20.29} $ diode of the boost mirror, wide for a low Vdsat at tens of uA
+XMFCN ibn fbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*10.29} ps={2*10.29} $ 1:2 into the N tail; W/L 10: Vdsat about 0.2 V at 20 uA
 XMFPP ibp gpw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad={0.42*0.29} as={0.42*0.29} pd={2*0.71} ps={2*0.71} $ about 1:14 of MOP2 straight into the P tail
 * boost from the wide pull-down gate
 XMFN fbp gnw vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1.5 ad={0.42*0.29} as={0.42*0.29} pd={2*0.71} ps={2*0.71} $ about 1:20 replica of MON2 (longer L)
-XMFDP fbp fbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 ad={2*0.29} as={2*0.29} pd={2*2.29} ps={2*2.29} $ diode of the boost mirror
-XMFCP ibp fbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad={1*0.29} as={1*0.29} pd={2*1.29} ps={2*1.29} $ 1:2 into the P tail
+XMFDP fbp fbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad={20*0.29} as={20*0.29} pd={2*20.29} ps={2*20.29} $ diode of the boost mirror, wide for a low Vdsat
+XMFCP ibp fbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*10.29} ps={2*10.29} $ 1:2 into the P tail; W/L 10: Vdsat about 0.3 V at 20 uA
 XMFNN ibn gnw vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=3 ad={0.42*0.29} as={0.42*0.29} pd={2*0.71} ps={2*0.71} $ about 1:40 of MON2 straight out of the N tail
 * power-down: gates to their off rails
 XOFP gp en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*0.71} ps={2*0.71} $ gp to vdd when en is low

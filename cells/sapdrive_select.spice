@@ -11,20 +11,20 @@
 * (A 2:1 offset left a limit cycle at 150 pF: docs/notes.md.)
 .subckt sapdrive_select vdd vss na pb vbn vbp gp gn gpw gnw
 * gp: gate of MOP1
-XMSPA gp na vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=5 ad={5*0.29} as={5*0.29} pd={2*5.29} ps={2*5.29} $ sinks A'/4 (1:4 of MNDA)
+XMSPA gp na vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2.5 ad={10*0.29} as={10*0.29} pd={2*10.29} ps={2*10.29} $ sinks A'/4 (1:4 of MNDA)
 XMSPB gp pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 ad={5*0.29} as={5*0.29} pd={2*5.29} ps={2*5.29} $ sources B'/4 (1:1 of MPDB)
 XMRP gp gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad={0.42*0.29} as={0.42*0.29} pd={2*0.71} ps={2*0.71} $ rest shunt: one unit of MOP1 (40 x 0.42/1)
 XMFP1 gp vbn sp vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=20 ad={0.5*0.29} as={0.5*0.29} pd={2*0.79} ps={2*0.79} $ I_floor/40 = 25 nA: two W/L 0.025 in series, 1:40 of MB1
 XMFP2 sp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=20 ad={0.5*0.29} as={0.5*0.29} pd={2*0.79} ps={2*0.79} $ lower half of the 25 nA sink
 * gn: gate of MON1
-XMSNA gn na vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=5 ad={5*0.29} as={5*0.29} pd={2*5.29} ps={2*5.29} $ sinks A'/4
+XMSNA gn na vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2.5 ad={10*0.29} as={10*0.29} pd={2*10.29} ps={2*10.29} $ sinks A'/4
 XMSNB gn pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 ad={5*0.29} as={5*0.29} pd={2*5.29} ps={2*5.29} $ sources B'/4
 XMRN gn gn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad={0.42*0.29} as={0.42*0.29} pd={2*0.71} ps={2*0.71} $ rest shunt: one unit of MON1 (40 x 0.42/1)
 XMFN1 gn vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad={0.42*0.29} as={0.42*0.29} pd={2*0.71} ps={2*0.71} $ I_floor/40 = 25 nA (about 1:20 of MB3)
 * gpw: gate of the wide pull-up MOP2, on when A' > 2 B'
-XMSWPA gpw na vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=5 ad={5*0.29} as={5*0.29} pd={2*5.29} ps={2*5.29} $ sinks A'/4
+XMSWPA gpw na vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2.5 ad={10*0.29} as={10*0.29} pd={2*10.29} ps={2*10.29} $ sinks A'/4
 XMSWPB gpw pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=15 L=5 ad={15*0.29} as={15*0.29} pd={2*15.29} ps={2*15.29} $ sources 3 B'/4: the 3:1 offset
 * gnw: gate of the wide pull-down MON2, on when B' > 2 A'
 XMSWNB gnw pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 ad={5*0.29} as={5*0.29} pd={2*5.29} ps={2*5.29} $ sources B'/4
-XMSWNA gnw na vss vss sky130_fd_pr__nfet_g5v0d10v5 W=15 L=5 ad={15*0.29} as={15*0.29} pd={2*15.29} ps={2*15.29} $ sinks 3 A'/4: the 3:1 offset
+XMSWNA gnw na vss vss sky130_fd_pr__nfet_g5v0d10v5 W=30 L=2.5 ad={30*0.29} as={30*0.29} pd={2*30.29} ps={2*30.29} $ sinks 3 A'/4: the 3:1 offset
 .ends sapdrive_select

@@ -1,5 +1,5 @@
 * sapdrive_trim: the 5-bit steered current DAC of the offset trim (stays a schematic).
-* 31 unit currents I_u (about 5 nA, 1:20 copies of the bias diode on vbt) in groups of 1, 2, 4, 8
+* 31 unit currents I_u (about 7 nA, 1:14 copies of the bias diode on vbt) in groups of 1, 2, 4, 8
 * and 16; each bit steers its group to trima (bit 1) or trimb (bit 0). One more unit always goes to
 * trimb, so code 16 gives no differential current: I_ta - I_tb = (2 code - 32) I_u, constant total
 * 32 I_u. The steering switches are the units' cascodes, so the DAC adds little capacitance to the
@@ -27,7 +27,7 @@ XSA1 trima t1 u1 vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad={0.42*0.29} as
 XSB1 trimb t1b u1 vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*0.71} ps={2*0.71} $ group 1 to trimb when t1 is 0
 XSA0 trima t0 u0 vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*0.71} ps={2*0.71} $ group 0 to trima when t0 is 1
 XSB0 trimb t0b u0 vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*0.71} ps={2*0.71} $ group 0 to trimb when t0 is 0
-* unit currents: W/L 0.025 against 0.5 of the vbt diode: 5 nA each, 10 um2 apiece
+* unit currents: W/L 0.025 against 0.35 of the vbt diode: 7 nA each, 10 um2 apiece
 XU4_1 u4 vbt vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=20 ad={0.5*0.29} as={0.5*0.29} pd={2*0.79} ps={2*0.79} $ unit 1 of group 4
 XU4_2 u4 vbt vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=20 ad={0.5*0.29} as={0.5*0.29} pd={2*0.79} ps={2*0.79} $ unit 2 of group 4
 XU4_3 u4 vbt vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=20 ad={0.5*0.29} as={0.5*0.29} pd={2*0.79} ps={2*0.79} $ unit 3 of group 4
