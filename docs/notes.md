@@ -49,6 +49,40 @@ Run: settle at tt, 1 nF: the falling edge took 20.6 us; the supply drew only 0.1
 Cause: the 5 V NMOS gives about 0.15 mA per um at VGS 3.3 V and L 0.5 here, not the 0.3 mA assumed.
 Fix: MON2 3/0.5. Settle at tt: 5.5 us (150 pF), 16.1 us (1 nF) (attempt 3 of settling).
 
+### 6. Halving the trim unit slowed the 1 nF settling at the rails
+Run: `signoff run` after the trim unit went from 10 to 5 nA (its step had measured 2.1 mV against
+the 1 mV target, since gm_in at 1.65 V is about 10 uS, not 21 uS): settle_1n 29.3 us at ss_hot
+(limit 25 us), settle_1n_typ 22.4 us at tt.
+Cause: the DAC's 16 units come out of the summing diodes; with less taken out, the 3:1 ratio of the
+wide comparators is reached at a larger error, so the linear loop has more to settle, and near a
+rail it has only one pair: G_m was 140 uS at 0.3 V against 336 uS at 1.65 V.
+Fix: the tail switches of the plan (MSWN, MSWP and their mirrors in sapdrive_input): near a rail
+the idle pair's tail goes to the active pair, so G_m is 273-336 uS at tt over 0.3-2.7 V (run:
+`make blocks`). Settling then met at every corner: 150 pF 2.3-2.9 us, 1 nF 12-21.5 us.
+
+### 7. A 2:1 offset with the tail switches: limit cycles at the fast corners (attempt 4 of settle_1n_typ)
+Run: `signoff sim ... settle` at every corner with 2:1 comparators: 1 nF at tt 11.9 us (the stretch
+goal met) but no figure at ff_cold and ff_hot, 150 pF: the pin was still moving 100 mV and more at
+the window's end. Cause as in note 4: the dead zone is smaller than the pin's run past it when the
+fast corners' wide devices slew 150 pF at over 10 V/us. Fix: back to 3:1; the stretch row stays open.
+
+### 8. The boosted path left saturation at 3.0 V (finding R2)
+Run: block run `headroom` (below) with the first loads (20/4) and summing diodes (20/5): MN1 at
+2.7 V down to -181 mV (ss_cold) and MP2 down to -126 mV (ss_hot) at 20 uA of boost; the boost
+mirror outputs (1/1) down to -700 mV.
+Cause: the loads' and summing diodes' VGS at 20 uA (W/L 5 and 4) ate the pairs' drain room.
+Fix: the same areas at W/L 20 (loads 40/2), 16 (pairs 40/2.5, summing diodes 40/2.5, their copies
+at L 2.5) and 10 (boost mirror outputs 10/1). What is left is in the headroom section below.
+
+### 9. One sample of 100 beyond the trim range
+Run: `signoff run` after note 8: the trim bench gave no figure at sample 63: code 0 read -0.85 mV
+and code 31 -27.3 mV (a pre-trim offset near -14.5 mV, with a 0.85 mV step).
+Cause: a 3.5-sigma sample (sigma about 3.8 mV, about twice the plan's estimate) against a range of
++-13 mV about a systematic -2 mV.
+Fix: a unit of 7 nA (step 1.0-1.5 mV over the samples, range about +-19 mV): run
+`signoff sim ... trim --corner tt`: all 100 samples trimmed, codes 5 to 22, residual at most 2.28 mV.
+The spread itself is open (pretrim_sigma, below).
+
 ## Limits still missed (in `signoff/pending`)
 
 settle_150p. Attempt 1 (note 1): no figure at tt (limit cycle). Attempt 2 (note 4): no figure at tt.
