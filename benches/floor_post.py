@@ -1,24 +1,17 @@
 """Post script of the floor bench: rest currents of MOP1 and MON1 (review case 1), in uA."""
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sapdrive import measure  # noqa: E402
+from sapdrive import measure, post  # noqa: E402
 
 
-def main():
-    text = (Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text(errors="replace")
-    measure.check_log(text)
-    ip = abs(measure.read_value(text, "@m.xdut.xcore.xout.xmop1.msky130_fd_pr__pfet_g5v0d10v5[id]"))
-    i_n = abs(measure.read_value(text, "@m.xdut.xcore.xout.xmon1.msky130_fd_pr__nfet_g5v0d10v5[id]"))
+def figures(folder, log):
+    ip = abs(measure.read_value(log, "@m.xdut.xcore.xout.xmop1.msky130_fd_pr__pfet_g5v0d10v5[id]"))
+    i_n = abs(measure.read_value(log, "@m.xdut.xcore.xout.xmon1.msky130_fd_pr__nfet_g5v0d10v5[id]"))
     print(f"ip_ua = {ip * 1e6:.4f}")
     print(f"in_ua = {i_n * 1e6:.4f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"floor: no figure: {error}")
-        sys.exit(1)
+    post.run("floor", figures)

@@ -5,22 +5,19 @@ VDS, Vdsat and drain current. A device carrying less than 10 nA is off (the idle
 and is left out. Prints, for each point, the least margin |VDS| - |Vdsat| and its device, and the
 least of all as margin_mv.
 """
-import os
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sapdrive import measure  # noqa: E402
+from sapdrive import measure, post  # noqa: E402
 
 ROW = re.compile(r"^@m\.xcore\.(\S+)\.msky130_fd_pr__[np]fet_g5v0d10v5\[(vds|vdsat|id)\] = (\S+)$")
 
 
-def main():
-    text = (Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text(errors="replace")
-    measure.check_log(text)
+def figures(folder, log):
     points, current = [], None
-    for line in text.splitlines():
+    for line in log.splitlines():
         line = line.strip()
         if line.startswith("iextra ="):
             current = {"iextra": measure.read_value(line, "iextra"), "devices": {}}
@@ -60,8 +57,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"headroom: no figure: {error}")
-        sys.exit(1)
+    post.run("headroom", figures)

@@ -4,14 +4,13 @@ Reads poles_gm (i(Vm) with 1 V AC at inp) and poles_NODE (the node voltages with
 that the deck wrote in $SIGNOFF_DIR.
 """
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sapdrive import measure  # noqa: E402
+from sapdrive import measure, post  # noqa: E402
 
 NODES = ("gp", "gn", "na", "nb", "pb", "xa", "xb")
 IDLE_OHMS = 10e6   # a node above this at low frequency carries no current
@@ -32,9 +31,7 @@ def corner(f, z):
     return r, 10 ** x
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    measure.check_log((folder / "run.log").read_text(errors="replace"))
+def figures(folder, log):
     f, w = measure.load_wrdata(folder / "poles_gm", ["i(vm)"], complex_=True)
     gm = abs(w["i(vm)"][0])
     fu150, fu1n = gm / (2 * math.pi * 150e-12), gm / (2 * math.pi * 1e-9)
@@ -59,8 +56,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"poles: no figure: {error}")
-        sys.exit(1)
+    post.run("poles", figures)

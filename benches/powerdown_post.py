@@ -3,20 +3,17 @@
 Reads powerdown.dat (time, i(Vdd), i(Vbias), i(Vpin)) and run.log in $SIGNOFF_DIR. No ipd_na if
 the pin's source sees more than PIN_LEAK (the pin is not high-impedance).
 """
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sapdrive import measure  # noqa: E402
+from sapdrive import measure, post  # noqa: E402
 
 LEVELS = ((0.3, 10e-6, 20e-6), (1.65, 30e-6, 40e-6), (2.7, 50e-6, 60e-6))   # as in powerdown.sp
 PIN_LEAK = 20e-9   # the largest pin current of a high-impedance pin
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    measure.check_log((folder / "run.log").read_text(errors="replace"))
+def figures(folder, log):
     t, w = measure.load_wrdata(folder / "powerdown.dat", ["i(vdd)", "i(vbias)", "i(vpin)"])
     worst, worst_pin = 0.0, 0.0
     for vpin, t0, t1 in LEVELS:
@@ -33,8 +30,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"powerdown: no figure: {error}")
-        sys.exit(1)
+    post.run("powerdown", figures)

@@ -8,16 +8,14 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sapdrive import measure  # noqa: E402
+from sapdrive import measure, post  # noqa: E402
 
 # (input, start and end of the reading window): the last 20 us of each 60 us level in quiescent.sp
 LEVELS = ((0.3, 40e-6, 60e-6), (1.65, 100e-6, 120e-6), (2.7, 160e-6, 180e-6))
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def figures(folder, log):
     vdd = float(os.environ["SIGNOFF_VDD"])
-    measure.check_log((folder / "run.log").read_text(errors="replace"))
     names = ["v(out)", "v(inp)", "i(vdd)", "v(xdut.xcore.gp)", "v(xdut.xcore.gn)"]
     t, w = measure.load_wrdata(folder / "quiescent.dat", names)
     worst = 0.0
@@ -34,8 +32,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"quiescent: no figure: {error}")
-        sys.exit(1)
+    post.run("quiescent", figures)

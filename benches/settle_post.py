@@ -8,16 +8,17 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sapdrive import measure  # noqa: E402
+from sapdrive import measure, post  # noqa: E402
 
 T_EDGE, T_WINDOW = 5e-6, 60e-6   # as in settle.sp (5u, tw)
 LOW, HIGH = 0.3, 2.7
+SUFFIX = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    measure.check_log((folder / "run.log").read_text(errors="replace"))
-    cload = float(os.environ.get("SIGNOFF_CLOAD", "nan").replace("p", "e-12").replace("n", "e-9"))
+def figures(folder, log):
+    # the row's load (the deck's own default when run without one), for the peak pin current C dV/dt
+    text = os.environ.get("SIGNOFF_CLOAD", "1n")
+    cload = float(text[:-1]) * SUFFIX[text[-1]] if text[-1] in SUFFIX else float(text)
     t, w = measure.load_wrdata(folder / "settle.dat", ["v(out)", "v(inp)", "i(vdd)"])
     out = w["v(out)"]
     rise = measure.settling(t, out, T_EDGE, T_EDGE + T_WINDOW, LOW, HIGH)
@@ -28,15 +29,10 @@ def main():
     print(f"overshoot_fall_mv = {fall.overshoot * 1e3:.3f}")
     print(f"final_err_high_mv = {(rise.final - HIGH) * 1e3:.3f}")
     print(f"final_err_low_mv = {(fall.final - LOW) * 1e3:.3f}")
-    if cload == cload:   # the peak pin current, C dV/dt (finding R2)
-        slope = abs((out[1:] - out[:-1]) / (t[1:] - t[:-1]))
-        print(f"ipeak_ma = {cload * slope.max() * 1e3:.4f}")
+    slope = abs((out[1:] - out[:-1]) / (t[1:] - t[:-1]))
+    print(f"ipeak_ma = {cload * slope.max() * 1e3:.4f}")   # finding R2
     print(f"ts_us = {max(rise.ts, fall.ts) * 1e6:.4f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"settle: no figure: {error}")
-        sys.exit(1)
+    post.run("settle", figures)

@@ -2,19 +2,16 @@
 
 Reads wake.dat (time, v(out), v(inp)) and run.log in $SIGNOFF_DIR; see sapdrive.measure.wake_time.
 """
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sapdrive import measure  # noqa: E402
+from sapdrive import measure, post  # noqa: E402
 
 T_EN, T_END, V_IN = 10e-6, 90e-6, 1.65   # as in wake.sp
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    measure.check_log((folder / "run.log").read_text(errors="replace"))
+def figures(folder, log):
     t, w = measure.load_wrdata(folder / "wake.dat", ["v(out)", "v(inp)"])
     wake = measure.wake_time(t, w["v(out)"], T_EN, T_END, V_IN)
     print(f"overshoot_mv = {wake.overshoot * 1e3:.3f}")
@@ -22,8 +19,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"wake: no figure: {error}")
-        sys.exit(1)
+    post.run("wake", figures)

@@ -35,11 +35,31 @@ for each size beside the device. docs/notes.md tells how the design got here and
 
 ## Results
 
-From `signoff run signoff/sapdrive.toml` (the run of CI on this commit's circuits, 2026-12-24;
-its `build/signoff/sapdrive/spec/table.md`), schematic netlists, every corner of the specification
-(tt 3.3 V 27 C; ss 3.0 V -40/85 C; ff 3.6 V -40/85 C) and 100 mismatch samples for the trim rows:
+The table below is the `spec/table.md` of `signoff run signoff/sapdrive.toml` as run by `.ci/run`
+in a clean clone of commit 9a0f1b8 ("Pending list, design notes ...", whose circuits and benches are
+this commit's), 2026-12-24: schematic netlists, every corner of the specification (tt 3.3 V 27 C;
+ss 3.0 V -40 and 85 C; ff 3.6 V -40 and 85 C) and 100 fixed-seed mismatch samples for the trim rows.
+The last four rows are the project's own (a design check of finding R4, and review case 1).
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Settling to 3 mV of final value, 0.3-2.7 V step, 150 pF | at most 8 | 3.3645 | us | ss_hot cload=150p | 2.7062 | 3.3645 | met on the schematic |
+| Settling to 3 mV of final value, 0.3-2.7 V step, 1 nF | at most 25 | 18.237 | us | ss_hot cload=1n | 10.435 | 18.237 | met on the schematic |
+| Settling to 3 mV, 1 nF, typical (stretch) | at most 12 | 14.287 | us | tt cload=1n | 14.287 | 14.287 | missed on the schematic (stretch) |
+| Quiescent supply current, bench bias excluded | at most 8 | 6.6976 | uA | tt | 6.6976 | 6.6976 | met on the schematic |
+| Loop phase margin, output at 0.3, 1.65 and 2.7 V, 150 pF and 1 nF | at least 45 | 59.475 | deg | ff_cold cload=150p vout=2.7 | 59.475 | 86.899 | met on the schematic |
+| Offset at 1.65 V after trim at 27 C, worst from -40 to 85 C | at most 3.5 | 2.2822 | mV | tt sample 63 | 0.054946 | 2.2822 | met on the schematic |
+| Pre-trim offset sigma at 1.65 V (stretch) | at most 3 | 3.7327 | mV | tt, sigma of 100 samples | 3.7327 | 3.7327 | missed on the schematic (stretch) |
+| Pre-trim offset at 1.65 V, reported | no limit | -5.7758 | mV | tt sample 1 | -13.738 | 7.2444 | measured on the schematic (stretch) |
+| Post-trim offset at a 0.3 V input, 27 C, reported | no limit | 4.807 | mV | tt sample 1 | -5.556 | 7.9315 | measured on the schematic (stretch) |
+| Post-trim offset at a 2.7 V input, 27 C, reported | no limit | -2.2259 | mV | tt sample 1 | -4.808 | 1.8832 | measured on the schematic (stretch) |
+| From enable rising, pin at 0 V, to within 3 mV of a 1.65 V input, 1 nF | at most 30 | 18.52 | us | ss_hot | 9.0899 | 18.52 | met on the schematic |
+| Power-down current | at most 100 | 2.4737 | nA | ff_hot | 2.4737 | 2.4737 | met on the schematic |
+| Model against transistors, 1 nF settling time | at most 15 |  | % |  |  |  | not measured |
+| Phase margin with +-2 I_floor (2 uA) drawn at the pin, design check | at least 45 | 52.907 | deg | ff_cold cload=150p iload=2u vout=2.7 | 52.907 | 86.583 | met on the schematic (stretch) |
+| Phase margin with 20 uA drawn at the pin, design check | at least 45 |  | deg |  |  |  | not measured (stretch) |
+| Rest current of MOP1 at 1.65 V, mismatch samples (review case 1) | at least 1, at most 4 | 0.5877 | uA | tt sample 24 | 0.5877 | 3.0771 | missed on the schematic |
+| Rest current of MON1 at 1.65 V, mismatch samples (review case 1) | at least 1, at most 4 | 0.5877 | uA | tt sample 24 | 0.5877 | 3.0771 | missed on the schematic |
 
 Rows that are missed or not built yet are listed in `signoff/pending`, which CI prints.
 

@@ -83,64 +83,90 @@ Fix: a unit of 7 nA (step 1.0-1.5 mV over the samples, range about +-19 mV): run
 `signoff sim ... trim --corner tt`: all 100 samples trimmed, codes 5 to 22, residual at most 2.28 mV.
 The spread itself is open (pretrim_sigma, below).
 
-## Limits still missed (in `signoff/pending`)
+## Figures still missed (in `signoff/pending`)
 
-settle_150p. Attempt 1 (note 1): no figure at tt (limit cycle). Attempt 2 (note 4): no figure at tt.
-Attempt 3 (notes 4, 5), run `signoff sim ... settle` at every corner: tt 5.5 us, ss_cold 10.3 us,
-ss_hot 9.1 us, ff_hot 5.7 us, and no figure at ff_cold, where the pin was still 174 mV off at 54 us
-(a limit cycle between the wide devices). The slow corners are slow on the falling edge, where the
-wide pull-down lingers half on; ff_cold's faster devices run the pin past the dead zone. Next:
-the selector law of the plan (the idle device held at I_floor/2, so no gate has to come back from
-its rail), a larger dead zone at the rails, and the tail switch that holds gm_in within 1.3:1.
+The run named "the sign-off run" below is `signoff run signoff/sapdrive.toml` on commit "Tail
+switches, wider pair loads ..." (the circuits of this issue's last commit), 2026-12-24.
 
-settle_1n_typ (stretch, 12 us at tt): 16.1 us at tt (attempt 3). The falling edge's last 30 mV are
-settled by the linear loop alone at f_u = 22 kHz (0.3 V, one pair on).
+settle_150p and settle_1n (attempts 1-3 in notes 1, 4, 5; the tail switches in note 6): met at every
+corner in the sign-off run: 150 pF 2.7-3.4 us, 1 nF 10.4-18.2 us (worst ss_hot).
+
+settle_1n_typ (stretch, 12 us at tt): 14.3 us at tt in the sign-off run. Attempts: 16.1 us (note 5),
+22.4 us (note 6, before the tail switches), 16.2 us (tail switches), 11.9 us with a 2:1 offset but
+limit cycles at the fast corners (note 7). What is left is the linear loop alone settling the last
+50 mV near a rail; the selector law (the idle device held at I_floor/2, so G_m does not halve at
++-4 uA) is the next thing to try.
+
+pretrim_sigma (stretch, 3 mV): 3.73 mV over 100 samples in the sign-off run, about twice the plan's
+1.4 mV, which counted only the pairs. Estimated by hand from the kit's A_VT: in weak inversion a
+mirror device's current error maps to the input as about its delta-VT times the ratio of the
+pair's to the mirror's slope factor, whatever its current; the selector's 25 um2 PMOS copies
+(MSPB, MSNB, MPDB: about 2.4 mV of delta-VT each) and the 0.42/1 shunt replicas (about 18 mV) give
+more than the pairs (1.2-1.4 mV). Next: mirror devices in moderate inversion (longer L) and larger
+replicas, weighed against the pole of pb.
 
 Phase margin with current drawn at the pin (the project's stretch rows pm_loaded_2u and
-pm_loaded_20u, finding R4): with 2 uA drawn at 0.3 V and cold corners the wide comparator sits half
-on and the margin is negative (down to -65 deg at ff_cold, 150 pF); with 20 uA there is no figure:
-the idle gate rails. Cause: the dead zone is smaller than the linear error needed at 0.3 V, where one
-pair is off, and the idle device is not held at I_floor/2. Open, with the selector law above.
+pm_loaded_20u, finding R4): with +-2 uA, 52.9-86.6 deg at every corner (sign-off run); with +-20 uA
+there is no figure at any corner: the idle gate rails (the selector law is not built).
 
-Rest floor under mismatch (review case 1, rows rest_floor_p and rest_floor_n): run
-`signoff sim ... floor --corner tt --samples 30`: 0.70 to 2.36 uA (sigma 0.41 uA) about a nominal
-2 uA, 7 of 30 samples below 1 uA. Open: see docs/review.md.
+Rest floor under mismatch (review case 1, rows rest_floor_p and rest_floor_n): 0.59 to 3.08 uA over
+30 samples about a nominal 2 uA, 6 of 30 below 1 uA (sign-off run). The case named the selector's
+copies; by the estimate above the shunt replica's own delta-VT (MRP 0.42/1: about 18 mV, a factor
+of 1.5 in weak inversion) is the larger cause. Open: a larger replica costs gate capacitance, so
+this goes with the selector law.
 
 ## Block runs
 
+Run: `make blocks` on the circuits of the sign-off run, 2026-12-24.
+
 ### Node poles and G_m at rest (findings R1, R3)
-Run: `make blocks` (`signoff sim ... poles --corner tt,ss_cold,ff_cold --at vout=0.3,1.65,2.7`). The
-loop is opened as in the loop bench, the pin held at AC ground; 1 A AC into each node in turn gives
-its resistance R and, from the -3 dB corner, its capacitance C. At tt, vout 1.65 V:
+`signoff sim ... poles --corner tt,ss_cold,ff_cold --at vout=0.3,1.65,2.7`. The loop is opened as in
+the loop bench and the pin held at AC ground; 1 A AC into each node in turn gives its resistance R
+and, from the -3 dB corner, its capacitance C. A node of a pair that is off at that output level
+(xa, xb at 0.3 V) carries no current and is left out. At tt, vout 1.65 V:
 
 | node | R (MOhm) | C (fF) | pole (MHz) | pole / f_u(150 pF) |
 |---|---|---|---|---|
-| gp | 1.81 | 36 | 2.45 | 6.9 |
-| gn | 1.76 | 51 | 1.80 | 5.0 |
-| na (trima) | 0.088 | 616 | 2.93 | 8.2 |
-| nb (trimb) | 0.093 | 242 | 7.12 | 20 |
-| pb | 0.44 | 328 | 1.11 | 3.1 |
-| xa | 0.118 | 223 | 6.04 | 17 |
-| xb | 0.122 | 225 | 5.81 | 16 |
+| gp | 1.69 | 39 | 2.39 | 5.8 |
+| gn | 1.63 | 54 | 1.80 | 4.4 |
+| na (trima) | 0.068 | 666 | 3.54 | 8.6 |
+| nb (trimb) | 0.071 | 272 | 8.27 | 20 |
+| pb | 0.35 | 339 | 1.34 | 3.3 |
+| xa | 0.103 | 228 | 6.80 | 17 |
+| xb | 0.107 | 231 | 6.47 | 16 |
 
-G_m at rest: 336 uS at tt, 1.65 V (f_u 357 kHz at 150 pF, 53.5 kHz at 1 nF); 140 uS at 0.3 V and
-213 uS at 2.7 V, where one pair is off. ss_cold 1.65 V: 362 uS; ff_cold 1.65 V: 440 uS (f_u 467 kHz
-at 150 pF, above the plan's 0.3-0.4 MHz). R_g of gp and gn is 1.2-2.4 MOhm over the three corners,
-above the plan's 0.5-1 MOhm (the shunts run at 25 nA, not 50 nA), and C_g is 35-52 fF.
-Against the plan's phase budget, pb (the PMOS diode of the pull-up copies, 0.2 uA into 330 fF) is
-the slowest node, at 1.6-3.2 x f_u(150 pF), and na at 0.3 V sits at 2.9-4.8 x: both below the
-10 x that the plan asks of a current node. The loop bench still gives 56-64 deg at 150 pF
-(docs/review.md, R3), because the A and B paths run in parallel and pb carries only half the signal.
+G_m at rest: 292, 386 and 338 uS at tt and 0.3, 1.65, 2.7 V (1.32:1 with the tail switches); f_u at
+1.65 V is 410 kHz at 150 pF and 61.5 kHz at 1 nF. ss_cold: 318-393 uS; ff_cold: 360-521 uS (f_u
+552 kHz at 150 pF, above the plan's 0.3-0.4 MHz). R_g of gp and gn is 1.0-2.0 MOhm over the three
+corners, above the plan's 0.5-1 MOhm (the shunts run at 25 nA, not 50 nA); C_g is 39-56 fF.
+Against the plan's phase budget, pb (the PMOS diode of the pull-up copies, 0.2 uA into 335 fF) is the
+slowest node at 2.7-4.0 x f_u(150 pF), and gn sits at 4.4-4.8 x at 1.65 and 2.7 V: below the plan's
+10 x for a current node and 8 x for a gate. The loop bench still gives 59.5 deg or more at every
+corner (sign-off run), because the A and B paths run in parallel and pb carries only half the
+signal; the sum of the seven nodes' lags (an overstatement) is 54-58 deg at 1.65 and 2.7 V.
 
 ### Headroom of the boosted path (finding R2)
-Run: `signoff sim ... headroom --corner ss_cold,ss_hot --at vin=0.3,1.65,2.7 --at dir=1,-1`: fb at the
-far rail, the pin held at inp, 0 to 20 uA added to both tails; least of |VDS| - |Vdsat| over the
-active pairs, their loads and load copies, the summing and pb diodes, and the boost mirror outputs.
-At ss_cold, rising (dir 1): +595 mV at 0.3 V and no extra, but -92 mV from 15 uA extra (the N tail);
--0.9 to -79 mV at 1.65 V (the boost mirror MFCN); -4.5 to -181 mV at 2.7 V (MN1, the N pair's
-inp-side device, as R2 predicted). Falling (dir -1) at 1.65 V: -660 to -710 mV at the P-tail boost
-mirror MFCP (its drain, the P tail, sits near vdd when the P pair is off at 3.0 V). ss_hot is alike,
-down to -259 mV (rising, 2.7 V) and -813 mV (falling, 1.65 V).
-So the boosted path is not saturated at 3.0 V: the N pair's drain (the PMOS load's VSG at 20 uA) and
-the boost mirrors' outputs leave the pair or the mirror in triode. Open for the next issue: wider
-loads (lower VSG under boost), a folded pair drain, and boost mirrors that feed only an active tail.
+`signoff sim ... headroom --corner ss_cold,ss_hot --at vin=0.3,1.65,2.7 --at dir=1,-1`: fb at the far
+rail, the pin held at inp, 0 to 20 uA added to both tails; least of |VDS| - |Vdsat| over the active
+pairs with their tails, loads and load copies, the summing and pb diodes, and the boost mirror
+outputs (a pair that is off at that input is left out, and so are the selector's outputs, whose
+drains are the gate nodes).
+
+| corner | rising 0.3 V | rising 1.65 V | rising 2.7 V | falling 0.3 V | falling 1.65 V | falling 2.7 V |
+|---|---|---|---|---|---|---|
+| ss_cold | +514 (MP2) | +274 (MTN) | +128 (MN1) | +121 (MN2) | -250 (MFCP) | +260 (MN1) |
+| ss_hot | +409 (MP2) | +251 (MP2) | +152 (MN1) | +171 (MN2) | -235 (MFCP) | +301 (MN1) |
+
+(mV at 20 uA of extra tail current, the least device in brackets.) Every pair device now keeps its
+saturation at 3.0 V. Open: falling at 1.65 V the P tail sits near vdd (at 3.0 V the P pair has only
+a few hundred mV there), so the P tail's boost mirror MFCP is in triode and that boost is throttled.
+
+## Traps met here (not in the shared notes)
+
+- ngspice's notes on stderr can split a line of stdout when both go to one file: seen as
+  "Doing analysis at TEMP = 8Note: Starting dynamic gmin stepping". The trim bench runs ngspice
+  under `stdbuf -oL -eL` and rejects a log line that still mixes the two.
+- In a .control block, `wrdata poles_$n.dat` reads a variable named `n.dat`: write `poles_$n`.
+- `signoff sim ... --at cload=150p,vout=1.65` sweeps cload; give two `--at` options.
+- `signoff sim ... trim --corner tt` runs all 100 samples of the trim rows; `--samples 0` gives the
+  plain run.
