@@ -3,19 +3,23 @@ CONFIG := signoff/sapdrive.toml
 SIM := signoff sim $(CONFIG)
 STEP_RUN := build/signoff/sapdrive.sim.settle/spec/settle/tt_cload_1n
 
-.PHONY: step test signoff blocks clean
+.PHONY: deps step test signoff blocks clean
+
+# The Python packages the project imports, installed where they are missing (a fresh machine).
+deps:
+	@python3 -c "import numpy, pytest, matplotlib" 2>/dev/null || python3 -m pip install -q numpy pytest matplotlib
 
 # The main job: a 1 nF step at typical, its settling time, and a PNG of the step.
 # signoff sim exits non-zero when a row at this point is missed (the 12 us stretch row is), so its
 # status is not the job's: the job fails if the bench printed no ts_us or the plot can't be made.
-step:
+step: deps
 	-$(SIM) settle --corner tt --at cload=1n
 	@grep -E '^ts_us = ' $(STEP_RUN)/post.log || { echo "step: the settle bench printed no ts_us"; exit 1; }
 	python3 docs/plot_step.py $(STEP_RUN) build/step_1n_tt.png
 	@echo "plot: build/step_1n_tt.png"
 
 # The unit tests of the measurements and the trim search.
-test:
+test: deps
 	python3 -m pytest -q tests
 
 # The whole sign-off (every locked row at every corner, 100 trim samples).

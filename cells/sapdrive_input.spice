@@ -9,7 +9,8 @@
 * Tail switches (gm_in within about 1.3:1 over the input range): near the low rail the N pair's
 * source falls below vrn - VGS(MSWN), and MSWN takes the N tail (with its boost) and mirrors it into
 * the P tail; near the high rail MSWP takes the P tail into the N tail. Both are off in between.
-* Rest: tails 1 uA each, 2 uA into the one active pair near a rail; all loads in weak inversion.
+* Rest: tails 1 uA each; near a rail the active pair gets 1.7 uA (P, 1:1 switch mirror) or 1.35 uA
+* (N, 1:2 switch mirror); all loads in weak inversion.
 .subckt sapdrive_input vdd vss inp fb vbn vbp ibn ibp pb na nb
 * N pair
 XMTN ibn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad={2*0.29} as={2*0.29} pd={2*2.29} ps={2*2.29} $ N tail, 1:1 of MB1: 1 uA; weak inversion, Vdsat about 0.1 V

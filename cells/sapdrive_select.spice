@@ -2,8 +2,9 @@
 * Linear pair gp/gn (the floor-held devices MOP1/MON1): each is a gain node where an NMOS copy of na
 * sinks A'/4 and a PMOS copy of pb sources B'/4 (A', B': the summing diodes' currents), so the node
 * takes (A' - B')/4. Its rest shunt is a diode-connected 1:40 replica of its output device (MRP, MRN)
-* fed I_floor/40 = 25 nA, so at rest MOP1 and MON1 carry I_floor = 1 uA and R_g = n U_T / 25 nA
-* (1.6 MOhm at gp, 2.3 MOhm at gn). The rest transconductance is G_m = 2 N gm_in / 4 = 20 gm_in.
+* fed I_floor/40 = 25 nA, so at rest MOP1 and MON1 carry I_floor = 40 x 25 nA (1.5 uA at tt: the units'
+* larger VDS adds to the ratio) and R_g = n U_T / 25 nA (1.6-1.7 MOhm at tt).
+* The rest transconductance is G_m = 2 N gm_in / 4 = 20 gm_in.
 * Wide pair gpw/gnw (MOP2/MON2): current comparators with a 3:1 ratio offset. gpw is pulled to vdd
 * (MOP2 off) unless A' > 3 B'; gnw is pulled to vss unless B' > 3 A'. In weak inversion that is an
 * error of about n U_T ln 3 (40-60 mV) whatever the tail current, so the wide devices slew the pin

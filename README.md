@@ -36,10 +36,11 @@ for each size beside the device. docs/notes.md tells how the design got here and
 ## Results
 
 The table below is the `spec/table.md` of `signoff run signoff/sapdrive.toml` as run by `.ci/run`
-in a clean clone of commit 9a0f1b8 ("Pending list, design notes ...", whose circuits and benches are
-this commit's), 2026-12-24: schematic netlists, every corner of the specification (tt 3.3 V 27 C;
-ss 3.0 V -40 and 85 C; ff 3.6 V -40 and 85 C) and 100 fixed-seed mismatch samples for the trim rows.
-The last four rows are the project's own (a design check of finding R4, and review case 1).
+in a clean clone of commit 54af407 ("Post scripts share one frame ...", whose circuits and benches
+are this commit's; later commits changed comments, docs and the Makefile's install step only), 2026-12-24: schematic netlists,
+every corner of the specification (tt 3.3 V 27 C; ss 3.0 V -40 and 85 C; ff 3.6 V -40 and 85 C) and
+100 fixed-seed mismatch samples for the trim rows. The verdict was SIGNOFF OPEN. The last four rows
+are the project's own (a design check of finding R4, and review case 1).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -58,8 +59,8 @@ The last four rows are the project's own (a design check of finding R4, and revi
 | Model against transistors, 1 nF settling time | at most 15 |  | % |  |  |  | not measured |
 | Phase margin with +-2 I_floor (2 uA) drawn at the pin, design check | at least 45 | 52.907 | deg | ff_cold cload=150p iload=2u vout=2.7 | 52.907 | 86.583 | met on the schematic (stretch) |
 | Phase margin with 20 uA drawn at the pin, design check | at least 45 |  | deg |  |  |  | not measured (stretch) |
-| Rest current of MOP1 at 1.65 V, mismatch samples (review case 1) | at least 1, at most 4 | 0.5877 | uA | tt sample 24 | 0.5877 | 3.0771 | missed on the schematic |
-| Rest current of MON1 at 1.65 V, mismatch samples (review case 1) | at least 1, at most 4 | 0.5877 | uA | tt sample 24 | 0.5877 | 3.0771 | missed on the schematic |
+| Rest current of MOP1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 3.0771 | uA | tt sample 19 | 0.5877 | 3.0771 | missed on the schematic |
+| Rest current of MON1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 3.0771 | uA | tt sample 19 | 0.5877 | 3.0771 | missed on the schematic |
 
 Rows that are missed or not built yet are listed in `signoff/pending`, which CI prints.
 
@@ -74,7 +75,7 @@ On a fresh machine, from the project's root:
     make step     # the main job: a 1 nF step at typical, its settling time, and build/step_1n_tt.png
     make test     # the unit tests of the measurements and the trim search (pytest)
 
-and also `make signoff` (the whole sign-off, about 5 minutes on 8 cores), `make blocks` (the block
+and also `make signoff` (the whole sign-off, about 4 minutes on 8 cores), `make blocks` (the block
 runs of docs/notes.md), and `bash .ci/run` (what CI runs: installs, tests, sign-off, pending list).
 
 ![1 nF step at tt](docs/step_1n_tt.png)

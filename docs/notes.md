@@ -85,8 +85,8 @@ The spread itself is open (pretrim_sigma, below).
 
 ## Figures still missed (in `signoff/pending`)
 
-The run named "the sign-off run" below is `signoff run signoff/sapdrive.toml` on commit "Tail
-switches, wider pair loads ..." (the circuits of this issue's last commit), 2026-12-24.
+The run named "the sign-off run" below is `signoff run signoff/sapdrive.toml` by `.ci/run` in a clean
+clone of commit 54af407 (the circuits of this issue's last commit), 2026-12-24.
 
 settle_150p and settle_1n (attempts 1-3 in notes 1, 4, 5; the tail switches in note 6): met at every
 corner in the sign-off run: 150 pF 2.7-3.4 us, 1 nF 10.4-18.2 us (worst ss_hot).
@@ -109,15 +109,16 @@ Phase margin with current drawn at the pin (the project's stretch rows pm_loaded
 pm_loaded_20u, finding R4): with +-2 uA, 52.9-86.6 deg at every corner (sign-off run); with +-20 uA
 there is no figure at any corner: the idle gate rails (the selector law is not built).
 
-Rest floor under mismatch (review case 1, rows rest_floor_p and rest_floor_n): 0.59 to 3.08 uA over
-30 samples about a nominal 2 uA, 6 of 30 below 1 uA (sign-off run). The case named the selector's
+Rest floor under mismatch (review case 1, rows rest_floor_p and rest_floor_n, bounded by 0.5-2 x the
+plan's I_floor of 1 uA): 0.59 to 3.08 uA over 30 samples about a nominal 1.46 uA, 5 of 30 outside
+(sign-off run). The case named the selector's
 copies; by the estimate above the shunt replica's own delta-VT (MRP 0.42/1: about 18 mV, a factor
 of 1.5 in weak inversion) is the larger cause. Open: a larger replica costs gate capacitance, so
 this goes with the selector law.
 
 ## Block runs
 
-Run: `make blocks` on the circuits of the sign-off run, 2026-12-24.
+Run: `make blocks` on the circuits of the sign-off run (commit 54af407's cells), 2026-12-24.
 
 ### Node poles and G_m at rest (findings R1, R3)
 `signoff sim ... poles --corner tt,ss_cold,ff_cold --at vout=0.3,1.65,2.7`. The loop is opened as in

@@ -4,7 +4,7 @@ The architecture review's findings R1-R7 ("sapdrive architecture review", sectio
 cases of the second review of the plan (issue 4, cases 1 to 4), each with the test or run of this
 project that covers it and its status. "Run" names a bench or block run of `signoff/sapdrive.toml`;
 "the sign-off run" is `signoff run signoff/sapdrive.toml` by `.ci/run` in a clean clone of commit
-9a0f1b8, 2026-12-24, and "the block runs" are `make blocks` on the same circuits (figures in
+54af407, 2026-12-24, and "the block runs" are `make blocks` on the same circuits (figures in
 docs/notes.md). All runs are on the schematic: the core is not drawn yet.
 
 ## Findings R1-R7
@@ -23,7 +23,7 @@ docs/notes.md). All runs are on the schematic: the core is not drawn yet.
 
 | case | test or run | status |
 |---|---|---|
-| 1 comparator mismatch can remove the output floor | rows rest_floor_p and rest_floor_n (bench `floor`, 30 fixed-seed samples at tt): the rest currents of MOP1 and MON1 within 0.5-2 x their nominal 2 uA | held: 0.59-3.08 uA, 6 of 30 samples below 1 uA (sign-off run). By hand estimate the shunt replica's own mismatch is the larger cause. Still open, listed in signoff/pending; the settling step on mismatch samples is not run yet (listed) |
+| 1 comparator mismatch can remove the output floor | rows rest_floor_p and rest_floor_n (bench `floor`, 30 fixed-seed samples at tt): the rest currents of MOP1 and MON1 within 0.5-2 x the plan's I_floor of 1 uA | held: 0.59-3.08 uA about a nominal 1.46 uA, 5 of 30 samples outside (sign-off run). By hand estimate the shunt replica's own mismatch is the larger cause. Still open, listed in signoff/pending; the settling step on mismatch samples is not run yet (listed) |
 | 2 settling and phase margin bind on the extracted core | not built yet: the core is not drawn. The rule for the next issue is in signoff/pending (row `extracted`): settle_150p, settle_1n, settle_1n_typ and phase_margin run at all their corners, loads and outputs on the extracted sapdrive_core with the schematic trim DAC, and signoff/core.toml holds the drawn core | not built yet; listed |
 | 3 the power-down bench cannot see the pin pulled | the powerdown bench measures the current through the pin's source at 0.3, 1.65 and 2.7 V and prints no ipd_na if it exceeds 20 nA | fixed: at ff_hot the pin takes under 1 nA, the supply 2.5 nA (sign-off run) |
 | 4 signed figures pass one-sided limits | the trim bench: residual_mv is the largest \|out - inp\| over -40, 27 and 85 C (a magnitude); pretrim_mv, post_low_mv and post_high_mv stay signed. The model's error_pct is defined as 100 \|model - transistor\| / transistor in its pending row | fixed for the trim figures; the model is not built yet (rule in signoff/pending) |
