@@ -12,8 +12,9 @@ frequency), once each, only when the run is valid (design review, findings R5 an
   closed at DC), |v(out) - v(inp)| < 20 mV (the loop holds the pin at the input), and gp and gn
   at least 0.2 V off both rails (the rest loop is alive, no gate is railed);
 - measure.phase_margin finds an open loop with a unity crossing.
-Otherwise it prints why, and no figure, so that the row gets no value and fails. It exits
-non-zero only when it is run without $SIGNOFF_DIR.
+Otherwise it prints why, and no figure, so that the row gets no value and fails (sapdrive.post,
+the frame that every post script shares; it exits non-zero only on a crash, such as no
+$SIGNOFF_DIR or no run.log).
 """
 
 from __future__ import annotations
@@ -27,7 +28,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sapdrive.measure import MeasureError, check_log, load_wrdata, phase_margin, read_value  # noqa: E402
+from sapdrive import post  # noqa: E402
+from sapdrive.measure import MeasureError, load_wrdata, phase_margin, read_value  # noqa: E402
 
 OUT_FB_MAX = 1e-3  # V: the 1 GH inductor is a short at DC
 OUT_INP_MAX = 20e-3  # V: the pin follows the input at the operating point
@@ -73,27 +75,10 @@ def operating_point(log: str) -> dict:
     return op
 
 
-def main() -> int:
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("loop_post: SIGNOFF_DIR is not set; run the bench through signoff sim", file=sys.stderr)
-        return 2
-    folder = Path(folder)
-    try:
-        log_path = folder / "run.log"
-        try:
-            log = log_path.read_text(errors="replace")
-        except OSError as exc:
-            raise MeasureError(f"cannot read the deck's log {log_path}: {exc}") from None
-        check_log(log)
-        operating_point(log)
-        freq, v = load_wrdata(folder / "loop.dat", ["v(out)", "v(fb)"], complex_=True)
-        loop = phase_margin(freq, v["v(out)"], v["v(fb)"])
-    except MeasureError as exc:
-        # stdout only: signoff keeps the post's stdout and stderr in one log (post.log)
-        print(f"loop: no pm_deg: {exc}")
-        return 0
-
+def figures(folder: Path, log: str) -> None:
+    operating_point(log)
+    freq, v = load_wrdata(folder / "loop.dat", ["v(out)", "v(fb)"], complex_=True)
+    loop = phase_margin(freq, v["v(out)"], v["v(fb)"])
     mag = np.abs(v["v(out)"] / v["v(fb)"])
     crossings = int(np.count_nonzero((mag[:-1] >= 1.0) & (mag[1:] < 1.0)))
     if crossings > 1:
@@ -101,8 +86,7 @@ def main() -> int:
     print(f"pm_deg = {loop.pm_deg:.4f}")
     print(f"fu_hz = {loop.f_u:.6g}")
     print(f"dc_gain_db = {20 * math.log10(loop.dc_gain):.3f}")
-    return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    post.run("loop", figures)

@@ -102,19 +102,21 @@ pretrim_sigma (stretch, 3 mV): 3.73 mV over 100 samples in the sign-off run, abo
 mirror device's current error maps to the input as about its delta-VT times the ratio of the
 pair's to the mirror's slope factor, whatever its current; the selector's 25 um2 PMOS copies
 (MSPB, MSNB, MPDB: about 2.4 mV of delta-VT each) and the 0.42/1 shunt replicas (about 18 mV) give
-more than the pairs (1.2-1.4 mV). Next: mirror devices in moderate inversion (longer L) and larger
-replicas, weighed against the pole of pb.
+more than the pairs (1.2-1.4 mV). Attempts: none yet; the trim range was widened for it (note 9),
+which the residual row needed, but the spread itself was not worked on. Next: mirror devices in
+moderate inversion (longer L) and larger replicas, weighed against the pole of pb.
 
 Phase margin with current drawn at the pin (the project's stretch rows pm_loaded_2u and
 pm_loaded_20u, finding R4): with +-2 uA, 52.9-86.6 deg at every corner (sign-off run); with +-20 uA
-there is no figure at any corner: the idle gate rails (the selector law is not built).
+there is no figure at any corner: the idle gate rails (the selector law is not built). Attempts:
+none yet.
 
 Rest floor under mismatch (review case 1, rows rest_floor_p and rest_floor_n, bounded by 0.5-2 x the
 plan's I_floor of 1 uA): 0.59 to 3.08 uA over 30 samples about a nominal 1.46 uA, 5 of 30 outside
 (sign-off run). The case named the selector's
 copies; by the estimate above the shunt replica's own delta-VT (MRP 0.42/1: about 18 mV, a factor
-of 1.5 in weak inversion) is the larger cause. Open: a larger replica costs gate capacitance, so
-this goes with the selector law.
+of 1.5 in weak inversion) is the larger cause. Attempts: none yet. Open: a larger replica costs gate capacitance, so this goes with the
+selector law.
 
 ## Block runs
 
