@@ -37,7 +37,7 @@ for each size beside the device. docs/notes.md tells how the design got here and
 
 The table below is the `spec/table.md` of `signoff run signoff/sapdrive.toml` as run by `.ci/run`
 in a clean clone of commit 54af407 ("Post scripts share one frame ...", whose circuits and benches
-are this commit's; later commits changed comments, docs and the Makefile's install step only), 2026-12-24: schematic netlists,
+are this commit's; later commits changed comments, docs, the Makefile's install step and the loop post script's frame, not its figures), 2026-12-24: schematic netlists,
 every corner of the specification (tt 3.3 V 27 C; ss 3.0 V -40 and 85 C; ff 3.6 V -40 and 85 C) and
 100 fixed-seed mismatch samples for the trim rows. The verdict was SIGNOFF OPEN. The last four rows
 are the project's own (a design check of finding R4, and review case 1).
