@@ -187,59 +187,84 @@ The bench's 1 uA comes in at ibias through the enable switch XSW into the NMOS d
 vbn. MB1 (2/4, W/L 0.5) is in weak inversion at 1 uA and is the unit of every NMOS mirror; the
 switch is W/L 4, so it drops only a few mV. MB2, half of MB1, feeds the PMOS diode MB3 (W/L 0.5),
 which sets vbp: 0.46 uA at tt. MB4 from vbp into the NMOS diode MB5 sets vbt, whose copies are the
-trim DAC's unit currents (MB5 W/L 0.35 against 0.025 a unit, 1:14). MB4 was drawn as a fifth of
-MB3 (W/L 0.1, 0.1 uA), but at 0.42 um the kit's narrow-width terms give it 0.147 uA at tt, and a
-unit carries 11.5 nA rather than the 7 nA of the ratios; the trim bench's step (1.30 mV at tt,
+trim DAC's unit currents (MB5 W/L 0.35 against 0.025 a unit, 1:14). MB4 carries 0.147 uA at tt and a
+unit 11.5 nA, rather than the 0.1 uA and 7 nA of the first cut's ratios (MB4 was a 0.42 um wide
+fifth of MB3, and the kit's narrow-width terms gave it more); the trim bench's step (1.30 mV at tt,
 `signoff sim ... trim --corner tt --samples 0`) is the figure that counts. The unit sets a step of
 about 1.2 mV and a range of about +-19 mV, which the 100-sample spread needs (design failure 9).
 Mirror lengths are 4 um and more so that the ratios hold in weak inversion. The en inverter is of
-minimum 5 V devices and static. With en low the switch opens, XOFN and XOFT hold vbn and vbt at
-vss and XOFP holds vbp at vdd, so the bias draws nothing.
+minimum 5 V devices and static. With en low the switch opens, XOFN and XOFT hold vbn and vbt at vss
+and XOFP holds vbp at vdd, so the bias draws nothing.
+
+Matching (design review R13, the architecture's amendment "Matching"): each device that sets a ratio
+has area for sigma(delta VT) <= 4 mV, W L >= 4.2 um2 for an NMOS and 9 um2 for a PMOS (A_VT 8.2 and
+12 mV um). MB1 (8 um2, 2.9 mV) and MB5 (5.6 um2, 3.5 mV) had it. MB4 was 0.42/4.2 (1.76 um2, 9.0 mV,
+so the trim unit moved by about 25 % a sigma) and is now 1.2/8.5 (10.2 um2, 3.8 mV); MB3 was 2/4
+(4.2 mV) and is 2.25/4.3 (9.7 um2, 3.9 mV); MB2 was 1/4 (4.1 mV) and is 1.05/4.25 (4.5 um2, 3.9 mV).
+Each new size gives its old current at the old bias within 0.7 % (single devices at the macro's
+operating point, tt), for the kit's narrow-width and length-bin terms make W/L a poor guide: at W/L
+0.1, a 1 um wide MB4 gave 22 % less than the 0.42 um one, and 1.2/8.5 (W/L 0.14) gives the same
+0.147 uA. The wider MB4 drifts the other way with temperature: 0.151, 0.147 and 0.144 uA at -40, 27
+and 85 C against 0.145, 0.147 and 0.150 uA before (macro operating points at tt), and the trim
+bench's residual at tt moved from 0.81 to 0.69 mV with it.
 
 ### sapdrive_input
-Complementary rail-to-rail pairs with a stacked-mirror load. The N pair MN1 (inp) and MN2 (fb)
-works into the PMOS diode loads MPL1 and MPL2, with its body at vss; the P pair MP1 (inp) and MP2
-(fb) has its body at its source, for headroom at inp 1.65 V and 3.0 V. The N pair's load currents
-are copied (MPC1, MPC2) and stacked onto the P pair's drains, so that two NMOS diodes carry the
-summed currents: on na, A = I(MP2) + I(MN1), which grows when inp > fb; on nb,
-B = I(MP1) + I(MN2). MNCB copies B/4 into the PMOS diode pb, the reference of the selectors'
-pull-up copies. The trim DAC sinks its two currents from na and nb (the summing nodes), so its
-differential current adds an input offset of (I_ta - I_tb) / gm_in. ibn and ibp are the tail
-nodes, where the output stage's boost currents add.
+Complementary rail-to-rail pairs with a stacked-mirror load. The N pair MN1 (inp) and MN2 (fb) works
+into the PMOS diode loads MPL1 and MPL2, with its body at vss; the P pair MP1 (inp) and MP2 (fb) has
+its body at its source, for headroom at inp 1.65 V and 3.0 V. The N pair's load currents are copied
+(MPC1, MPC2) and stacked onto the P pair's drains, so that two NMOS diodes carry the summed
+currents: on na, A = I(MP2) + I(MN1), which grows when inp > fb; on nb, B = I(MP1) + I(MN2). MNCB
+copies B/4 into the PMOS diode pb, the reference of the selectors' pull-up copies. The trim DAC
+sinks its two currents from na and nb (the summing nodes), so its differential current adds an input
+offset of (I_ta - I_tb) / gm_in. ibn and ibp are the tail nodes, where the output stage's boost
+currents add.
 
-Sizes: the pairs have area for matching, 100 um2 a device (N, sigma about 1.2 mV a pair) and
-150 um2 (P). The N pair's W/L 16 keeps its VGS low under a 20 uA boost, for headroom at inp 2.7 V
-and 3.0 V; the loads and their copies (40/2, 80 um2, W/L 20) are in weak inversion at 0.5 uA and
-need a VSG of only about 1.3 V at a 20 uA boost; the summing diodes (40/2.5, W/L 16) do the same
-for the P pair at 3.0 V (design failure 8). The N tail MTN is 1:1 of MB1 (0.99 uA at tt, Vdsat
-about 0.1 V); the P tail MTP, drawn as 2:1 of MB3, carries 0.74 uA at tt.
+Sizes: the pairs have area for matching, 100 um2 a device (N, sigma about 1.2 mV a pair) and 150 um2
+(P). The N pair's W/L 16 keeps its VGS low under a 20 uA boost, for headroom at inp 2.7 V and 3.0 V;
+the loads and their copies (40/2, 80 um2, W/L 20) are in weak inversion at 0.5 uA and need a VSG of
+only about 1.3 V at a 20 uA boost; the summing diodes (40/2.5, W/L 16) do the same for the P pair at
+3.0 V (design failure 8). The N tail MTN is 1:1 of MB1 (0.99 uA at tt, Vdsat about 0.1 V); the P
+tail MTP, drawn as 2:1 of MB3, carries 0.74 uA at tt.
 
 Tail switches keep gm_in within about 1.3:1 over the input range (design failure 6). Near the low
-rail the N pair's source falls below vrn - VGS(MSWN), and MSWN takes the N tail (with its boost)
-and mirrors it 1:1 into the P tail (MPSD, MPSC); below about 1.1 V at inp. Near the high rail MSWP
-takes the P tail once ibp rises above vrp + VSG(MSWP) (inp above about vdd - 1.2 V) and mirrors it 1:2 into the N tail (MNSD,
-MNSC): the N pair's current is paid twice (loads and their copies), so half of it keeps the
-quiescent current near 6.7 uA at inp 2.7 V. Both switches are off in between. The references are
-diodes of W/L 0.021 near strong inversion: MRFN at 0.15 uA from MRFNB (the size of MB4) gives vrn
-1.19 V at tt, and MRFP at 0.1 uA from MRFPB (1:10 of MB1) gives vrp 1.84 V, vdd - 1.46 V.
-Near a rail the active pair's tail is 1.73 uA (P, at inp 0.3 V) or 1.34 uA (N, at 2.7 V) at tt;
-every load stays in weak inversion at rest.
+rail the N pair's source falls below vrn - VGS(MSWN), and MSWN takes the N tail (with its boost) and
+mirrors it 1:1 into the P tail (MPSD, MPSC); below about 1.1 V at inp. Near the high rail MSWP takes
+the P tail once ibp rises above vrp + VSG(MSWP) (inp above about vdd - 1.2 V) and mirrors it 1:2
+into the N tail (MNSD, MNSC): the N pair's current is paid twice (loads and their copies), so half
+of it keeps the quiescent current near 6.7 uA at inp 2.7 V. Both switches are off in between. The
+references are diodes of W/L 0.021 near strong inversion: MRFN at 0.15 uA from MRFNB (as MB4) gives
+vrn 1.19 V at tt, and MRFP at 0.1 uA from MRFPB (1:10 of MB1) gives vrp 1.84 V, vdd - 1.46 V. Near a
+rail the active pair's tail is 1.73 uA (P, at inp 0.3 V) or 1.34 uA (N, at 2.7 V) at tt; every load
+stays in weak inversion at rest.
+
+Matching (as in sapdrive_bias): MRFNB was 0.42/4.2 (9.0 mV) and is 1.2/8.5 as MB4 (3.8 mV); MNSC,
+the 1:2 output of the P-to-N tail mirror, was 1/4 (4.1 mV) and is 1.05/4.25 (3.9 mV); both give
+their old currents within 0.5 %. Left as they are: MRFP (0.42/20, 8.4 um2, 4.1 mV) sets a voltage,
+the P switch's threshold, not a ratio, and 4 mV moves that threshold by 4 mV against hundreds of mV
+of room; at L 20 (the model's longest is 20.2 um) it can grow only in width, and W 0.46 moved vrp by
+20 mV through the narrow-width terms, more than the mismatch it would remove. MSWN (4/1, 4.1 mV) and
+MSWP (4/1, 6.0 mV) are switches whose VGS sets the switch point in the same way. The other ratio
+devices have the area: MTN and MNSD 8 um2 (2.9 mV), MRFN 8.4 um2 (2.8 mV), MRFPB 5 um2 (3.7 mV),
+MTP, MPSD and MPSC 16 um2 (3.0 mV), MNCB and MPDB 25 um2 (1.6 and 2.4 mV), and the pairs, loads and
+summing diodes 80-150 um2.
 
 ### sapdrive_trim
 A 5-bit steered current DAC; it stays a schematic. 31 unit currents I_u, copies of the bias diode
-MB5 on vbt, come in groups of 1, 2, 4, 8 and 16; each bit steers its group to trima (bit 1) or
-trimb (bit 0). One more unit always goes to trimb, so code 16 gives no differential current:
-I_ta - I_tb = (2 code - 32) I_u, at a constant total of 32 I_u. The steering switches are the units'
-cascodes, so the DAC adds little capacitance to the summing nodes; they are minimum devices with
-the full supply on the gate. Every unit is an instance of its own, so each has its own mismatch
-draw. The units are 0.5/20 (10 um2): W/L 0.025 against MB5's 0.35, 11.5 nA at tt. The bit
-inverters are static CMOS of minimum size. t4 is the MSB.
+MB5 on vbt, come in groups of 1, 2, 4, 8 and 16; each bit steers its group to trima (bit 1) or trimb
+(bit 0). One more unit always goes to trimb, so code 16 gives no differential current: I_ta - I_tb =
+(2 code - 32) I_u, at a constant total of 32 I_u. The steering switches are the units' cascodes, so
+the DAC adds little capacitance to the summing nodes; they are minimum devices with the full supply
+on the gate. Every unit is an instance of its own, so each has its own mismatch draw. The units are
+0.5/20 (10 um2, sigma(delta VT) 2.6 mV against MB5's 3.5 mV, both within the 4 mV of the amendment
+"Matching"): W/L 0.025 against MB5's 0.35, 11.5 nA at tt. No device of the bias, input or trim is
+written `m=N`, so none needed `mult`. The bit inverters are static CMOS of minimum size. t4 is the
+MSB.
 
 ### sapdrive_core
-The four blocks of the core, the part that is drawn. fb is a port of its own so that the loop
-bench can open the loop; in the macro it is joined to out at the pin. trima and trimb are the
-input stage's summing nodes na and nb, where the trim DAC sinks its currents.
+The four blocks of the core, the part that is drawn. fb is a port of its own so that the loop bench
+can open the loop; in the macro it is joined to out at the pin. trima and trimb are the input
+stage's summing nodes na and nb, where the trim DAC sinks its currents.
 
 ### sapdrive
-The macro, wiring only: the core with fb joined to out at the pin, and the trim DAC, whose
-currents go to the core's summing nodes.
+The macro, wiring only: the core with fb joined to out at the pin, and the trim DAC, whose currents
+go to the core's summing nodes.
