@@ -37,4 +37,21 @@ XMRFPB  vrp  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.5   L=10    ad=0.1
 XMSWP   sp   vrp  ibp  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=4     L=1     ad=1.16    as=1.16    pd=8.58   ps=8.58   $ P tail switch; on once ibp > vrp + VSG
 XMNSD   sp   sp   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=2     L=4     ad=0.58    as=0.58    pd=4.58   ps=4.58   $ diode of the P-to-N tail mirror
 XMNSC   ibn  sp   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=1.05  L=4.25  ad=0.3045  as=0.3045  pd=2.68   ps=2.68   $ 1:2 into the N tail; holds Iq at 2.7 V; 4.5 um2
+
+*--- wire loads: minimum-width metal1/metal2 at 0.12 fF/um -----------------------------------------
+* Each net's whole route, loaded in the block that drives it (here also the pins inp and fb);
+* vbn and vbp: in sapdrive_bias.
+Cw_inp  inp  vss  7.2f  $ ~60 um: inp pin to MN1, MP1
+Cw_fb   fb   vss  7.2f  $ ~60 um: sense from the pin to MN2, MP2
+Cw_xa   xa   vss  3.6f  $ ~30 um: MN1, MPL1, MPC1
+Cw_xb   xb   vss  3.6f  $ ~30 um: MN2, MPL2, MPC2
+Cw_ibn  ibn  vss  12f   $ ~100 um: N tail, to the output's boost mirrors
+Cw_ibp  ibp  vss  12f   $ ~100 um: P tail, to the output's boost mirrors
+Cw_na   na   vss  12f   $ ~100 um: summing node A, to the select block
+Cw_nb   nb   vss  3.6f  $ ~30 um: summing node B (the trim DAC's route in sapdrive_trim)
+Cw_pb   pb   vss  9.6f  $ ~80 um: to the select block's pull-up copies
+Cw_vrn  vrn  vss  2.4f  $ ~20 um: N switch reference
+Cw_sn   sn   vss  2.4f  $ ~20 um: N-to-P tail mirror
+Cw_vrp  vrp  vss  2.4f  $ ~20 um: P switch reference
+Cw_sp   sp   vss  2.4f  $ ~20 um: P-to-N tail mirror
 .ends sapdrive_input

@@ -182,6 +182,17 @@ inp 0.3, 1.65 and 2.7 V (device currents printed from a dev deck), 2026-12-24; w
 given it is at 1.65 V. Every device has ad = as = 0.29 W and pd = ps = 2 (W + 0.29): a 0.29 um
 diffusion on each side of the gate.
 
+Wire loads (the architecture's amendment "Parasitics"): sapdrive_bias, sapdrive_input and
+sapdrive_trim carry a capacitor Cw_<net> to vss on every routed net but the supplies, at 0.12 fF/um
+of minimum-width metal1 or metal2. Each net's whole route is loaded once, in the block that drives
+it (a pin in the block it enters; the trim DAC's route to the summing nodes in sapdrive_trim), with
+lengths from a compact floorplan (a core of about 8,000 um2 and a DAC of about 2,500 um2): 10-30 um
+inside a device group, 50-150 um between blocks. Totals: 80.4 fF in sapdrive_bias, 80.4 fF in
+sapdrive_input, 81 fF in sapdrive_trim. At tt they moved the 1 nF settling from 14.28 to 14.26 us
+(rising edge 11.49 to 11.38 us) and left the quiescent current and the trim figures as they were
+(`signoff sim ... settle --corner tt --at cload=1n`, `quiescent --corner tt`, `trim --corner tt
+--samples 0`). The select and output blocks carry none yet.
+
 ### sapdrive_bias
 The bench's 1 uA comes in at ibias through the enable switch XSW into the NMOS diode MB1, which sets
 vbn. MB1 (2/4, W/L 0.5) is in weak inversion at 1 uA and is the unit of every NMOS mirror; the
