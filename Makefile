@@ -1,35 +1,49 @@
-# sapdrive: the project's commands. `signoff` (the machine's sign-off tool) runs every bench.
-CONFIG := signoff/sapdrive.toml
-SIM := signoff sim $(CONFIG)
-STEP_RUN := build/signoff/sapdrive.sim.settle/spec/settle/tt_cload_1n
+# ==================================================================================================
+# Makefile: sapdrive's commands, every bench run through signoff
+# ==================================================================================================
+
+# --- settings -------------------------------------------------------------------------------------
+CONFIG    := signoff/sapdrive.toml
+SIM       := signoff sim $(CONFIG)
+STEP_RUN  := build/signoff/sapdrive.sim.settle/spec/settle/tt_cload_1n
+STEP_LOG  := build/step.log
+STEP_PNG  := build/step_1n_tt.png
 
 .PHONY: deps step test signoff blocks clean
 
-# The Python packages the project imports, installed where they are missing (a fresh machine).
+# --- setup ----------------------------------------------------------------------------------------
+# the Python packages the project imports, where missing
 deps:
 	@python3 -c "import numpy, pytest, matplotlib" 2>/dev/null || python3 -m pip install -q numpy pytest matplotlib
 
-# The main job: a 1 nF step at typical, its settling time, and a PNG of the step.
-# signoff sim exits non-zero when a row at this point is missed (the 12 us stretch row is), so its
-# status is not the job's: the job fails if the bench printed no ts_us or the plot can't be made.
+# --- main job: a 1 nF step at typical -------------------------------------------------------------
+# signoff sim exits 1 on any missed row (the 12 us stretch row is one), so its status stays in
+# $(STEP_LOG); the job fails only without a ts_us or a plot.
 step: deps
-	-$(SIM) settle --corner tt --at cload=1n
-	@grep -E '^ts_us = ' $(STEP_RUN)/post.log || { echo "step: the settle bench printed no ts_us"; exit 1; }
-	python3 docs/plot_step.py $(STEP_RUN) build/step_1n_tt.png
-	@echo "plot: build/step_1n_tt.png"
+	@rm -rf $(STEP_RUN) && mkdir -p build
+	@echo "settle bench, tt, 1 nF (log: $(STEP_LOG))"
+	@$(SIM) settle --corner tt --at cload=1n > $(STEP_LOG) 2>&1; echo "signoff sim exit status: $$?" >> $(STEP_LOG)
+	@ts=$$(sed -n 's/^ts_us = //p' $(STEP_RUN)/post.log 2>/dev/null); \
+	  if [ -z "$$ts" ]; then tail -n 20 $(STEP_LOG); echo "step: the settle bench printed no ts_us"; exit 1; fi; \
+	  echo "settling time to 3 mV, 1 nF, tt: $$ts us"
+	@sed -n 's/^row settle_1n_typ, \([^:]*\): .*(\(at most [^)]*\)).*/stretch row settle_1n_typ (\2 us): \1/p' $(STEP_LOG)
+	@python3 docs/plot_step.py $(STEP_RUN) $(STEP_PNG)
+	@echo "plot: $(STEP_PNG)"
 
-# The unit tests of the measurements and the trim search.
+# --- tests and sign-off ---------------------------------------------------------------------------
+# unit tests of the measurements and the trim search
 test: deps
 	python3 -m pytest -q tests
 
-# The whole sign-off (every locked row at every corner, 100 trim samples).
+# every locked row at every corner, 100 trim samples
 signoff:
 	signoff run $(CONFIG)
 
-# Block runs for findings R1-R3 (docs/notes.md): node poles and G_m, and the boosted-path headroom.
+# --- block runs (findings R1-R3; figures in the design notes) -------------------------------------
 blocks:
 	$(SIM) poles --corner tt,ss_cold,ff_cold --at vout=0.3,1.65,2.7
 	$(SIM) headroom --corner ss_cold,ss_hot --at vin=0.3,1.65,2.7 --at dir=1,-1
 
+# --- housekeeping ---------------------------------------------------------------------------------
 clean:
 	rm -rf build
