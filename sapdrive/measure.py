@@ -20,10 +20,13 @@ import numpy as np
 __all__ = [
     "MeasureError",
     "Settling",
+    "Step",
     "Wake",
     "Loop",
     "load_wrdata",
     "settling",
+    "step_pair",
+    "own_offset",
     "wake_time",
     "phase_margin",
     "mean_current",
@@ -43,6 +46,21 @@ class Settling(NamedTuple):
     ts: float
     overshoot: float
     final: float
+
+
+class Step(NamedTuple):
+    """Both edges of a step: rise (v_lo -> v_hi) and fall (v_hi -> v_lo)."""
+
+    rise: Settling
+    fall: Settling
+
+    @property
+    def ts(self) -> float:
+        return max(self.rise.ts, self.fall.ts)
+
+    @property
+    def overshoot(self) -> float:
+        return max(self.rise.overshoot, self.fall.overshoot)
 
 
 class Wake(NamedTuple):
@@ -271,12 +289,14 @@ def settling(
     band: float = 3e-3,
     still_frac: float = 0.2,
     target_tol: float = 5e-3,
+    offset: float = 0.0,
 ) -> Settling:
     """Settling of one edge in the window [t_step, t_end] (finding R6).
 
     final = v(t_end), interpolated. No figure (MeasureError) unless the window is
     sampled, its last still_frac stays inside final +- band, final is within target_tol
-    of v_to, and the output crosses (v_from + v_to) / 2 inside the window. ts is the last
+    of v_to + offset (the sample's own DC offset; 0 judges against the input), and the
+    output crosses (v_from + v_to) / 2 inside the window. ts is the last
     exit from final +- band, from t_step; overshoot is the largest excursion beyond final
     in the direction of the step, not less than 0.
     """
@@ -287,6 +307,8 @@ def settling(
     if not target_tol >= 0:
         raise MeasureError(f"{what}: target_tol must not be negative, got {target_tol}")
     _check_fraction(still_frac, what)
+    if not math.isfinite(offset):
+        raise MeasureError(f"{what}: offset must be finite, got {offset}")
     step = v_to - v_from
     if not (math.isfinite(step) and step != 0):
         raise MeasureError(f"{what}: the step must be nonzero and finite")
@@ -297,11 +319,17 @@ def settling(
     final = float(vw[-1])
     # (b) still over the last still_frac of the window
     _still(t, v, t_step, t_end, final, band, still_frac, what, "its final value")
-    # (c) at the input
-    if abs(final - v_to) > target_tol:
+    # (c) at the input, or at the input plus the sample's own offset
+    if abs(final - v_to - offset) > target_tol:
+        if offset == 0:
+            raise MeasureError(
+                f"{what}: final value {final:.6f} V is {1e3 * (final - v_to):+.3f} mV off "
+                f"the input {v_to:.6f} V, not within {1e3 * target_tol:.3f} mV of inp"
+            )
         raise MeasureError(
             f"{what}: final value {final:.6f} V is {1e3 * (final - v_to):+.3f} mV off "
-            f"the input {v_to:.6f} V, not within {1e3 * target_tol:.3f} mV of inp"
+            f"the input {v_to:.6f} V, not within {1e3 * target_tol:.3f} mV of its own "
+            f"offset {1e3 * offset:+.3f} mV"
         )
     # (d) crossed 50 % of the step inside the window
     mid = 0.5 * (v_from + v_to)
@@ -318,6 +346,36 @@ def settling(
         )
     overshoot = max(0.0, float(np.max(direction * (vw - final))))
     return Settling(ts=t_exit - t_step, overshoot=overshoot, final=final)
+
+
+def step_pair(
+    t,
+    v,
+    t_rise: float,
+    t_fall: float,
+    t_end: float,
+    v_lo: float,
+    v_hi: float,
+    off_lo: float = 0.0,
+    off_hi: float = 0.0,
+) -> Step:
+    """Both edges of a step: rise over [t_rise, t_fall] judged at v_hi + off_hi, fall over
+    [t_fall, t_end] judged at v_lo + off_lo (settling)."""
+    rise = settling(t, v, t_rise, t_fall, v_lo, v_hi, offset=off_hi)
+    fall = settling(t, v, t_fall, t_end, v_hi, v_lo, offset=off_lo)
+    return Step(rise=rise, fall=fall)
+
+
+def own_offset(text: str, name: str, limit: float = 25e-3) -> float:
+    """A sample's own DC offset printed as ``name = number`` (V); raises unless it is
+    within +-limit."""
+    value = read_value(text, name)
+    if abs(value) > limit:
+        raise MeasureError(
+            f"own offset {name} is {1e3 * value:+.3f} mV, beyond +-{1e3 * limit:g} mV: "
+            f"the pin does not follow its input"
+        )
+    return value
 
 
 def wake_time(

@@ -7,10 +7,39 @@ lines. A MeasureError means that the circuit did not do what the bench measures:
 and no figure, so the row gets no value and fails. Anything else (no $SIGNOFF_DIR, an unreadable
 log, a bug) is a crash and exits non-zero.
 """
+import math
 import os
+import re
 from pathlib import Path
 
-from .measure import MeasureError, check_log
+from .measure import MeasureError, check_log, read_value
+
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix ("150p", "-20u", "1.55") as a float."""
+    match = _NUMBER.fullmatch(str(text).strip())
+    if not match:
+        raise MeasureError(f"{text!r} is not a SPICE number")
+    value = float(match[1]) * _SCALE.get((match[2] or "").lower(), 1.0)
+    if not math.isfinite(value):
+        raise MeasureError(f"{text!r} is not finite")
+    return value
+
+
+def param(name, default, log=None):
+    """The deck parameter that signoff set as SIGNOFF_<NAME>, else the deck's default. With the
+    run's log, the deck must have printed the same value as deck_<name>."""
+    told = os.environ.get(f"SIGNOFF_{name.upper()}")
+    value = float(default) if told is None else spice_number(told)
+    if log is not None:
+        ran = read_value(log, f"deck_{name}")
+        if abs(ran - value) > 1e-9 * max(1.0, abs(value)):
+            raise MeasureError(f"the deck ran at {name} = {ran:g}, the post expects {value:g}")
+    return value
 
 
 def run(bench, figures):

@@ -18,10 +18,12 @@ from sapdrive.measure import (
     check_log,
     load_wrdata,
     mean_current,
+    own_offset,
     phase_margin,
     quiescent_ok,
     read_value,
     settling,
+    step_pair,
     wake_time,
 )
 
@@ -191,37 +193,33 @@ def test_settle_good_falling(cases, mc):
     assert r.final == pytest.approx(mc.V_LO, abs=1e-9)
 
 
-def test_settle_flat_rising_gives_no_figure(cases, mc):
-    t, d = load(cases, "settle_flat.txt")
-    with pytest.raises(MeasureError, match=r"-2400.000 mV off the input .* not within 5.000 mV of inp"):
-        settling(t, d["v(out)"], mc.T_RISE, mc.T_FALL, mc.V_LO, mc.V_HI)
+def _edge(mc, edge):
+    """(t_step, t_end, v_from, v_to) of the synthetic settle cases' edge."""
+    if edge == "rise":
+        return mc.T_RISE, mc.T_FALL, mc.V_LO, mc.V_HI
+    return mc.T_FALL, mc.T_STOP, mc.V_HI, mc.V_LO
 
 
-def test_settle_flat_falling_gives_no_figure(cases, mc):
-    # the pin sits at the falling edge's target, but it never moved: no 50 % crossing
-    t, d = load(cases, "settle_flat.txt")
-    with pytest.raises(MeasureError, match=r"never crossed 50 % of the step \(1.5000 V\) downwards"):
-        settling(t, d["v(out)"], mc.T_FALL, mc.T_STOP, mc.V_HI, mc.V_LO)
-
-
-def test_settle_parked_rising_gives_no_figure(cases, mc):
-    t, d = load(cases, "settle_parked.txt")
-    with pytest.raises(MeasureError, match=r"-20.000 mV off the input .* not within 5.000 mV of inp"):
-        settling(t, d["v(out)"], mc.T_RISE, mc.T_FALL, mc.V_LO, mc.V_HI)
-
-
-def test_settle_parked_falling_gives_no_figure(cases, mc):
-    t, d = load(cases, "settle_parked.txt")
-    with pytest.raises(MeasureError, match=r"\+20.000 mV off the input .* not within 5.000 mV of inp"):
-        settling(t, d["v(out)"], mc.T_FALL, mc.T_STOP, mc.V_HI, mc.V_LO)
-
-
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_settle_ringing_gives_no_figure(cases, mc, edge):
-    t, d = load(cases, "settle_ringing.txt")
-    args = (mc.T_RISE, mc.T_FALL, mc.V_LO, mc.V_HI) if edge == "rise" else (mc.T_FALL, mc.T_STOP, mc.V_HI, mc.V_LO)
-    with pytest.raises(MeasureError, match=r"not still: in the last 20% of the window"):
-        settling(t, d["v(out)"], *args)
+@pytest.mark.parametrize(
+    "case, edge, offset, message",
+    [
+        ("settle_flat.txt", "rise", 0.0, r"-2400.000 mV off the input .* not within 5.000 mV of inp"),
+        # the pin sits at the falling edge's target, but it never moved: no 50 % crossing
+        ("settle_flat.txt", "fall", 0.0, r"never crossed 50 % of the step \(1.5000 V\) downwards"),
+        ("settle_parked.txt", "rise", 0.0, r"-20.000 mV off the input .* not within 5.000 mV of inp"),
+        ("settle_parked.txt", "fall", 0.0, r"\+20.000 mV off the input .* not within 5.000 mV of inp"),
+        ("settle_ringing.txt", "rise", 0.0, r"not still: in the last 20% of the window"),
+        ("settle_ringing.txt", "fall", 0.0, r"not still: in the last 20% of the window"),
+        # a sample's own offset: void against the input, or against a wrong offset
+        ("settle_own.txt", "rise", 0.0, r"\+12.000 mV off the input .* not within 5.000 mV of inp$"),
+        ("settle_own.txt", "rise", -12e-3, r"not within 5.000 mV of its own offset -12.000 mV"),
+        ("settle_own.txt", "rise", math.nan, r"offset must be finite"),
+    ],
+)
+def test_settle_gives_no_figure(cases, mc, case, edge, offset, message):
+    t, d = load(cases, case)
+    with pytest.raises(MeasureError, match=message):
+        settling(t, d["v(out)"], *_edge(mc, edge), offset=offset)
 
 
 def test_settle_window_outside_data(cases, mc):
@@ -240,6 +238,80 @@ def test_settle_zero_step(cases, mc):
     t, d = load(cases, "settle_good.txt")
     with pytest.raises(MeasureError, match=r"step must be nonzero"):
         settling(t, d["v(out)"], mc.T_RISE, mc.T_FALL, mc.V_HI, mc.V_HI)
+
+
+# ---- own offset and both edges ------------------------------------------------------------
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_settle_own_offset_judged(cases, mc, edge):
+    t, d = load(cases, "settle_own.txt")
+    lo, hi = mc.V_LO + mc.OWN_LO, mc.V_HI + mc.OWN_HI
+    offset, final = (mc.OWN_HI, hi) if edge == "rise" else (mc.OWN_LO, lo)
+    r = settling(t, d["v(out)"], *_edge(mc, edge), offset=offset)
+    assert r.final == pytest.approx(final, abs=1e-9)
+    assert r.ts == pytest.approx(mc.TAU_OWN * math.log((hi - lo) / mc.BAND), abs=5e-9)
+    assert r.overshoot == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_pair_mid_step(cases, mc):
+    t, d = load(cases, "settle_mid.txt")
+    r = step_pair(t, d["v(out)"], mc.T_RISE, mc.T_FALL, mc.T_STOP, mc.V_MID_LO, mc.V_MID_HI)
+    step = mc.V_MID_HI - mc.V_MID_LO
+
+    def peak(z):
+        return step * math.exp(-z * math.pi / math.sqrt(1 - z * z))
+
+    assert r.rise.overshoot == pytest.approx(peak(mc.ZETA_MID_RISE), abs=1e-6)
+    assert r.fall.overshoot == pytest.approx(peak(mc.ZETA_MID_FALL), abs=1e-6)
+    assert r.overshoot == r.rise.overshoot > r.fall.overshoot
+    rise = last_exit_truth(mc.v_settle_mid, mc.V_MID_HI, mc.BAND, mc.T_RISE, mc.T_FALL) - mc.T_RISE
+    fall = last_exit_truth(mc.v_settle_mid, mc.V_MID_LO, mc.BAND, mc.T_FALL, mc.T_STOP) - mc.T_FALL
+    assert r.rise.ts == pytest.approx(rise, abs=5e-9)
+    assert r.fall.ts == pytest.approx(fall, abs=5e-9)
+    assert r.ts == max(r.rise.ts, r.fall.ts)
+
+
+def test_step_pair_is_both_settlings(cases, mc):
+    t, d = load(cases, "settle_good.txt")
+    r = step_pair(t, d["v(out)"], mc.T_RISE, mc.T_FALL, mc.T_STOP, mc.V_LO, mc.V_HI)
+    assert r.rise == settling(t, d["v(out)"], mc.T_RISE, mc.T_FALL, mc.V_LO, mc.V_HI)
+    assert r.fall == settling(t, d["v(out)"], mc.T_FALL, mc.T_STOP, mc.V_HI, mc.V_LO)
+
+
+def test_step_pair_mid_flat_gives_no_figure(cases, mc):
+    t, d = load(cases, "settle_mid.txt")
+    flat = np.full_like(d["v(out)"], mc.V_MID_LO)
+    with pytest.raises(MeasureError, match=r"-200.000 mV off the input"):
+        step_pair(t, flat, mc.T_RISE, mc.T_FALL, mc.T_STOP, mc.V_MID_LO, mc.V_MID_HI)
+
+
+def test_step_pair_own_offsets(cases, mc):
+    t, d = load(cases, "settle_own.txt")
+    r = step_pair(t, d["v(out)"], mc.T_RISE, mc.T_FALL, mc.T_STOP, mc.V_LO, mc.V_HI,
+                  off_lo=mc.OWN_LO, off_hi=mc.OWN_HI)
+    assert r.fall.final == pytest.approx(mc.V_LO + mc.OWN_LO, abs=1e-9)
+    with pytest.raises(MeasureError, match=r"-9.000 mV off the input 0.300000 V"):
+        step_pair(t, d["v(out)"], mc.T_RISE, mc.T_FALL, mc.T_STOP, mc.V_LO, mc.V_HI,
+                  off_hi=mc.OWN_HI)
+
+
+def test_own_offset_read(cases, mc):
+    text = (cases / "log_ownoff.log").read_text()
+    assert own_offset(text, "ownoff_lo") == pytest.approx(mc.OWN_LO)
+    assert own_offset(text, "ownoff_hi") == pytest.approx(mc.OWN_HI)
+
+
+def test_own_offset_too_far(cases):
+    text = (cases / "log_ownoff_far.log").read_text()
+    with pytest.raises(MeasureError, match=r"ownoff_hi is \+31.000 mV, beyond \+-25 mV"):
+        own_offset(text, "ownoff_hi")
+
+
+def test_own_offset_missing(cases):
+    text = (cases / "log_clean.log").read_text()
+    with pytest.raises(MeasureError, match=r"'ownoff_lo' is not printed"):
+        own_offset(text, "ownoff_lo")
 
 
 # ---- wake ----------------------------------------------------------------------------------

@@ -1,4 +1,6 @@
 """The common frame of the post scripts (sapdrive.post): a MeasureError gives no figure, a void log too."""
+import importlib.util
+import math
 from pathlib import Path
 
 import pytest
@@ -44,3 +46,90 @@ def test_missing_log_is_a_crash(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(OSError):
         post.run("demo", lambda folder, log: None)
+
+
+# ---- deck parameters ---------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("text, value", [("150p", 150e-12), ("1n", 1e-9), ("-20u", -20e-6),
+                                         ("1.55", 1.55), ("1", 1.0), ("2MEG", 2e6), ("3e-3", 3e-3)])
+def test_spice_number(text, value):
+    assert post.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "abc", "1.5x", "150pF", "nan", "1e999"])
+def test_spice_number_bad(text):
+    with pytest.raises(MeasureError, match=r"not (a SPICE number|finite)"):
+        post.spice_number(text)
+
+
+def test_param_default_and_told(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VLO", raising=False)
+    assert post.param("vlo", 0.3) == 0.3
+    monkeypatch.setenv("SIGNOFF_VLO", "1.55")
+    assert post.param("vlo", 0.3) == 1.55
+
+
+def test_param_against_the_deck(monkeypatch):
+    log = (CASES / "log_ownoff.log").read_text()
+    monkeypatch.setenv("SIGNOFF_OWNOFF", "1")
+    assert post.param("ownoff", 0, log) == 1
+    monkeypatch.delenv("SIGNOFF_OWNOFF")
+    with pytest.raises(MeasureError, match=r"the deck ran at ownoff = 1, the post expects 0"):
+        post.param("ownoff", 0, log)
+    with pytest.raises(MeasureError, match=r"'deck_cload' is not printed"):
+        post.param("cload", 1e-9, log)
+
+
+# ---- the settle post on synthetic runs -----------------------------------------
+
+
+def _bench(name):
+    path = CASES.parent.parent / "benches" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def _figures(text):
+    return {k.strip(): float(v) for k, v in (line.split("=") for line in text.splitlines())}
+
+
+def _settle_run(tmp_path, monkeypatch, log):
+    folder = _folder(tmp_path, monkeypatch, log)
+    (folder / "settle.dat").write_text((CASES / "settle_deck_own.txt").read_text())
+    for name in ("CLOAD", "VLO", "VHI"):
+        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+    return folder
+
+
+def test_settle_post_own_offset(tmp_path, monkeypatch, capsys, mc):
+    _settle_run(tmp_path, monkeypatch, (CASES / "log_ownoff.log").read_text())
+    monkeypatch.setenv("SIGNOFF_OWNOFF", "1")
+    post.run("settle", _bench("settle_post").figures)
+    got = _figures(capsys.readouterr().out)
+    assert got["own_lo_mv"] == pytest.approx(1e3 * mc.OWN_LO)
+    assert got["own_hi_mv"] == pytest.approx(1e3 * mc.OWN_HI)
+    span = mc.V_HI + mc.OWN_HI - mc.V_LO - mc.OWN_LO
+    assert got["ts_us"] == pytest.approx(1e6 * mc.TAU_DECK * math.log(span / mc.BAND), abs=0.01)
+    assert got["overshoot_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_settle_post_offset_void_without_ownoff(tmp_path, monkeypatch, capsys):
+    log = (CASES / "log_ownoff.log").read_text().replace("deck_ownoff = 1.0", "deck_ownoff = 0.0")
+    _settle_run(tmp_path, monkeypatch, log)
+    monkeypatch.delenv("SIGNOFF_OWNOFF", raising=False)
+    post.run("settle", _bench("settle_post").figures)
+    out = capsys.readouterr().out
+    assert out.startswith("settle: no figure:") and "not within 5.000 mV of inp" in out
+    assert "ts_us" not in out
+
+
+def test_settle_post_own_offset_too_far(tmp_path, monkeypatch, capsys):
+    _settle_run(tmp_path, monkeypatch, (CASES / "log_ownoff_far.log").read_text())
+    monkeypatch.setenv("SIGNOFF_OWNOFF", "1")
+    post.run("settle", _bench("settle_post").figures)
+    out = capsys.readouterr().out
+    assert out == "settle: no figure: own offset ownoff_hi is +31.000 mV, beyond +-25 mV: " \
+                  "the pin does not follow its input\n"

@@ -53,11 +53,22 @@ RING_A, RING_TAU, RING_PERIOD = 20e-3, 0.2e-6, 0.5e-6
 # (a sample point); overshoot = STEP exp(-zeta pi / sqrt(1 - zeta^2)).
 ZETA_FALL = 0.8
 TP_FALL = 1.5e-6
-WD_FALL = math.pi / TP_FALL
-WN_FALL = WD_FALL / math.sqrt(1 - ZETA_FALL**2)
 
 PARK_SHORT = 20e-3  # the parked pin stops 20 mV short of the input
 OSC_A, OSC_PERIOD = 15e-3, 1e-6  # a sustained oscillation around the input
+
+# own offset (ownoff = 1): the pin settles OWN_LO and OWN_HI off the input, first order
+OWN_LO, OWN_HI = -9e-3, 12e-3
+TAU_OWN = 0.4e-6
+
+# mid-size step V_MID_LO <-> V_MID_HI: second order on both edges, each peak a sample point
+V_MID_LO, V_MID_HI = 1.55, 1.75
+ZETA_MID_RISE, TP_MID_RISE = 0.6, 1.0e-6
+ZETA_MID_FALL, TP_MID_FALL = 0.75, 1.5e-6
+
+# the settle deck's own timing: edges at 5 and 65 us, 125 us in all, for the post script
+T_DECK_RISE, T_DECK_FALL, T_DECK_STOP, H_DECK = 5e-6, 65e-6, 125e-6, 0.25e-6
+TAU_DECK = 2e-6
 
 # ---- wake: en rises at T_EN; the pin, held at 0 V before, starts after the bias settles -
 T_EN, T_WAKE_STOP, H_WAKE = 5e-6, 90e-6, 100e-9
@@ -96,14 +107,14 @@ def settle_edge_rise(x: float, v_from: float, v_to: float) -> float:
     return v_to - s * math.exp(-x / TAU_RISE) + ring
 
 
-def second_order(x: float) -> float:
-    """Remaining fraction of a step for the underdamped second order (1 at x = 0)."""
+def second_order(x: float, z: float = ZETA_FALL, tp: float = TP_FALL) -> float:
+    """Remaining fraction of a step for the underdamped second order (1 at x = 0), damping
+    z, first peak at tp."""
     if x <= 0:
         return 1.0
-    z = ZETA_FALL
-    return math.exp(-z * WN_FALL * x) * (
-        math.cos(WD_FALL * x) + z / math.sqrt(1 - z * z) * math.sin(WD_FALL * x)
-    )
+    wd = math.pi / tp
+    wn = wd / math.sqrt(1 - z**2)
+    return math.exp(-z * wn * x) * (math.cos(wd * x) + z / math.sqrt(1 - z * z) * math.sin(wd * x))
 
 
 def v_settle_good(t: float) -> float:
@@ -141,6 +152,40 @@ def v_settle_ringing(t: float) -> float:
 
 def v_inp_settle(t: float) -> float:
     return V_HI if T_RISE <= t < T_FALL else V_LO
+
+
+def first_order_pair(t: float, lo: float, hi: float, t_rise: float, t_fall: float, tau: float) -> float:
+    """lo until t_rise, first order to hi, first order back to lo from t_fall."""
+    if t < t_rise:
+        return lo
+    start = hi - (hi - lo) * math.exp(-(min(t, t_fall) - t_rise) / tau)
+    if t < t_fall:
+        return start
+    return lo + (start - lo) * math.exp(-(t - t_fall) / tau)
+
+
+def v_settle_own(t: float) -> float:
+    return first_order_pair(t, V_LO + OWN_LO, V_HI + OWN_HI, T_RISE, T_FALL, TAU_OWN)
+
+
+def v_settle_mid(t: float) -> float:
+    step = V_MID_HI - V_MID_LO
+    if t < T_FALL:
+        return V_MID_HI - step * second_order(t - T_RISE, ZETA_MID_RISE, TP_MID_RISE)
+    start = V_MID_HI - step * second_order(T_FALL - T_RISE, ZETA_MID_RISE, TP_MID_RISE)
+    return V_MID_LO + (start - V_MID_LO) * second_order(t - T_FALL, ZETA_MID_FALL, TP_MID_FALL)
+
+
+def v_inp_mid(t: float) -> float:
+    return V_MID_HI if T_RISE <= t < T_FALL else V_MID_LO
+
+
+def v_deck_own(t: float) -> float:
+    return first_order_pair(t, V_LO + OWN_LO, V_HI + OWN_HI, T_DECK_RISE, T_DECK_FALL, TAU_DECK)
+
+
+def v_inp_deck(t: float) -> float:
+    return V_HI if T_DECK_RISE <= t < T_DECK_FALL else V_LO
 
 
 def v_wake(t: float) -> float:
@@ -204,9 +249,15 @@ def wrdata_complex(x, columns) -> str:
     return "\n".join(lines) + "\n"
 
 
-def settle_file(fn) -> str:
+def settle_file(fn, inp=v_inp_settle) -> str:
     t = grid(T_STOP, H_SETTLE)
-    return wrdata_real(t, [[v_inp_settle(x) for x in t], [fn(x) for x in t]])
+    return wrdata_real(t, [[inp(x) for x in t], [fn(x) for x in t]])
+
+
+def deck_file(t_stop, h, columns) -> str:
+    """A run at a deck's timing: columns are functions of t, in the deck's wrdata order."""
+    t = grid(t_stop, h)
+    return wrdata_real(t, [[fn(x) for x in t] for fn in columns])
 
 
 LOG_CLEAN = """
@@ -253,6 +304,36 @@ Using SPARSE 1.3 as Direct Linear Solver
 
 No. of Data Rows : 1
 voff = 1.452310e+00
+Note: Simulation executed from .control section 
+"""
+
+LOG_OWNOFF = """
+Note: Compatibility modes selected: hs a
+
+
+Circuit: * run at ss_hot, 3.0 v, 85 c
+
+deck_vlo = 3.0000000000e-01
+deck_vhi = 2.7000000000e+00
+deck_ownoff = 1.0000000000e+00
+Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+No. of Data Rows : 1
+ownoff_lo = -9.000000000e-03
+Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+No. of Data Rows : 1
+ownoff_hi = 1.200000000e-02
+Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
+
+Initial Transient Solution
+--------------------------
+
+No. of Data Rows : 25043
 Note: Simulation executed from .control section 
 """
 
@@ -335,7 +416,15 @@ def build():
     joined = [complex(1.0, 0.0)] * len(f)
     files["ac_fb_joined.txt"] = wrdata_complex(f, [joined, joined])
 
+    files["settle_own.txt"] = settle_file(v_settle_own)
+    files["settle_mid.txt"] = settle_file(v_settle_mid, v_inp_mid)
+    files["settle_deck_own.txt"] = deck_file(
+        T_DECK_STOP, H_DECK, [v_deck_own, v_inp_deck, lambda t: Q_IVDD])
+
     files["log_clean.log"] = HEADER + "\n" + LOG_CLEAN
+    files["log_ownoff.log"] = HEADER + "\n" + LOG_OWNOFF
+    files["log_ownoff_far.log"] = HEADER + "\n" + LOG_OWNOFF.replace(
+        "ownoff_hi = 1.200000000e-02", "ownoff_hi = 3.100000000e-02")
     files["log_op_fallback.log"] = HEADER + "\n" + LOG_OP_FALLBACK
     files["log_tran_abort.log"] = HEADER + "\n" + LOG_TRAN_ABORT
     files.update(wrdata_cases())
