@@ -22,12 +22,14 @@ __all__ = [
     "Settling",
     "Step",
     "Wake",
+    "Hold",
     "Loop",
     "load_wrdata",
     "settling",
     "step_pair",
     "own_offset",
     "wake_time",
+    "hold",
     "phase_margin",
     "mean_current",
     "check_log",
@@ -61,6 +63,13 @@ class Step(NamedTuple):
     @property
     def overshoot(self) -> float:
         return max(self.rise.overshoot, self.fall.overshoot)
+
+
+class Hold(NamedTuple):
+    """The pin held under load: ripple (V, peak to peak), error (V, mean of out - in)."""
+
+    ripple: float
+    error: float
 
 
 class Wake(NamedTuple):
@@ -498,12 +507,27 @@ def phase_margin(freq, v_out, v_fb, min_dc_gain: float = 10.0) -> Loop:
 # currents
 
 
+def _time_mean(t, y, t0: float, t1: float, what: str) -> float:
+    """Time average of y over [t0, t1]: trapezoid, window ends interpolated."""
+    t, y = _as_wave(t, y, what)
+    tw, yw = _window(t, y, t0, t1, what, min_inside=2)
+    return float(np.trapezoid(yw, tw) / (t1 - t0))
+
+
 def mean_current(t, i, t0: float, t1: float) -> float:
     """Time average of i over [t0, t1] (trapezoid, window ends interpolated)."""
-    what = f"mean current over [{t0:.6g}, {t1:.6g}] s"
-    t, i = _as_wave(t, i, what)
-    tw, iw = _window(t, i, t0, t1, what, min_inside=2)
-    return float(np.trapezoid(iw, tw) / (t1 - t0))
+    return _time_mean(t, i, t0, t1, f"mean current over [{t0:.6g}, {t1:.6g}] s")
+
+
+def hold(t, v_out, v_in, t0: float, t1: float) -> Hold:
+    """The pin over [t0, t1]: ripple = peak to peak of v_out, error = time average of
+    v_out - v_in (window ends interpolated)."""
+    what = f"pin hold over [{t0:.6g}, {t1:.6g}] s"
+    t, v_out = _as_wave(t, v_out, what)
+    _, v_in = _as_wave(t, v_in, what)
+    error = _time_mean(t, v_out - v_in, t0, t1, what)
+    _, out = _window(t, v_out, t0, t1, what)
+    return Hold(ripple=float(np.ptp(out)), error=error)
 
 
 # --------------------------------------------------------------------------------------

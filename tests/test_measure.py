@@ -16,6 +16,7 @@ from sapdrive.measure import (
     Settling,
     Wake,
     check_log,
+    hold,
     load_wrdata,
     mean_current,
     own_offset,
@@ -312,6 +313,37 @@ def test_own_offset_missing(cases):
     text = (cases / "log_clean.log").read_text()
     with pytest.raises(MeasureError, match=r"'ownoff_lo' is not printed"):
         own_offset(text, "ownoff_lo")
+
+
+# ---- pin under load ------------------------------------------------------------------------
+
+LOAD_NAMES = ["v(out)", "v(inp)"]
+
+
+def test_hold_held_pin(cases, mc):
+    t, d = load(cases, "load_held.txt", LOAD_NAMES)
+    r = hold(t, d["v(out)"], d["v(inp)"], mc.T_LOAD_STOP - 20e-6, mc.T_LOAD_STOP)
+    assert r.ripple == pytest.approx(2 * mc.LOAD_A, abs=1e-9)
+    assert r.error == pytest.approx(mc.LOAD_ERR, abs=1e-9)
+
+
+def test_hold_limit_cycle(cases, mc):
+    t, d = load(cases, "load_cycle.txt", LOAD_NAMES)
+    r = hold(t, d["v(out)"], d["v(inp)"], mc.T_LOAD_STOP - 20e-6, mc.T_LOAD_STOP)
+    assert r.ripple == pytest.approx(mc.CYCLE_PP, abs=1e-9)
+    assert r.error == pytest.approx(mc.CYCLE_ERR, abs=1e-9)
+
+
+def test_hold_window_outside(cases, mc):
+    t, d = load(cases, "load_held.txt", LOAD_NAMES)
+    with pytest.raises(MeasureError, match=r"outside the data"):
+        hold(t, d["v(out)"], d["v(inp)"], mc.T_LOAD_STOP - 20e-6, mc.T_LOAD_STOP + 1e-6)
+
+
+def test_hold_lengths_differ(cases, mc):
+    t, d = load(cases, "load_held.txt", LOAD_NAMES)
+    with pytest.raises(MeasureError, match=r"time points but"):
+        hold(t, d["v(out)"], d["v(inp)"][:-1], 80e-6, 100e-6)
 
 
 # ---- wake ----------------------------------------------------------------------------------

@@ -81,7 +81,7 @@ def test_param_against_the_deck(monkeypatch):
         post.param("cload", 1e-9, log)
 
 
-# ---- the settle post on synthetic runs -----------------------------------------
+# ---- the settle and load posts on synthetic runs -----------------------------------------
 
 
 def _bench(name):
@@ -133,3 +133,19 @@ def test_settle_post_own_offset_too_far(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert out == "settle: no figure: own offset ownoff_hi is +31.000 mV, beyond +-25 mV: " \
                   "the pin does not follow its input\n"
+
+
+@pytest.mark.parametrize("case, ripple, err", [("load_held.txt", 1.2, 1.5), ("load_cycle.txt", 120.0, 25.0)])
+def test_load_post(tmp_path, monkeypatch, capsys, case, ripple, err):
+    folder = _folder(tmp_path, monkeypatch, (CASES / "log_clean.log").read_text())
+    (folder / "load.dat").write_text((CASES / case).read_text())
+    post.run("load", _bench("load_post").figures)
+    got = _figures(capsys.readouterr().out)
+    assert got["ripple_mv"] == pytest.approx(ripple, abs=1e-4)
+    assert got["err_mv"] == pytest.approx(err, abs=1e-4)
+
+
+def test_load_post_no_data(tmp_path, monkeypatch, capsys):
+    _folder(tmp_path, monkeypatch, (CASES / "log_clean.log").read_text())
+    post.run("load", _bench("load_post").figures)
+    assert capsys.readouterr().out.startswith("load: no figure: ")

@@ -70,6 +70,13 @@ ZETA_MID_FALL, TP_MID_FALL = 0.75, 1.5e-6
 T_DECK_RISE, T_DECK_FALL, T_DECK_STOP, H_DECK = 5e-6, 65e-6, 125e-6, 0.25e-6
 TAU_DECK = 2e-6
 
+# ---- load: the load deck's timing; the pin read over its last 20 us --------------------
+T_LOAD_ON, T_LOAD_STOP, H_LOAD = 10e-6, 100e-6, 0.25e-6
+V_IN_LOAD = 1.65
+LOAD_ERR, LOAD_A, LOAD_PERIOD = -1.5e-3, 0.6e-3, 2e-6      # held: -1.5 mV, 1.2 mV p-p
+LOAD_DIP, LOAD_TAU = -40e-3, 2e-6                          # the kick of the load step
+CYCLE_ERR, CYCLE_PP, CYCLE_PERIOD = -25e-3, 120e-3, 1e-6   # a limit cycle: a triangle
+
 # ---- wake: en rises at T_EN; the pin, held at 0 V before, starts after the bias settles -
 T_EN, T_WAKE_STOP, H_WAKE = 5e-6, 90e-6, 100e-9
 V_EN, V_IN_WAKE = 3.3, 1.65
@@ -186,6 +193,22 @@ def v_deck_own(t: float) -> float:
 
 def v_inp_deck(t: float) -> float:
     return V_HI if T_DECK_RISE <= t < T_DECK_FALL else V_LO
+
+
+def v_load_held(t: float) -> float:
+    if t < T_LOAD_ON:
+        return V_IN_LOAD
+    x = t - T_LOAD_ON
+    return (V_IN_LOAD + LOAD_ERR + LOAD_DIP * math.exp(-x / LOAD_TAU)
+            + LOAD_A * math.sin(2 * math.pi * x / LOAD_PERIOD))
+
+
+def v_load_cycle(t: float) -> float:
+    if t < T_LOAD_ON:
+        return V_IN_LOAD
+    phase = ((t - T_LOAD_ON) / CYCLE_PERIOD) % 1.0
+    triangle = 4 * phase - 1 if phase < 0.5 else 3 - 4 * phase   # -1 .. 1, mean 0
+    return V_IN_LOAD + CYCLE_ERR + 0.5 * CYCLE_PP * triangle
 
 
 def v_wake(t: float) -> float:
@@ -420,6 +443,8 @@ def build():
     files["settle_mid.txt"] = settle_file(v_settle_mid, v_inp_mid)
     files["settle_deck_own.txt"] = deck_file(
         T_DECK_STOP, H_DECK, [v_deck_own, v_inp_deck, lambda t: Q_IVDD])
+    for name, fn in (("load_held.txt", v_load_held), ("load_cycle.txt", v_load_cycle)):
+        files[name] = deck_file(T_LOAD_STOP, H_LOAD, [fn, lambda t: V_IN_LOAD])
 
     files["log_clean.log"] = HEADER + "\n" + LOG_CLEAN
     files["log_ownoff.log"] = HEADER + "\n" + LOG_OWNOFF
