@@ -1,10 +1,6 @@
-"""sapdrive: the Python side of the sapdrive buffer macro.
+# --------------------------------------------------------------------------------------------------
+# sapdrive: the buffer's Python (measure, post, trim)
+# --------------------------------------------------------------------------------------------------
+# Submodules are not imported here: import sapdrive.measure costs only numpy.
 
-Submodules:
-    measure  figures from ngspice bench output (settling, wake, loop, currents, logs)
-    trim     the production trim search over the 5-bit offset DAC
-
-The submodules are not imported here, so ``import sapdrive.measure`` costs only numpy.
-"""
-
-__all__ = ["measure", "trim"]
+__all__ = ["measure", "post", "trim"]

@@ -1,12 +1,7 @@
-"""Measurements for the sapdrive benches.
-
-The benches are plain ngspice decks; their post scripts read the waveforms written by
-``wrdata`` and the printed values, and compute the figures here. A function that cannot
-measure raises MeasureError and gives no figure, so a broken run fails instead of passing
-with a default (design review, findings R5, R6 and R7).
-
-Units: volts, seconds, amperes, hertz, degrees.
-"""
+# --------------------------------------------------------------------------------------------------
+# measure.py: figures from ngspice bench output
+# --------------------------------------------------------------------------------------------------
+# A figure that cannot be measured raises MeasureError: no figure (R5-R7). V, s, A, Hz, deg.
 
 from __future__ import annotations
 
@@ -80,16 +75,14 @@ class Wake(NamedTuple):
 
 
 class Loop(NamedTuple):
-    """Open-loop figures: phase margin (deg), unity-gain frequency (Hz), |T| at the lowest
-    frequency."""
+    """Open loop: phase margin (deg), unity-gain frequency (Hz), |T| at the lowest f."""
 
     pm_deg: float
     f_u: float
     dc_gain: float
 
 
-# --------------------------------------------------------------------------------------
-# wrdata files
+# ---- wrdata files --------------------------------------------------------------------------------
 
 
 def _parse_float(token: str, where: str) -> float:
@@ -111,19 +104,11 @@ def _is_number(token: str) -> bool:
 
 
 def load_wrdata(path, names: Sequence[str], complex_: bool = False):
-    """Read an ngspice ``wrdata`` file.
+    """(x, {name: y}) of an ngspice wrdata file: per vector x, y (real) or x, re, im.
 
-    ngspice writes, for every saved vector, its scale (x) column and then the vector:
-    x, y for a real vector, x, re, im for a complex one. ``names`` are the vector names in
-    the order they were saved. Returns ``(x, {name: y})`` with float arrays, or complex
-    arrays when ``complex_`` is true.
-
-    Accepted beyond the plain numeric table: blank lines, lines whose first character is
-    ``#`` (a comment, e.g. the header of a generated test file), and the one header line
-    that ngspice writes with ``set wr_vecnames``, whose vector names must then match
-    ``names``. Raises MeasureError for a missing, empty or garbled file, a column count
-    that is not (2 or 3) x len(names), fewer than 2 rows, a non-finite value, or x columns
-    that differ.
+    Skips blank and '#' lines and one 'set wr_vecnames' header (names must match). Raises on
+    a missing, empty or garbled file, a wrong column count, < 2 rows, non-finite values, or
+    x columns that differ.
     """
     names = list(names)
     if not names:
@@ -192,8 +177,7 @@ def load_wrdata(path, names: Sequence[str], complex_: bool = False):
     return x, out
 
 
-# --------------------------------------------------------------------------------------
-# waveform helpers
+# ---- waveform helpers ----------------------------------------------------------------------------
 
 
 def _as_wave(t, v, what: str):
@@ -243,9 +227,7 @@ def _window(t, v, t0: float, t1: float, what: str, min_inside: int = 2):
 
 
 def _last_exit(tw, vw, centre: float, band: float):
-    """Time of the last exit from centre +- band: the last sample outside the band,
-    interpolated to where the waveform crosses the band edge on its way in. None if no
-    sample is outside."""
+    """Last exit from centre +- band, interpolated to the band edge; None if never out."""
     outside = np.flatnonzero(np.abs(vw - centre) > band)
     if outside.size == 0:
         return None
@@ -284,8 +266,7 @@ def _still(t, v, t_start, t_end, centre, band, still_frac, what, against):
         )
 
 
-# --------------------------------------------------------------------------------------
-# settle and wake
+# ---- settle and wake -----------------------------------------------------------------------------
 
 
 def settling(
@@ -300,14 +281,11 @@ def settling(
     target_tol: float = 5e-3,
     offset: float = 0.0,
 ) -> Settling:
-    """Settling of one edge in the window [t_step, t_end] (finding R6).
+    """One edge over [t_step, t_end] (finding R6); final = v(t_end).
 
-    final = v(t_end), interpolated. No figure (MeasureError) unless the window is
-    sampled, its last still_frac stays inside final +- band, final is within target_tol
-    of v_to + offset (the sample's own DC offset; 0 judges against the input), and the
-    output crosses (v_from + v_to) / 2 inside the window. ts is the last
-    exit from final +- band, from t_step; overshoot is the largest excursion beyond final
-    in the direction of the step, not less than 0.
+    No figure unless: sampled; last still_frac inside final +- band; final within target_tol
+    of v_to + offset (a sample's own offset; 0: the input); 50 % of the step crossed.
+    ts = last exit from final +- band; overshoot = excursion beyond final, >= 0.
     """
     what = f"settling {v_from:g} -> {v_to:g} V at {t_step:.6g} s"
     t, v = _as_wave(t, v, what)
@@ -397,12 +375,10 @@ def wake_time(
     min_window: float = 60e-6,
     still_frac: float = 0.2,
 ) -> Wake:
-    """Wake from en over [t_en, t_end], the pin starting low (finding R6).
+    """Wake over [t_en, t_end], the pin starting low (finding R6).
 
-    No figure (MeasureError) unless the window is at least min_window long and sampled,
-    its last still_frac stays inside v_in +- band, and the output rises through v_in / 2
-    inside it. twake is the last exit from v_in +- band, from t_en (not the first
-    crossing); overshoot is max(v - v_in, 0) over the window.
+    No figure unless: >= min_window, sampled; last still_frac inside v_in +- band; rose
+    through v_in / 2. twake = last exit from v_in +- band; overshoot = max(v - v_in, 0).
     """
     what = f"wake to {v_in:g} V from {t_en:.6g} s"
     t, v = _as_wave(t, v, what)
@@ -430,19 +406,15 @@ def wake_time(
     return Wake(twake=t_exit - t_en, overshoot=overshoot)
 
 
-# --------------------------------------------------------------------------------------
-# loop
+# ---- loop ----------------------------------------------------------------------------------------
 
 
 def phase_margin(freq, v_out, v_fb, min_dc_gain: float = 10.0) -> Loop:
-    """Phase margin from the loop bench's AC run (findings R5, R7).
+    """Phase margin of T = -v_out / v_fb (findings R5, R7).
 
-    The AC source drives fb; out is the open loop's response, so the loop gain is
-    T = -v_out / v_fb. Raises if |T| at the lowest frequency is below min_dc_gain (fb
-    joined to out gives |T| = 1), if Re(T) there is not positive (wrong polarity), or if
-    |T| never falls through 1. f_u is the first fall through 1, interpolated in
-    log f / log |T|; pm = 180 + phase(T(f_u)) in degrees, the phase unwrapped from the
-    lowest frequency.
+    Raises if |T| at the lowest frequency < min_dc_gain (fb joined to out: 1), Re(T) there
+    <= 0 (polarity), or |T| never falls through 1. f_u: first fall through 1, log-log
+    interpolated; pm = 180 + phase(T(f_u)), unwrapped from the lowest frequency.
     """
     what = "phase margin"
     f = np.asarray(freq)
@@ -503,8 +475,7 @@ def phase_margin(freq, v_out, v_fb, min_dc_gain: float = 10.0) -> Loop:
     return Loop(pm_deg=pm, f_u=float(math.exp(lf_u)), dc_gain=dc_gain)
 
 
-# --------------------------------------------------------------------------------------
-# currents
+# ---- currents ------------------------------------------------------------------------------------
 
 
 def _time_mean(t, y, t0: float, t1: float, what: str) -> float:
@@ -530,8 +501,7 @@ def hold(t, v_out, v_in, t0: float, t1: float) -> Hold:
     return Hold(ripple=float(np.ptp(out)), error=error)
 
 
-# --------------------------------------------------------------------------------------
-# logs and printed values
+# ---- logs and printed values ---------------------------------------------------------------------
 
 _LOG_RULES = (
     (re.compile(r"transient op", re.IGNORECASE),
@@ -543,10 +513,8 @@ _LOG_RULES = (
 
 
 def check_log(text: str) -> None:
-    """Raise MeasureError if an ngspice log shows a void or failed run: the transient-op
-    fallback note (finding R7), a line starting with "Error", "Timestep too small" or
-    "simulation(s) aborted". An empty log also raises (nothing ran). Returns None when
-    clean. Pass the log with ngspice's stderr, where the fallback notes go."""
+    """Raise unless an ngspice log (stderr included) is clean: no transient-op fallback
+    (R7), "Error" line, "Timestep too small" or "simulation(s) aborted"; not empty."""
     if not isinstance(text, str):
         raise MeasureError(f"check_log: expected the log text, got {type(text).__name__}")
     if not text.strip():
@@ -565,9 +533,8 @@ def check_log(text: str) -> None:
 
 
 def read_value(text: str, name: str) -> float:
-    """The last value printed as ``name = number`` (as ngspice's print and .meas write
-    it, any spacing, anything after the number ignored). Raises MeasureError if it is
-    missing, printed as failed, or not one finite number."""
+    """The last value printed as 'name = number' (print, .meas); raises if missing,
+    failed, or not one finite number."""
     if not isinstance(text, str):
         raise MeasureError(f"read_value: expected the log text, got {type(text).__name__}")
     if not name or not name.strip():
@@ -594,8 +561,7 @@ def read_value(text: str, name: str) -> float:
     return value
 
 
-# --------------------------------------------------------------------------------------
-# quiescent validity
+# ---- quiescent validity --------------------------------------------------------------------------
 
 
 def quiescent_ok(
@@ -608,10 +574,8 @@ def quiescent_ok(
     still_pp: float = 1e-3,
     rail_gap: float = 0.3,
 ) -> None:
-    """Raise MeasureError unless a quiescent reading is valid (finding R6): the pin
-    tracks the input (|mean(v_out) - v_in| <= track_tol; v_in a number or samples, then
-    its mean), is still (peak-to-peak of v_out < still_pp), and gp and gn stay inside
-    [rail_gap, vdd - rail_gap] at every sample (vss = 0). Returns None when valid."""
+    """Raise unless a quiescent reading is valid (finding R6): |mean(v_out) - v_in| <=
+    track_tol, peak to peak of v_out < still_pp, gp and gn inside [rail_gap, vdd - rail_gap]."""
     what = "quiescent"
     arrays = {}
     for label, arr in (("v(out)", v_out), ("v(gp)", v_gp), ("v(gn)", v_gn)):

@@ -1,12 +1,6 @@
-"""The common frame of the benches' post scripts.
-
-signoff runs a post script after each run of a deck, from the project's root, with the run's folder
-in $SIGNOFF_DIR; the deck's output is run.log there. run() checks that log (ngspice errors, the
-transient-op fallback) and calls the bench's own figures(folder, log), which prints "name = number"
-lines. A MeasureError means that the circuit did not do what the bench measures: the post prints why
-and no figure, so the row gets no value and fails. Anything else (no $SIGNOFF_DIR, an unreadable
-log, a bug) is a crash and exits non-zero.
-"""
+# --------------------------------------------------------------------------------------------------
+# post.py: the frame every bench post script shares
+# --------------------------------------------------------------------------------------------------
 import math
 import os
 import re
@@ -14,8 +8,9 @@ from pathlib import Path
 
 from .measure import MeasureError, check_log, read_value
 
-_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15}
+# ---- deck parameters -----------------------------------------------------------------------------
+_SCALE = {"t": 1e12,  "g": 1e9,   "meg": 1e6,  "k": 1e3,   "m": 1e-3,
+          "u": 1e-6,  "n": 1e-9,  "p": 1e-12,  "f": 1e-15}
 _NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
 
 
@@ -42,7 +37,10 @@ def param(name, default, log=None):
     return value
 
 
+# ---- the frame -----------------------------------------------------------------------------------
 def run(bench, figures):
+    """Check run.log in $SIGNOFF_DIR, then figures(folder, log); a MeasureError prints why and
+    no figure, anything else is a crash."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     log = (folder / "run.log").read_text(errors="replace")
     try:

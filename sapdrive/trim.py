@@ -1,15 +1,8 @@
-"""The production trim search.
-
-The trim is a binary code (5 bits: 0..31) into a steered current DAC whose offset step is
-about 1 mV. Whether a higher code raises or lowers the offset is not known in advance: the
-search reads both end codes to find it, then binary-searches the monotone offset curve for
-its sign change and keeps the code of the smaller |offset| of the two codes around it.
-With 2 end reads and bits - 1 halvings it takes at most bits + 1 reads, never the same
-code twice.
-
-A reading that is missing or garbled stops the search with TrimError naming the code; a
-search never guesses a code.
-"""
+# --------------------------------------------------------------------------------------------------
+# trim.py: the production trim search over the 5-bit DAC
+# --------------------------------------------------------------------------------------------------
+# Both end codes for the polarity, then halving: at most bits + 1 reads, never a code twice.
+# A missing or garbled reading raises TrimError naming the code; no code is guessed.
 
 from __future__ import annotations
 
@@ -27,30 +20,21 @@ class TrimError(ValueError):
 
 @dataclass(frozen=True)
 class Trim:
-    """Result of a trim search.
+    """Result of a trim search."""
 
-    code      the chosen code
-    offset    the reading at that code (V)
-    polarity  +1 if a higher code raises the offset, -1 if it lowers it
-    readings  every reading taken, {code: offset in V}
-    """
-
-    code: int
-    offset: float
-    polarity: int
-    readings: Dict[int, float] = field(default_factory=dict)
+    code:      int                                                  # the chosen code
+    offset:    float                                                # its reading, V
+    polarity:  int                                                  # +1: a higher code raises it
+    readings:  Dict[int, float] = field(default_factory=dict)       # every reading, {code: V}
 
 
+# ---- readings ------------------------------------------------------------------------------------
 _NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
 
 def parse_reading(value) -> float:
-    """One offset reading as a finite float.
-
-    Accepts an int or float (numpy scalars too) or a string holding exactly one decimal
-    number with optional surrounding whitespace, as read from a log. Raises TrimError for
-    None, an empty string, NaN or infinity, a bool, or anything else ("garbled").
-    """
+    """One reading as a finite float: a number, or a string of exactly one decimal number.
+    Raises TrimError for None, "", NaN, infinity, a bool or anything else ("garbled")."""
     if value is None:
         raise TrimError("missing reading (None)")
     if isinstance(value, bool):
@@ -79,19 +63,15 @@ def parse_reading(value) -> float:
     return number
 
 
+# ---- search --------------------------------------------------------------------------------------
 def _sign(x: float) -> int:
     return (x > 0) - (x < 0)
 
 
 def search(read: Callable[[int], object], bits: int = 5) -> Trim:
-    """Find the trim code of the smallest |offset|.
-
-    read(code) gives the offset reading (V) at a code, as a number or a string; it goes
-    through parse_reading. A reading that raises ValueError (e.g. MeasureError from the
-    log check), is missing or is garbled raises TrimError naming the code. Raises
-    TrimError too if both end codes read the same sign (the offset is outside the trim
-    range) or both read zero (the DAC does nothing).
-    """
+    """The code of the smallest |offset|; read(code) gives the reading (V). Raises TrimError
+    naming the code for a failed, missing or garbled reading, and for end codes of one sign
+    (outside the range) or both zero (the DAC does nothing)."""
     if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
         raise TrimError(f"bits must be a positive integer, got {bits!r}")
     readings: Dict[int, float] = {}
