@@ -1,5 +1,6 @@
-"""Shared set-up of the sapdrive unit tests: the repository root on sys.path (so that
-`pytest tests` works from anywhere), the case directory and the case generator."""
+# --------------------------------------------------------------------------------------------------
+# conftest.py: shared set-up: root on sys.path, cases, generator
+# --------------------------------------------------------------------------------------------------
 
 import importlib.util
 import sys

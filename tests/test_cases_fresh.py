@@ -1,5 +1,6 @@
-"""The committed cases in tests/cases/ are exactly what tests/cases/make_cases.py writes,
-and each says so in its first line."""
+# --------------------------------------------------------------------------------------------------
+# test_cases_fresh.py: tests/cases/ is what make_cases.py writes
+# --------------------------------------------------------------------------------------------------
 
 import subprocess
 import sys

@@ -1,9 +1,8 @@
-"""Unit tests of sapdrive.measure on the synthetic cases in tests/cases/ (findings R5-R7).
-
-Every case that must give no figure is tested with pytest.raises and a match on the
-message. Expected figures come from closed forms, or from the continuous waveform of the
-generator (dense evaluation refined by bisection), never from the function under test.
-"""
+# --------------------------------------------------------------------------------------------------
+# test_measure.py: unit tests of sapdrive.measure on synthetic cases
+# --------------------------------------------------------------------------------------------------
+# A no-figure case: pytest.raises with the message. Expected figures: closed forms, or the
+# generator's continuous waveform, never the function under test.
 
 import math
 
@@ -33,7 +32,7 @@ WRDATA_NAMES = ["v(inp)", "v(out)", "i(vdd)"]
 Q_NAMES = ["v(out)", "v(gp)", "v(gn)", "i(vdd)"]
 
 
-# ---- continuous truth ----------------------------------------------------------------
+# ---- continuous truth ----------------------------------------------------------------------------
 
 
 def bisect(fn, a, b, tol=1e-16):
@@ -71,7 +70,7 @@ def load(cases, name, names=SETTLE_NAMES, **kw):
     return load_wrdata(cases / name, names, **kw)
 
 
-# ---- load_wrdata -------------------------------------------------------------------------
+# ---- load_wrdata ---------------------------------------------------------------------------------
 
 
 def test_wrdata_good(cases):
@@ -164,7 +163,7 @@ def test_wrdata_complex_read_as_real(cases):
         load(cases, "ac_loop.txt", ["v(out)", "v(fb)"])
 
 
-# ---- settling ------------------------------------------------------------------------------
+# ---- settling ------------------------------------------------------------------------------------
 
 
 def test_settle_good_rising(cases, mc):
@@ -241,7 +240,7 @@ def test_settle_zero_step(cases, mc):
         settling(t, d["v(out)"], mc.T_RISE, mc.T_FALL, mc.V_HI, mc.V_HI)
 
 
-# ---- own offset and both edges ------------------------------------------------------------
+# ---- own offset and both edges -------------------------------------------------------------------
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -315,7 +314,7 @@ def test_own_offset_missing(cases):
         own_offset(text, "ownoff_lo")
 
 
-# ---- pin under load ------------------------------------------------------------------------
+# ---- pin under load ------------------------------------------------------------------------------
 
 LOAD_NAMES = ["v(out)", "v(inp)"]
 
@@ -346,7 +345,7 @@ def test_hold_lengths_differ(cases, mc):
         hold(t, d["v(out)"], d["v(inp)"][:-1], 80e-6, 100e-6)
 
 
-# ---- wake ----------------------------------------------------------------------------------
+# ---- wake ----------------------------------------------------------------------------------------
 
 WAKE_END = 85e-6
 
@@ -397,7 +396,7 @@ def test_wake_flat_pin(cases, mc):
         wake_time(t, flat, mc.T_EN, WAKE_END, mc.V_IN_WAKE)
 
 
-# ---- loop ----------------------------------------------------------------------------------
+# ---- loop ----------------------------------------------------------------------------------------
 
 
 def test_phase_margin_two_poles(cases, mc):
@@ -436,7 +435,7 @@ def test_phase_margin_needs_complex(cases):
         phase_margin(f, np.abs(d["v(out)"]), np.abs(d["v(fb)"]))
 
 
-# ---- currents and quiescent validity ------------------------------------------------------
+# ---- currents and quiescent validity -------------------------------------------------------------
 
 
 def test_mean_current_linear(cases):
@@ -492,7 +491,7 @@ def test_quiescent_not_still(cases, mc):
         quiescent_ok(wobble, mc.Q_VIN, d["v(gp)"], d["v(gn)"], mc.Q_VDD)
 
 
-# ---- logs and printed values -------------------------------------------------------------
+# ---- logs and printed values ---------------------------------------------------------------------
 
 
 def reading(text, name):

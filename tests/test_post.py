@@ -1,14 +1,14 @@
-"""The common frame of the post scripts (sapdrive.post): a MeasureError gives no figure, a void log too."""
+# --------------------------------------------------------------------------------------------------
+# test_post.py: unit tests of the post frame and bench posts
+# --------------------------------------------------------------------------------------------------
 import importlib.util
 import math
-from pathlib import Path
 
 import pytest
 
+from conftest import CASES, ROOT
 from sapdrive import post
 from sapdrive.measure import MeasureError
-
-CASES = Path(__file__).resolve().parent / "cases"
 
 
 def _folder(tmp_path, monkeypatch, log):
@@ -48,7 +48,7 @@ def test_missing_log_is_a_crash(tmp_path, monkeypatch):
         post.run("demo", lambda folder, log: None)
 
 
-# ---- deck parameters ---------------------------------------------------------------------
+# ---- deck parameters -----------------------------------------------------------------------------
 
 
 @pytest.mark.parametrize("text, value", [("150p", 150e-12), ("1n", 1e-9), ("-20u", -20e-6),
@@ -81,11 +81,11 @@ def test_param_against_the_deck(monkeypatch):
         post.param("cload", 1e-9, log)
 
 
-# ---- the settle and load posts on synthetic runs -----------------------------------------
+# ---- the settle and load posts on synthetic runs -------------------------------------------------
 
 
 def _bench(name):
-    path = CASES.parent.parent / "benches" / f"{name}.py"
+    path = ROOT / "benches" / f"{name}.py"
     spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)

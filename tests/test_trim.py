@@ -1,10 +1,7 @@
-"""Unit tests of the production trim search (sapdrive.trim).
-
-Synthetic offset curves of a 5-bit DAC with a step near 1 mV: a known best code, a DAC of
-reversed polarity, an offset outside the trim range, and missing or garbled readings,
-which must fail with a TrimError naming the code. Every search is counted: at most
-bits + 3 reads, and no code read twice.
-"""
+# --------------------------------------------------------------------------------------------------
+# test_trim.py: unit tests of the production trim search
+# --------------------------------------------------------------------------------------------------
+# Synthetic 5-bit DAC curves, step near 1 mV; every search at most bits + 3 reads, no code twice.
 
 import numpy as np
 import pytest
@@ -45,7 +42,7 @@ def check_counts(reader, result, bits=5):
     assert 0 in result.readings and (1 << bits) - 1 in result.readings
 
 
-# ---- parse_reading --------------------------------------------------------------------------
+# ---- parse_reading -------------------------------------------------------------------------------
 
 
 @pytest.mark.parametrize(
@@ -90,7 +87,7 @@ def test_parse_reading_bad(raw, message):
         parse_reading(raw)
 
 
-# ---- search ---------------------------------------------------------------------------------
+# ---- search --------------------------------------------------------------------------------------
 
 
 def test_search_known_code():
