@@ -1,29 +1,34 @@
-* headroom: block run for finding R2 (no row). The core with fb held at the far rail from inp (a full
-* error, the pairs fully steered) and the pin held at inp by a source. An extra current, swept from 0
-* to 20 uA, is added to both tails (the boost: 10-20 x the 1 uA rest tail). At each point the post
-* script (headroom_post.py) takes min(VDS - Vdsat) over the boosted path: the pairs, their loads and
-* the load copies, the summing diodes, the selector copies and the boost mirrors. Run at ss_cold and
-* ss_hot (3.0 V), with inp at 0.3, 1.65 and 2.7 V ({vin}) and the step up or down ({dir} = 1 or -1).
+* --------------------------------------------------------------------------------------------------
+* headroom.sp: block run (R2): boosted-path saturation margins
+* --------------------------------------------------------------------------------------------------
 .include ../cells/sapdrive_core.spice
 .include ../cells/sapdrive_trim.spice
-.param vdd=3.3 vin=2.7 dir=1
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vbias vb 0 {vdd}
-Bib vb ibias I=1u*(1-exp(-max(v(vb)-v(ibias),0)/0.05))
-Ven en 0 {vdd}
-Vt4 t4 0 {vdd}
-Vt3 t3 0 0
-Vt2 t2 0 0
-Vt1 t1 0 0
-Vt0 t0 0 0
-Vin inp 0 {vin}
-Vfb fb 0 {dir > 0 ? 0.3 : 2.7}
-Vout out 0 {vin}
-Xcore vdd vss ibias inp fb out en vbt trima trimb sapdrive_core
-Xtrim vdd vss vbt t4 t3 t2 t1 t0 trima trimb sapdrive_trim
-Ibn xcore.ibn 0 0
-Ibp 0 xcore.ibp 0
+.param vdd=3.3  vin=2.7  dir=1
+
+* ---- supply, bias, enable, trim code 16 ----------------------------------------------------------
+Vdd    vdd   0      {vdd}
+Vss    vss   0      0
+Vbias  vb    0      {vdd}                                         $ bench bias: own source, excluded
+Bib    vb    ibias  I=1u*(1-exp(-max(v(vb)-v(ibias),0)/0.05))     $ 1 uA, compliance to vdd
+Ven    en    0      {vdd}
+Vt4    t4    0      {vdd}
+Vt3    t3    0      0
+Vt2    t2    0      0
+Vt1    t1    0      0
+Vt0    t0    0      0
+
+* ---- full error: fb at the far rail from inp; pin held at inp ------------------------------------
+Vin    inp   0      {vin}
+Vfb    fb    0      {dir > 0 ? 0.3 : 2.7}                         $ dir = 1 up, -1 down
+Vout   out   0      {vin}
+Xcore  vdd vss ibias inp fb out en vbt trima trimb  sapdrive_core
+Xtrim  vdd vss vbt t4 t3 t2 t1 t0 trima trimb       sapdrive_trim
+
+* ---- extra tail current (the boost), swept 0-20 uA below -----------------------------------------
+Ibn    xcore.ibn  0          0
+Ibp    0          xcore.ibp  0
+
+* ---- five points: VDS, Vdsat, Id of the boosted path ---------------------------------------------
 .control
 let k = 0
 while k < 5

@@ -1,21 +1,6 @@
-#!/usr/bin/env python3
-"""Post script of the loop bench: the phase margin of sapdrive's open loop.
-
-Runs after benches/loop.sp in the project's root; the deck's run folder is $SIGNOFF_DIR, where
-the deck wrote loop.dat (wrdata of the AC run: v(out), v(fb), complex) and signoff kept the deck's
-output, ngspice's stderr included, as run.log.
-
-Prints pm_deg (degrees), fu_hz (the unity-gain frequency) and dc_gain_db (|T| at the lowest
-frequency), once each, only when the run is valid (design review, findings R5 and R7):
-- the log is clean: no transient-op fallback, no error (measure.check_log);
-- the operating point that the deck printed is right: |v(out) - v(fb)| < 1 mV (the break is
-  closed at DC), |v(out) - v(inp)| < 20 mV (the loop holds the pin at the input), and gp and gn
-  at least 0.2 V off both rails (the rest loop is alive, no gate is railed);
-- measure.phase_margin finds an open loop with a unity crossing.
-Otherwise it prints why, and no figure, so that the row gets no value and fails (sapdrive.post,
-the frame that every post script shares; it exits non-zero only on a crash, such as no
-$SIGNOFF_DIR or no run.log).
-"""
+# --------------------------------------------------------------------------------------------------
+# loop_post.py: phase margin of the opened loop
+# --------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -31,12 +16,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sapdrive import post  # noqa: E402
 from sapdrive.measure import MeasureError, load_wrdata, phase_margin, read_value  # noqa: E402
 
-OUT_FB_MAX = 1e-3  # V: the 1 GH inductor is a short at DC
-OUT_INP_MAX = 20e-3  # V: the pin follows the input at the operating point
-RAIL_GAP = 0.2  # V: gp and gn off both rails
-VDD_TOL = 1e-3  # V: the deck's supply against the corner's
+# ---- operating-point bounds (findings R5, R7) ----------------------------------------------------
+OUT_FB_MAX   = 1e-3     # V, the 1 GH break is a short at DC
+OUT_INP_MAX  = 20e-3    # V, the pin follows the input
+RAIL_GAP     = 0.2      # V, gp and gn off both rails
+VDD_TOL      = 1e-3     # V, the deck's supply against the corner's
 
 
+# ---- checks and figures --------------------------------------------------------------------------
 def operating_point(log: str) -> dict:
     """The deck's printed operating point, checked; raises MeasureError if it is not right."""
     names = ("op_out_fb", "op_out_inp", "op_gp", "op_gn", "op_vdd")

@@ -1,40 +1,44 @@
-* poles: block run for findings R1 and R3 (no row). The core with its loop opened as in the loop
-* bench (1 GH out -> fb, 1 GF from fb to an AC-quiet source at {vout}), the pin held at AC ground by
-* 1 F (its DC point is still the closed loop's rest point). Two kinds of AC run:
-*  - G_m: 1 V AC at inp; the pin current through Vm is the loop transconductance at rest;
-*  - node impedance: 1 A AC into each gain or current node in turn (gp, gn, na, nb, pb, xa, xb);
-*    |Z| at low frequency is the node resistance R, the -3 dB corner gives C = 1/(2 pi f R).
-* The post script (poles_post.py) prints R, C and the pole of each node, and G_m with f_u at 150 pF and
-* 1 nF, and each node's pole as a multiple of f_u at 150 pF.
+* --------------------------------------------------------------------------------------------------
+* poles.sp: block run (R1, R3): G_m, node R, C, poles
+* --------------------------------------------------------------------------------------------------
 .include ../cells/sapdrive_core.spice
 .include ../cells/sapdrive_trim.spice
-.param vdd=3.3 vout=1.65
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vbias vb 0 {vdd}
-Bib vb ibias I=1u*(1-exp(-max(v(vb)-v(ibias),0)/0.05))
-Ven en 0 {vdd}
-Vt4 t4 0 {vdd}
-Vt3 t3 0 0
-Vt2 t2 0 0
-Vt1 t1 0 0
-Vt0 t0 0 0
-Vin inp 0 DC {vout} AC 1
-Xcore vdd vss ibias inp fb out en vbt trima trimb sapdrive_core
-Xtrim vdd vss vbt t4 t3 t2 t1 t0 trima trimb sapdrive_trim
-Lb out fb 1G
-Cb fb fbs 1G
-Vfb fbs 0 DC {vout}
-Vm out outc 0
-Cbig outc 0 1
-* current injection: 0 A unless one is switched on by alter
-Igp 0 xcore.gp DC 0 AC 0
-Ign 0 xcore.gn DC 0 AC 0
-Ina 0 trima DC 0 AC 0
-Inb 0 trimb DC 0 AC 0
-Ipb 0 xcore.pb DC 0 AC 0
-Ixa 0 xcore.xin.xa DC 0 AC 0
-Ixb 0 xcore.xin.xb DC 0 AC 0
+.param vdd=3.3  vout=1.65
+
+* ---- supply, bias, enable, trim code 16 ----------------------------------------------------------
+Vdd    vdd   0      {vdd}
+Vss    vss   0      0
+Vbias  vb    0      {vdd}                                         $ bench bias: own source, excluded
+Bib    vb    ibias  I=1u*(1-exp(-max(v(vb)-v(ibias),0)/0.05))     $ 1 uA, compliance to vdd
+Ven    en    0      {vdd}
+Vt4    t4    0      {vdd}
+Vt3    t3    0      0
+Vt2    t2    0      0
+Vt1    t1    0      0
+Vt0    t0    0      0
+
+* ---- core and DAC, loop opened as in the loop bench ----------------------------------------------
+Vin    inp   0      DC {vout} AC 1                                $ 1 V AC for G_m
+Xcore  vdd vss ibias inp fb out en vbt trima trimb  sapdrive_core
+Xtrim  vdd vss vbt t4 t3 t2 t1 t0 trima trimb       sapdrive_trim
+Lb     out   fb     1G
+Cb     fb    fbs    1G
+Vfb    fbs   0      DC {vout}
+
+* ---- pin at AC ground; Vm reads the pin current --------------------------------------------------
+Vm     out   outc   0
+Cbig   outc  0      1
+
+* ---- 1 A AC into one node at a time, by alter ----------------------------------------------------
+Igp    0     xcore.gp      DC 0 AC 0
+Ign    0     xcore.gn      DC 0 AC 0
+Ina    0     trima         DC 0 AC 0
+Inb    0     trimb         DC 0 AC 0
+Ipb    0     xcore.pb      DC 0 AC 0
+Ixa    0     xcore.xin.xa  DC 0 AC 0
+Ixb    0     xcore.xin.xb  DC 0 AC 0
+
+* ---- G_m, then each node's impedance -------------------------------------------------------------
 .control
 op
 print v(out)-v(inp) v(out)-v(fb) v(xcore.gp) v(xcore.gn)

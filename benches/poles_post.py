@@ -1,8 +1,6 @@
-"""Post script of the poles block run (findings R1, R3): R, C and pole of each node, and G_m.
-
-Reads poles_gm (i(Vm) with 1 V AC at inp) and poles_NODE (the node voltages with 1 A AC into NODE)
-that the deck wrote in $SIGNOFF_DIR.
-"""
+# --------------------------------------------------------------------------------------------------
+# poles_post.py: node R, C, poles and G_m (R1, R3)
+# --------------------------------------------------------------------------------------------------
 import math
 import sys
 from pathlib import Path
@@ -12,11 +10,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sapdrive import measure, post  # noqa: E402
 
-NODES = ("gp", "gn", "na", "nb", "pb", "xa", "xb")
-IDLE_OHMS = 10e6   # a node above this at low frequency carries no current
-PROBES = ["v(xcore.gp)", "v(xcore.gn)", "v(trima)", "v(trimb)", "v(xcore.pb)", "v(xcore.xin.xa)", "v(xcore.xin.xb)"]
+# ---- as in poles.sp ------------------------------------------------------------------------------
+NODES      = ("gp", "gn", "na", "nb", "pb", "xa", "xb")
+PROBES     = ["v(xcore.gp)", "v(xcore.gn)", "v(trima)", "v(trimb)", "v(xcore.pb)",
+              "v(xcore.xin.xa)", "v(xcore.xin.xb)"]
+IDLE_OHMS  = 10e6       # Ohm, above this at low frequency a node carries no current
 
 
+# ---- figures -------------------------------------------------------------------------------------
 def corner(f, z):
     """Low-frequency |Z| and the first frequency where |Z| falls below it by 3 dB."""
     r = abs(z[0])
@@ -42,7 +43,7 @@ def figures(folder, log):
     for node, probe in zip(NODES, PROBES):
         f, w = measure.load_wrdata(folder / f"poles_{node}", PROBES, complex_=True)
         if abs(w[probe][0]) > IDLE_OHMS:
-            # a node of the pair that is off at this output level carries no current: out of the loop
+            # idle: the pair that is off at this level
             print(f"# {node}: idle, |Z| {abs(w[probe][0]) / 1e6:.0f} MOhm at {f[0]:g} Hz")
             continue
         r, fc = corner(f, w[probe])
@@ -51,7 +52,7 @@ def figures(folder, log):
         print(f"fp_{node}_mhz = {fc / 1e6:.3f}")
         print(f"ratio_{node} = {fc / fu150:.2f}")
         phase += math.degrees(math.atan(fu150 / fc))
-    # every node in one sum: the A and B paths run in parallel, so this overstates the lag
+    # every node in one sum: overstates the lag (the A and B paths run in parallel)
     print(f"phase_sum_deg = {phase:.1f}")
 
 

@@ -1,23 +1,26 @@
-"""Post script of the powerdown bench: supply plus bias current with en low, the worst pin level.
-
-Reads powerdown.dat (time, i(Vdd), i(Vbias), i(Vpin)) and run.log in $SIGNOFF_DIR. No ipd_na if
-the pin's source sees more than PIN_LEAK (the pin is not high-impedance).
-"""
+# --------------------------------------------------------------------------------------------------
+# powerdown_post.py: supply plus bias current with en low
+# --------------------------------------------------------------------------------------------------
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sapdrive import measure, post  # noqa: E402
 
-LEVELS = ((0.3, 10e-6, 20e-6), (1.65, 30e-6, 40e-6), (2.7, 50e-6, 60e-6))   # as in powerdown.sp
-PIN_LEAK = 20e-9   # the largest pin current of a high-impedance pin
+# ---- as in powerdown.sp: (pin V, read from s, to s) ----------------------------------------------
+LEVELS = ((0.3,   10e-6,  20e-6),
+          (1.65,  30e-6,  40e-6),
+          (2.7,   50e-6,  60e-6))
+PIN_LEAK = 20e-9   # A, largest current of a high-impedance pin (review case 3)
 
 
+# ---- figures -------------------------------------------------------------------------------------
 def figures(folder, log):
     t, w = measure.load_wrdata(folder / "powerdown.dat", ["i(vdd)", "i(vbias)", "i(vpin)"])
     worst, worst_pin = 0.0, 0.0
     for vpin, t0, t1 in LEVELS:
-        supply = -(measure.mean_current(t, w["i(vdd)"], t0, t1) + measure.mean_current(t, w["i(vbias)"], t0, t1))
+        supply = -(measure.mean_current(t, w["i(vdd)"], t0, t1)
+                   + measure.mean_current(t, w["i(vbias)"], t0, t1))
         pin = measure.mean_current(t, w["i(vpin)"], t0, t1)
         name = str(vpin).replace(".", "p")
         print(f"ipd_{name}_na = {abs(supply) * 1e9:.4f}")

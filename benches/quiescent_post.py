@@ -1,8 +1,6 @@
-"""Post script of the quiescent bench: mean supply current at rest, the worst of three inputs.
-
-Reads quiescent.dat (time, v(out), v(inp), i(Vdd), v(gp), v(gn)) and run.log in $SIGNOFF_DIR.
-Each level's reading is void unless sapdrive.measure.quiescent_ok passes on it (finding R6).
-"""
+# --------------------------------------------------------------------------------------------------
+# quiescent_post.py: mean supply current at rest, worst of three inputs
+# --------------------------------------------------------------------------------------------------
 import os
 import sys
 from pathlib import Path
@@ -10,20 +8,23 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sapdrive import measure, post  # noqa: E402
 
-# (input, start and end of the reading window): the last 20 us of each 60 us level in quiescent.sp
-LEVELS = ((0.3, 40e-6, 60e-6), (1.65, 100e-6, 120e-6), (2.7, 160e-6, 180e-6))
+# ---- as in quiescent.sp: (input V, read from s, to s) --------------------------------------------
+LEVELS = ((0.3,   40e-6,   60e-6),
+          (1.65,  100e-6,  120e-6),
+          (2.7,   160e-6,  180e-6))
+NAMES  = ["v(out)", "v(inp)", "i(vdd)", "v(xdut.xcore.gp)", "v(xdut.xcore.gn)"]
 
 
+# ---- figures -------------------------------------------------------------------------------------
 def figures(folder, log):
     vdd = float(os.environ["SIGNOFF_VDD"])
-    names = ["v(out)", "v(inp)", "i(vdd)", "v(xdut.xcore.gp)", "v(xdut.xcore.gn)"]
-    t, w = measure.load_wrdata(folder / "quiescent.dat", names)
+    t, w = measure.load_wrdata(folder / "quiescent.dat", NAMES)
     worst = 0.0
     for vin, t0, t1 in LEVELS:
         inside = (t >= t0) & (t <= t1)
         measure.quiescent_ok(w["v(out)"][inside], vin, w["v(xdut.xcore.gp)"][inside],
-                             w["v(xdut.xcore.gn)"][inside], vdd)
-        iq = -measure.mean_current(t, w["i(vdd)"], t0, t1)   # the source's current is negative
+                             w["v(xdut.xcore.gn)"][inside], vdd)                 # finding R6
+        iq = -measure.mean_current(t, w["i(vdd)"], t0, t1)                      # source: negative
         if not iq > 0:
             raise measure.MeasureError(f"the supply current at {vin} V is {iq:g} A, not positive")
         print(f"iq_{str(vin).replace('.', 'p')}_ua = {iq * 1e6:.4f}")

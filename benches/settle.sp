@@ -21,7 +21,7 @@ Vt2    t2    0      0
 Vt1    t1    0      0
 Vt0    t0    0      0
 
-* ---- input: vlo -> vhi at 5 us, back at 5 us + tw; 20 ns edges, 1 kOhm --------------------------
+* ---- input: vlo -> vhi at 5 us, back at 5 us + tw; 20 ns edges, 1 kOhm ---------------------------
 Vsrc   srcp  0      PWL(0 {vlo} 5u {vlo} {5u+20n} {vhi} {5u+tw} {vhi}
 +                   {5u+tw+20n} {vlo} {5u+2*tw} {vlo})
 Vstep  src   srcp   0                                             $ vhi - vlo in the own-offset op
@@ -36,7 +36,7 @@ print deck_vlo
 print deck_vhi
 print deck_ownoff
 save v(out) v(inp) i(Vdd)
-* ---- ownoff = 1: the sample's own DC offset at vlo and vhi --------------------------------------
+* ---- ownoff = 1: the sample's own DC offset at vlo and vhi ---------------------------------------
 if deck_ownoff > 0.5
   op
   let ownoff_lo = v(out) - v(inp)

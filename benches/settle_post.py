@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sapdrive import measure, post  # noqa: E402
 
-# ---- as in settle.sp ------------------------------------------------------------------------------
+# ---- as in settle.sp -----------------------------------------------------------------------------
 T_EDGE    = 5e-6      # s, first edge
 T_WINDOW  = 60e-6     # s, tw: one edge's window
 CLOAD     = 1e-9      # F, default cload
@@ -16,7 +16,7 @@ V_HI      = 2.7       # V, default vhi
 OWN_MAX   = 25e-3     # V, largest own offset of a sample (ownoff = 1)
 
 
-# ---- figures --------------------------------------------------------------------------------------
+# ---- figures -------------------------------------------------------------------------------------
 def own_offsets(log):
     """(at vlo, at vhi): 0 unless the deck ran with ownoff = 1."""
     ownoff = post.param("ownoff", 0, log)

@@ -1,28 +1,8 @@
-"""trim: the production offset trim on one mismatch sample, and its residual.
-
-A command bench (signoff runs it once per corner and mismatch sample, from the project's
-root). One ngspice process takes every reading, so that the sample's mismatch draw is the
-same in all of them: DC operating points of the macro in unity feedback, no load
-capacitor (design review, finding R7), 1 uA of bench bias into ibias, en high. A reading
-is the offset v(out) - v(inp) at one trim code:
-  - all 32 codes at 27 C, inp 1.65 V: the production search picks the code from these;
-  - all 32 codes at -40 C and at 85 C, inp 1.65 V: the residual over temperature;
-  - all 32 codes at 27 C, inp 0.3 V and 2.7 V: the post-trim offset at the ends.
-The temperature is changed with `option temp` inside the run; the log's "Doing analysis
-at TEMP" lines and the bias diode's voltage (vbn) printed at each temperature show that
-the models were re-evaluated.
-
-Figures (mV): pretrim_mv (signed, code 16), residual_mv (largest |offset| at the chosen
-code over -40, 27 and 85 C, 1.65 V), post_low_mv and post_high_mv (signed, chosen code,
-27 C, 0.3 and 2.7 V). Also trim_code, trim_step_mv (mean |step| between adjacent codes at
-27 C, 1.65 V) and a few more for the review. The run is void (non-zero exit, no figure) if
-ngspice fails, its log holds an error or the transient-op fallback note, a reading is
-missing, repeated or garbled, a reading comes from a loop that is not at rest (gp or gn
-near a rail, or the pin far off its input), the temperature was not applied, or the
-search cannot pick a code. ngspice runs with signoff's .spiceinit settings (one thread,
-hsa compatibility) and with its stdout line-buffered, so that its notes on stderr cannot
-split a line of the shared log.
-"""
+# --------------------------------------------------------------------------------------------------
+# trim.py: command bench, trim search and residual on one sample
+# --------------------------------------------------------------------------------------------------
+# One ngspice process (one mismatch draw), DC ops, no load C (R7): 32 codes at 27 C (search), -40
+# and 85 C (residual), 0.3 and 2.7 V (ends). Any bad reading voids the run: exit 1, no figure.
 
 from __future__ import annotations
 
@@ -40,28 +20,24 @@ sys.path.insert(0, str(ROOT))
 from sapdrive.measure import MeasureError, check_log, read_value  # noqa: E402
 from sapdrive.trim import TrimError, search  # noqa: E402
 
-BITS = 5
-CODES = range(1 << BITS)
-MID_CODE = 1 << (BITS - 1)  # code 16: no differential trim current
-T_TRIM = 27.0
-V_MID, V_LOW, V_HIGH = 1.65, 0.3, 2.7
-# (label, temperature C, input V): the trim condition first, in this order in the deck
+# ---- conditions and bounds -----------------------------------------------------------------------
+BITS            = 5
+CODES           = range(1 << BITS)
+MID_CODE        = 1 << (BITS - 1)       # code 16: no differential trim current
+T_TRIM          = 27.0                  # C
+V_MID, V_LOW, V_HIGH = 1.65, 0.3, 2.7   # V
+# (label, temperature C, input V): the trim condition first, in the deck's order
 CONDITIONS = (
-    ("t27_v165", T_TRIM, V_MID),
-    ("tm40_v165", -40.0, V_MID),
-    ("t85_v165", 85.0, V_MID),
-    ("t27_v030", T_TRIM, V_LOW),
-    ("t27_v270", T_TRIM, V_HIGH),
+    ("t27_v165",   T_TRIM,  V_MID),
+    ("tm40_v165",  -40.0,   V_MID),
+    ("t85_v165",   85.0,    V_MID),
+    ("t27_v030",   T_TRIM,  V_LOW),
+    ("t27_v270",   T_TRIM,  V_HIGH),
 )
-# Validity of a reading (the loop at rest, in regulation): both floor-held gates gp and gn
-# at least RAIL_GAP off their rails (as in the quiescent bench), and the offset within
-# MAX_READING. The end codes give up to about +-110 mV at inp 0.3 V (only the P pair's
-# gm there), so the bound only catches a pin stuck at a rail or far off its input.
-RAIL_GAP = 0.3  # V
-MAX_READING = 0.25  # V
-# The bias diode's voltage must move by more than this between the temperatures.
-MIN_VBN_SHIFT = 1e-3  # V
-NGSPICE_TIMEOUT = 600  # s
+RAIL_GAP        = 0.3                   # V, gp and gn off their rails: the loop at rest
+MAX_READING     = 0.25                  # V, catches only a stuck pin (ends reach ~110 mV)
+MIN_VBN_SHIFT   = 1e-3                  # V, the bias diode must move between temperatures
+NGSPICE_TIMEOUT = 600                   # s
 
 SPICEINIT = """\
 set num_threads=1
@@ -72,6 +48,7 @@ set ngbehavior=hsa
 """
 
 
+# ---- the deck ------------------------------------------------------------------------------------
 def env(name: str) -> str:
     value = os.environ.get(name, "").strip()
     if not value:
@@ -139,6 +116,7 @@ def deck(header: Path, netlist: Path, macro: Path) -> tuple[str, list[float]]:
     return "\n".join(lines), temps
 
 
+# ---- log checks ----------------------------------------------------------------------------------
 def once(text: str, name: str) -> float:
     """The value printed as 'name = number', which must be printed exactly once."""
     n = len(re.findall(r"^[ \t]*" + re.escape(name) + r"[ \t]*=", text, re.I | re.M))
@@ -165,6 +143,7 @@ def check_temperatures(text: str, expected: list[float]) -> None:
         )
 
 
+# ---- run and figures -----------------------------------------------------------------------------
 def run() -> dict:
     run_dir = Path(env("SIGNOFF_DIR")).resolve()
     header = Path(env("SIGNOFF_HEADER")).resolve()

@@ -1,16 +1,19 @@
-"""Post script of the wake bench: time from en rising to the last exit from +-3 mV of the input.
-
-Reads wake.dat (time, v(out), v(inp)) and run.log in $SIGNOFF_DIR; see sapdrive.measure.wake_time.
-"""
+# --------------------------------------------------------------------------------------------------
+# wake_post.py: en rising to the last exit from 3 mV
+# --------------------------------------------------------------------------------------------------
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sapdrive import measure, post  # noqa: E402
 
-T_EN, T_END, V_IN = 10e-6, 90e-6, 1.65   # as in wake.sp
+# ---- as in wake.sp -------------------------------------------------------------------------------
+T_EN   = 10e-6     # s, en rises
+T_END  = 90e-6     # s, end of the run
+V_IN   = 1.65      # V, input
 
 
+# ---- figures -------------------------------------------------------------------------------------
 def figures(folder, log):
     t, w = measure.load_wrdata(folder / "wake.dat", ["v(out)", "v(inp)"])
     wake = measure.wake_time(t, w["v(out)"], T_EN, T_END, V_IN)
