@@ -9,7 +9,7 @@ STEP_RUN  := build/signoff/sapdrive.sim.settle/spec/settle/tt_cload_1n
 STEP_LOG  := build/step.log
 STEP_PNG  := build/step_1n_tt.png
 
-.PHONY: deps step test signoff blocks clean
+.PHONY: deps step test signoff blocks sweep crossings clean
 
 # --- setup ----------------------------------------------------------------------------------------
 # the Python packages the project imports, where missing
@@ -43,6 +43,17 @@ signoff:
 blocks:
 	$(SIM) poles --corner tt,ss_cold,ff_cold --at vout=0.3,1.65,2.7
 	$(SIM) headroom --corner ss_cold,ss_hot --at vin=0.3,1.65,2.7 --at dir=1,-1
+
+# --- block runs of issue 6, outside CI (finding R10; crossed corners) -----------------------------
+# 0, 25 and 50 % of each high-impedance node's own capacitance added, ff_cold and ss_cold, 150 pF
+# and 1 nF, settle and loop (signoff/sweep.toml; copies of the cells in build/sweep/)
+sweep: deps
+	python3 benches/sweep.py
+
+# quiescent, loop, settle, wake and powerdown at the corners of signoff/crossings.toml, against
+# the locked limits
+crossings: deps
+	python3 benches/crossings.py
 
 # --- housekeeping ---------------------------------------------------------------------------------
 clean:
