@@ -45,8 +45,8 @@ while k < 5
   print @m.xcore.xin.xmncb.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xin.xmncb.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xin.xmncb.msky130_fd_pr__nfet_g5v0d10v5[id]
   print @m.xcore.xsel.xmspa.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xsel.xmspa.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmspa.msky130_fd_pr__nfet_g5v0d10v5[id]
   print @m.xcore.xsel.xmsna.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xsel.xmsna.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmsna.msky130_fd_pr__nfet_g5v0d10v5[id]
-  print @m.xcore.xsel.xmswpa.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xsel.xmswpa.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmswpa.msky130_fd_pr__nfet_g5v0d10v5[id]
-  print @m.xcore.xsel.xmswna.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xsel.xmswna.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmswna.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xsel.xmwua.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xsel.xmwua.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmwua.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xsel.xmwda.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xsel.xmwda.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmwda.msky130_fd_pr__nfet_g5v0d10v5[id]
   print @m.xcore.xin.xmtn.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xin.xmtn.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xin.xmtn.msky130_fd_pr__nfet_g5v0d10v5[id]
   print @m.xcore.xout.xmfcn.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xout.xmfcn.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xout.xmfcn.msky130_fd_pr__nfet_g5v0d10v5[id]
   print @m.xcore.xin.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
@@ -58,8 +58,8 @@ while k < 5
   print @m.xcore.xin.xmpdb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmpdb.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmpdb.msky130_fd_pr__pfet_g5v0d10v5[id]
   print @m.xcore.xsel.xmspb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xsel.xmspb.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmspb.msky130_fd_pr__pfet_g5v0d10v5[id]
   print @m.xcore.xsel.xmsnb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xsel.xmsnb.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmsnb.msky130_fd_pr__pfet_g5v0d10v5[id]
-  print @m.xcore.xsel.xmswpb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xsel.xmswpb.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmswpb.msky130_fd_pr__pfet_g5v0d10v5[id]
-  print @m.xcore.xsel.xmswnb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xsel.xmswnb.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmswnb.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xsel.xmwub.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xsel.xmwub.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmwub.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xsel.xmwdb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xsel.xmwdb.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmwdb.msky130_fd_pr__pfet_g5v0d10v5[id]
   print @m.xcore.xin.xmtp.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmtp.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmtp.msky130_fd_pr__pfet_g5v0d10v5[id]
   print @m.xcore.xout.xmfcp.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xout.xmfcp.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xout.xmfcp.msky130_fd_pr__pfet_g5v0d10v5[id]
   let k = k + 1

@@ -32,11 +32,11 @@ Cbig   outc  0      1
 * ---- 1 A AC into one node at a time, by alter ----------------------------------------------------
 Igp    0     xcore.gp      DC 0 AC 0
 Ign    0     xcore.gn      DC 0 AC 0
-Ina    0     trima         DC 0 AC 0
-Inb    0     trimb         DC 0 AC 0
+Ina    0     xcore.na      DC 0 AC 0
+Inb    0     xcore.nb      DC 0 AC 0
 Ipb    0     xcore.pb      DC 0 AC 0
-Ixa    0     xcore.xin.xa  DC 0 AC 0
-Ixb    0     xcore.xin.xb  DC 0 AC 0
+Ixa    0     trima         DC 0 AC 0     $ xa: the trim DAC sinks here
+Ixb    0     trimb         DC 0 AC 0     $ xb
 
 * ---- G_m, then each node's impedance -------------------------------------------------------------
 .control
@@ -48,7 +48,7 @@ alter Vin ac = 0
 foreach n gp gn na nb pb xa xb
   alter I$n ac = 1
   ac dec 20 10 1g
-  wrdata poles_$n v(xcore.gp) v(xcore.gn) v(trima) v(trimb) v(xcore.pb) v(xcore.xin.xa) v(xcore.xin.xb)
+  wrdata poles_$n v(xcore.gp) v(xcore.gn) v(xcore.na) v(xcore.nb) v(xcore.pb) v(trima) v(trimb)
   alter I$n ac = 0
 end
 .endc

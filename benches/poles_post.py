@@ -12,8 +12,8 @@ from sapdrive import measure, post  # noqa: E402
 
 # ---- as in poles.sp ------------------------------------------------------------------------------
 NODES      = ("gp", "gn", "na", "nb", "pb", "xa", "xb")
-PROBES     = ["v(xcore.gp)", "v(xcore.gn)", "v(trima)", "v(trimb)", "v(xcore.pb)",
-              "v(xcore.xin.xa)", "v(xcore.xin.xb)"]
+PROBES     = ["v(xcore.gp)", "v(xcore.gn)", "v(xcore.na)", "v(xcore.nb)", "v(xcore.pb)",
+              "v(trima)", "v(trimb)"]
 IDLE_OHMS  = 10e6       # Ohm, above this at low frequency a node carries no current
 
 

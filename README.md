@@ -6,8 +6,12 @@ sapdrive is a trimmed class-AB rail-to-rail output buffer, a hard macro on SKY13
 high-impedance pin and wakes within 30 us. A 5-bit current DAC trims its offset. It rests on
 dynamic-current feedback: during a step, replicas of the output drive raise the input tails.
 
-This is the first cut at transistor level (issue 2): every block as hand-written SPICE, every row of
-the specification measured by a bench. Nothing is drawn yet: all figures are from the schematic.
+Every block is hand-written SPICE and every row of the specification is measured by a bench;
+nothing is drawn yet, so all figures are from the schematic. Issue 6 reworked the output stage
+(floor paths with 1:10 replicas and rectified halves, wide devices that let go continuously):
+the phase margin now holds on mismatch and with added capacitance, and a DC load no longer starts
+a limit cycle, but the 1 nF settling, the wake time and one trim sample miss their limits, which
+the first cut met (signoff/pending, docs/notes.md).
 
 ## Block diagram
 
@@ -16,53 +20,65 @@ the specification measured by a bench. Nothing is drawn yet: all figures are fro
                +---v-------v----+ vbn vbp vbt, en/enb
                | sapdrive_bias  |------------------------------------------+
                +----------------+                                          |
- inp ------->+-------------------+ na (A')   +------------------+ gp, gn    |   +------------------+
- fb  --+---->| sapdrive_input    |---------->| sapdrive_select  |---------------->| sapdrive_output  |--> out
-       |     | N + P pairs,      | pb (B'/4) | linear gates with |  gpw, gnw     | MOP1/MON1 (floor)|
-       |     | stacked mirrors,  |---------->| 1:40 shunts; wide |-------------->| MOP2/MON2 (wide) |
-       |     | tail switches     |           | comparators 3:1   |               | boost replicas   |
-       |     +--^-----------^----+           +------------------+               +---+---------+----+
-       |        |na, nb     |ibn, ibp (tails) <---- boost currents -----------------+---------+
-       |     +--+-----------+---+
+ inp ------->+-------------------+ na (A')   +-------------------+ gp, gn   |   +------------------+
+ fb  --+---->| sapdrive_input    |---------->| sapdrive_select   |--------------->| sapdrive_output  |--> out
+       |     | N + P pairs,      | pb (B'/4) | floor paths: 1:10 |  gpw, gnw    | MOP1/MON1 (floor)|
+       |     | stacked mirrors,  |---------->| replicas, fixed + |------------->| MOP2/MON2 (wide) |
+       |     | tail switches     |           | rectified halves; |              | boost replicas   |
+       |     +--^-----------^----+           | wide: 1.5:1 offset|              +---+---------+----+
+       |        |xa, xb     |ibn, ibp        +-------------------+                  |         |
+       |        |           +<------------- boost currents (tails) -----------------+---------+
+       |     +--+---------------+
        |     | sapdrive_trim    |<-- t4..t0 (pins), vbt
-       |     +------------------+   5-bit steered current DAC into the summing nodes na, nb
+       |     +------------------+   5-bit steered current DAC into the load nodes xa, xb
        +------------------------------ fb: sense, joined to out at the pin --------------------+
 ```
 
 sapdrive_core (bias, input, select, output) is the part to be drawn; sapdrive_trim stays a
-schematic; sapdrive is wiring only. The cells are in `cells/`, one block a file, with the reason
-for each size beside the device. docs/notes.md tells how the design got here and what is open.
+schematic; sapdrive is wiring only. The cells are in `cells/`, one block a file, with a short
+label beside each device; the reasons for the sizes, how the design got here and what is open are
+in docs/notes.md, the review table in docs/review.md.
 
 ## Results
 
-The table below is the `spec/table.md` of `signoff run signoff/sapdrive.toml` as run by `.ci/run`
-in a clean clone of commit 54af407 ("Post scripts share one frame ...", whose circuits and benches
-are this commit's; later commits changed comments, docs, the Makefile's install step and the loop post script's frame, not its figures), 2026-12-24: schematic netlists,
-every corner of the specification (tt 3.3 V 27 C; ss 3.0 V -40 and 85 C; ff 3.6 V -40 and 85 C) and
-100 fixed-seed mismatch samples for the trim rows. The verdict was SIGNOFF OPEN. The last four rows
-are the project's own (a design check of finding R4, and review case 1).
+The table below is the `spec/table.md` of `signoff run signoff/sapdrive.toml` on this commit's
+circuits and benches, 2026-12-24 06:42 UTC (7 min 41 s on 8 cores; `.ci/run` runs the same in a
+clean clone): schematic netlists, every corner of the specification (tt 3.3 V 27 C; ss 3.0 V -40
+and 85 C; ff 3.6 V -40 and 85 C), 30 fixed-seed mismatch samples for the project's rows and 100 for
+the trim rows. With signoff/pending the verdict is SIGNOFF OPEN: every miss below is listed there
+with its reason. The rows after "Model against transistors" are the project's own (design checks
+of findings R4, R8, R9, R11, R12 and review case 1).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Settling to 3 mV of final value, 0.3-2.7 V step, 150 pF | at most 8 | 3.3645 | us | ss_hot cload=150p | 2.7062 | 3.3645 | met on the schematic |
-| Settling to 3 mV of final value, 0.3-2.7 V step, 1 nF | at most 25 | 18.237 | us | ss_hot cload=1n | 10.435 | 18.237 | met on the schematic |
-| Settling to 3 mV, 1 nF, typical (stretch) | at most 12 | 14.287 | us | tt cload=1n | 14.287 | 14.287 | missed on the schematic (stretch) |
-| Quiescent supply current, bench bias excluded | at most 8 | 6.6976 | uA | tt | 6.6976 | 6.6976 | met on the schematic |
-| Loop phase margin, output at 0.3, 1.65 and 2.7 V, 150 pF and 1 nF | at least 45 | 59.475 | deg | ff_cold cload=150p vout=2.7 | 59.475 | 86.899 | met on the schematic |
-| Offset at 1.65 V after trim at 27 C, worst from -40 to 85 C | at most 3.5 | 2.2822 | mV | tt sample 63 | 0.054946 | 2.2822 | met on the schematic |
-| Pre-trim offset sigma at 1.65 V (stretch) | at most 3 | 3.7327 | mV | tt, sigma of 100 samples | 3.7327 | 3.7327 | missed on the schematic (stretch) |
-| Pre-trim offset at 1.65 V, reported | no limit | -5.7758 | mV | tt sample 1 | -13.738 | 7.2444 | measured on the schematic (stretch) |
-| Post-trim offset at a 0.3 V input, 27 C, reported | no limit | 4.807 | mV | tt sample 1 | -5.556 | 7.9315 | measured on the schematic (stretch) |
-| Post-trim offset at a 2.7 V input, 27 C, reported | no limit | -2.2259 | mV | tt sample 1 | -4.808 | 1.8832 | measured on the schematic (stretch) |
-| From enable rising, pin at 0 V, to within 3 mV of a 1.65 V input, 1 nF | at most 30 | 18.52 | us | ss_hot | 9.0899 | 18.52 | met on the schematic |
-| Power-down current | at most 100 | 2.4737 | nA | ff_hot | 2.4737 | 2.4737 | met on the schematic |
+| Settling to 3 mV of final value, 0.3-2.7 V step, 150 pF | at most 8 | 5.0987 | us | ss_cold cload=150p | 3.0766 | 5.0987 | met on the schematic |
+| Settling to 3 mV of final value, 0.3-2.7 V step, 1 nF | at most 25 | 40.538 | us | ss_hot cload=1n | 27.741 | 40.538 | missed on the schematic |
+| Settling to 3 mV, 1 nF, typical (stretch) | at most 12 | 33.84 | us | tt cload=1n | 33.84 | 33.84 | missed on the schematic (stretch) |
+| Quiescent supply current, bench bias excluded | at most 8 | 7.4574 | uA | tt | 7.4574 | 7.4574 | met on the schematic |
+| Loop phase margin, output at 0.3, 1.65 and 2.7 V, 150 pF and 1 nF | at least 45 | 73.471 | deg | ss_cold cload=150p vout=2.7 | 73.471 | 88.372 | met on the schematic |
+| Offset at 1.65 V after trim at 27 C, worst from -40 to 85 C | at most 3.5 | 3.633 | mV | tt sample 65 | 0.088594 | 3.633 | missed on the schematic |
+| Pre-trim offset sigma at 1.65 V (stretch) | at most 3 | 6.2067 | mV | tt, sigma of 100 samples | 6.2067 | 6.2067 | missed on the schematic (stretch) |
+| Pre-trim offset at 1.65 V, reported | no limit | -5.3261 | mV | tt sample 1 | -17.544 | 14.465 | measured on the schematic (stretch) |
+| Post-trim offset at a 0.3 V input, 27 C, reported | no limit | 2.2823 | mV | tt sample 1 | -2.393 | 8.6925 | measured on the schematic (stretch) |
+| Post-trim offset at a 2.7 V input, 27 C, reported | no limit | -1.579 | mV | tt sample 1 | -4.86 | 2.494 | measured on the schematic (stretch) |
+| From enable rising, pin at 0 V, to within 3 mV of a 1.65 V input, 1 nF | at most 30 | 37.518 | us | ff_hot | 16.305 | 37.518 | missed on the schematic |
+| Power-down current | at most 100 | 6.3032 | nA | ff_hot | 6.3032 | 6.3032 | met on the schematic |
 | Model against transistors, 1 nF settling time | at most 15 |  | % |  |  |  | not measured |
-| Phase margin with +-2 I_floor (2 uA) drawn at the pin, design check | at least 45 | 52.907 | deg | ff_cold cload=150p iload=2u vout=2.7 | 52.907 | 86.583 | met on the schematic (stretch) |
+| Phase margin with +-2 I_floor (2 uA) drawn at the pin, design check | at least 45 |  | deg |  |  |  | not measured (stretch) |
 | Phase margin with 20 uA drawn at the pin, design check | at least 45 |  | deg |  |  |  | not measured (stretch) |
-| Rest current of MOP1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 3.0771 | uA | tt sample 19 | 0.5877 | 3.0771 | missed on the schematic |
-| Rest current of MON1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 3.0771 | uA | tt sample 19 | 0.5877 | 3.0771 | missed on the schematic |
+| Rest current of MOP1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.6034 | uA | tt sample 4 | 0.6034 | 1.2065 | met on the schematic |
+| Rest current of MON1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.6031 | uA | tt sample 4 | 0.6031 | 1.2062 | met on the schematic |
+| Overshoot beyond the final value, 0.3-2.7 V step (R12) | at most 10 | 24.098 | mV | ff_hot cload=150p | 0 | 24.098 | missed on the schematic |
+| Overshoot beyond the final value, 1.55-1.75 V step (R12) | at most 10 | 16.008 | mV | ff_cold cload=150p vhi=1.75 vlo=1.55 | 0 | 16.008 | missed on the schematic |
+| Settling to 3 mV, 1 nF, mismatch samples, own offset (R9) | at most 25 |  | us |  |  |  | not measured |
+| Settling to 3 mV, 150 pF, mismatch samples, own offset (R9) | at most 8 | 9.6133 | us | ff_cold cload=150p ownoff=1 sample 18 | 2.3998 | 9.6133 | missed on the schematic |
+| Phase margin, 150 pF, mismatch samples (R8) | at least 45 |  | deg |  |  |  | not measured |
+| Pin ripple, +-20 uA drawn at the pin (R11) | at most 3 | 0 | mV | tt cload=150p iload=-20u vin=0.3 | 0 | 0 | met on the schematic |
+| Mean pin error, +-20 uA drawn at the pin (R11) | at most 5 | 63.723 | mV | tt cload=150p iload=-20u vin=0.3 | 22.934 | 63.723 | missed on the schematic |
 
-Rows that are missed or not built yet are listed in `signoff/pending`, which CI prints.
+Rows that are missed or not built yet are listed in `signoff/pending`, which CI prints. Block runs
+outside CI: `make sweep` (added node capacitance, R10) and `make crossings` (crossed and skewed
+corners), in docs/sweep-crossings.md.
 
 ## Commands
 
@@ -75,8 +91,8 @@ On a fresh machine, from the project's root:
     make step     # the main job: a 1 nF step at typical, its settling time, and build/step_1n_tt.png
     make test     # the unit tests of the measurements and the trim search (pytest)
 
-and also `make signoff` (the whole sign-off, about 4 minutes on 8 cores), `make blocks` (the block
-runs of docs/notes.md), and `bash .ci/run` (what CI runs: installs, tests, sign-off, pending list).
+and also `make signoff` (the whole sign-off, about 8 minutes on 8 cores), `make blocks` (the block
+runs of docs/notes.md), `make sweep` and `make crossings` (docs/sweep-crossings.md), and `bash .ci/run` (what CI runs: installs, tests, sign-off, pending list).
 
 ![1 nF step at tt](docs/step_1n_tt.png)
 
@@ -86,11 +102,14 @@ runs of docs/notes.md), and `bash .ci/run` (what CI runs: installs, tests, sign-
 
 - `cells/`: the SPICE blocks.
 - `benches/`: the ngspice decks and their post scripts (settle, loop, quiescent, wake, powerdown,
-  floor), the trim command bench (`trim.py`), and the block runs poles and headroom.
+  floor, load), the trim command bench (`trim.py`), the block runs poles and headroom, and the
+  drivers of `make sweep` and `make crossings`.
 - `sapdrive/`: Python: `measure.py` (settling, wake, phase margin, mean current, log checks) and
   `trim.py` (the production trim search).
 - `tests/`: unit tests; `tests/cases/` the synthetic inputs, written by `tests/cases/make_cases.py`;
   `tests/faults/` the planted test bugs that signoff applies to a copy.
 - `signoff/`: `sapdrive.limits.toml` (the locked copy of the specification's limits),
-  `sapdrive.toml` (cells, benches, the project's own rows and faults), `pending`.
-- `docs/`: `notes.md` (design failures and block runs), `review.md` (the review table), the plot.
+  `sapdrive.toml` (cells, benches, the project's own rows and faults), `sweep.toml` and
+  `crossings.toml` (the block runs), `pending`.
+- `docs/`: `notes.md` (design failures, figures still missed, block runs, block notes), `review.md`
+  (the review table), `sweep-crossings.md`, the plot.

@@ -1,10 +1,10 @@
 # sapdrive: design notes
 
-Design failures met while building the first cut (issue 2), each with its cause and fix, and the
-figures of the block runs. Every figure names the run that made it; runs are `signoff sim` of
+Design failures met while building the first cut (issue 2) and reworking its output stage (issue
+6), each with its cause and fix, the figures still missed, and the figures of the block runs. Every figure names the run that made it; runs are `signoff sim` of
 `signoff/sapdrive.toml` on the schematic (no layout exists yet), on 2026-12-24.
 
-## Design failures
+## Design failures of the first cut (issue 2)
 
 ### 1. Capped gate nodes on one output pair: a large-signal limit cycle (attempt 1 of settling)
 The plan's first form: one output pair (MOP 40/0.5, MON 12/0.5) whose gates are gain nodes with a
@@ -83,44 +83,156 @@ Fix: a unit of 7 nA (step 1.0-1.5 mV over the samples, range about +-19 mV): run
 `signoff sim ... trim --corner tt`: all 100 samples trimmed, codes 5 to 22, residual at most 2.28 mV.
 The spread itself is open (pretrim_sigma, below).
 
+## Design failures of the output-stage rework (issue 6)
+
+Runs below are `signoff sim` of a development copy of `signoff/sapdrive.toml` with three extra
+decks (an operating point that prints every device's current, a step that also writes the gate
+and summing nodes, and the loop bench at one corner), on the schematic, 2026-12-24; "eval" is the
+set: 1 nF full step at ss_hot, 150 pF full and mid step (1.55-1.75 V) at tt and ff_cold, the
+quiescent current at tt and the phase margin at tt, 150 pF, 1.65 V with its 30 mismatch samples.
+The first cut's failures on review (findings R8 to R13) are in the design review; what follows
+are the failures met while reworking it.
+
+### 10. A linear rest loop through the shunt replicas: the overshoot came from the input stage
+The first rework (v2) kept one gate node for each output device, fed by A'/2 - B'/2 plus a fixed
+current, and wide devices on their own diode nodes with a 1.5:1 ratio offset. Run: settle at tt,
+150 pF: 57 mV of overshoot. Cause: on a large step the fb-side nodes of the input stage cut off
+(xb with no current, and the trim DAC's sink pulled nb to 0 V), and they took hundreds of ns to
+come back, so the wide device kept pushing after the error had closed; gpw turned off slowly.
+A Miller capacitor on the gates (v2 + Miller) made it worse: 189 mV. Fix: a keep-alive sink on xa
+and xb (50 nA, later 25 nA), and the trim DAC moved from na/nb to xa/xb, where its current is
+copied and never pulls a diode node to the rail: overshoot 52 to 13 mV (tt, 150 pF).
+
+### 11. The idle side cut off: the selector law had no floor
+Run: settle at tt, 150 pF, mid step: the rising edge overshot by 12 mV and the falling by 28 mV,
+with gp at vdd during the fall. Cause: with A'/2 - B'/2 fed straight into the diode, the idle
+device's current went to zero under drive. Fix: each gate's diode takes a fixed half, I_f/(2N),
+from a long current source, and the signal half through a rectifier cascode from a node that sums
+A'/2, B'/2 and a second I_f/(2N): the idle device holds I_f/2 (the selector law) and the active one
+grows linearly.
+
+### 12. Wide copies of narrow units are no copies (the kit's width bins)
+Run: operating point at tt: the PMOS copies of W = 10 taken from a W = 5 diode carried 7-9 % less
+than twice its current, and the systematic offset was +3.6 mV. Cause: the kit's models bin by
+width and length, so W/L is no guide across bins (as in note 2). Fix: every ratio device is N units
+of one size, written `m=N mult=N` (signoff-notes, "Matching"): offset -0.6 mV. The same trap: a
+device longer than 20 um lies outside the model's length bins, so the long current sources are
+two devices in series.
+
+### 13. A larger output ratio killed the phase margin (attempt 1 of settle_1n on the rework)
+MOP1/MON1 at 330/300 units against 22/10-unit diodes, for more G_m at 1 nF: phase margin 20-33 deg
+at tt and ff_cold, 150 pF (loop). Cause: the gate pole falls as the square of the ratio (the
+diode's current falls and the gate's capacitance grows with it). Fix: back to 220/200.
+
+### 14. The gn pole at 1.6 x f_u: phase margin 22 deg on mismatch
+Run: loop at tt, 150 pF, 1.65 V: 50.1 deg nominal, 21.9-59.1 deg over the 30 samples (pm_mm);
+`poles` at tt: gn at 0.49 MHz, 1.6 x f_u, with 1.46 MOhm and 221 fF (MON1 200 units, the diode's
+current 34 nA). Fix: MON1 100 units at 1:10 of a 10-unit diode whose fixed half is 47 nA (a single
+0.84/20 source): gn at 1.9 MHz, 9.5 x f_u; phase margin 72.3 deg nominal, 62.1-77.3 deg on
+mismatch at tt and ff_cold.
+
+### 15. A smaller dead zone turned the wide devices on at rest (attempt 2 of settle_1n)
+Ratio offset 1.5 to 1.2: 1 nF at ss_hot 37.6/26.4 us (rise/fall) to 26.1/19.4 us, but the 150 pF
+overshoot rose to 14-16 mV (tt, ff_cold), the mid step's to 41 mV, and on mismatch gpw sat at
+2.71 V at rest in one sample (MOP2 on): phase margin 21.9-59.1 deg, 13.8 deg with 2 uA drawn.
+Cause: mismatch of the wide copies is a few % of A', as large as the 1.2 offset's margin. Back to
+1.5.
+
+### 16. The pb pole and the mid-step overshoot (attempt 1 of overshoot_mid)
+Run: settle, 150 pF, 1.55-1.75 V at ff_cold: 18.9/22.4 mV (rise/fall). The wide gate kept its
+drive about 150 ns after the error closed; the slowest node on the way was pb (1.5 MHz: the
+PMOS copies at L 5 load it with 417 fF). Fix: the PMOS copies and MPDB at L 3 (15 um2, 3.1 mV):
+pb 2.7 MHz, mid step 11.2/15.9 mV. L 2 gave 4 MHz and 9.3/13.2 mV, but -3.6 mV of systematic
+offset from the copies' channel-length modulation: L 3 kept.
+
+### 17. Halved wide copies of unequal widths (attempt 2 of overshoot_mid)
+The wide copies at A'/8 and B'/8 (W 5 NMOS, W 2.5 PMOS) to save 0.3 uA: the mid step's falling
+overshoot went to 40 mV at tt and ff_cold. Cause: note 12 again; the down path's ratio offset fell
+below 1.5. Reverted.
+
+### 18. Wide devices of 100 units (attempt 3 of overshoot_mid)
+MOP2/MON2 200 to 100 units with single-unit diodes (the same ratio of wide current to the copies)
+and boost replicas of 2 units: half the gate capacitance to turn off. Mid step at tt 7.7/9.3 mV,
+ff_cold 14.5/12.6 mV; 1 nF at ss_hot 29.6/38.5 us. Kept; overshoot at ff_cold still open.
+
+### 19. A 1:15 floor ratio: the rectifier's idle went to the copies' error
+MOP1 330 and MON1 150 units at 1:15, the fixed halves 25 nA (two sources in series): the floor
+fell to 0.5 uA, the rectifier cascodes ran at 7 nA, gate poles 0.42-0.47 MHz, phase margin 38 deg.
+Cause: the rectifier's idle is the difference of two copies of 0.6 uA (A'/2, B'/2); their
+systematic error (a few %) is as large as a 25 nA idle. Reverted to 1:10.
+
+### 20. Quiescent current over 8 uA
+With the rework's selectors (floor copies 1.1 uA, wide copies 0.6 uA, pb 0.3 uA), the trim DAC on
+xa/xb (its 0.37 uA paid twice, load and copy) and the keep-alive sinks, the quiescent current was
+7.7/8.1/8.5 uA at 0.3/1.65/2.7 V at tt (limit 8 uA). Fix: the N tail from 1.0 to 0.75 uA (MTN
+1.5/4) and the keep-alive sinks from 50 to 25 nA: 6.8/7.1/7.5 uA. The price: G_m down by about
+15 % near the high rail, so the 1 nF settling at ss_hot went from 29.0/37.9 to 33.4/40.5 us.
+
 ## Figures still missed (in `signoff/pending`)
 
-The run named "the sign-off run" below is `signoff run signoff/sapdrive.toml` by `.ci/run` in a clean
-clone of commit 54af407 (the circuits of this issue's last commit), 2026-12-24.
+"The sign-off run" below is `signoff run signoff/sapdrive.toml` on the circuits of issue 6's rework
+(this commit's cells), 2026-12-24 06:42-06:50 UTC, 7 min 41 s on 8 cores: schematic netlists,
+every corner, 30 fixed-seed samples for the project's mismatch rows and 100 for the trim rows.
+Verdict before the pending list was updated: SIGNOFF FAIL on the rows listed here. The first cut's
+figures (issue 2) are in the README of its last commit, 54af407.
 
-settle_150p and settle_1n (attempts 1-3 in notes 1, 4, 5; the tail switches in note 6): met at every
-corner in the sign-off run: 150 pF 2.7-3.4 us, 1 nF 10.4-18.2 us (worst ss_hot).
+What the rework holds (sign-off run): phase margin 73.5-88.4 deg at every corner, load and level
+(the first cut: 59.5 deg), and 64.6 deg or more on 119 of the 120 mismatch sample-cases (the first
+cut: 26.0 deg; R8); the rest floor of MOP1 and MON1 0.60-1.21 uA over 30 samples (review case 1,
+met; the first cut 0.59-3.08 uA); no ripple with 20 uA drawn at 150 pF and 1 nF, tt and ff_cold
+(the first cut: a 126 mV p-p limit cycle at 12 uA; R11); 150 pF settling 3.1-5.1 us; quiescent
+7.46 uA at tt; power-down 6.3 nA at ff_hot.
 
-settle_1n_typ (stretch, 12 us at tt): 14.3 us at tt in the sign-off run. Attempts: 16.1 us (note 5),
-22.4 us (note 6, before the tail switches), 16.2 us (tail switches), 11.9 us with a 2:1 offset but
-limit cycles at the fast corners (note 7). What is left is the linear loop alone settling the last
-50 mV near a rail; the selector law (the idle device held at I_floor/2, so G_m does not halve at
-+-4 uA) is the next thing to try.
+settle_1n (locked, 25 us) and settle_mm_1n: 27.7 us (ff_cold) to 40.5 us (ss_hot), the falling
+edge the slower, at every corner; the first cut met it (18.2 us). Cause (trace of the 1 nF fall at
+tt): the pin is within 50 mV of 0.3 V 5 us after the edge, then crawls: about 0.9 uA into 1 nF at
+15 mV of error, a G_m near 60 uS, while the wide device turns off over some 10 us. Inside the
+wide path's dead zone (about +-10 to +-15 mV) only one floor path works (the other rectifier has
+cut off), at G_m = (gm_in/2) x 10. Attempts: 1:15 and 1:20 floor ratios (notes 13 and 19: the
+gate pole falls as the square of the ratio, phase margin 20-38 deg), a smaller dead zone (note 15:
+1 nF at ss_hot 26.1/19.4 us but the wide devices on at rest on mismatch), wide devices of 100
+units (note 18). The quiescent fix (note 20) cost 15 % more. Next: a middle path, a third output
+device on a diode that takes only the rectified current beyond its idle, so that the ratio grows
+from 10 to 30-40 once the error passes a few mV while the rest loop keeps its gate poles.
 
-pretrim_sigma (stretch, 3 mV): 3.73 mV over 100 samples in the sign-off run, about twice the plan's
-1.4 mV, which counted only the pairs. Estimated by hand from the kit's A_VT: in weak inversion a
-mirror device's current error maps to the input as about its delta-VT times the ratio of the
-pair's to the mirror's slope factor, whatever its current; the selector's 25 um2 PMOS copies
-(MSPB, MSNB, MPDB: about 2.4 mV of delta-VT each) and the 0.42/1 shunt replicas (about 18 mV) give
-more than the pairs (1.2-1.4 mV). Attempts: none yet; the trim range was widened for it (note 9),
-which the residual row needed, but the spread itself was not worked on. Next: mirror devices in
-moderate inversion (longer L) and larger replicas, weighed against the pole of pb.
+wake (locked, 30 us): 37.5 us at ff_hot, 32.6 us at ss_hot (the first cut: 18.5 us). The same slow
+tail, from 0 V to 1.65 V into 1 nF.
 
-Phase margin with current drawn at the pin (the project's stretch rows pm_loaded_2u and
-pm_loaded_20u, finding R4): with +-2 uA, 52.9-86.6 deg at every corner (sign-off run); with +-20 uA
-there is no figure at any corner: the idle gate rails (the selector law is not built). Attempts:
-none yet.
+trim_residual (locked, 3.5 mV): one sample of 100 at 3.63 mV (sample 65). The pre-trim sigma rose
+from 3.73 to 6.21 mV (pretrim_sigma, stretch): the selectors' PMOS copies of pb (15 um2, 3.1 mV)
+and NMOS copies of na at about 0.6 uA now set the rest point, and the N tail went from 1.0 to
+0.75 uA (a smaller gm_in turns the same current error into more offset). The trim's correction is
+a fixed current against a gm_in that goes as 1/T (review finding F5). Not worked on yet.
 
-Rest floor under mismatch (review case 1, rows rest_floor_p and rest_floor_n, bounded by 0.5-2 x the
-plan's I_floor of 1 uA): 0.59 to 3.08 uA over 30 samples about a nominal 1.46 uA, 5 of 30 outside
-(sign-off run). The case named the selector's
-copies; by the estimate above the shunt replica's own delta-VT (MRP 0.42/1: about 18 mV, a factor
-of 1.5 in weak inversion) is the larger cause. Attempts: none yet. Open: a larger replica costs gate capacitance, so this goes with the
-selector law.
+overshoot_full and overshoot_mid (project rows, 10 mV; R12): 14.1 and 24.1 mV (full step, ff_cold
+and ff_hot, 150 pF, rising) and 16.0/13.9, 14.8/15.2 and 9.2/10.7 mV (mid step, ff_cold, ff_hot,
+tt); ss corners 1.2-7.6 mV and every 1 nF case 0 mV (the first cut: 75-105 mV). Attempts: notes
+16, 17, 18 (pb's pole, halved wide copies, wide devices of 100 units). Cause: the wide device's
+gate lets go about 150 ns after the error closes, at slew rates near 1 V/us into 150 pF. The
+capacitance sweep makes it worse (24-34 mV at +25-50 %).
 
-## Block runs
+settle_mm_150p (project row, 8 us): 2 of 30 samples over, 9.61 us at worst (ff_cold). pm_mm: one
+sample-case gives no figure (sample 28, tt, 2.7 V: its -20.5 mV offset is beyond the loop bench's
++-20 mV operating-point check, R7).
 
-Run: `make blocks` on the circuits of the sign-off run (commit 54af407's cells), 2026-12-24.
+load_error (project row, 5 mV mean error with +-20 uA drawn; R11): 22.9-63.7 mV. Out of reach with
+this architecture by analysis: 20 uA at 5 mV needs about 4 mS of DC transconductance; the floor
+path gives (gm_in/2) x 10, 0.1-0.3 mS, and saturates at its copies' currents, so 20 uA comes from a
+wide device, which conducts only beyond its dead zone of 10-15 mV plus the error that sets its
+current. Attempts: the first cut (a 126 mV p-p limit cycle at 12 uA, no mean) and this commit (no
+ripple, 23-64 mV); a smaller dead zone (note 15) was not run on the load bench, for it put the wide
+devices on at rest on mismatch samples. A dead zone small enough for 5 mV puts
+the wide devices into the rest loop, which is what the amendments forbid; the row stays printed
+as unmet with its best figure, 22.9 mV.
+
+Stretch rows: settle_1n_typ 33.8 us at tt (12 us; the first cut 14.3 us); pretrim_sigma 6.21 mV
+(3 mV); pm_loaded_2u and pm_loaded_20u give no figure where the error with the load exceeds the
+loop bench's +-20 mV check (26 of 60 and 60 of 60 runs).
+
+## Block runs of the first cut
+
+Run: `make blocks` on the first cut's circuits (commit 54af407's cells), 2026-12-24; the rework's
+block runs are in the next section.
 
 ### Node poles and G_m at rest (findings R1, R3)
 `signoff sim ... poles --corner tt,ss_cold,ff_cold --at vout=0.3,1.65,2.7`. The loop is opened as in
@@ -164,6 +276,22 @@ drains are the gate nodes).
 saturation at 3.0 V. Open: falling at 1.65 V the P tail sits near vdd (at 3.0 V the P pair has only
 a few hundred mV there), so the P tail's boost mirror MFCP is in triode and that boost is throttled.
 
+## Block runs of the rework
+
+Node poles at tt, 1.65 V (`signoff sim ... poles --corner tt --at vout=1.65`, this commit's cells,
+2026-12-24): G_m 160 uS at rest (f_u 169 kHz at 150 pF, 25.4 kHz at 1 nF); gp 1.43 MHz (0.63 MOhm,
+176 fF, 8.5 x f_u), gn 1.70 MHz (0.69 MOhm, 137 fF, 10 x), na 3.97 MHz (791 fF with the selectors'
+copies, 23 x), nb 11.6 MHz, pb 2.35 MHz (273 fF, 14 x), xa 7.2 MHz, xb 6.6 MHz. Every node is now
+above the plan's 8 x for a gate and 10 x for a current node.
+
+Headroom (`signoff sim ... headroom --corner ss_cold --at vin=1.65 --at dir=-1`): -14 mV at rest and
+-271 mV at 20 uA extra, the P tail's boost mirror as before (signoff/pending, headroom).
+
+The capacitance sweep (R10) and the crossed and skewed corners: docs/sweep-crossings.md. In short:
+the phase margin holds 68-77 deg at 150 pF with 50 % added on every high-impedance node; the 150 pF
+overshoot at ff_cold grows from 14 to 34 mV; at the crossings every figure met but the quiescent
+current at sf (8.09 uA, where the row is set at tt only).
+
 ## Traps met here (not in the shared notes)
 
 - ngspice's notes on stderr can split a line of stdout when both go to one file: seen as
@@ -191,7 +319,10 @@ inside a device group, 50-150 um between blocks. Totals: 80.4 fF in sapdrive_bia
 sapdrive_input, 81 fF in sapdrive_trim. At tt they moved the 1 nF settling from 14.28 to 14.26 us
 (rising edge 11.49 to 11.38 us) and left the quiescent current and the trim figures as they were
 (`signoff sim ... settle --corner tt --at cload=1n`, `quiescent --corner tt`, `trim --corner tt
---samples 0`). The select and output blocks carry none yet.
+--samples 0`). The reworked select and output blocks carry theirs too (76.8 fF and 26.4 fF: the gate
+nets gp, gn, gpw and gnw at 120-150 um to their arrays, the rectifier nodes, the boost mirrors and
+the pin); with them the 150 pF mid step's overshoot at ff_cold went from 14.1/12.6 to 16.0/13.9 mV
+(rise/fall) and the phase margin at tt from 75.6 to 74.8 deg (eval, design failures of the rework).
 
 ### sapdrive_bias
 The bench's 1 uA comes in at ibias through the enable switch XSW into the NMOS diode MB1, which sets
@@ -226,26 +357,31 @@ its body at its source, for headroom at inp 1.65 V and 3.0 V. The N pair's load 
 (MPC1, MPC2) and stacked onto the P pair's drains, so that two NMOS diodes carry the summed
 currents: on na, A = I(MP2) + I(MN1), which grows when inp > fb; on nb, B = I(MP1) + I(MN2). MNCB
 copies B/4 into the PMOS diode pb, the reference of the selectors' pull-up copies. The trim DAC
-sinks its two currents from na and nb (the summing nodes), so its differential current adds an input
-offset of (I_ta - I_tb) / gm_in. ibn and ibp are the tail nodes, where the output stage's boost
-currents add.
+sinks its two currents from xa and xb, the N pair's loads (design failure 10): the copies carry
+them on to na and nb, so its differential current adds an input offset of (I_ta - I_tb) / gm_in,
+and no sink can pull a summing diode to the rail. The keep-alive sinks XMKA and XMKB (25 nA, two
+0.5/20 in series, as L 40 is beyond the model's bins) keep xa and xb conducting at trim codes that
+give one side nothing. ibn and ibp are the tail nodes, where the output stage's boost currents
+add.
 
 Sizes: the pairs have area for matching, 100 um2 a device (N, sigma about 1.2 mV a pair) and 150 um2
 (P). The N pair's W/L 16 keeps its VGS low under a 20 uA boost, for headroom at inp 2.7 V and 3.0 V;
 the loads and their copies (40/2, 80 um2, W/L 20) are in weak inversion at 0.5 uA and need a VSG of
 only about 1.3 V at a 20 uA boost; the summing diodes (40/2.5, W/L 16) do the same for the P pair at
-3.0 V (design failure 8). The N tail MTN is 1:1 of MB1 (0.99 uA at tt, Vdsat about 0.1 V); the P
-tail MTP, drawn as 2:1 of MB3, carries 0.74 uA at tt.
+3.0 V (design failure 8). The N tail MTN is 1.5/4 against MB1's 2/4 (0.73 uA at tt, design failure
+20: the N pair is paid twice, load and copy); the P tail MTP, drawn as 2:1 of MB3, carries 0.75 uA
+at tt. MPDB and the selectors' PMOS copies of pb are 5/3 units (15 um2): at L 5 they set pb's pole at
+1.5 MHz, at L 2 their channel-length modulation gave -3.6 mV of offset (design failure 16).
 
 Tail switches keep gm_in within about 1.3:1 over the input range (design failure 6). Near the low
 rail the N pair's source falls below vrn - VGS(MSWN), and MSWN takes the N tail (with its boost) and
 mirrors it 1:1 into the P tail (MPSD, MPSC); below about 1.1 V at inp. Near the high rail MSWP takes
 the P tail once ibp rises above vrp + VSG(MSWP) (inp above about vdd - 1.2 V) and mirrors it 1:2
 into the N tail (MNSD, MNSC): the N pair's current is paid twice (loads and their copies), so half
-of it keeps the quiescent current near 6.7 uA at inp 2.7 V. Both switches are off in between. The
+of it keeps the quiescent current near 7.5 uA at inp 2.7 V. Both switches are off in between. The
 references are diodes of W/L 0.021 near strong inversion: MRFN at 0.15 uA from MRFNB (as MB4) gives
 vrn 1.19 V at tt, and MRFP at 0.1 uA from MRFPB (1:10 of MB1) gives vrp 1.84 V, vdd - 1.46 V. Near a
-rail the active pair's tail is 1.73 uA (P, at inp 0.3 V) or 1.34 uA (N, at 2.7 V) at tt; every load
+rail the active pair's tail is about 1.5 uA (P, at inp 0.3 V) or 1.1 uA (N, at 2.7 V) at tt; every load
 stays in weak inversion at rest.
 
 Matching (as in sapdrive_bias): MRFNB was 0.42/4.2 (9.0 mV) and is 1.2/8.5 as MB4 (3.8 mV); MNSC,
@@ -255,9 +391,48 @@ the P switch's threshold, not a ratio, and 4 mV moves that threshold by 4 mV aga
 of room; at L 20 (the model's longest is 20.2 um) it can grow only in width, and W 0.46 moved vrp by
 20 mV through the narrow-width terms, more than the mismatch it would remove. MSWN (4/1, 4.1 mV) and
 MSWP (4/1, 6.0 mV) are switches whose VGS sets the switch point in the same way. The other ratio
-devices have the area: MTN and MNSD 8 um2 (2.9 mV), MRFN 8.4 um2 (2.8 mV), MRFPB 5 um2 (3.7 mV),
-MTP, MPSD and MPSC 16 um2 (3.0 mV), MNCB and MPDB 25 um2 (1.6 and 2.4 mV), and the pairs, loads and
+devices have the area: MTN 6 um2 (3.3 mV), MNSD 8 um2 (2.9 mV), MRFN 8.4 um2 (2.8 mV), MRFPB 5 um2 (3.7 mV),
+MTP, MPSD and MPSC 16 um2 (3.0 mV), MNCB 25 um2 (1.6 mV), MPDB 15 um2 (3.1 mV), and the pairs, loads and
 summing diodes 80-150 um2.
+
+### sapdrive_select
+The gate drives of the output stage (design failures 10-19 tell how they came to be). A' and B' are
+the currents of na and nb as copied here: NMOS copies of the summing diode MNDA (units of 10/2.5) and
+PMOS copies of pb (units of 5/3, B'/4 a unit).
+
+Floor paths. Each output gate is the diode of a floor replica, 1:10 of its output device: MRP, 22
+units of 0.42/1 (9.2 um2, sigma(delta VT) 4.0 mV at A_VT 12 mV um) for MOP1's 220, and MRN, 10
+units (4.2 um2, 4.0 mV at 8.2 mV um) for MON1's 100. The diode takes a fixed half, 50 nA from the
+long sink MFP (0.5/20 from vbn) or 47 nA from the long source MFN (0.84/20 from vbp), and a
+rectified half through the cascode MKP (MKN) from the node rp (rn), which sums A'/2, B'/2 and a
+second current of the same size (MFP2, MFN2): I(MRP) = 50 nA + max(0, 50 nA + (A' - B')/2). At rest
+each output device carries 10 x 100 nA, about 0.9 uA at tt (I_f); when the pin must rise MOP1 grows
+linearly and MON1 falls to its fixed half, I_f/2, and never below (the selector law). The ratio is
+1:10 because the gate pole falls as the square of the ratio (design failure 13): at tt gp and gn sit
+at 1.4 and 1.7 MHz, 8.5 and 10 x the 150 pF unity-gain frequency (block run `poles`). The cascodes
+are wide (10/1, 20/1) so that their source follows at a few tens of nA; their gates are vbp and vbn.
+The rectifier's idle is the difference of two copies of about 0.6 uA, so the fixed half must not be
+cut further (design failure 19).
+
+Wide paths. gpw and gnw are diodes of single 0.42/0.5 units, 1:100 of MOP2 and MON2. gpw takes A'/4
+(MWUA, one NMOS unit) against 1.5 B'/4 (MWUB, 7.5/3): no current while A' < 1.5 B', a dead zone of
+about +-10 to +-15 mV of input error at the pairs' rest currents; beyond it MOP2 carries
+100 (A'/4 - 1.5 B'/4), which falls continuously to zero as the error closes (the amendment's
+handover). gnw is the mirror image (MWDB B'/4 against MWDA 1.5 A'/4). 1.2 instead of 1.5 turned
+the wide devices on at rest on mismatch samples (design failure 15). MWUB and MWDA are not whole
+units of their references: the 1.5 is a margin, not a precise ratio.
+
+### sapdrive_output
+The output devices in units of 0.42 um, written m=N mult=N: MOP1 220 and MON1 100 units at L 1 (L 1
+for output resistance, design failure 3), held at I_f by the floor replicas; MOP2 and MON2 100 units
+at L 0.5, off at rest, which slew the pin. At 200 units the wide gates took longer to let go and the
+mid step overshot more (design failure 18); 100 units still give 4.0 mA peak into 1 nF at ff_cold
+and about 1.5 mA into 150 pF (settle, `ipeak_ma`, sweep runs). Boost (dynamic-current feedback): two
+units on gpw feed 2 % of MOP2's current straight into the P tail and, through the 10/1 NMOS mirror
+MFDN/MFCN, into the N tail; two units on gnw do the mirror image. At rest the wide devices are off,
+and so is the boost. With en low XOFP and XOFPW hold gp and gpw at vdd, XOFN and XOFNW hold gn and
+gnw at vss, so the pin is high-impedance (the planted fault tests/faults/off_switch_wrong_rail.patch
+puts XOFN's source on vdd: powerdown must fail).
 
 ### sapdrive_trim
 A 5-bit steered current DAC; it stays a schematic. 31 unit currents I_u, copies of the bias diode
@@ -268,14 +443,14 @@ the DAC adds little capacitance to the summing nodes; they are minimum devices w
 on the gate. Every unit is an instance of its own, so each has its own mismatch draw. The units are
 0.5/20 (10 um2, sigma(delta VT) 2.6 mV against MB5's 3.5 mV, both within the 4 mV of the amendment
 "Matching"): W/L 0.025 against MB5's 0.35, 11.5 nA at tt. No device of the bias, input or trim is
-written `m=N`, so none needed `mult`. The bit inverters are static CMOS of minimum size. t4 is the
+written `m=N`, so none needs `mult`. The bit inverters are static CMOS of minimum size. t4 is the
 MSB.
 
 ### sapdrive_core
 The four blocks of the core, the part that is drawn. fb is a port of its own so that the loop bench
 can open the loop; in the macro it is joined to out at the pin. trima and trimb are the input
-stage's summing nodes na and nb, where the trim DAC sinks its currents.
+stage's load nodes xa and xb, where the trim DAC sinks its currents.
 
 ### sapdrive
 The macro, wiring only: the core with fb joined to out at the pin, and the trim DAC, whose currents
-go to the core's summing nodes.
+go to the core's load nodes xa and xb.

@@ -1,17 +1,15 @@
 # sapdrive: capacitance sweep and crossed corners
 
 Block runs of issue 6 (deliverables 3 and 4), outside CI: `make sweep` (design review, finding R10)
-and `make crossings`. Both ran once, on the schematic (no layout exists), on commit 0e022d6 of
-branch h1-benches with the scripts of the commit that adds this file and the uncommitted cells of
-the lead's working copy, copied in on 2026-12-24 06:21 UTC (sha256 prefixes: sapdrive f0c3e2dd27ef,
-sapdrive_bias 336e8a61f11b, sapdrive_core 0e656173443b, sapdrive_input d79e93f39d25, sapdrive_output
-a3792fe78a9e, sapdrive_select 56cc6a437642, sapdrive_trim 4a7b1aaa7281). Runs: 2026-12-24
-06:31-06:35 UTC.
+and `make crossings`. Both ran on the schematic (no layout exists) with the circuits committed with
+this version of the file (the reworked output stage of issue 6), 2026-12-24 06:38-06:42 UTC. An
+earlier run on a development state of the same cells (MON1 200 units at 1:20, 06:31 UTC) is
+summarised at the end.
 
 Commands, from the project's root:
 
-    make sweep         # python3 benches/sweep.py: 167 s (two simulations at a time)
-    make crossings     # python3 benches/crossings.py: 75 s; exit 1 (one run gave no figure)
+    make sweep         # python3 benches/sweep.py: 138 s (two simulations at a time)
+    make crossings     # python3 benches/crossings.py: 86 s
 
 Each case is one `signoff sim` with `--samples 0 -j 2`; its log is `sim.log` in its folder
 under build/sweep/runs/ or build/crossings/, the tables also in build/sweep/table.md and
@@ -40,19 +38,19 @@ Own capacitance at the loop bench's rest point (1.65 V), fF:
 
 | node | block | ff_cold | ss_cold |
 |---|---|---|---|
-| gp | sapdrive_select | 156.0 | 150.7 |
-| gn | sapdrive_select | 231.2 | 229.0 |
-| gpw | sapdrive_select | 104.7 | 108.6 |
-| gnw | sapdrive_select | 153.3 | 152.5 |
-| rp | sapdrive_select | 33.2 | 36.9 |
-| rn | sapdrive_select | 31.6 | 34.1 |
-| na | sapdrive_input | 609.0 | 610.0 |
-| nb | sapdrive_input | 259.3 | 263.4 |
-| pb | sapdrive_input | 316.3 | 309.4 |
-| xa | sapdrive_input | 243.2 | 247.1 |
-| xb | sapdrive_input | 243.9 | 248.0 |
-| ibn | sapdrive_input | 341.7 | 351.5 |
-| ibp | sapdrive_input | 346.7 | 328.9 |
+| gp | sapdrive_select | 174.3 | 169.5 |
+| gn | sapdrive_select | 140.3 | 140.0 |
+| gpw | sapdrive_select | 70.9 | 72.8 |
+| gnw | sapdrive_select | 120.4 | 121.2 |
+| rp | sapdrive_select | 36.9 | 40.7 |
+| rn | sapdrive_select | 35.9 | 38.7 |
+| na | sapdrive_input | 608.5 | 609.2 |
+| nb | sapdrive_input | 259.1 | 263.1 |
+| pb | sapdrive_input | 186.9 | 182.0 |
+| xa | sapdrive_input | 240.1 | 244.1 |
+| xb | sapdrive_input | 240.6 | 244.6 |
+| ibn | sapdrive_input | 339.8 | 349.6 |
+| ibp | sapdrive_input | 346.4 | 328.8 |
 
 Settle (full step 0.3-2.7 V; ts_us and overshoot_mv the worse edge) and loop, capacitance added
 on every node at once. Limits: ts at most 8 us (150 pF) and 25 us (1 nF), overshoot at most
@@ -60,24 +58,24 @@ on every node at once. Limits: ts at most 8 us (150 pF) and 25 us (1 nF), oversh
 
 | pct | corner | cload | ts_us | overshoot_mv | pm_deg 0.3 V | pm_deg 1.65 V | pm_deg 2.7 V |
 |---|---|---|---|---|---|---|---|
-| 0 | ff_cold | 150p | 2.67 (met) | 10.05 (missed) | 64.75 (met) | 50.90 (met) | 48.90 (met) |
-| 0 | ff_cold | 1n | 19.03 (met) | 0.00 (met) | 86.01 (met) | 82.99 (met) | 82.42 (met) |
-| 25 | ff_cold | 150p | 4.38 (met) | 19.65 (missed) | 60.45 (met) | 45.56 (met) | 43.53 (missed) |
-| 25 | ff_cold | 1n | 18.86 (met) | 0.00 (met) | 85.19 (met) | 81.53 (met) | 80.83 (met) |
-| 50 | ff_cold | 150p | 5.62 (met) | 28.31 (missed) | 56.47 (met) | 40.97 (missed) | 38.99 (missed) |
-| 50 | ff_cold | 1n | 18.68 (met) | 0.00 (met) | 84.37 (met) | 80.09 (met) | 79.25 (met) |
-| 0 | ss_cold | 150p | 2.80 (met) | 1.68 (met) | 56.12 (met) | 45.19 (met) | 39.77 (missed) |
-| 0 | ss_cold | 1n | 35.93 (missed) | 0.00 (met) | 84.36 (met) | 81.61 (met) | 78.91 (met) |
-| 25 | ss_cold | 150p | 4.80 (met) | 6.76 (met) | 50.93 (met) | 39.61 (missed) | 35.49 (missed) |
-| 25 | ss_cold | 1n | 35.74 (missed) | 0.00 (met) | 83.23 (met) | 79.88 (met) | 76.73 (met) |
-| 50 | ss_cold | 150p | 7.37 (met) | 14.05 (missed) | 46.26 (met) | 34.90 (missed) | 32.18 (missed) |
-| 50 | ss_cold | 1n | 35.56 (missed) | 0.00 (met) | 82.10 (met) | 78.17 (met) | 74.61 (met) |
+| 0 | ff_cold | 150p | 3.20 (met) | 14.11 (missed) | 77.23 (met) | 74.52 (met) | 75.85 (met) |
+| 0 | ff_cold | 1n | 27.74 (missed) | 0.00 (met) | 88.19 (met) | 87.69 (met) | 87.91 (met) |
+| 25 | ff_cold | 150p | 2.96 (met) | 24.44 (missed) | 74.88 (met) | 71.66 (met) | 73.18 (met) |
+| 25 | ff_cold | 1n | 27.53 (missed) | 0.00 (met) | 87.81 (met) | 87.23 (met) | 87.49 (met) |
+| 50 | ff_cold | 150p | 3.29 (met) | 33.78 (missed) | 72.58 (met) | 68.86 (met) | 70.55 (met) |
+| 50 | ff_cold | 1n | 27.32 (missed) | 0.00 (met) | 87.44 (met) | 86.78 (met) | 87.07 (met) |
+| 0 | ss_cold | 150p | 5.10 (met) | 1.21 (met) | 74.08 (met) | 74.32 (met) | 73.47 (met) |
+| 0 | ss_cold | 1n | 38.60 (missed) | 0.00 (met) | 87.66 (met) | 87.67 (met) | 87.55 (met) |
+| 25 | ss_cold | 150p | 4.83 (met) | 6.17 (met) | 71.22 (met) | 71.37 (met) | 70.37 (met) |
+| 25 | ss_cold | 1n | 38.44 (missed) | 0.00 (met) | 87.19 (met) | 87.20 (met) | 87.05 (met) |
+| 50 | ss_cold | 150p | 4.50 (met) | 13.71 (missed) | 68.44 (met) | 68.48 (met) | 67.35 (met) |
+| 50 | ss_cold | 1n | 38.28 (missed) | 0.00 (met) | 86.72 (met) | 86.73 (met) | 86.55 (met) |
 
-Every case gave its figures. Missed: the phase margin falls below 45 deg at 150 pF and 2.7 V from
-+25 % at ff_cold and already at 0 % at ss_cold (39.8 deg), at 1.65 V from +50 % at ff_cold and
-+25 % at ss_cold; the 150 pF overshoot exceeds 10 mV at ff_cold at every step (10.05, 19.7,
-28.3 mV) and at ss_cold at +50 %; ss_cold 1 nF settling is 35.6-35.9 us against 25 us at every
-percentage. No limit cycle was seen: every settle run printed a settled figure.
+Every case gave its figures. The phase margin holds with margin at every added capacitance (68-77
+deg at 150 pF, +50 %). Missed: the 150 pF overshoot at ff_cold at every step (14.1, 24.4, 33.8
+mV) and at ss_cold at +50 % (13.7 mV); the 1 nF settling at ff_cold (27.3-27.7 us) and ss_cold
+(38.3-38.6 us) at every step, as on the nominal schematic (signoff/pending). No limit cycle was
+seen: every settle run printed a settled figure.
 
 ## Crossed and skewed corners
 
@@ -91,13 +89,21 @@ here their limits are a reference.
 
 | bench | at | figure | locked row: limit | ss_hv_cold | ff_lv_hot | sf | fs |
 |---|---|---|---|---|---|---|---|
-| quiescent | - | iq_ua | quiescent: <= 8 uA | 8.14 (missed) | 8.837 (missed) | 8.955 (missed) | 7.828 (met) |
-| loop | cload 150p, vout 1.65 | pm_deg | phase_margin: >= 45 deg | 43.65 (missed) | 53.6 (met) | 52.05 (met) | 49.11 (met) |
-| settle | cload 150p | ts_us | settle_150p: <= 8 us | 2.937 (met) | 4.035 (met) | 4.069 (met) | 3.606 (met) |
-| wake | - | twake_us | wake: <= 30 us | 16.06 (met) | 22.97 (met) | 20.67 (met) | 19.98 (met) |
-| powerdown | - | ipd_na | powerdown: <= 100 nA | 2.25 (met) | FAIL: no figure | 2.921 (met) | 2.086 (met) |
+| quiescent | - | iq_ua | quiescent: <= 8 uA | 7.138 (met) | 7.958 (met) | 8.094 (missed) | 6.876 (met) |
+| loop | cload 150p, vout 1.65 | pm_deg | phase_margin: >= 45 deg | 71.7 (met) | 76.2 (met) | 75.63 (met) | 73.78 (met) |
+| settle | cload 150p | ts_us | settle_150p: <= 8 us | 4.116 (met) | 3.751 (met) | 3.379 (met) | 4.545 (met) |
+| wake | - | twake_us | wake: <= 30 us | 18.61 (met) | 28.93 (met) | 23.56 (met) | 26.08 (met) |
+| powerdown | - | ipd_na | powerdown: <= 100 nA | 1.891 (met) | 5.296 (met) | 2.407 (met) | 1.737 (met) |
 
-Failed: powerdown at ff_lv_hot gave no figure: the bench's pin check found 36.9 nA through the
-pin's source (its bound is 20 nA), so the pin is not high-impedance there; a fail. Missed:
-quiescent current above 8 uA at ss_hv_cold (8.14), ff_lv_hot (8.84) and sf (8.96); phase margin
-43.7 deg at ss_hv_cold.
+Every case gave its figure. Missed: the quiescent current at sf, 8.09 uA (the row is set at tt
+alone, 7.5 uA at 2.7 V there; a reference here). Wake at ff_lv_hot, 28.9 us, holds with 1.1 us to
+spare.
+
+## The earlier run (development cells, 06:31 UTC)
+
+With MON1 at 200 units (1:20) and the N tail at 1.0 uA, the same targets gave: phase margin below
+45 deg at 150 pF from 0 % at ss_cold (39.8 deg, 2.7 V) and at ss_hv_cold (43.7 deg); quiescent
+current 8.1-9.0 uA at ss_hv_cold, ff_lv_hot and sf; and no powerdown figure at ff_lv_hot (36.9 nA
+through the pin's source against the bench's 20 nA bound). The gn pole (design failure 14) and the
+tail current (design failure 20) caused the first two; the run above is after both fixes. The
+powerdown miss did not recur (5.3 nA); its cause was not examined.
