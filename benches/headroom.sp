@@ -43,8 +43,7 @@ while k < 5
   print @m.xcore.xin.xmnda.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xin.xmnda.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xin.xmnda.msky130_fd_pr__nfet_g5v0d10v5[id]
   print @m.xcore.xin.xmndb.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xin.xmndb.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xin.xmndb.msky130_fd_pr__nfet_g5v0d10v5[id]
   print @m.xcore.xin.xmncb.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xin.xmncb.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xin.xmncb.msky130_fd_pr__nfet_g5v0d10v5[id]
-  print @m.xcore.xsel.xmspa.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xsel.xmspa.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmspa.msky130_fd_pr__nfet_g5v0d10v5[id]
-  print @m.xcore.xsel.xmsna.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xsel.xmsna.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmsna.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xsel.xmsa.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xsel.xmsa.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmsa.msky130_fd_pr__nfet_g5v0d10v5[id]
   print @m.xcore.xsel.xmwua.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xsel.xmwua.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmwua.msky130_fd_pr__nfet_g5v0d10v5[id]
   print @m.xcore.xsel.xmwda.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xsel.xmwda.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmwda.msky130_fd_pr__nfet_g5v0d10v5[id]
   print @m.xcore.xin.xmtn.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xin.xmtn.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xin.xmtn.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -56,8 +55,7 @@ while k < 5
   print @m.xcore.xin.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[id]
   print @m.xcore.xin.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[id]
   print @m.xcore.xin.xmpdb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmpdb.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmpdb.msky130_fd_pr__pfet_g5v0d10v5[id]
-  print @m.xcore.xsel.xmspb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xsel.xmspb.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmspb.msky130_fd_pr__pfet_g5v0d10v5[id]
-  print @m.xcore.xsel.xmsnb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xsel.xmsnb.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmsnb.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xsel.xmsb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xsel.xmsb.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmsb.msky130_fd_pr__pfet_g5v0d10v5[id]
   print @m.xcore.xsel.xmwub.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xsel.xmwub.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmwub.msky130_fd_pr__pfet_g5v0d10v5[id]
   print @m.xcore.xsel.xmwdb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xsel.xmwdb.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmwdb.msky130_fd_pr__pfet_g5v0d10v5[id]
   print @m.xcore.xin.xmtp.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmtp.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmtp.msky130_fd_pr__pfet_g5v0d10v5[id]

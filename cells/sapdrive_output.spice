@@ -5,22 +5,22 @@
 .subckt sapdrive_output vdd vss gp gn gpw gnw out ibn ibp en enb
 
 *--- output devices --------------------------------------------------------------------------------
-XMOP1   out  gp   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=220 mult=220  $ floor pull-up: 10 x MRP, I_f
-XMON1   out  gn   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=100 mult=100  $ floor pull-down: 10 x MRN, I_f
+XMOP1   out  gp   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=286 mult=286  $ floor pull-up: 13 x MRP, I_f
+XMON1   out  gn   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=150 mult=150  $ floor pull-down: 15 x MRN, I_f
 XMOP2   out  gpw  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=100 mult=100  $ wide pull-up, off at rest
 XMON2   out  gnw  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=100 mult=100  $ wide pull-down, off at rest
 
-*--- boost from gpw: 2 % of MOP2 into both tails ---------------------------------------------------
-XMFPP   ibp  gpw  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=2  mult=2      $ into the P tail
-XMFP    fbn  gpw  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=2  mult=2      $ to the N-tail mirror
-XMFDN   fbn  fbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=10    L=1     ad=2.9     as=2.9     pd=20.58  ps=20.58                  $ mirror diode
-XMFCN   ibn  fbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=10    L=1     ad=2.9     as=2.9     pd=20.58  ps=20.58                  $ 1:1 into the N tail
+*--- boost from gpw: 8 % of MOP2 into both tails ---------------------------------------------------
+XMFPP   ibp  gpw  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=8  mult=8      $ into the P tail
+XMFP    fbn  gpw  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=8  mult=8      $ to the N-tail mirror
+XMFDN   fbn  fbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=40    L=1     ad=11.6    as=11.6    pd=80.58  ps=80.58                  $ mirror diode
+XMFCN   ibn  fbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=40    L=1     ad=11.6    as=11.6    pd=80.58  ps=80.58                  $ 1:1 into the N tail
 
-*--- boost from gnw: 2 % of MON2 into both tails ---------------------------------------------------
-XMFNN   ibn  gnw  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=2  mult=2      $ into the N tail
-XMFN    fbp  gnw  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=2  mult=2      $ to the P-tail mirror
-XMFDP   fbp  fbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=10    L=1     ad=2.9     as=2.9     pd=20.58  ps=20.58                  $ mirror diode
-XMFCP   ibp  fbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=10    L=1     ad=2.9     as=2.9     pd=20.58  ps=20.58                  $ 1:1 into the P tail
+*--- boost from gnw: 8 % of MON2 into both tails ---------------------------------------------------
+XMFNN   ibn  gnw  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=8  mult=8      $ into the N tail
+XMFN    fbp  gnw  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=8  mult=8      $ to the P-tail mirror
+XMFDP   fbp  fbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=40    L=1     ad=11.6    as=11.6    pd=80.58  ps=80.58                  $ mirror diode
+XMFCP   ibp  fbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=40    L=1     ad=11.6    as=11.6    pd=80.58  ps=80.58                  $ 1:1 into the P tail
 
 *--- power-down: every gate to its off rail ---------------------------------------------------------
 XOFP    gp   en   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42                   $ gp to vdd

@@ -16,8 +16,9 @@ NODES = (
     ("gn",   "sapdrive_select", "gn"),      # gate of MON1, rest shunt MRN
     ("gpw",  "sapdrive_select", "gpw"),     # gate of MOP2 and the boost replicas
     ("gnw",  "sapdrive_select", "gnw"),     # gate of MON2 and the boost replicas
-    ("rp",   "sapdrive_select", "rp"),      # rectifier node of the gp floor path
-    ("rn",   "sapdrive_select", "rn"),      # rectifier node of the gn floor path
+    ("r",    "sapdrive_select", "r"),       # splitter node of the floor paths
+    ("hb",   "sapdrive_select", "hb"),      # splitter bias, MKP's gate
+    ("lb",   "sapdrive_select", "lb"),      # splitter bias, MKN's gate
     ("na",   "sapdrive_input",  "na"),      # summing node A
     ("nb",   "sapdrive_input",  "nb"),      # summing node B
     ("pb",   "sapdrive_input",  "pb"),      # pull-up reference of the selectors

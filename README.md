@@ -7,11 +7,12 @@ high-impedance pin and wakes within 30 us. A 5-bit current DAC trims its offset.
 dynamic-current feedback: during a step, replicas of the output drive raise the input tails.
 
 Every block is hand-written SPICE and every row of the specification is measured by a bench;
-nothing is drawn yet, so all figures are from the schematic. Issue 6 reworked the output stage
-(floor paths with 1:10 replicas and rectified halves, wide devices that let go continuously):
-the phase margin now holds on mismatch and with added capacitance, and a DC load no longer starts
-a limit cycle, but the 1 nF settling, the wake time and one trim sample miss their limits, which
-the first cut met (signoff/pending, docs/notes.md).
+nothing is drawn yet, so all figures are from the schematic. Issue 6 reworked the output stage:
+a class-AB splitter drives floor-held output devices through 1:13 and 1:15 replicas, and wide
+devices, off at rest, let go continuously as the error closes. Every locked row but the model's
+is met on the schematic at every corner; the phase margin holds on mismatch, no DC load starts a
+limit cycle, and no step of the settle benches overshoots by more than 10 mV. Still open: 1 nF settling on mismatch
+samples and the error with 20 uA drawn (signoff/pending, docs/notes.md).
 
 ## Block diagram
 
@@ -22,10 +23,10 @@ the first cut met (signoff/pending, docs/notes.md).
                +----------------+                                          |
  inp ------->+-------------------+ na (A')   +-------------------+ gp, gn   |   +------------------+
  fb  --+---->| sapdrive_input    |---------->| sapdrive_select   |--------------->| sapdrive_output  |--> out
-       |     | N + P pairs,      | pb (B'/4) | floor paths: 1:10 |  gpw, gnw    | MOP1/MON1 (floor)|
-       |     | stacked mirrors,  |---------->| replicas, fixed + |------------->| MOP2/MON2 (wide) |
-       |     | tail switches     |           | rectified halves; |              | boost replicas   |
-       |     +--^-----------^----+           | wide: 1.5:1 offset|              +---+---------+----+
+       |     | N + P pairs,      | pb (B'/4) | floor: class-AB   |  gpw, gnw    | MOP1/MON1 (floor)|
+       |     | stacked mirrors,  |---------->| splitter, 1:13 and|------------->| MOP2/MON2 (wide) |
+       |     | tail switches     |           | 1:15 replicas;    |              | boost replicas   |
+       |     +--^-----------^----+           | wide: 1.4 offset  |              +---+---------+----+
        |        |xa, xb     |ibn, ibp        +-------------------+                  |         |
        |        |           +<------------- boost currents (tails) -----------------+---------+
        |     +--+---------------+
@@ -42,7 +43,7 @@ in docs/notes.md, the review table in docs/review.md.
 ## Results
 
 The table below is the `spec/table.md` of `signoff run signoff/sapdrive.toml` on this commit's
-circuits and benches, 2026-12-24 06:42 UTC (7 min 41 s on 8 cores; `.ci/run` runs the same in a
+circuits and benches, 2026-12-24 09:27 UTC (8 min 50 s on 8 cores; `.ci/run` runs the same in a
 clean clone): schematic netlists, every corner of the specification (tt 3.3 V 27 C; ss 3.0 V -40
 and 85 C; ff 3.6 V -40 and 85 C), 30 fixed-seed mismatch samples for the project's rows and 100 for
 the trim rows. With signoff/pending the verdict is SIGNOFF OPEN: every miss below is listed there
@@ -51,30 +52,30 @@ of findings R4, R8, R9, R11, R12 and review case 1).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Settling to 3 mV of final value, 0.3-2.7 V step, 150 pF | at most 8 | 5.0987 | us | ss_cold cload=150p | 3.0766 | 5.0987 | met on the schematic |
-| Settling to 3 mV of final value, 0.3-2.7 V step, 1 nF | at most 25 | 40.538 | us | ss_hot cload=1n | 27.741 | 40.538 | missed on the schematic |
-| Settling to 3 mV, 1 nF, typical (stretch) | at most 12 | 33.84 | us | tt cload=1n | 33.84 | 33.84 | missed on the schematic (stretch) |
-| Quiescent supply current, bench bias excluded | at most 8 | 7.4574 | uA | tt | 7.4574 | 7.4574 | met on the schematic |
-| Loop phase margin, output at 0.3, 1.65 and 2.7 V, 150 pF and 1 nF | at least 45 | 73.471 | deg | ss_cold cload=150p vout=2.7 | 73.471 | 88.372 | met on the schematic |
-| Offset at 1.65 V after trim at 27 C, worst from -40 to 85 C | at most 3.5 | 3.633 | mV | tt sample 65 | 0.088594 | 3.633 | missed on the schematic |
-| Pre-trim offset sigma at 1.65 V (stretch) | at most 3 | 6.2067 | mV | tt, sigma of 100 samples | 6.2067 | 6.2067 | missed on the schematic (stretch) |
-| Pre-trim offset at 1.65 V, reported | no limit | -5.3261 | mV | tt sample 1 | -17.544 | 14.465 | measured on the schematic (stretch) |
-| Post-trim offset at a 0.3 V input, 27 C, reported | no limit | 2.2823 | mV | tt sample 1 | -2.393 | 8.6925 | measured on the schematic (stretch) |
-| Post-trim offset at a 2.7 V input, 27 C, reported | no limit | -1.579 | mV | tt sample 1 | -4.86 | 2.494 | measured on the schematic (stretch) |
-| From enable rising, pin at 0 V, to within 3 mV of a 1.65 V input, 1 nF | at most 30 | 37.518 | us | ff_hot | 16.305 | 37.518 | missed on the schematic |
-| Power-down current | at most 100 | 6.3032 | nA | ff_hot | 6.3032 | 6.3032 | met on the schematic |
+| Settling to 3 mV of final value, 0.3-2.7 V step, 150 pF | at most 8 | 2.9128 | us | ss_cold cload=150p | 1.4286 | 2.9128 | met on the schematic |
+| Settling to 3 mV of final value, 0.3-2.7 V step, 1 nF | at most 25 | 22.352 | us | ss_hot cload=1n | 13.442 | 22.352 | met on the schematic |
+| Settling to 3 mV, 1 nF, typical (stretch) | at most 12 | 17.738 | us | tt cload=1n | 17.738 | 17.738 | missed on the schematic (stretch) |
+| Quiescent supply current, bench bias excluded | at most 8 | 7.7326 | uA | tt | 7.7326 | 7.7326 | met on the schematic |
+| Loop phase margin, output at 0.3, 1.65 and 2.7 V, 150 pF and 1 nF | at least 45 | 57.814 | deg | ff_hot cload=150p vout=1.65 | 57.814 | 86.814 | met on the schematic |
+| Offset at 1.65 V after trim at 27 C, worst from -40 to 85 C | at most 3.5 | 3.2618 | mV | tt sample 44 | 0.030421 | 3.2618 | met on the schematic |
+| Pre-trim offset sigma at 1.65 V (stretch) | at most 3 | 5.9574 | mV | tt, sigma of 100 samples | 5.9574 | 5.9574 | missed on the schematic (stretch) |
+| Pre-trim offset at 1.65 V, reported | no limit | -3.0452 | mV | tt sample 1 | -15.415 | 15.425 | measured on the schematic (stretch) |
+| Post-trim offset at a 0.3 V input, 27 C, reported | no limit | 1.9362 | mV | tt sample 1 | -4.025 | 7.2456 | measured on the schematic (stretch) |
+| Post-trim offset at a 2.7 V input, 27 C, reported | no limit | -0.351 | mV | tt sample 1 | -4.4652 | 2.5517 | measured on the schematic (stretch) |
+| From enable rising, pin at 0 V, to within 3 mV of a 1.65 V input, 1 nF | at most 30 | 16.223 | us | ss_hot | 8.0569 | 16.223 | met on the schematic |
+| Power-down current | at most 100 | 15.725 | nA | ff_hot | 15.725 | 15.725 | met on the schematic |
 | Model against transistors, 1 nF settling time | at most 15 |  | % |  |  |  | not measured |
-| Phase margin with +-2 I_floor (2 uA) drawn at the pin, design check | at least 45 |  | deg |  |  |  | not measured (stretch) |
+| Phase margin with +-2 I_floor (2 uA) drawn at the pin, design check | at least 45 | 63.444 | deg | ss_cold cload=150p iload=2u vout=2.7 | 63.444 | 88.341 | met on the schematic (stretch) |
 | Phase margin with 20 uA drawn at the pin, design check | at least 45 |  | deg |  |  |  | not measured (stretch) |
-| Rest current of MOP1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.6034 | uA | tt sample 4 | 0.6034 | 1.2065 | met on the schematic |
-| Rest current of MON1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.6031 | uA | tt sample 4 | 0.6031 | 1.2062 | met on the schematic |
-| Overshoot beyond the final value, 0.3-2.7 V step (R12) | at most 10 | 24.098 | mV | ff_hot cload=150p | 0 | 24.098 | missed on the schematic |
-| Overshoot beyond the final value, 1.55-1.75 V step (R12) | at most 10 | 16.008 | mV | ff_cold cload=150p vhi=1.75 vlo=1.55 | 0 | 16.008 | missed on the schematic |
-| Settling to 3 mV, 1 nF, mismatch samples, own offset (R9) | at most 25 |  | us |  |  |  | not measured |
-| Settling to 3 mV, 150 pF, mismatch samples, own offset (R9) | at most 8 | 9.6133 | us | ff_cold cload=150p ownoff=1 sample 18 | 2.3998 | 9.6133 | missed on the schematic |
-| Phase margin, 150 pF, mismatch samples (R8) | at least 45 |  | deg |  |  |  | not measured |
+| Rest current of MOP1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.8697 | uA | tt sample 15 | 0.8697 | 1.333 | met on the schematic |
+| Rest current of MON1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.8694 | uA | tt sample 15 | 0.8694 | 1.3327 | met on the schematic |
+| Overshoot beyond the final value, 0.3-2.7 V step (R12) | at most 10 | 7.789 | mV | ff_hot cload=150p | 0 | 7.789 | met on the schematic |
+| Overshoot beyond the final value, 1.55-1.75 V step (R12) | at most 10 | 9.294 | mV | ff_hot cload=150p vhi=1.75 vlo=1.55 | 0 | 9.294 | met on the schematic |
+| Settling to 3 mV, 1 nF, mismatch samples, own offset (R9) | at most 25 | 35.36 | us | ss_hot cload=1n ownoff=1 sample 26 | 19.502 | 35.36 | missed on the schematic |
+| Settling to 3 mV, 150 pF, mismatch samples, own offset (R9) | at most 8 | 3.3452 | us | ff_cold cload=150p ownoff=1 sample 26 | 0.9278 | 3.3452 | met on the schematic |
+| Phase margin, 150 pF, mismatch samples (R8) | at least 45 | 48.896 | deg | ff_cold cload=150p vout=1.65 sample 19 | 48.896 | 70.214 | met on the schematic |
 | Pin ripple, +-20 uA drawn at the pin (R11) | at most 3 | 0 | mV | tt cload=150p iload=-20u vin=0.3 | 0 | 0 | met on the schematic |
-| Mean pin error, +-20 uA drawn at the pin (R11) | at most 5 | 63.723 | mV | tt cload=150p iload=-20u vin=0.3 | 22.934 | 63.723 | missed on the schematic |
+| Mean pin error, +-20 uA drawn at the pin (R11) | at most 5 | 58.003 | mV | tt cload=150p iload=-20u vin=0.3 | 25.999 | 58.003 | missed on the schematic |
 
 Rows that are missed or not built yet are listed in `signoff/pending`, which CI prints. Block runs
 outside CI: `make sweep` (added node capacitance, R10) and `make crossings` (crossed and skewed

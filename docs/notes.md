@@ -168,66 +168,116 @@ xa/xb (its 0.37 uA paid twice, load and copy) and the keep-alive sinks, the quie
 1.5/4) and the keep-alive sinks from 50 to 25 nA: 6.8/7.1/7.5 uA. The price: G_m down by about
 15 % near the high rail, so the 1 nF settling at ss_hot went from 29.0/37.9 to 33.4/40.5 us.
 
+The second round, after commit 5c190a9 (the same eval, 2026-12-24 06:55-08:00 UTC):
+
+### 21. A wide gain of 100 was the overshoot (attempt 4 of overshoot_mid)
+After the first rework's commit the 150 pF mid step still overshot by 14-24 mV at the fast corners.
+Cause: MOP2 and MON2 at 1:100 of single-unit diodes turn a few hundred nA of copy current into
+tens of uA, and their gates let go later than the pin arrives. Fix: diodes of 4 units (1:25) and
+boost replicas of 8 units (the same boost loop gain): overshoot 0.6-3.6 mV at every 150 pF case
+in eval, but the 1 nF settling at ss_hot went to 45/48 us (rise/fall) with the 1.5 offset.
+
+### 22. Two rectifiers halve G_m beyond a few mV: a class-AB splitter instead (attempt 4 of settle_1n)
+Cause of the slow 1 nF tail (review finding F1): with two rectified halves, one path cuts off a
+few mV from rest and G_m halves; and each rectifier's idle is the difference of two 0.6 uA copies
+(design failure 19, review finding F4). Fix: one node r takes A' and B' once; MKP (to gp) and MKN
+(to gn) share it as their source, and a replica string (MHN, MHP from MHS) fixes VGS(MKP) +
+VSG(MKN), so I(MKP) I(MKN) = I_b^2 (the floating class-AB control of the Monticelli stage): at rest
+both carry I_b whatever the copies' errors; far from rest the push side takes the whole
+difference. The fixed parts on the diodes keep the idle device at or above I_f/2. One pair of
+copies instead of two: the same current. eval: 1 nF at ss_hot 31.5/31.5 us (ratio offset 1.3),
+phase margin 76 deg.
+
+### 23. Floor ratios 1:13 and 1:15 (attempt 5 of settle_1n)
+With the splitter G_m no longer halves, so the gate poles could be spent: 1:13 gave 25.8/25.4 us
+and 1:15 22.8/22.3 us at ss_hot, 1 nF, phase margin 64 deg nominal, but with a 1.3 offset 44.5 deg
+on one mismatch sample at ff_cold, where the wide devices conducted at rest (eval and `loop` at
+ff_cold with its 30 samples). Kept 1.4 on the up path.
+
+### 24. The fixed and splitter currents at 1:15 set the floor too high for the quiescent row
+1:15 with 42/38 nA fixed parts and a 32 nA string gave a 1.2 uA floor and 7.6-7.7 uA at 2.7 V;
+cutting them to about 30 nA gave 0.9 uA and 7.35 uA but moved the gate poles down (phase margin
+58 deg nominal, 52 on mismatch). Kept: 1:13 for MOP1 and 1:15 for MON1 (the gn pole is the faster),
+copies of 1.25 A' and 1.25 B', fixed parts 39 and 38 nA, I_b 27 nA (design failure 30): floor 1.0 uA,
+7.75 uA at 2.7 V.
+
+### 25. The splitter's string starved at ss_cold
+Run: operating point at ss_cold, 3.0 V: the string carried 0.3 nA and both floors fell to their
+fixed parts. Cause: a diode at lb put the string at VGS + VSG + VGS + a source's room, over 3.0 V
+at -40 C. Fix: lb held near vss by a sink twice I_b (MHL, in triode); r sits one VSG above it.
+
+### 26. The copies of A' and B' drift apart with corner and temperature: -3 mV at ff_hot
+Run: operating points at five corners: offset at 1.65 V from -0.7 (ff_cold) to -3.0 mV (ff_hot);
+the wake bench, judged against the input at code 16, gave no figure at ff_hot (3.04 mV off).
+Cause: B' passes two mirrors (MNCB, then MPDB to MSB) whose drains sit far from their diodes'
+voltages, and the PMOS's channel-length modulation grows at ff_hot: the B' copy ran 6.4 % over
+B against 1.7 % for A' (device currents at ff_hot). Attempts: MNCB 3 % narrower moved the offset
+by +2.5 mV at every corner but left the spread; a cascode whose bias diode sat under MPDB took
+MNCB out of saturation at 3.0 V (block run `headroom`, -74 mV at rest) and slowed the 1 nF fall
+at ss_cold to 28 us. Fix: a cascode MSBC on MSB, its gate pbc from a small stack of its own
+(MCB1, MCB2 at 42 nA, the current densities of MPDB and MSBC): offset at 1.65 V -0.9 to -1.5 mV
+over the five corners; wake 7.9-15.9 us.
+
+### 27. The cascode's size loaded pb (attempt 5 of overshoot_mid)
+The first cascode (four units of 5/3, its bias diode the same) put 130 fF more on pb: pb's pole
+1.6 MHz instead of 2.6 and the mid step 17 mV at ff_cold. Fix: short devices at the same current
+density (MSBC 25/0.5): pb 2.6 MHz.
+
+### 28. Stronger boost or a weaker wide pull-down: slow at ss or overshoot at ff (attempts 6, 7)
+Boost replicas of 12 units: the 1 nF rise at ss_hot 17.6 us but the mid step 25 mV at ff_cold. The
+gnw diode of 6 units (1:17): every overshoot at most 8 mV but the 1 nF fall 27 us at ss_cold. Kept:
+5 units (1:20) and a 1.45 offset on the down path, 1.4 on the up path: overshoot at most 9.4 mV
+(ff_hot, mid step) and 1 nF at most 22.4 us (ss_hot) (`signoff sim` of settle at every corner).
+
+### 29. Halved wide copies at twice the length (for quiescent margin)
+A'/8 and B'/8 copies made of the reference units at twice L, to save 0.3 uA: the offsets of the
+two wide paths moved apart (the NMOS's and PMOS's length bins differ), the wide devices conducted
+at rest, the quiescent current rose to 8.0 uA and the phase margin fell to 46 deg. Reverted.
+
+### 30. The idle device below I_f/2 (second review, finding G8)
+With fixed parts of 27 and 30 nA against a 1.0 uA floor, the idle device held 0.35 and 0.45 uA
+under drive. Fix: 39 and 38 nA fixed parts and a 27 nA string: at +-10 uA drawn the idle device
+holds 0.60-0.64 uA against a 1.0 uA floor (operating points at tt). The 39 nA source is two
+0.42/10 in series (see the traps below).
+
 ## Figures still missed (in `signoff/pending`)
 
-"The sign-off run" below is `signoff run signoff/sapdrive.toml` on the circuits of issue 6's rework
-(this commit's cells), 2026-12-24 06:42-06:50 UTC, 7 min 41 s on 8 cores: schematic netlists,
-every corner, 30 fixed-seed samples for the project's mismatch rows and 100 for the trim rows.
-Verdict before the pending list was updated: SIGNOFF FAIL on the rows listed here. The first cut's
-figures (issue 2) are in the README of its last commit, 54af407.
+"The sign-off run" below is `signoff run signoff/sapdrive.toml` on issue 6's final circuits (this
+commit's cells), 2026-12-24 09:27-09:36 UTC, 8 min 50 s on 8 cores: schematic netlists, every
+corner, 30 fixed-seed samples for the project's mismatch rows and 100 for the trim rows. Every
+locked row but model_settle is met; the README's table is its table. The first rework's figures
+(commit 5c190a9) are in that commit's notes; the first cut's in the README of commit 54af407.
 
-What the rework holds (sign-off run): phase margin 73.5-88.4 deg at every corner, load and level
-(the first cut: 59.5 deg), and 64.6 deg or more on 119 of the 120 mismatch sample-cases (the first
-cut: 26.0 deg; R8); the rest floor of MOP1 and MON1 0.60-1.21 uA over 30 samples (review case 1,
-met; the first cut 0.59-3.08 uA); no ripple with 20 uA drawn at 150 pF and 1 nF, tt and ff_cold
-(the first cut: a 126 mV p-p limit cycle at 12 uA; R11); 150 pF settling 3.1-5.1 us; quiescent
-7.46 uA at tt; power-down 6.3 nA at ff_hot.
+What the rework holds (sign-off run): phase margin 57.8-86.8 deg at every corner, load and level,
+and 48.9 deg or more on the 120 mismatch sample-cases (the first cut: 26.0 deg; R8); settle_150p
+1.4-2.9 us and settle_1n 13.4-22.4 us (ss_hot); overshoot at most 7.8 mV on the full step and 9.3
+mV on the mid step (ff_hot, 150 pF), 0 mV at 1 nF (the first cut: 75-105 mV; R12); no ripple with
+20 uA drawn (the first cut: a 126 mV p-p limit cycle at 12 uA; R11); the rest floor 0.87-1.33 uA
+over 30 samples (review case 1); quiescent 7.73 uA at tt; wake 8.1-16.2 us; trim residual at most
+3.26 mV (sample 44); power-down 15.7 nA at ff_hot.
 
-settle_1n (locked, 25 us) and settle_mm_1n: 27.7 us (ff_cold) to 40.5 us (ss_hot), the falling
-edge the slower, at every corner; the first cut met it (18.2 us). Cause (trace of the 1 nF fall at
-tt): the pin is within 50 mV of 0.3 V 5 us after the edge, then crawls: about 0.9 uA into 1 nF at
-15 mV of error, a G_m near 60 uS, while the wide device turns off over some 10 us. Inside the
-wide path's dead zone (about +-10 to +-15 mV) only one floor path works (the other rectifier has
-cut off), at G_m = (gm_in/2) x 10. Attempts: 1:15 and 1:20 floor ratios (notes 13 and 19: the
-gate pole falls as the square of the ratio, phase margin 20-38 deg), a smaller dead zone (note 15:
-1 nF at ss_hot 26.1/19.4 us but the wide devices on at rest on mismatch), wide devices of 100
-units (note 18). The quiescent fix (note 20) cost 15 % more. Next: a middle path, a third output
-device on a diode that takes only the rectified current beyond its idle, so that the ratio grows
-from 10 to 30-40 once the error passes a few mV while the rest loop keeps its gate poles.
+settle_mm_1n (project row, 25 us; R9): 11 of 30 samples over at ss_hot, 1 nF, 19.5-35.4 us, while the
+nominal settles in 22.4 us; every slow sample is slow on its rising edge. Cause: the wide up path's
+dead zone is set by a 1.4 ratio between copies whose mismatch is about 12 % (the pb reference and
+MWUB at 15-21 um2 of PMOS); on a sample whose ratio comes out larger the floor path alone closes a
+wider error at G_m about 170 uS (tau about 6 us at 1 nF). Attempts: notes 13, 15, 18, 22, 23 and 28;
+the ratio cannot come down (note 15: the wide devices then conduct at rest on other samples), and
+a larger floor ratio costs the phase margin (note 23). Next: larger PMOS copies of pb, with pb's
+current raised to keep its pole, paid by the quiescent margin; or a middle path.
 
-wake (locked, 30 us): 37.5 us at ff_hot, 32.6 us at ss_hot (the first cut: 18.5 us). The same slow
-tail, from 0 V to 1.65 V into 1 nF.
-
-trim_residual (locked, 3.5 mV): one sample of 100 at 3.63 mV (sample 65). The pre-trim sigma rose
-from 3.73 to 6.21 mV (pretrim_sigma, stretch): the selectors' PMOS copies of pb (15 um2, 3.1 mV)
-and NMOS copies of na at about 0.6 uA now set the rest point, and the N tail went from 1.0 to
-0.75 uA (a smaller gm_in turns the same current error into more offset). The trim's correction is
-a fixed current against a gm_in that goes as 1/T (review finding F5). Not worked on yet.
-
-overshoot_full and overshoot_mid (project rows, 10 mV; R12): 14.1 and 24.1 mV (full step, ff_cold
-and ff_hot, 150 pF, rising) and 16.0/13.9, 14.8/15.2 and 9.2/10.7 mV (mid step, ff_cold, ff_hot,
-tt); ss corners 1.2-7.6 mV and every 1 nF case 0 mV (the first cut: 75-105 mV). Attempts: notes
-16, 17, 18 (pb's pole, halved wide copies, wide devices of 100 units). Cause: the wide device's
-gate lets go about 150 ns after the error closes, at slew rates near 1 V/us into 150 pF. The
-capacitance sweep makes it worse (24-34 mV at +25-50 %).
-
-settle_mm_150p (project row, 8 us): 2 of 30 samples over, 9.61 us at worst (ff_cold). pm_mm: one
-sample-case gives no figure (sample 28, tt, 2.7 V: its -20.5 mV offset is beyond the loop bench's
-+-20 mV operating-point check, R7).
-
-load_error (project row, 5 mV mean error with +-20 uA drawn; R11): 22.9-63.7 mV. Out of reach with
+load_error (project row, 5 mV mean error with +-20 uA drawn; R11): 26.0-58.0 mV. Out of reach with
 this architecture by analysis: 20 uA at 5 mV needs about 4 mS of DC transconductance; the floor
-path gives (gm_in/2) x 10, 0.1-0.3 mS, and saturates at its copies' currents, so 20 uA comes from a
-wide device, which conducts only beyond its dead zone of 10-15 mV plus the error that sets its
-current. Attempts: the first cut (a 126 mV p-p limit cycle at 12 uA, no mean) and this commit (no
-ripple, 23-64 mV); a smaller dead zone (note 15) was not run on the load bench, for it put the wide
-devices on at rest on mismatch samples. A dead zone small enough for 5 mV puts
-the wide devices into the rest loop, which is what the amendments forbid; the row stays printed
-as unmet with its best figure, 22.9 mV.
+path gives (1.25 gm_in) x 13-15, about 0.2 mS, and saturates at its copies' currents, so 20 uA comes
+from a wide device, which conducts only beyond its 20-25 mV dead zone plus the error that sets its
+current. States recorded: the first cut (a 126 mV p-p limit cycle at 12 uA, no mean), the first
+rework (22.9-63.7 mV, no ripple) and this commit (26.0-58.0 mV, no ripple); a smaller dead zone
+(note 15) puts the wide devices into the rest loop, which the amendments forbid. The row stays
+printed as unmet with its best figure, 22.9 mV (the first rework).
 
-Stretch rows: settle_1n_typ 33.8 us at tt (12 us; the first cut 14.3 us); pretrim_sigma 6.21 mV
-(3 mV); pm_loaded_2u and pm_loaded_20u give no figure where the error with the load exceeds the
-loop bench's +-20 mV check (26 of 60 and 60 of 60 runs).
+Stretch rows and design targets: settle_1n_typ 17.7 us at tt (12 us); pretrim_sigma 5.96 mV (3 mV);
+pm_loaded_20u gives no figure (the error with 20 uA drawn is beyond the loop bench's +-20 mV check);
+the amendment's margin target, 1 nF at ss_hot within 15 us, is missed (22.4 us); the issue's target
+of 6.5 uA quiescent is missed (7.22/7.43/7.73 uA at 0.3/1.65/2.7 V).
 
 ## Block runs of the first cut
 
@@ -279,21 +329,31 @@ a few hundred mV there), so the P tail's boost mirror MFCP is in triode and that
 ## Block runs of the rework
 
 Node poles at tt, 1.65 V (`signoff sim ... poles --corner tt --at vout=1.65`, this commit's cells,
-2026-12-24): G_m 160 uS at rest (f_u 169 kHz at 150 pF, 25.4 kHz at 1 nF); gp 1.43 MHz (0.63 MOhm,
-176 fF, 8.5 x f_u), gn 1.70 MHz (0.69 MOhm, 137 fF, 10 x), na 3.97 MHz (791 fF with the selectors'
-copies, 23 x), nb 11.6 MHz, pb 2.35 MHz (273 fF, 14 x), xa 7.2 MHz, xb 6.6 MHz. Every node is now
-above the plan's 8 x for a gate and 10 x for a current node.
+2026-12-24 10:00 UTC): G_m 281 uS at rest (f_u 298 kHz at 150 pF, 44.8 kHz at 1 nF); gp 1.00 MHz
+(3.4 x f_u), gn 0.93 MHz (3.1 x), na 2.68 MHz (9.0 x, with the splitter's five copies on it), nb
+11.7 MHz, pb 2.62 MHz (8.8 x), xa 7.0 MHz, xb 6.7 MHz. The gate nodes sit well below the plan's 8 x:
+the floor ratios spend them for 1 nF speed (design failures 23, 24); the loop bench still gives
+57.8 deg or more at every corner and 48.9 deg or more on mismatch (sign-off run).
 
-Headroom (`signoff sim ... headroom --corner ss_cold --at vin=1.65 --at dir=-1`): -14 mV at rest and
--271 mV at 20 uA extra, the P tail's boost mirror as before (signoff/pending, headroom).
+Headroom (`signoff sim ... headroom --corner ss_cold,ss_hot --at vin=0.3,1.65,2.7 --at dir=-1,1`,
+same cells): at rest every device is saturated but at inp 1.65 V falling (-2.2 mV at ss_cold, +3.3
+at ss_hot); at 20 uA of extra tail current the pairs themselves leave saturation at several points
+(MN2 -179 mV at ss_hot, 1.65 V falling; MN1, MP1, MP2, MTP and MFCN elsewhere), down to -179 mV.
+Listed in signoff/pending (headroom).
 
 The capacitance sweep (R10) and the crossed and skewed corners: docs/sweep-crossings.md. In short:
-the phase margin holds 68-77 deg at 150 pF with 50 % added on every high-impedance node; the 150 pF
-overshoot at ff_cold grows from 14 to 34 mV; at the crossings every figure met but the quiescent
-current at sf (8.09 uA, where the row is set at tt only).
+the phase margin holds at 48.6 deg or more with 50 % added on every high-impedance node and the 1 nF
+settling at 21.4 us or less; the 150 pF overshoot at ff_cold grows from 5.3 to 14.2 and 22.4 mV;
+at the crossings every figure met its row but the quiescent current at ff 3.0 V 85 C and sf (8.22
+and 8.45 uA, where the row is set at tt only).
 
 ## Traps met here (not in the shared notes)
 
+- The loop bench's AC answer can come out as garbage at a rest point: at ss_hot and ff_hot, with
+  gp's fixed source drawn as one 0.42/20 NMOS, the loop gain alternated between 1 and -5993 from
+  one frequency point to the next (the post rightly gave no figure: "the loop is not open", "wrong
+  polarity"), while +-2 uA drawn at the pin, or the same source as two 0.42/10 in series, gave a
+  clean answer. Not understood; the row gives no figure in such a case, so it cannot pass unseen.
 - ngspice's notes on stderr can split a line of stdout when both go to one file: seen as
   "Doing analysis at TEMP = 8Note: Starting dynamic gmin stepping". The trim bench runs ngspice
   under `stdbuf -oL -eL` and rejects a log line that still mixes the two.
@@ -319,10 +379,10 @@ inside a device group, 50-150 um between blocks. Totals: 80.4 fF in sapdrive_bia
 sapdrive_input, 81 fF in sapdrive_trim. At tt they moved the 1 nF settling from 14.28 to 14.26 us
 (rising edge 11.49 to 11.38 us) and left the quiescent current and the trim figures as they were
 (`signoff sim ... settle --corner tt --at cload=1n`, `quiescent --corner tt`, `trim --corner tt
---samples 0`). The reworked select and output blocks carry theirs too (76.8 fF and 26.4 fF: the gate
-nets gp, gn, gpw and gnw at 120-150 um to their arrays, the rectifier nodes, the boost mirrors and
-the pin); with them the 150 pF mid step's overshoot at ff_cold went from 14.1/12.6 to 16.0/13.9 mV
-(rise/fall) and the phase margin at tt from 75.6 to 74.8 deg (eval, design failures of the rework).
+--samples 0`). The reworked select and output blocks carry theirs too (74.4 fF and 26.4 fF: the gate
+nets gp, gn, gpw and gnw at 120-150 um to their arrays, the splitter's nodes, the boost mirrors and
+the pin); added to the first rework they moved the 150 pF mid step's overshoot at ff_cold from
+14.1/12.6 to 16.0/13.9 mV (rise/fall) and the phase margin at tt from 75.6 to 74.8 deg (eval).
 
 ### sapdrive_bias
 The bench's 1 uA comes in at ibias through the enable switch XSW into the NMOS diode MB1, which sets
@@ -396,43 +456,50 @@ MTP, MPSD and MPSC 16 um2 (3.0 mV), MNCB 25 um2 (1.6 mV), MPDB 15 um2 (3.1 mV), 
 summing diodes 80-150 um2.
 
 ### sapdrive_select
-The gate drives of the output stage (design failures 10-19 tell how they came to be). A' and B' are
-the currents of na and nb as copied here: NMOS copies of the summing diode MNDA (units of 10/2.5) and
-PMOS copies of pb (units of 5/3, B'/4 a unit).
+The gate drives of the output stage (design failures 10-30 tell how they came to be). A' and B' are
+the currents of na and nb as copied here: NMOS copies of the summing diode MNDA (units of 10/2.5)
+and PMOS copies of pb (units of 5/3, B/4 a unit).
 
-Floor paths. Each output gate is the diode of a floor replica, 1:10 of its output device: MRP, 22
-units of 0.42/1 (9.2 um2, sigma(delta VT) 4.0 mV at A_VT 12 mV um) for MOP1's 220, and MRN, 10
-units (4.2 um2, 4.0 mV at 8.2 mV um) for MON1's 100. The diode takes a fixed half, 50 nA from the
-long sink MFP (0.5/20 from vbn) or 47 nA from the long source MFN (0.84/20 from vbp), and a
-rectified half through the cascode MKP (MKN) from the node rp (rn), which sums A'/2, B'/2 and a
-second current of the same size (MFP2, MFN2): I(MRP) = 50 nA + max(0, 50 nA + (A' - B')/2). At rest
-each output device carries 10 x 100 nA, about 0.9 uA at tt (I_f); when the pin must rise MOP1 grows
-linearly and MON1 falls to its fixed half, I_f/2, and never below (the selector law). The ratio is
-1:10 because the gate pole falls as the square of the ratio (design failure 13): at tt gp and gn sit
-at 1.4 and 1.7 MHz, 8.5 and 10 x the 150 pF unity-gain frequency (block run `poles`). The cascodes
-are wide (10/1, 20/1) so that their source follows at a few tens of nA; their gates are vbp and vbn.
-The rectifier's idle is the difference of two copies of about 0.6 uA, so the fixed half must not be
-cut further (design failure 19).
+Floor paths: a class-AB splitter (design failure 22). Node r takes 1.25 A' (MSA, five NMOS units,
+sinking) and 1.25 B' (MSB, five PMOS units, sourcing through the cascode MSBC). MKP (NMOS 4/1,
+from gp) and MKN (PMOS 8/1, to gn) both have their source on r; their gates hb and lb come from the
+replica string MHS (27 nA, 0.42/20 from vbp), MHN (as MKP) and MHP (as MKN), with lb held near vss
+by MHL (a sink of about twice I_b, in triode, design failure 25). So VGS(MKP) + VSG(MKN) = VGS(MHN) +
+VSG(MHP) and, in weak inversion, I(MKP) I(MKN) = I_b^2, with I(MKP) - I(MKN) = 1.25 (A' - B'). At
+rest both carry I_b (24-32 nA over the corners); far from rest the push side takes the whole
+difference and the other falls as I_b^2 / I, so G_m is about the same at rest and far from it.
+The cascode MSBC holds MSB's drains near pb's level, so that the B' copy tracks the A' copy over
+corners (design failure 26); its gate pbc comes from its own stack (MCB1, MCB2 on a 42 nA sink,
+at the current densities of MPDB and MSBC), which costs no room in the B/4 branch.
 
-Wide paths. gpw and gnw are diodes of single 0.42/0.5 units, 1:100 of MOP2 and MON2. gpw takes A'/4
-(MWUA, one NMOS unit) against 1.5 B'/4 (MWUB, 7.5/3): no current while A' < 1.5 B', a dead zone of
-about +-10 to +-15 mV of input error at the pairs' rest currents; beyond it MOP2 carries
-100 (A'/4 - 1.5 B'/4), which falls continuously to zero as the error closes (the amendment's
-handover). gnw is the mirror image (MWDB B'/4 against MWDA 1.5 A'/4). 1.2 instead of 1.5 turned
-the wide devices on at rest on mismatch samples (design failure 15). MWUB and MWDA are not whole
-units of their references: the 1.5 is a margin, not a precise ratio.
+Floor replicas: MRP, 22 units of 0.42/1 (9.2 um2, sigma(delta VT) 4.0 mV at A_VT 12 mV um), is
+1:13 of MOP1's 286 units; MRN, 10 units (4.2 um2, 4.0 mV at 8.2 mV um), is 1:15 of MON1's 150.
+Each takes a fixed part from a long source (MFP 39 nA, two 0.42/10 in series from vbn; MFN 38 nA,
+0.6/20 from vbp) and the splitter's share: at rest about 70 nA, a floor I_f of about 1.0 uA at tt; under drive
+the idle device holds at least 13 x 39 or 15 x 38 nA, 0.50-0.57 uA, and with 10 uA drawn either way
+0.60 and 0.64 uA (design failure 30). The
+ratios are a compromise: the gate pole falls as the square of the ratio and G_m grows with it
+(design failures 13, 23); at tt gp and gn sit at about 1.0 and 1.2 MHz (block run `poles`).
+
+Wide paths: gpw is the diode of 4 units of 0.42/0.5 (1:25 of MOP2); it takes A'/4 (MWUA, one NMOS
+unit) against 1.4 B'/4 (MWUB, 7/3): no current while A' < 1.4 B' (a dead zone of about +-20 to
++-25 mV of input error at ss_hot), beyond it MOP2 carries 25 (A'/4 - 1.4 B'/4), which falls
+continuously to zero as the error closes (the amendment's handover). gnw is the mirror image
+with a 5-unit diode (1:20 of MON2) and a 1.45 offset (MWDA 14.5/2.5 against MWDB's B'/4): the
+down path a little weaker than the up path, which kept the mid step's fall within 10 mV at the
+fast corners (design failure 28). MWUB and MWDA are not whole units of their references: the
+offsets are margins against the copies' mismatch (design failures 15, 23), not precise ratios.
 
 ### sapdrive_output
-The output devices in units of 0.42 um, written m=N mult=N: MOP1 220 and MON1 100 units at L 1 (L 1
+The output devices in units of 0.42 um, written m=N mult=N: MOP1 286 and MON1 150 units at L 1 (L 1
 for output resistance, design failure 3), held at I_f by the floor replicas; MOP2 and MON2 100 units
-at L 0.5, off at rest, which slew the pin. At 200 units the wide gates took longer to let go and the
-mid step overshot more (design failure 18); 100 units still give 4.0 mA peak into 1 nF at ff_cold
-and about 1.5 mA into 150 pF (settle, `ipeak_ma`, sweep runs). Boost (dynamic-current feedback): two
-units on gpw feed 2 % of MOP2's current straight into the P tail and, through the 10/1 NMOS mirror
-MFDN/MFCN, into the N tail; two units on gnw do the mirror image. At rest the wide devices are off,
-and so is the boost. With en low XOFP and XOFPW hold gp and gpw at vdd, XOFN and XOFNW hold gn and
-gnw at vss, so the pin is high-impedance (the planted fault tests/faults/off_switch_wrong_rail.patch
-puts XOFN's source on vdd: powerdown must fail).
+at L 0.5, off at rest, which slew the pin (4.9 mA peak into 1 nF at ff_cold, settle's `ipeak_ma`).
+Boost (dynamic-current feedback): eight units on gpw feed 8 % of MOP2's current straight into the P
+tail and, through the NMOS mirror MFDN/MFCN, into the N tail; eight units on gnw do the mirror
+image. The boost mirrors are 40/1 so that they keep their room at 20 uA (block run `headroom`). At
+rest the wide devices are off, and so is the boost. With en low XOFP and XOFPW hold gp and gpw at
+vdd, XOFN and XOFNW hold gn and gnw at vss, so the pin is high-impedance (the planted fault
+tests/faults/off_switch_wrong_rail.patch puts XOFN's source on vdd: powerdown must fail).
 
 ### sapdrive_trim
 A 5-bit steered current DAC; it stays a schematic. 31 unit currents I_u, copies of the bias diode

@@ -30,42 +30,63 @@ docs/notes.md). All runs are on the schematic: the core is not drawn yet.
 
 ## Findings R8-R13 (review of the first cut) and the rework of issue 6
 
-"The sign-off run" here is `signoff run signoff/sapdrive.toml` on the rework's circuits (this
-commit's cells), 2026-12-24 06:42 UTC; "the sweep" and "the crossings" are `make sweep` and `make
+"The sign-off run" here is `signoff run signoff/sapdrive.toml` on issue 6's final circuits (this
+commit's cells), 2026-12-24 09:27 UTC; "the sweep" and "the crossings" are `make sweep` and `make
 crossings` on the same circuits (docs/sweep-crossings.md). All on the schematic.
 
 | finding | test or run | status |
 |---|---|---|
-| R8 phase margin on mismatch (26.0 deg on the first cut) | row pm_mm: loop bench, 30 fixed-seed samples, tt and ff_cold, 150 pF, 1.65 and 2.7 V | improved, open: 119 of 120 sample-cases at 64.6 deg or more; sample 28 (tt, 2.7 V) gives no figure, its -20.5 mV offset beyond the bench's +-20 mV check; listed in signoff/pending |
-| R9 1 nF settling on mismatch, voided samples | rows settle_mm_1n (ss_hot, 1 nF) and settle_mm_150p (ff_cold, 150 pF): 30 samples, each judged against its own offset (ownoff = 1), none voided | open: 150 pF 2.40-9.61 us, 2 of 30 over 8 us; 1 nF 34.7-47.4 us on 25 samples, 5 not settled in the window (3.5-24.8 mV off late in it); the nominal settle_1n fails too (27.7-40.5 us); listed |
-| R10 parasitics: limit cycle with 20-50 fF added | `make sweep`: 0, 25, 50 % of each high-impedance node's own capacitance on 13 nodes, ff_cold and ss_cold, 150 pF and 1 nF, settle and loop; wire loads Cw_* on every routed net of the core and the DAC | held for stability: phase margin 68-77 deg at +50 %, no limit cycle in any case; open: 150 pF overshoot at ff_cold 14-34 mV |
-| R11 DC load at the pin | rows load_ripple and load_error: +-20 uA drawn, 150 pF and 1 nF, tt and ff_cold, inp 0.3/1.65/2.7 V | ripple met: 0 mV in all 24 cases (no limit cycle); mean error 22.9-63.7 mV against 5 mV: out of reach with this stage by analysis (docs/notes.md), listed; loads of 0.5-5 uA not swept (review F6, listed) |
-| R12 overshoot when a wide device fires | rows overshoot_full and overshoot_mid (1.55-1.75 V): 150 pF and 1 nF, every corner | improved, open: 1 nF 0 mV everywhere; 150 pF 1.2-7.6 mV at ss corners, 6.5/9.2-10.7 mV at tt, 14-24 mV at ff corners (first cut: 75-105 mV); listed |
-| R13 matching of replicas | floor replicas with area (MRP 9.2 um2, MRN 4.2 um2, sigma(delta VT) 4.0 mV), every ratio device N units `m=N mult=N`; rows rest_floor_p and rest_floor_n on 30 samples | floor met: 0.60-1.21 uA (first cut 0.59-3.08 uA); open: the wide diodes and boost replicas are single or two units (review F7, listed as matching_wide); pre-trim sigma 6.21 mV (stretch), trim_residual one sample over (listed) |
+| R8 phase margin on mismatch (26.0 deg on the first cut) | row pm_mm: loop bench, 30 fixed-seed samples, tt and ff_cold, 150 pF, 1.65 and 2.7 V | met: 48.9-70.2 deg over 120 sample-cases; ss corners on mismatch not run (review G3, listed as pm_mismatch_ss) |
+| R9 1 nF settling on mismatch, voided samples | rows settle_mm_1n (ss_hot, 1 nF) and settle_mm_150p (ff_cold, 150 pF): 30 samples, each judged against its own offset (ownoff = 1), none voided | 150 pF met: 0.93-3.35 us; 1 nF open: 19.5-35.4 us, 11 of 30 over 25 us, with the nominal at 22.4 us; listed in signoff/pending |
+| R10 parasitics: limit cycle with 20-50 fF added | `make sweep`: 0, 25, 50 % of each high-impedance node's own capacitance on 14 nodes, ff_cold and ss_cold, 150 pF and 1 nF, settle and loop; wire loads Cw_* on every routed net of the core and the DAC | run: no limit cycle in any case; phase margin 48.6 deg least and 1 nF settling 13.2-21.4 us at +50 %; open: the 150 pF overshoot at ff_cold, 14.2 and 22.4 mV at +25 and +50 % (listed as sweep_overshoot) |
+| R11 DC load at the pin | rows load_ripple and load_error: +-20 uA drawn, 150 pF and 1 nF, tt and ff_cold, inp 0.3/1.65/2.7 V | ripple met: 0 mV in all 24 cases (no limit cycle); mean error 26.0-58.0 mV against 5 mV: out of reach with this stage by analysis (docs/notes.md), listed; loads of 0.5-7 uA not swept (review F6, G7; listed as load_window) |
+| R12 overshoot when a wide device fires | rows overshoot_full and overshoot_mid (1.55-1.75 V): 150 pF and 1 nF, every corner | met: at most 7.8 mV (full) and 9.3 mV (mid), ff_hot, 150 pF; 0 mV at 1 nF (first cut: 75-105 mV) |
+| R13 matching of replicas | floor replicas with area (MRP 9.2 um2, MRN 4.2 um2, sigma(delta VT) 4.0 mV); every ratio device N units `m=N mult=N`; rows rest_floor_p and rest_floor_n on 30 samples | floor met: 0.87-1.33 uA (first cut 0.59-3.08 uA); open: the wide diodes, boost replicas and the splitter pair set large-signal ratios with more than 4 mV (review F7, G5; listed as matching_wide); pre-trim sigma 5.96 mV (stretch) |
 
 The planted circuit fault of issue 6 (tests/faults/off_switch_wrong_rail.patch: gn's off switch
-sourced from vdd) must fail spec:powerdown ([[fault]] in signoff/sapdrive.toml); on a copy with the
-patch the powerdown bench at ff_hot gave no figure (72.7 uA from the supply, the pin pulled down),
-run by hand on 2026-12-24; the sign-off run's fault check is in the CI log.
+sourced from vdd) must fail spec:powerdown ([[fault]] in signoff/sapdrive.toml): caught in the
+sign-off run ("faults: 2 of 2 items passed"), and by hand on a copy at ff_hot (the powerdown bench
+gave no figure: 72.7 uA from the supply, the pin pulled down).
 
-## Review of the reworked stage (fresh reviewer)
+## Reviews of the reworked stage (fresh reviewers)
 
-A reviewer with only the specification, the architecture's amendments (and its selector law) and a
-description of the new stage (at 06:37 UTC, before the wire loads of the select and output
-blocks) hunted failing cases by hand estimate; it ran no simulation. Its findings in short, and
-the answers, with the runs that answer them.
+Two reviewers, each with only the specification, the architecture's amendments (and its selector
+law) and a description of the stage, hunted failing cases by hand estimate; neither ran a
+simulation. The first (06:37 UTC) saw the first rework (two rectified floor paths, wide devices at
+1:100, commit 5c190a9); the second (07:52 UTC) the final form (a class-AB splitter, wide devices
+at 1:25 and 1:20). Their findings in short, and the answers with the runs that answer them; the
+runs are the sign-off run unless named.
+
+### First review (the first rework)
 
 | finding | answer |
 |---|---|
-| F1 1 nF settling fails at ss_hot and probably at tt: the floor path alone finishes inside the dead zone at G_m 80-110 uS | agreed; the sign-off run gives 27.7-40.5 us at every corner (tt 33.8 us); listed (settle_1n), next step in docs/notes.md |
-| F2 overshoot above 10 mV at ff_cold: the wide path is a fast loop of its own | agreed: ff_cold and ff_hot 14-24 mV at 150 pF; listed |
-| F3 wake from 0 V into 1 nF likely over 30 us at ss_hot | agreed: 32.6 us (ss_hot) and 37.5 us (ff_hot) in the sign-off run; listed |
-| F4 the rest floor under mismatch is a small difference of two large currents; both rectifiers may cut off at rest | partly: over the 30 floor samples MOP1 and MON1 rest at 0.60-1.21 uA (met), and the phase margin holds on 119 of 120 sample-cases; the copies' error does show as offset (F5) and as the failed 1:15 ratio (design failure 19) |
-| F5 trim residual fails on the worst samples; pre-trim sigma 5-7 mV | agreed: sigma 6.21 mV, one sample at 3.63 mV; listed |
-| F6 DC loads of 2.5-5 uA may limit-cycle; the static error is large | error agreed (load_error, out of reach, listed); the 0.5-5 uA window is not swept: listed as load_window. The +-2 uA loop rows give no figure where the offset exceeds 20 mV |
-| F7 the wide diodes and boost replicas break the 4 mV rule | agreed: listed as matching_wide; they set large-signal currents, not the floor |
-| F8 the boost loop gain is near 1; mismatch could latch it | no latch seen: every sample of settle_mm_150p settled, and the 5 samples of settle_mm_1n without a figure were 3.5-24.8 mV off late in the window, not railed; peak 4.0 mA into 1 nF at ff_cold; the NMOS replica feeds the N tail directly and the P tail through a PMOS mirror (the description omitted it) |
-| F9 the stage contradicts the selector law: G_m halves beyond about 5 mV | agreed; listed (selector_law). I_f is about 0.9 uA at tt, the idle device holds 10 x its fixed half |
-| F10 phase margin shown only at 1.65 V | the locked row runs 0.3, 1.65 and 2.7 V at every corner: 73.5 deg least; pm_mm runs 1.65 and 2.7 V |
-| F11 a cut-off rectifier node runs to a rail and recovers slowly | seen as part of the mid-step overshoot and the slow tail; not measured apart |
-| F12 power-down: bias left alive; a pull-up kick on waking | every bias branch is switched off with en (powerdown 6.3 nA at ff_hot, met); the kick is not measured: listed as wake_glitch |
+| F1 1 nF settling fails at ss_hot: one rectifier alone finishes inside the dead zone | agreed; the splitter (design failure 22) and floor ratios 1:13/1:15 (23): 13.4-22.4 us at every corner now |
+| F2 overshoot above 10 mV at ff_cold: the wide path is a fast loop of its own | agreed; wide diodes of 4 and 5 units (21, 28): at most 9.3 mV |
+| F3 wake over 30 us at ss_hot | agreed at the time (32.6 and 37.5 us); now 8.1-16.2 us |
+| F4 the rest floor is a small difference of two large currents | agreed; the splitter's rest current no longer depends on the copies (22); floor 0.87-1.33 uA on 30 samples |
+| F5 trim residual fails on the worst samples; pre-trim sigma 5-7 mV | the residual is met now (at most 3.26 mV), the sigma is not (5.96 mV, stretch) |
+| F6 DC loads of 2.5-5 uA may limit-cycle; the static error is large | error agreed (load_error, listed); the window is not swept (load_window, listed); pm_loaded_2u met: 63.4 deg least |
+| F7 the wide diodes and boost replicas break the 4 mV rule | agreed; listed as matching_wide |
+| F8 the boost loop gain near 1 | no latch seen: every sample of settle_mm_150p and settle_mm_1n returned a settled figure |
+| F9 G_m halves beyond about 5 mV: against the selector law | agreed for the first rework; the splitter keeps G_m about constant (22) |
+| F10 phase margin shown only at 1.65 V | the locked row runs 0.3, 1.65, 2.7 V at every corner: 57.8 deg least |
+| F11 a cut-off rectifier node recovers slowly | gone with the rectifiers |
+| F12 power-down: bias left alive; a pull-up kick on waking | every bias branch is off with en (15.7 nA at ff_hot); the kick is not measured (wake_glitch, listed) |
+
+### Second review (the final form)
+
+| finding | answer |
+|---|---|
+| G1 1 nF at ss_hot misses the amendment's 15 us margin; mismatch may pass 25 us | agreed: 22.4 us nominal (listed as a design target), and 11 of 30 samples over 25 us (settle_mm_1n, listed) |
+| G2 offset drift after trim for large trims | the trim residual row is met on 100 samples (at most 3.26 mV); the 1/T drift of the correction stays the model's (next issue) |
+| G3 phase margin on mismatch not run at ss corners, 2.7 V | agreed; listed as pm_mismatch_ss. Nominal ss_hot and ss_cold at 2.7 V are in the locked row (57.8 deg least over all) |
+| G4 the stated crossing and the trim step disagree | the description's 250 kHz was a rounded figure; `poles` at tt gives the figures in docs/notes.md (block runs of the rework); the trim step is the trim bench's |
+| G5 the wide diodes, boost replicas and splitter pair break the 4 mV rule | agreed; listed as matching_wide |
+| G6 the boost loop may reach a gain of 1 | no runaway seen: the 150 pF steps settle in 0.9-3.3 us with at most 9.3 mV of overshoot at every corner, and the 30 samples of settle_mm_150p settle in 0.93-3.35 us |
+| G7 the wide-path threshold near 5-7 uA of load; 40-60 mV static error at 20 uA | the error is measured (26-58 mV, load_error, listed); the window is not swept (load_window) |
+| G8 the idle device below I_f/2 | agreed for the fixed parts described; fixed: 39 and 38 nA, idle 0.60-0.64 uA at 10 uA drawn against a 1.0 uA floor (design failure 30) |
+| G9 thin overshoot margin, incomplete coverage | agreed: 9.3 mV against 10; steps near the dead zone, trim codes 0 and 31 and mismatch samples are not run for overshoot (the sweep's added capacitance is) |
+| G10 the tail switch ratio is ambiguous | the P tail goes 1:2 into the N tail near the high rail (MNSC is half of MNSD), the N tail 1:1 into the P tail near the low rail; 7.73 uA at 2.7 V is the quiescent row's worst |
+| G11 the splitter string and cascode stack start slowly on wake | the wake row (from 0 V) is 8.1-16.2 us; a wake with the pin already at its level is not run (wake_glitch) |
+| G12 offsets the trim does not cover at the rails | post-trim offsets at 0.3 and 2.7 V are reported rows: -4.0 to 7.2 mV and -4.5 to 2.6 mV over 100 samples |

@@ -2,14 +2,14 @@
 
 Block runs of issue 6 (deliverables 3 and 4), outside CI: `make sweep` (design review, finding R10)
 and `make crossings`. Both ran on the schematic (no layout exists) with the circuits committed with
-this version of the file (the reworked output stage of issue 6), 2026-12-24 06:38-06:42 UTC. An
-earlier run on a development state of the same cells (MON1 200 units at 1:20, 06:31 UTC) is
-summarised at the end.
+this version of the file (the final form of issue 6's output stage: the class-AB splitter),
+2026-12-24 09:40-09:45 UTC. Two earlier runs, on a development state (06:31 UTC) and on the first
+rework (commit 5c190a9, 06:38 UTC), are summarised at the end.
 
 Commands, from the project's root:
 
-    make sweep         # python3 benches/sweep.py: 138 s (two simulations at a time)
-    make crossings     # python3 benches/crossings.py: 86 s
+    make sweep         # python3 benches/sweep.py: 171 s (two simulations at a time)
+    make crossings     # python3 benches/crossings.py: 60 s
 
 Each case is one `signoff sim` with `--samples 0 -j 2`; its log is `sim.log` in its folder
 under build/sweep/runs/ or build/crossings/, the tables also in build/sweep/table.md and
@@ -38,19 +38,20 @@ Own capacitance at the loop bench's rest point (1.65 V), fF:
 
 | node | block | ff_cold | ss_cold |
 |---|---|---|---|
-| gp | sapdrive_select | 174.3 | 169.5 |
-| gn | sapdrive_select | 140.3 | 140.0 |
-| gpw | sapdrive_select | 70.9 | 72.8 |
-| gnw | sapdrive_select | 120.4 | 121.2 |
-| rp | sapdrive_select | 36.9 | 40.7 |
-| rn | sapdrive_select | 35.9 | 38.7 |
-| na | sapdrive_input | 608.5 | 609.2 |
+| gp | sapdrive_select | 210.9 | 205.1 |
+| gn | sapdrive_select | 187.6 | 186.2 |
+| gpw | sapdrive_select | 74.1 | 75.9 |
+| gnw | sapdrive_select | 124.8 | 126.0 |
+| r | sapdrive_select | 56.3 | 61.2 |
+| hb | sapdrive_select | 19.6 | 20.1 |
+| lb | sapdrive_select | 47.9 | 48.7 |
+| na | sapdrive_input | 663.2 | 663.0 |
 | nb | sapdrive_input | 259.1 | 263.1 |
-| pb | sapdrive_input | 186.9 | 182.0 |
-| xa | sapdrive_input | 240.1 | 244.1 |
-| xb | sapdrive_input | 240.6 | 244.6 |
-| ibn | sapdrive_input | 339.8 | 349.6 |
-| ibp | sapdrive_input | 346.4 | 328.8 |
+| pb | sapdrive_input | 207.4 | 201.7 |
+| xa | sapdrive_input | 240.0 | 244.0 |
+| xb | sapdrive_input | 240.7 | 244.7 |
+| ibn | sapdrive_input | 358.6 | 370.9 |
+| ibp | sapdrive_input | 364.8 | 350.1 |
 
 Settle (full step 0.3-2.7 V; ts_us and overshoot_mv the worse edge) and loop, capacitance added
 on every node at once. Limits: ts at most 8 us (150 pF) and 25 us (1 nF), overshoot at most
@@ -58,24 +59,24 @@ on every node at once. Limits: ts at most 8 us (150 pF) and 25 us (1 nF), oversh
 
 | pct | corner | cload | ts_us | overshoot_mv | pm_deg 0.3 V | pm_deg 1.65 V | pm_deg 2.7 V |
 |---|---|---|---|---|---|---|---|
-| 0 | ff_cold | 150p | 3.20 (met) | 14.11 (missed) | 77.23 (met) | 74.52 (met) | 75.85 (met) |
-| 0 | ff_cold | 1n | 27.74 (missed) | 0.00 (met) | 88.19 (met) | 87.69 (met) | 87.91 (met) |
-| 25 | ff_cold | 150p | 2.96 (met) | 24.44 (missed) | 74.88 (met) | 71.66 (met) | 73.18 (met) |
-| 25 | ff_cold | 1n | 27.53 (missed) | 0.00 (met) | 87.81 (met) | 87.23 (met) | 87.49 (met) |
-| 50 | ff_cold | 150p | 3.29 (met) | 33.78 (missed) | 72.58 (met) | 68.86 (met) | 70.55 (met) |
-| 50 | ff_cold | 1n | 27.32 (missed) | 0.00 (met) | 87.44 (met) | 86.78 (met) | 87.07 (met) |
-| 0 | ss_cold | 150p | 5.10 (met) | 1.21 (met) | 74.08 (met) | 74.32 (met) | 73.47 (met) |
-| 0 | ss_cold | 1n | 38.60 (missed) | 0.00 (met) | 87.66 (met) | 87.67 (met) | 87.55 (met) |
-| 25 | ss_cold | 150p | 4.83 (met) | 6.17 (met) | 71.22 (met) | 71.37 (met) | 70.37 (met) |
-| 25 | ss_cold | 1n | 38.44 (missed) | 0.00 (met) | 87.19 (met) | 87.20 (met) | 87.05 (met) |
-| 50 | ss_cold | 150p | 4.50 (met) | 13.71 (missed) | 68.44 (met) | 68.48 (met) | 67.35 (met) |
-| 50 | ss_cold | 1n | 38.28 (missed) | 0.00 (met) | 86.72 (met) | 86.73 (met) | 86.55 (met) |
+| 0 | ff_cold | 150p | 1.43 (met) | 5.25 (met) | 69.04 (met) | 58.83 (met) | 62.53 (met) |
+| 0 | ff_cold | 1n | 13.44 (met) | 0.00 (met) | 86.81 (met) | 85.02 (met) | 85.68 (met) |
+| 25 | ff_cold | 150p | 1.18 (met) | 14.19 (missed) | 65.22 (met) | 53.51 (met) | 57.64 (met) |
+| 25 | ff_cold | 1n | 13.30 (met) | 0.00 (met) | 86.15 (met) | 84.00 (met) | 84.79 (met) |
+| 50 | ff_cold | 150p | 1.06 (met) | 22.37 (missed) | 61.59 (met) | 48.63 (met) | 53.06 (met) |
+| 50 | ff_cold | 1n | 13.17 (met) | 0.00 (met) | 85.49 (met) | 82.98 (met) | 83.90 (met) |
+| 0 | ss_cold | 150p | 2.91 (met) | 0.46 (met) | 66.44 (met) | 61.76 (met) | 66.60 (met) |
+| 0 | ss_cold | 1n | 21.42 (met) | 0.00 (met) | 86.36 (met) | 85.56 (met) | 86.39 (met) |
+| 25 | ss_cold | 150p | 2.82 (met) | 0.79 (met) | 62.14 (met) | 56.72 (met) | 62.27 (met) |
+| 25 | ss_cold | 1n | 21.33 (met) | 0.00 (met) | 85.60 (met) | 84.64 (met) | 85.64 (met) |
+| 50 | ss_cold | 150p | 2.68 (met) | 6.55 (met) | 58.12 (met) | 52.02 (met) | 58.17 (met) |
+| 50 | ss_cold | 1n | 21.23 (met) | 0.00 (met) | 84.83 (met) | 83.72 (met) | 84.88 (met) |
 
-Every case gave its figures. The phase margin holds with margin at every added capacitance (68-77
-deg at 150 pF, +50 %). Missed: the 150 pF overshoot at ff_cold at every step (14.1, 24.4, 33.8
-mV) and at ss_cold at +50 % (13.7 mV); the 1 nF settling at ff_cold (27.3-27.7 us) and ss_cold
-(38.3-38.6 us) at every step, as on the nominal schematic (signoff/pending). No limit cycle was
-seen: every settle run printed a settled figure.
+Every case gave its figures. The phase margin holds at every added capacitance (48.6 deg least,
+ff_cold, 1.65 V, +50 %), and the 1 nF settling holds at every step (13.2-21.4 us). Missed: the 150
+pF overshoot at ff_cold with 25 and 50 % added (14.2 and 22.4 mV against 10 mV; 5.3 mV at 0 %),
+listed in signoff/pending as sweep_overshoot. No limit cycle was seen: every settle run printed a
+settled figure.
 
 ## Crossed and skewed corners
 
@@ -89,17 +90,24 @@ here their limits are a reference.
 
 | bench | at | figure | locked row: limit | ss_hv_cold | ff_lv_hot | sf | fs |
 |---|---|---|---|---|---|---|---|
-| quiescent | - | iq_ua | quiescent: <= 8 uA | 7.138 (met) | 7.958 (met) | 8.094 (missed) | 6.876 (met) |
-| loop | cload 150p, vout 1.65 | pm_deg | phase_margin: >= 45 deg | 71.7 (met) | 76.2 (met) | 75.63 (met) | 73.78 (met) |
-| settle | cload 150p | ts_us | settle_150p: <= 8 us | 4.116 (met) | 3.751 (met) | 3.379 (met) | 4.545 (met) |
-| wake | - | twake_us | wake: <= 30 us | 18.61 (met) | 28.93 (met) | 23.56 (met) | 26.08 (met) |
-| powerdown | - | ipd_na | powerdown: <= 100 nA | 1.891 (met) | 5.296 (met) | 2.407 (met) | 1.737 (met) |
+| quiescent | - | iq_ua | quiescent: <= 8 uA | 7.517 (met) | 8.215 (missed) | 8.453 (missed) | 7.081 (met) |
+| loop | cload 150p, vout 1.65 | pm_deg | phase_margin: >= 45 deg | 56.26 (met) | 59.42 (met) | 60.49 (met) | 55.7 (met) |
+| settle | cload 150p | ts_us | settle_150p: <= 8 us | 1.894 (met) | 1.924 (met) | 1.704 (met) | 2.246 (met) |
+| wake | - | twake_us | wake: <= 30 us | 8.331 (met) | 14.69 (met) | 12.03 (met) | 11.86 (met) |
+| powerdown | - | ipd_na | powerdown: <= 100 nA | 2.396 (met) | 13.28 (met) | 4.47 (met) | 2.228 (met) |
 
-Every case gave its figure. Missed: the quiescent current at sf, 8.09 uA (the row is set at tt
-alone, 7.5 uA at 2.7 V there; a reference here). Wake at ff_lv_hot, 28.9 us, holds with 1.1 us to
-spare.
+Every case gave its figure and met its row's limit, except the quiescent current at ff_lv_hot
+(8.22 uA) and sf (8.45 uA), where the specification sets no limit (its row is at tt alone, 7.73 uA
+there); a reference, listed in signoff/pending as crossing_iq since it leaves no margin on a
+real die.
 
-## The earlier run (development cells, 06:31 UTC)
+## The earlier runs
+
+The first rework (commit 5c190a9, 06:38 UTC): phase margin 68-77 deg at +50 %, 150 pF overshoot at
+ff_cold 14.1, 24.4 and 33.8 mV at 0, 25 and 50 %, 1 nF settling 27.3-27.7 us (ff_cold) and
+38.3-38.6 us (ss_cold) at every step; crossings all met but the quiescent current at sf (8.09 uA).
+
+The development cells (06:31 UTC):
 
 With MON1 at 200 units (1:20) and the N tail at 1.0 uA, the same targets gave: phase margin below
 45 deg at 150 pF from 0 % at ss_cold (39.8 deg, 2.7 V) and at ss_hv_cold (43.7 deg); quiescent
