@@ -48,7 +48,9 @@ clean clone): schematic netlists, every corner of the specification (tt 3.3 V 27
 and 85 C; ff 3.6 V -40 and 85 C), 30 fixed-seed mismatch samples for the project's rows and 100 for
 the trim rows. With signoff/pending the verdict is SIGNOFF OPEN: every miss below is listed there
 with its reason. The rows after "Model against transistors" are the project's own (design checks
-of findings R4, R8, R9, R11, R12 and review case 1).
+of findings R4, R8, R9, R11, R12 and review case 1). `.ci/run` in a clean clone of commit 58133f8
+(the same circuits and benches), 2026-12-24 10:24 UTC, gave the same table and SIGNOFF OPEN in
+8 min 8 s, unit tests included.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
