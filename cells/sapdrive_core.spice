@@ -8,7 +8,7 @@
 .include sapdrive_output.spice
 .subckt sapdrive_core vdd vss ibias inp fb out en vbt trima trimb
 
-*--- blocks (trima and trimb are the summing nodes na and nb) --------------------------------------
+*--- blocks (trima and trimb are the input loads xa and xb) ----------------------------------------
 Xbias  vdd vss ibias en enb vbn vbp vbt               sapdrive_bias    $ bias mirror, enable, trim bias vbt
 Xin    vdd vss inp fb vbn vbp ibn ibp pb na nb trima trimb  sapdrive_input   $ input pairs; the trim sinks from the loads xa, xb
 Xsel   vdd vss na pb vbn vbp gp gn gpw gnw               sapdrive_select  $ gate nodes of the output stage

@@ -5,7 +5,7 @@
 .subckt sapdrive_input vdd vss inp fb vbn vbp ibn ibp pb na nb xa xb
 
 *--- N pair, its loads and their copies ------------------------------------------------------------
-XMTN    ibn  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=1.5   L=4     ad=0.435   as=0.435   pd=3.58   ps=3.58   $ N tail, 1:1 of MB1: 1 uA; Vdsat about 0.1 V
+XMTN    ibn  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=1.5   L=4     ad=0.435   as=0.435   pd=3.58   ps=3.58   $ N tail, 3:4 of MB1: 0.73 uA; Vdsat about 0.1 V
 XMN1    xa   inp  ibn  vss  sky130_fd_pr__nfet_g5v0d10v5  W=40    L=2.5   ad=11.6    as=11.6    pd=80.58  ps=80.58  $ N pair, inp side; 100 um2, W/L 16 for boost headroom
 XMN2    xb   fb   ibn  vss  sky130_fd_pr__nfet_g5v0d10v5  W=40    L=2.5   ad=11.6    as=11.6    pd=80.58  ps=80.58  $ N pair, fb side; matched half
 XMPL1   xa   xa   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=40    L=2     ad=11.6    as=11.6    pd=80.58  ps=80.58  $ load diode; 80 um2, W/L 20 for boost headroom
@@ -22,7 +22,7 @@ XMTP    ibp  vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=4     L=4     ad=1.1
 XMP1    nb   inp  ibp  ibp  sky130_fd_pr__pfet_g5v0d10v5  W=30    L=5     ad=8.7     as=8.7     pd=60.58  ps=60.58  $ P pair, inp side; 150 um2, body at source
 XMP2    na   fb   ibp  ibp  sky130_fd_pr__pfet_g5v0d10v5  W=30    L=5     ad=8.7     as=8.7     pd=60.58  ps=60.58  $ P pair, fb side; matched half
 
-*--- summing diodes (the trim DAC sinks from na and nb) --------------------------------------------
+*--- summing diodes (the trim DAC sinks from the loads xa and xb) ----------------------------------
 XMNDA   na   na   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=10    L=2.5   ad=2.9     as=2.9     pd=20.58  ps=20.58  m=4  mult=4  $ summing diode A; 100 um2, W/L 16 for headroom
 XMNDB   nb   nb   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=10    L=2.5   ad=2.9     as=2.9     pd=20.58  ps=20.58  m=4  mult=4  $ summing diode B
 XMNCB   pb   nb   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=10    L=2.5   ad=2.9     as=2.9     pd=20.58  ps=20.58  $ B/4 into pb

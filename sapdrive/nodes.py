@@ -12,8 +12,8 @@ from .measure import MeasureError
 
 # ---- the nodes: (label, block, net in that block) ------------------------------------------------
 NODES = (
-    ("gp",   "sapdrive_select", "gp"),      # gate of MOP1, rest shunt MRP
-    ("gn",   "sapdrive_select", "gn"),      # gate of MON1, rest shunt MRN
+    ("gp",   "sapdrive_select", "gp"),      # gate of MOP1, floor replica MRP
+    ("gn",   "sapdrive_select", "gn"),      # gate of MON1, floor replica MRN
     ("gpw",  "sapdrive_select", "gpw"),     # gate of MOP2 and the boost replicas
     ("gnw",  "sapdrive_select", "gnw"),     # gate of MON2 and the boost replicas
     ("r",    "sapdrive_select", "r"),       # splitter node of the floor paths
