@@ -9,17 +9,17 @@ STEP_RUN  := build/signoff/sapdrive.sim.settle/spec/settle/tt_cload_1n
 STEP_LOG  := build/step.log
 STEP_PNG  := build/step_1n_tt.png
 
-.PHONY: deps step test signoff blocks sweep crossings clean
+.PHONY: deps step test signoff layout extract blocks sweep crossings clean
 
 # --- setup ----------------------------------------------------------------------------------------
 # the Python packages the project imports, where missing
 deps:
-	@python3 -c "import numpy, pytest, matplotlib" 2>/dev/null || python3 -m pip install -q numpy pytest matplotlib
+	@python3 -c "import numpy, pytest, matplotlib, klayout.db" 2>/dev/null || python3 -m pip install -q numpy pytest matplotlib klayout
 
 # --- main job: a 1 nF step at typical -------------------------------------------------------------
 # signoff sim exits 1 on any missed row (the 12 us stretch row is one), so its status stays in
 # $(STEP_LOG); the job fails only without a ts_us or a plot.
-step: deps
+step: deps extract
 	@rm -rf $(STEP_RUN) && mkdir -p build
 	@echo "settle bench, tt, 1 nF (log: $(STEP_LOG))"
 	@$(SIM) settle --corner tt --at cload=1n > $(STEP_LOG) 2>&1; echo "signoff sim exit status: $$?" >> $(STEP_LOG)
@@ -30,14 +30,24 @@ step: deps
 	@python3 docs/plot_step.py $(STEP_RUN) $(STEP_PNG)
 	@echo "plot: $(STEP_PNG)"
 
+# --- the drawn core ------------------------------------------------------------------------------
+# the GDS from the klayout.db script; Magic's extraction (signoff extract), its units merged
+layout: deps
+	python3 layout/sapdrive_core.py build/gds/sapdrive_core.gds
+
+extract: layout
+	signoff extract signoff/core.toml sapdrive_core
+	python3 layout/merge_units.py build/extracted/sapdrive_core.spice build/extracted/sapdrive_core.units.spice
+
 # --- tests and sign-off ---------------------------------------------------------------------------
 # unit tests of the measurements and the trim search
 test: deps
 	python3 -m pytest -q tests
 
-# every locked row at every corner, 100 trim samples
-signoff:
+# every locked row at every corner, 100 trim samples, on the extracted core; then the core alone
+signoff: extract
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 # --- block runs (findings R1-R3; figures in the design notes) -------------------------------------
 blocks:

@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sapdrive import measure, post  # noqa: E402
 
 # ---- as printed by floor.sp ----------------------------------------------------------------------
-MOP1 = "@m.xdut.xcore.xout.xmop1.msky130_fd_pr__pfet_g5v0d10v5[id]"
-MON1 = "@m.xdut.xcore.xout.xmon1.msky130_fd_pr__nfet_g5v0d10v5[id]"
+MOP1 = "@m.xdut.xcore.xp_out_gp_vdd_0p42_1.msky130_fd_pr__pfet_g5v0d10v5[id]"
+MON1 = "@m.xdut.xcore.xn_out_gn_vss_0p42_1.msky130_fd_pr__nfet_g5v0d10v5[id]"
 
 
 # ---- figures -------------------------------------------------------------------------------------

@@ -38,28 +38,28 @@ while k < 5
   op
   echo "point $&k"
   print iextra
-  print @m.xcore.xin.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xin.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xin.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
-  print @m.xcore.xin.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xin.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xin.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id]
-  print @m.xcore.xin.xmnda.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xin.xmnda.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xin.xmnda.msky130_fd_pr__nfet_g5v0d10v5[id]
-  print @m.xcore.xin.xmndb.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xin.xmndb.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xin.xmndb.msky130_fd_pr__nfet_g5v0d10v5[id]
-  print @m.xcore.xin.xmncb.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xin.xmncb.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xin.xmncb.msky130_fd_pr__nfet_g5v0d10v5[id]
-  print @m.xcore.xsel.xmsa.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xsel.xmsa.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmsa.msky130_fd_pr__nfet_g5v0d10v5[id]
-  print @m.xcore.xsel.xmwua.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xsel.xmwua.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmwua.msky130_fd_pr__nfet_g5v0d10v5[id]
-  print @m.xcore.xsel.xmwda.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xsel.xmwda.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmwda.msky130_fd_pr__nfet_g5v0d10v5[id]
-  print @m.xcore.xin.xmtn.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xin.xmtn.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xin.xmtn.msky130_fd_pr__nfet_g5v0d10v5[id]
-  print @m.xcore.xout.xmfcn.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xout.xmfcn.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xout.xmfcn.msky130_fd_pr__nfet_g5v0d10v5[id]
-  print @m.xcore.xin.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
-  print @m.xcore.xin.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
-  print @m.xcore.xin.xmpl1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmpl1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmpl1.msky130_fd_pr__pfet_g5v0d10v5[id]
-  print @m.xcore.xin.xmpl2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmpl2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmpl2.msky130_fd_pr__pfet_g5v0d10v5[id]
-  print @m.xcore.xin.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[id]
-  print @m.xcore.xin.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[id]
-  print @m.xcore.xin.xmpdb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmpdb.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmpdb.msky130_fd_pr__pfet_g5v0d10v5[id]
-  print @m.xcore.xsel.xmsb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xsel.xmsb.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmsb.msky130_fd_pr__pfet_g5v0d10v5[id]
-  print @m.xcore.xsel.xmwub.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xsel.xmwub.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmwub.msky130_fd_pr__pfet_g5v0d10v5[id]
-  print @m.xcore.xsel.xmwdb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xsel.xmwdb.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xsel.xmwdb.msky130_fd_pr__pfet_g5v0d10v5[id]
-  print @m.xcore.xin.xmtp.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xin.xmtp.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xin.xmtp.msky130_fd_pr__pfet_g5v0d10v5[id]
-  print @m.xcore.xout.xmfcp.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xout.xmfcp.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xout.xmfcp.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xn_ibn_inp_trima_20_2p5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_ibn_inp_trima_20_2p5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_ibn_inp_trima_20_2p5.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xn_ibn_fb_trimb_20_2p5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_ibn_fb_trimb_20_2p5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_ibn_fb_trimb_20_2p5.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xn_na_na_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_na_na_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_na_na_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xn_nb_nb_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_nb_nb_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_nb_nb_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xn_pb_nb_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_pb_nb_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_pb_nb_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xn_vss_na_xsel_r_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_vss_na_xsel_r_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_vss_na_xsel_r_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xn_gpw_na_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_gpw_na_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_gpw_na_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xn_gnw_na_vss_14p5_2p5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_gnw_na_vss_14p5_2p5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_gnw_na_vss_14p5_2p5.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xn_ibn_vbn_vss_1p5_4.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_ibn_vbn_vss_1p5_4.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_ibn_vbn_vss_1p5_4.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xn_ibn_xout_fbn_vss_20_1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_ibn_xout_fbn_vss_20_1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_ibn_xout_fbn_vss_20_1.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xp_ibp_inp_nb_7p5_5.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xp_ibp_inp_nb_7p5_5.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xp_ibp_inp_nb_7p5_5.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xp_ibp_fb_na_7p5_5.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xp_ibp_fb_na_7p5_5.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xp_ibp_fb_na_7p5_5.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xp_trima_trima_vdd_10_2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xp_trima_trima_vdd_10_2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xp_trima_trima_vdd_10_2.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xp_trimb_trimb_vdd_10_2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xp_trimb_trimb_vdd_10_2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xp_trimb_trimb_vdd_10_2.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xp_na_trima_vdd_10_2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xp_na_trima_vdd_10_2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xp_na_trima_vdd_10_2.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xp_nb_trimb_vdd_10_2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xp_nb_trimb_vdd_10_2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xp_nb_trimb_vdd_10_2.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xp_pb_pb_vdd_5_3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xp_pb_pb_vdd_5_3.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xp_pb_pb_vdd_5_3.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xp_vdd_pb_xsel_c_5_3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xp_vdd_pb_xsel_c_5_3.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xp_vdd_pb_xsel_c_5_3.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xp_gpw_pb_vdd_7_3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xp_gpw_pb_vdd_7_3.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xp_gpw_pb_vdd_7_3.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xp_gnw_pb_vdd_5_3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xp_gnw_pb_vdd_5_3.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xp_gnw_pb_vdd_5_3.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xp_ibp_vbp_vdd_4_4.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xp_ibp_vbp_vdd_4_4.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xp_ibp_vbp_vdd_4_4.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xp_ibp_xout_fbp_vdd_20_1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xp_ibp_xout_fbp_vdd_20_1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xp_ibp_xout_fbp_vdd_20_1.msky130_fd_pr__pfet_g5v0d10v5[id]
   let k = k + 1
 end
 .endc

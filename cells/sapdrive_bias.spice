@@ -23,12 +23,4 @@ XMB4  vbt    vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=1.2   L=8.5   ad=0.3
 XMB5  vbt    vbt  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=1.4   L=4     ad=0.406   as=0.406   pd=3.38  ps=3.38  $ DAC reference diode; W/L 14 x a unit
 XOFT  vbt    enb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=0.5   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ vbt to vss when off
 
-*--- wire loads: minimum-width metal1/metal2 at 0.12 fF/um -----------------------------------------
-* Each net's whole route, loaded in the block that drives it (here also the pins ibias and en).
-Cw_ibias  ibias  vss  7.2f   $ ~60 um: ibias pin to XSW
-Cw_en     en     vss  14.4f  $ ~120 um: en pin to bias and output
-Cw_enb    enb    vss  12f    $ ~100 um: to the output's off switches
-Cw_vbn    vbn    vss  14.4f  $ ~120 um: to input and select
-Cw_vbp    vbp    vss  14.4f  $ ~120 um: to input and select
-Cw_vbt    vbt    vss  18f    $ ~150 um: out of the core to the trim DAC's units
 .ends sapdrive_bias

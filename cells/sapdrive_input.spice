@@ -8,10 +8,10 @@
 XMTN    ibn  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=1.5   L=4     ad=0.435   as=0.435   pd=3.58   ps=3.58   $ N tail, 3:4 of MB1: 0.73 uA; Vdsat about 0.1 V
 XMN1    xa   inp  ibn  vss  sky130_fd_pr__nfet_g5v0d10v5  W=40    L=2.5   ad=11.6    as=11.6    pd=80.58  ps=80.58  $ N pair, inp side; 100 um2, W/L 16 for boost headroom
 XMN2    xb   fb   ibn  vss  sky130_fd_pr__nfet_g5v0d10v5  W=40    L=2.5   ad=11.6    as=11.6    pd=80.58  ps=80.58  $ N pair, fb side; matched half
-XMPL1   xa   xa   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=40    L=2     ad=11.6    as=11.6    pd=80.58  ps=80.58  $ load diode; 80 um2, W/L 20 for boost headroom
-XMPL2   xb   xb   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=40    L=2     ad=11.6    as=11.6    pd=80.58  ps=80.58  $ matched load
-XMPC1   na   xa   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=40    L=2     ad=11.6    as=11.6    pd=80.58  ps=80.58  $ 1:1 copy of I(MN1) onto na
-XMPC2   nb   xb   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=40    L=2     ad=11.6    as=11.6    pd=80.58  ps=80.58  $ 1:1 copy of I(MN2) onto nb
+XMPL1   xa   xa   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=10    L=2     ad=2.9     as=2.9     pd=20.58  ps=20.58  m=4  mult=4  $ load diode; 80 um2, W/L 20 for boost headroom
+XMPL2   xb   xb   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=10    L=2     ad=2.9     as=2.9     pd=20.58  ps=20.58  m=4  mult=4  $ matched load
+XMPC1   na   xa   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=10    L=2     ad=2.9     as=2.9     pd=20.58  ps=20.58  m=4  mult=4  $ 1:1 copy of I(MN1) onto na
+XMPC2   nb   xb   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=10    L=2     ad=2.9     as=2.9     pd=20.58  ps=20.58  m=4  mult=4  $ 1:1 copy of I(MN2) onto nb
 XMKA    xa   vbn  ka   vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.5   L=20    ad=0.145   as=0.145   pd=1.58   ps=1.58   $ keep-alive: 25 nA, xa never cuts off
 XMKA2   ka   vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.5   L=20    ad=0.145   as=0.145   pd=1.58   ps=1.58   $ its series half: L 40
 XMKB    xb   vbn  kb   vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.5   L=20    ad=0.145   as=0.145   pd=1.58   ps=1.58   $ keep-alive: 25 nA, xb never cuts off
@@ -19,8 +19,8 @@ XMKB2   kb   vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.5   L=20    ad=0.1
 
 *--- P pair ----------------------------------------------------------------------------------------
 XMTP    ibp  vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=4     L=4     ad=1.16    as=1.16    pd=8.58   ps=8.58   $ P tail, 2:1 of MB3: 0.74 uA
-XMP1    nb   inp  ibp  ibp  sky130_fd_pr__pfet_g5v0d10v5  W=30    L=5     ad=8.7     as=8.7     pd=60.58  ps=60.58  $ P pair, inp side; 150 um2, body at source
-XMP2    na   fb   ibp  ibp  sky130_fd_pr__pfet_g5v0d10v5  W=30    L=5     ad=8.7     as=8.7     pd=60.58  ps=60.58  $ P pair, fb side; matched half
+XMP1    nb   inp  ibp  ibp  sky130_fd_pr__pfet_g5v0d10v5  W=7.5   L=5     ad=2.175   as=2.175   pd=15.58  ps=15.58  m=4  mult=4  $ P pair, inp side; 150 um2, body at source
+XMP2    na   fb   ibp  ibp  sky130_fd_pr__pfet_g5v0d10v5  W=7.5   L=5     ad=2.175   as=2.175   pd=15.58  ps=15.58  m=4  mult=4  $ P pair, fb side; matched half
 
 *--- summing diodes (the trim DAC sinks from the loads xa and xb) ----------------------------------
 XMNDA   na   na   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=10    L=2.5   ad=2.9     as=2.9     pd=20.58  ps=20.58  m=4  mult=4  $ summing diode A; 100 um2, W/L 16 for headroom
@@ -42,20 +42,4 @@ XMSWP   sp   vrp  ibp  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=4     L=1     ad=1.1
 XMNSD   sp   sp   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=2     L=4     ad=0.58    as=0.58    pd=4.58   ps=4.58   $ diode of the P-to-N tail mirror
 XMNSC   ibn  sp   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=1.05  L=4.25  ad=0.3045  as=0.3045  pd=2.68   ps=2.68   $ 1:2 into the N tail; holds Iq at 2.7 V; 4.5 um2
 
-*--- wire loads: minimum-width metal1/metal2 at 0.12 fF/um -----------------------------------------
-* Each net's whole route, loaded in the block that drives it (here also the pins inp and fb);
-* vbn and vbp: in sapdrive_bias.
-Cw_inp  inp  vss  7.2f  $ ~60 um: inp pin to MN1, MP1
-Cw_fb   fb   vss  7.2f  $ ~60 um: sense from the pin to MN2, MP2
-Cw_xa   xa   vss  3.6f  $ ~30 um: MN1, MPL1, MPC1
-Cw_xb   xb   vss  3.6f  $ ~30 um: MN2, MPL2, MPC2
-Cw_ibn  ibn  vss  12f   $ ~100 um: N tail, to the output's boost mirrors
-Cw_ibp  ibp  vss  12f   $ ~100 um: P tail, to the output's boost mirrors
-Cw_na   na   vss  12f   $ ~100 um: summing node A, to the select block
-Cw_nb   nb   vss  3.6f  $ ~30 um: summing node B (the trim DAC's route in sapdrive_trim)
-Cw_pb   pb   vss  9.6f  $ ~80 um: to the select block's pull-up copies
-Cw_vrn  vrn  vss  2.4f  $ ~20 um: N switch reference
-Cw_sn   sn   vss  2.4f  $ ~20 um: N-to-P tail mirror
-Cw_vrp  vrp  vss  2.4f  $ ~20 um: P switch reference
-Cw_sp   sp   vss  2.4f  $ ~20 um: P-to-N tail mirror
 .ends sapdrive_input

@@ -28,9 +28,4 @@ XOFN    gn   enb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=0.5   ad=0.1
 XOFPW   gpw  en   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42                   $ gpw to vdd
 XOFNW   gnw  enb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42                   $ gnw to vss
 
-*--- wire loads: minimum-width metal1/metal2 at 0.12 fF/um -----------------------------------------
-* gp, gn, gpw, gnw: in sapdrive_select; ibn, ibp: in sapdrive_input.
-Cw_out  out  vss  12f    $ ~100 um: the output arrays to the pin
-Cw_fbn  fbn  vss  7.2f   $ ~60 um: N-tail boost mirror
-Cw_fbp  fbp  vss  7.2f   $ ~60 um: P-tail boost mirror
 .ends sapdrive_output

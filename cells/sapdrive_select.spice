@@ -8,7 +8,7 @@
 *--- floor paths: r sums A' - B'; MKP and MKN split it, I(MKP) I(MKN) = I_b^2 --------------------
 XMSA    r    na   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=10    L=2.5   ad=2.9     as=2.9     pd=20.58  ps=20.58  m=5  mult=5   $ 1.25 A': 5 units of MNDA
 XMSB    c    pb   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=5     L=3     ad=1.45    as=1.45    pd=10.58  ps=10.58  m=5  mult=5   $ 1.25 B': 5 units of MPDB
-XMSBC   r    pbc  c    vdd  sky130_fd_pr__pfet_g5v0d10v5  W=25    L=0.5   ad=7.25    as=7.25    pd=50.58  ps=50.58                $ its cascode: MSB's drains near pb's level
+XMSBC   r    pbc  c    vdd  sky130_fd_pr__pfet_g5v0d10v5  W=12.5  L=0.5   ad=3.625   as=3.625   pd=25.58  ps=25.58  m=2  mult=2   $ its cascode: MSB's drains near pb's level
 XMCB1   n1   n1   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=0.84  L=3.2   ad=0.2436  as=0.2436  pd=2.26   ps=2.26                 $ cascode bias: MPDB's current density
 XMCB2   pbc  pbc  n1   vdd  sky130_fd_pr__pfet_g5v0d10v5  W=1     L=0.65  ad=0.29    as=0.29    pd=2.58   ps=2.58                 $ MSBC's current density at 42 nA
 XMCBS   pbc  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=20    ad=0.1218  as=0.1218  pd=1.42   ps=1.42                 $ 42 nA
@@ -36,15 +36,4 @@ XMWDB   gnw  pb   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=5     L=3     ad=1.4
 XMWDA   gnw  na   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=14.5  L=2.5   ad=4.205   as=4.205   pd=29.58  ps=29.58                $ 1.45 A'/4: the dead zone
 XMDWN   gnw  gnw  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=5  mult=5   $ wide diode, 1:20 of MON2
 
-*--- wire loads: minimum-width metal1/metal2 at 0.12 fF/um -----------------------------------------
-* Each net's whole route, loaded in the block that drives it; na and pb: in sapdrive_input.
-Cw_r    r    vss  3.6f   $ ~30 um: splitter node
-Cw_c    c    vss  2.4f   $ ~20 um: MSB to its cascode
-Cw_pbc  pbc  vss  2.4f   $ ~20 um: cascode bias
-Cw_hb   hb   vss  2.4f   $ ~20 um: splitter bias
-Cw_lb   lb   vss  2.4f   $ ~20 um: splitter bias
-Cw_gp   gp   vss  18f    $ ~150 um: to the MOP1 array and the off switch
-Cw_gn   gn   vss  14.4f  $ ~120 um: to the MON1 array and the off switch
-Cw_gpw  gpw  vss  14.4f  $ ~120 um: to the MOP2 array and its boost replicas
-Cw_gnw  gnw  vss  14.4f  $ ~120 um: to the MON2 array and its boost replicas
 .ends sapdrive_select

@@ -64,7 +64,7 @@ XUC     trimb  vbt  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.5   L=20   ad=0.
 
 *--- wire loads: minimum-width metal1/metal2 at 0.12 fF/um -----------------------------------------
 * Each net's whole route, loaded in the block that drives it (here also the pins t4..t0);
-* vbt: in sapdrive_bias.
+* vbt: the route out of the core to the units is loaded here.
 Cw_t4     t4     vss  6f     $ ~50 um: t4 pin to its inverter and switch
 Cw_t3     t3     vss  6f     $ ~50 um: t3 pin to its inverter and switch
 Cw_t2     t2     vss  6f     $ ~50 um: t2 pin to its inverter and switch
@@ -82,4 +82,5 @@ Cw_u1     u1     vss  1.2f   $ ~10 um: group 1, 2 units
 Cw_u0     u0     vss  1.2f   $ ~10 um: group 0, 1 unit
 Cw_trima  trima  vss  14.4f  $ ~120 um: to the core's summing node na
 Cw_trimb  trimb  vss  14.4f  $ ~120 um: to the core's summing node nb
+Cw_vbt    vbt    vss  18f    $ ~150 um: out of the core to the units
 .ends sapdrive_trim

@@ -1,0 +1,169 @@
+# ==================================================================================================
+# sapdrive_core.py: the drawn core (bias, input, select, output), written to build/gds
+# ==================================================================================================
+# Usage: python3 layout/sapdrive_core.py [OUT.gds]. Rows from the bottom (ROWS below): the output
+# devices, the N pair and boost mirrors, the P pair, the loads and summing mirrors, the selector
+# devices, then the bias and long-channel devices. Each group has its own tap ring (guard ring); each matched group has end
+# dummies tied to its rail. Nets are the core's: the trim nodes xa, xb are the ports trima, trimb.
+# Sizes: cells/sapdrive_*.spice; drawing rules and the wiring scheme: layout/draw.py.
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Array, Group, build  # noqa: E402
+
+PORTS = ["vdd", "vss", "ibias", "inp", "fb", "out", "en", "vbt", "trima", "trimb"]
+
+
+# ---- pattern helpers -----------------------------------------------------------------------------
+def alt(n, drain, src, first="d"):
+    """n fingers of one device with alternating drain/source columns."""
+    cols = [drain if (i % 2 == 0) == (first == "d") else src for i in range(n + 1)]
+    return cols
+
+
+def out_floor(nstrip, nf, rail, drain, rep_net):
+    """nf fingers; the two middle fingers share the replica's drain column (rep_net)."""
+    cols = [drain if i % 2 == 0 else rail for i in range(nf + 1)]
+    mid = nf // 2
+    assert mid % 2 == 0, "the middle column must be a drain"
+    cols[mid] = rep_net
+    return cols
+
+
+# ---- output pull-down, floor and wide ------------------------------------------------------------
+# MON1 150 + MRN 10 units of 0.42/1: 5 strips x 32 fingers, MRN the two middle fingers.
+mon1 = Array("n", 0.42, 1.0, 5, [(out_floor(5, 32, "vss", "out", "gn"), ["gn"] * 32)],
+             "MON1+MRN", dummy="vss")
+# MON2 100 + MDWN 5 units of 0.42/0.5: 5 strips x (10 + 1 + 10) fingers, MDWN in the middle.
+mon2 = Array("n", 0.42, 0.5, 5, [
+    (alt(10, "vss", "out"), ["gnw"] * 10),
+    (["gnw", "vss"], ["gnw"]),
+    (alt(10, "vss", "out"), ["gnw"] * 10)], "MON2+MDWN", dummy="vss")
+# MFNN (ibn) and MFN (fbp), 8 units each of 0.42/0.5: 4 strips, A B B A.
+mfn = Array("n", 0.42, 0.5, 4, [(["ibn", "vss", "fbp", "vss", "ibn"], ["gnw"] * 4)],
+            "MFNN/MFN", dummy="vss")
+
+# ---- output pull-up, floor and wide --------------------------------------------------------------
+# MOP1 286 + MRP 22 units of 0.42/1: 11 strips x 28 fingers, MRP the two middle fingers.
+mop1 = Array("p", 0.42, 1.0, 11, [(out_floor(11, 28, "vdd", "out", "gp"), ["gp"] * 28)],
+             "MOP1+MRP", dummy="vdd")
+# MOP2 100 + MDWP 4 units of 0.42/0.5: 4 strips x (12 + 1 + 13) fingers, MDWP in the middle.
+mop2 = Array("p", 0.42, 0.5, 4, [
+    (alt(12, "vdd", "out"), ["gpw"] * 12),
+    (["gpw", "vdd"], ["gpw"]),
+    (alt(13, "vdd", "out"), ["gpw"] * 13)], "MOP2+MDWP", dummy="vdd")
+# MFPP (ibp) and MFP (fbn), 8 units each: 4 strips, A B B A.
+mfp = Array("p", 0.42, 0.5, 4, [(["ibp", "vdd", "fbn", "vdd", "ibp"], ["gpw"] * 4)],
+            "MFPP/MFP", dummy="vdd")
+
+# ---- N input pair, boost mirrors -----------------------------------------------------------------
+# MN1 (inp, xa) and MN2 (fb, xb): 2 fingers of 20/2.5 each, A B B A on the common tail.
+mn = Array("n", 20, 2.5, 1, [(["trima", "ibn", "trimb", "ibn", "trima"], ["inp", "fb", "fb", "inp"])],
+           "MN1/MN2", dummy="vss")
+# MFDN (fbn diode) and MFCN (into ibn): 2 fingers of 20/1 each, A B B A.
+mfdn = Array("n", 20, 1.0, 1, [(["fbn", "vss", "ibn", "vss", "fbn"], ["fbn"] * 4)],
+             "MFDN/MFCN", dummy="vss")
+# MFDP (fbp diode) and MFCP (into ibp): 2 fingers of 20/1 each, A B B A.
+mfdp = Array("p", 20, 1.0, 1, [(["fbp", "vdd", "ibp", "vdd", "fbp"], ["fbp"] * 4)],
+             "MFDP/MFCP", dummy="vdd")
+
+# ---- P input pair (own well on ibp), MWDA --------------------------------------------------------
+# MP1 (inp, nb) and MP2 (fb, na): 4 fingers of 7.5/5 each, A B B A A B B A.
+mp = Array("p", 7.5, 5.0, 1, [(["nb", "ibp", "na", "ibp", "nb", "ibp", "na", "ibp", "nb"],
+                               ["inp", "fb", "fb", "inp", "inp", "fb", "fb", "inp"])],
+           "MP1/MP2", dummy="ibp")
+mwda = Array("n", 14.5, 2.5, 1, [(["gnw", "vss"], ["na"])], "MWDA", dummy="vss")
+
+# ---- loads and their copies; summing diodes and their copies -------------------------------------
+# MPL1 (xa) / MPC1 (na) and MPL2 (xb) / MPC2 (nb): 4 fingers of 10/2 each, islands
+# [A C C A] [B D D B] [B D D B] [A C C A].
+iA = (["trima", "vdd", "na", "vdd", "trima"], ["trima"] * 4)
+iB = (["trimb", "vdd", "nb", "vdd", "trimb"], ["trimb"] * 4)
+loads = Array("p", 10, 2.0, 1, [iA, iB, iB, iA], "MPL/MPC", dummy="vdd")
+# na, nb group, 10/2.5: MWUA (gpw) | MNDA A B B A MNDB | MNCB (pb); MSA's 5 fingers split 2 + 3.
+summ = Array("n", 10, 2.5, 1, [
+    (["r", "vss", "r"], ["na", "na"]),
+    (["gpw", "vss", "na", "vss", "nb", "vss", "nb", "vss", "na", "vss", "pb"],
+     ["na", "na", "na", "nb", "nb", "nb", "nb", "na", "na", "nb"]),
+    (["r", "vss", "r", "vss"], ["na", "na", "na"])], "MSA|MWUA MNDA MNDB MNCB|MSA", dummy="vss")
+
+# ---- selector devices ----------------------------------------------------------------------------
+# pb group, 5/3: MWDB | MSB x2 ; MPDB ; MSB x3.
+pbg = Array("p", 5, 3.0, 1, [
+    (["gnw", "vdd", "c", "vdd"], ["pb", "pb", "pb"]),
+    (["pb", "vdd"], ["pb"]),
+    (["vdd", "c", "vdd", "c"], ["pb", "pb", "pb"])], "MWDB MSB|MPDB|MSB", dummy="vdd")
+mwub = Array("p", 7, 3.0, 1, [(["gpw", "vdd"], ["pb"])], "MWUB", dummy="vdd")
+msbc = Array("p", 12.5, 0.5, 1, [(["r", "c", "r"], ["pbc", "pbc"])], "MSBC")
+# splitter MKN (gn, r, lb) and its replica MHP (lb, mb, lb): 8/1
+mkn = Array("p", 8, 1.0, 1, [(["gn", "r"], ["lb"]), (["mb", "lb"], ["lb"])], "MKN|MHP", dummy="vdd")
+# N-to-P tail mirror MPSD (sn) and MPSC (ibp), P tail MTP: 4/4
+p44 = Array("p", 4, 4.0, 1, [(["sn", "vdd", "ibp", "vdd"], ["sn", "sn", "vbp"])], "MPSD MPSC MTP")
+mswp = Array("p", 4, 1.0, 1, [(["sp", "ibp"], ["vrp"])], "MSWP")
+# splitter MKP (gp, r, hb) and its replica MHN (hb, mb, hb); N tail switch MSWN: 4/1
+mkp = Array("n", 4, 1.0, 1, [(["gp", "r"], ["hb"]), (["mb", "hb"], ["hb"]), (["sn", "ibn"], ["vrn"])],
+            "MKP|MHN|MSWN", dummy="vss")
+
+# ---- bias and long devices -----------------------------------------------------------------------
+nb1 = [
+    Array("n", 0.42, 0.5, 1, [(["vbn", "vss", "gn"], ["enb", "enb"]), (["vbt", "vss", "gnw"], ["enb", "enb"])],
+          "OFN OFNN|OFT OFNW"),
+    Array("n", 1.0, 0.5, 1, [(["enb", "vss"], ["en"])], "IN"),
+    Array("n", 2.0, 0.5, 1, [(["ibias", "vbn"], ["en"])], "SW"),
+    Array("n", 2.0, 4.0, 1, [(["vbn", "vss", "sp"], ["vbn", "sp"])], "MB1 NSD"),
+    Array("n", 1.5, 4.0, 1, [(["ibn", "vss"], ["vbn"])], "MTN"),
+    Array("n", 1.05, 4.25, 1, [(["vbp", "vss", "ibn"], ["vbn", "sp"])], "MB2 NSC"),
+    Array("n", 1.4, 4.0, 1, [(["vbt", "vss"], ["vbt"])], "MB5"),
+]
+nb1_extra = [
+    Array("n", 0.5, 10.0, 1, [(["vrp", "vss"], ["vbn"])], "RFPB"),
+    Array("n", 0.42, 10.0, 1, [(["gp", "sf", "vss"], ["vbn", "vbn"])], "FP FP2"),
+]
+nb2 = [
+    Array("n", 0.5, 20.0, 1, [(["trima", "ka", "vss"], ["vbn"] * 2)], "MKA MKA2"),
+    Array("n", 0.5, 20.0, 1, [(["vss", "kb", "trimb"], ["vbn"] * 2)], "MKB2 MKB"),
+]
+nb3 = [
+    Array("n", 0.42, 20.0, 1, [(["vrn", "vss", "pbc"], ["vrn", "vbn"])], "RFN CBS"),
+    Array("n", 1.0, 20.0, 1, [(["lb", "vss"], ["vbn"])], "HL"),
+]
+pb1 = [
+    Array("p", 0.42, 0.5, 1, [(["vbp", "vdd", "gp"], ["en", "en"]), (["gpw", "vdd"], ["en"])], "OFP OFPO|OFPW"),
+    Array("p", 1.0, 0.5, 1, [(["enb", "vdd"], ["en"])], "IP"),
+    Array("p", 2.25, 4.3, 1, [(["vbp", "vdd"], ["vbp"])], "MB3"),
+    Array("p", 0.84, 3.2, 1, [(["n1", "vdd"], ["n1"])], "CB1"),
+    Array("p", 1.0, 0.65, 1, [(["pbc", "n1"], ["pbc"])], "CB2"),
+]
+pb2 = [
+    Array("p", 0.42, 20.0, 1, [(["vrp", "vdd", "hb"], ["vrp", "vbp"])], "RFP HS"),
+    Array("p", 0.6, 20.0, 1, [(["gn", "vdd"], ["vbp"])], "FN"),
+    Array("p", 1.2, 8.5, 1, [(["vrn", "vdd", "vbt"], ["vbp", "vbp"])], "RFNB MB4"),
+]
+
+# ---- rows, bottom to top: groups side by side, each in its own guard ring ------------------------
+ROWS = [
+    [Group("n", [mon1], "vss", "output N floor"), Group("n", [mon2, mfn], "vss", "output N wide")],
+    [Group("p", [mop1], "vdd", "output P floor"), Group("p", [mop2, mfp], "vdd", "output P wide")],
+    [Group("n", [mn], "vss", "N pair"), Group("n", [mfdn], "vss", "N boost mirror"),
+     Group("p", [mfdp], "vdd", "P boost mirror"), Group("n", [mwda], "vss", "MWDA"),
+     Group("p", [msbc, mkn], "vdd", "select P2"), Group("n", nb1_extra[:1], "vss", "RFPB")],
+    [Group("p", [mp], "ibp", "P pair"), Group("p", [pbg, mwub], "vdd", "select P")],
+    [Group("p", [loads], "vdd", "loads"), Group("n", [summ], "vss", "summing")],
+    [Group("p", [p44, mswp], "vdd", "tail P"), Group("n", [mkp], "vss", "select N"),
+     Group("n", nb1 + nb1_extra[1:], "vss", "bias N")],
+    [Group("n", nb2, "vss", "keep-alive")],
+    [Group("n", nb3, "vss", "long N"), Group("p", pb1, "vdd", "bias P")],
+    [Group("p", pb2, "vdd", "long P")],
+]
+
+if __name__ == "__main__":
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/sapdrive_core.gds"
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    L, report = build("sapdrive_core", ROWS, PORTS, out)
+    b = L.bbox()
+    print(f"sapdrive_core: {b.width():.1f} x {b.height():.1f} um = {b.width() * b.height():.0f} um2 -> {out}")
+    if os.environ.get("FLOORPLAN"):
+        for r in report:
+            print("  %-16s %-30s x %7.2f y %7.2f w %6.2f h %6.2f" % r)

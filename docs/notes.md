@@ -240,44 +240,94 @@ under drive. Fix: 39 and 38 nA fixed parts and a 27 nA string: at +-10 uA drawn 
 holds 0.60-0.64 uA against a 1.0 uA floor (operating points at tt). The 39 nA source is two
 0.42/10 in series (see the traps below).
 
+## Design failures of the drawn core (issue 7)
+
+"The first drawing" is the layout of this issue before note 33's fix, signed off in a copy of the
+project (2026-12-24 14:26 UTC); "the sign-off run" is the run of the final layout (14:55 UTC), the
+README's table. Both with Magic's extraction (capacitance) and the schematic trim DAC.
+
+### 31. A metal3 track that stopped short of its metal4 column: the pair's drains split (LVS)
+The first GDS placed each multi-row net's metal4 column at the left and ran the tracks only over
+their stubs: a via3 beyond a track's end landed on nothing, and trima, trimb and gn split in two.
+LVS named the split nets (and the kit's deck an unenclosed via3). Fix: a track runs to its column.
+
+### 32. Each drawn unit a device: 200 s for one 1 nF step
+Magic writes every unit of 0.42 um as a device of its own (902 in the core), and one 1 nF settle
+run took about 200 s instead of 15-20 s. Fix: `layout/merge_units.py` writes the extraction's
+parallel units as one device of m=N mult=N, as the schematic writes them, keeping every
+capacitor; the signed-off netlist is this one (`extracted` in signoff/sapdrive.toml). Check: the
+1 nF step at tt gives 17.5058 us unmerged and 17.506 us merged (`signoff sim`, same seed); a
+merged device draws one mismatch for its N units, as in the schematic.
+
+### 33. The first drawing's wiring: phase margin 44.9 deg, overshoot 27.8 mV
+Every gate finger had its own stub, and the metal4 columns stood side by side at the left edge,
+150 um tall: gp carried 122 fF of wiring (41 fF to vdd, 27 fF to gpw), gn 121, gpw 106, gnw 89,
+against the schematic's 14-18 fF. The first drawing gave phase margin 44.9 deg (ff_hot, 150 pF,
+1.65 V; schematic 57.8), pm_mm 36.6 deg, overshoot 27.8 and 15.8 mV. Fix: the gates of an island
+of one gate net share a poly bar and one contact and stub, and each metal4 column stands at its
+net's mean stub position: gp 82 fF, gn 59, gpw 51, gnw 48, hb 16 (was 62). The sign-off run:
+phase margin 50.6 deg, pm_mm 47.7 deg, both met; overshoot 20.9 and 13.4 mV, still over 10 (listed;
+the sweep of issue 6 had shown this sensitivity: sweep_overshoot).
+
+### 34. Two wells of one net 1 um apart
+Groups side by side in one row each had their own nwell, 1.0 um apart (Magic's 2.0 um rule for
+5 V wells, the deck's 1.27 um). Fix: wells of one net are joined under the gap; wells of different
+nets (the P pair's on ibp) keep 2.1 um.
+
+### 35. Implant islands 0.02 um apart
+Dummy islands 0.32 um from their array had implant boxes of their own, 0.02 um apart (psdm.1,
+0.38 um). Fix: one implant box for each array.
+
 ## Figures still missed (in `signoff/pending`)
 
-"The sign-off run" below is `signoff run signoff/sapdrive.toml` on issue 6's final circuits (this
-commit's cells), 2026-12-24 09:27-09:36 UTC, 8 min 50 s on 8 cores: schematic netlists, every
-corner, 30 fixed-seed samples for the project's mismatch rows and 100 for the trim rows. Every
-locked row but model_settle is met; the README's table is its table. The first rework's figures
-(commit 5c190a9) are in that commit's notes; the first cut's in the README of commit 54af407.
+"The sign-off run" below is `signoff run signoff/sapdrive.toml` on this commit's circuits and
+layout, 2026-12-24 14:44-14:55 UTC, on 8 cores: the extracted core with the schematic trim DAC,
+every corner, 30 fixed-seed samples for the project's mismatch rows and 100 for the trim rows.
+Every locked row but model_settle is met on the extracted core; the README's table is its table.
+Issue 6's schematic figures (09:27 UTC) stand beside them in brackets.
 
-What the rework holds (sign-off run): phase margin 57.8-86.8 deg at every corner, load and level,
-and 48.9 deg or more on the 120 mismatch sample-cases (the first cut: 26.0 deg; R8); settle_150p
-1.4-2.9 us and settle_1n 13.4-22.4 us (ss_hot); overshoot at most 7.8 mV on the full step and 9.3
-mV on the mid step (ff_hot, 150 pF), 0 mV at 1 nF (the first cut: 75-105 mV; R12); no ripple with
-20 uA drawn (the first cut: a 126 mV p-p limit cycle at 12 uA; R11); the rest floor 0.87-1.33 uA
-over 30 samples (review case 1); quiescent 7.73 uA at tt; wake 8.1-16.2 us; trim residual at most
-3.26 mV (sample 44); power-down 15.7 nA at ff_hot.
+What the extracted core holds (sign-off run): phase margin 50.6-86.0 deg at every corner, load and
+level (57.8), and 47.7 deg or more on the 120 mismatch sample-cases (48.9); settle_150p 1.15-2.85 us
+(1.4-2.9) and settle_1n 13.3-22.2 us at ss_hot (22.4); no ripple with 20 uA drawn; the rest floor
+0.87-1.17 uA over 30 samples (0.87-1.33); quiescent 7.73 uA at tt (7.73); wake 8.1-16.2 us; trim
+residual at most 2.27 mV (3.26); power-down 15.8 nA at ff_hot (15.7). The core alone (signoff/
+core.toml): 6.08-6.69 uA at rest.
 
-settle_mm_1n (project row, 25 us; R9): 11 of 30 samples over at ss_hot, 1 nF, 19.5-35.4 us, while the
-nominal settles in 22.4 us; every slow sample is slow on its rising edge. Cause: the wide up path's
-dead zone is set by a 1.4 ratio between copies whose mismatch is about 12 % (the pb reference and
-MWUB at 15-21 um2 of PMOS); on a sample whose ratio comes out larger the floor path alone closes a
-wider error at G_m about 170 uS (tau about 6 us at 1 nF). Attempts: notes 13, 15, 18, 22, 23 and 28;
-the ratio cannot come down (note 15: the wide devices then conduct at rest on other samples), and
-a larger floor ratio costs the phase margin (note 23). Next: larger PMOS copies of pb, with pb's
-current raised to keep its pole, paid by the quiescent margin; or a middle path.
+overshoot_full and overshoot_mid (project rows, 10 mV; R12): 20.9 and 13.4 mV at ff_hot, 150 pF
+(7.8 and 9.3). Cause: the drawn wiring on gp, gn, gpw, gnw and the summing nodes (48-82 fF against
+14-18 fF estimated) delays the wide devices' let-go, as issue 6's sweep foretold (14.2 and 22.4 mV
+with 25 and 50 % of each node's capacitance added). Attempts: the first drawing (27.8 and 15.8
+mV) and note 33's fix. Next: less wiring on gpw and gnw (their rows next to the output arrays), or
+a wide gain sized for the drawn nodes, which trades against the 1 nF settling (notes 21, 28).
 
-load_error (project row, 5 mV mean error with +-20 uA drawn; R11): 26.0-58.0 mV. Out of reach with
-this architecture by analysis: 20 uA at 5 mV needs about 4 mS of DC transconductance; the floor
-path gives (1.25 gm_in) x 13-15, about 0.2 mS, and saturates at its copies' currents, so 20 uA comes
-from a wide device, which conducts only beyond its 20-25 mV dead zone plus the error that sets its
-current. States recorded: the first cut (a 126 mV p-p limit cycle at 12 uA, no mean), the first
-rework (22.9-63.7 mV, no ripple) and this commit (26.0-58.0 mV, no ripple); a smaller dead zone
-(note 15) puts the wide devices into the rest loop, which the amendments forbid. The row stays
-printed as unmet with its best figure, 22.9 mV (the first rework).
+settle_mm_1n (project row, 25 us; R9): 10 of 30 samples over at ss_hot, 1 nF, 19.0-40.3 us (11 of
+30, 19.5-35.4), while the nominal settles in 22.2 us; every slow sample is slow on its rising edge.
+Cause: the wide up path's dead zone is set by a 1.4 ratio between copies whose mismatch is about
+12 % (the pb reference and MWUB at 15-21 um2 of PMOS); on a sample whose ratio comes out larger
+the floor path alone closes a wider error at G_m about 170 uS (tau about 6 us at 1 nF). Attempts:
+notes 13, 15, 18, 22, 23 and 28; the ratio cannot come down (note 15: the wide devices then
+conduct at rest on other samples), and a larger floor ratio costs the phase margin (note 23).
+Next: larger PMOS copies of pb, with pb's current raised to keep its pole, paid by the quiescent
+margin; or a middle path.
 
-Stretch rows and design targets: settle_1n_typ 17.7 us at tt (12 us); pretrim_sigma 5.96 mV (3 mV);
-pm_loaded_20u gives no figure (the error with 20 uA drawn is beyond the loop bench's +-20 mV check);
-the amendment's margin target, 1 nF at ss_hot within 15 us, is missed (22.4 us); the issue's target
-of 6.5 uA quiescent is missed (7.22/7.43/7.73 uA at 0.3/1.65/2.7 V).
+load_error (project row, 5 mV mean error with +-20 uA drawn; R11): 26.0-58.0 mV on the extracted
+core as on the schematic. Out of reach with this architecture by analysis: 20 uA at 5 mV needs
+about 4 mS of DC transconductance; the floor path gives (1.25 gm_in) x 13-15, about 0.2 mS, and
+saturates at its copies' currents, so 20 uA comes from a wide device, which conducts only beyond
+its 20-25 mV dead zone plus the error that sets its current. States recorded: the first cut (a
+126 mV p-p limit cycle at 12 uA, no mean), the first rework (22.9-63.7 mV, no ripple) and issue 6's
+final state (26.0-58.0 mV, no ripple); a smaller dead zone (note 15) puts the wide devices into the
+rest loop, which the amendments forbid. The row stays printed as unmet with its best figure,
+22.9 mV (the first rework).
+
+Area (issue 7 target, 8,000 um2): 16,917 um2, 109 x 155 um. About half of it is the metal3
+channels (one track for each net of a row, up to 20 in a row) and rings as tall as their row.
+Next: rows back to back on shared channels, and rings sized to their own groups.
+
+Stretch rows and design targets: settle_1n_typ 17.6 us at tt (12 us; 17.7); pretrim_sigma 4.85 mV
+(3 mV; 5.96); pm_loaded_20u gives no figure (the error with 20 uA drawn is beyond the loop bench's
++-20 mV check); the amendment's margin target, 1 nF at ss_hot within 15 us, is missed (22.2 us);
+the issue's target of 6.5 uA quiescent is missed (7.73 uA at tt).
 
 ## Block runs of the first cut
 
@@ -361,6 +411,12 @@ and 8.45 uA, where the row is set at tt only).
 - `signoff sim ... --at cload=150p,vout=1.65` sweeps cload; give two `--at` options.
 - `signoff sim ... trim --corner tt` runs all 100 samples of the trim rows; `--samples 0` gives the
   plain run.
+- Once a cell has a layout, benches simulate its extraction, so a [[fault]] patch on the cell's
+  schematic alone reaches nothing but LVS ("not an extraction of this cell"): a planted circuit
+  fault patches the layout script too and rebuilds the extraction (`build = "make extract"`).
+- A schematic device name is gone after extraction (Magic writes X0, X1, ...): the floor and
+  headroom benches probe the names that `layout/merge_units.py` builds from nets and sizes.
+- Magic's extraction has one device for each drawn unit; see note 32.
 
 ## Block notes
 

@@ -5,7 +5,8 @@ cases of the second review of the plan (issue 4, cases 1 to 4), each with the te
 project that covers it and its status. "Run" names a bench or block run of `signoff/sapdrive.toml`;
 "the sign-off run" is `signoff run signoff/sapdrive.toml` by `.ci/run` in a clean clone of commit
 54af407, 2026-12-24, and "the block runs" are `make blocks` on the same circuits (figures in
-docs/notes.md). All runs are on the schematic: the core is not drawn yet.
+docs/notes.md). These runs were on the schematic; from issue 7 on, the sign-off runs on the
+extracted core (case 2 below).
 
 ## Findings R1-R7
 
@@ -24,7 +25,7 @@ docs/notes.md). All runs are on the schematic: the core is not drawn yet.
 | case | test or run | status |
 |---|---|---|
 | 1 comparator mismatch can remove the output floor | rows rest_floor_p and rest_floor_n (bench `floor`, 30 fixed-seed samples at tt): the rest currents of MOP1 and MON1 within 0.5-2 x the plan's I_floor of 1 uA | held: 0.59-3.08 uA about a nominal 1.46 uA, 5 of 30 samples outside (sign-off run). By hand estimate the shunt replica's own mismatch is the larger cause. Still open, listed in signoff/pending; the settling step on mismatch samples is not run yet (listed) |
-| 2 settling and phase margin bind on the extracted core | not built yet: the core is not drawn. The rule for the next issue is in signoff/pending (row `extracted`): settle_150p, settle_1n, settle_1n_typ and phase_margin run at all their corners, loads and outputs on the extracted sapdrive_core with the schematic trim DAC, and signoff/core.toml holds the drawn core | not built yet; listed |
+| 2 settling and phase margin bind on the extracted core | signoff/sapdrive.toml signs off on the drawn core: its `[[cell]]` has the layout, parasitics "c" and the merged extraction (`make extract`), and every bench simulates it with the schematic trim DAC; the core's estimated wire loads are gone from the cells. settle_150p, settle_1n, settle_1n_typ and phase_margin run at all their corners, loads and levels; the mismatch, overshoot and load rows rerun on it. signoff/core.toml holds the drawn core: DRC (KLayout deck and Magic), LVS, its one row | met for every locked row but model_settle (sign-off run of issue 7, 2026-12-24 14:55 UTC): phase margin 50.6 deg or more, settle_150p at most 2.85 us, settle_1n at most 22.2 us; settle_1n_typ 17.6 us (stretch, missed). Project rows missed on the extracted core: overshoot_full 20.9 mV, overshoot_mid 13.4 mV (schematic 7.8, 9.3), settle_mm_1n (10 of 30), load_error; listed in signoff/pending with their attempts (docs/notes.md 33, "Figures still missed") |
 | 3 the power-down bench cannot see the pin pulled | the powerdown bench measures the current through the pin's source at 0.3, 1.65 and 2.7 V and prints no ipd_na if it exceeds 20 nA | fixed: at ff_hot the pin takes under 1 nA, the supply 2.5 nA (sign-off run) |
 | 4 signed figures pass one-sided limits | the trim bench: residual_mv is the largest \|out - inp\| over -40, 27 and 85 C (a magnitude); pretrim_mv, post_low_mv and post_high_mv stay signed. The model's error_pct is defined as 100 \|model - transistor\| / transistor in its pending row | fixed for the trim figures; the model is not built yet (rule in signoff/pending) |
 
@@ -38,7 +39,7 @@ crossings` on the same circuits (docs/sweep-crossings.md). All on the schematic.
 |---|---|---|
 | R8 phase margin on mismatch (26.0 deg on the first cut) | row pm_mm: loop bench, 30 fixed-seed samples, tt and ff_cold, 150 pF, 1.65 and 2.7 V | met: 48.9-70.2 deg over 120 sample-cases; ss corners on mismatch not run (review G3, listed as pm_mismatch_ss) |
 | R9 1 nF settling on mismatch, voided samples | rows settle_mm_1n (ss_hot, 1 nF) and settle_mm_150p (ff_cold, 150 pF): 30 samples, each judged against its own offset (ownoff = 1), none voided | 150 pF met: 0.93-3.35 us; 1 nF open: 19.5-35.4 us, 11 of 30 over 25 us, with the nominal at 22.4 us; listed in signoff/pending |
-| R10 parasitics: limit cycle with 20-50 fF added | `make sweep`: 0, 25, 50 % of each high-impedance node's own capacitance on 14 nodes, ff_cold and ss_cold, 150 pF and 1 nF, settle and loop; wire loads Cw_* on every routed net of the core and the DAC | run: no limit cycle in any case; phase margin 48.6 deg least and 1 nF settling 13.2-21.4 us at +50 %; open: the 150 pF overshoot at ff_cold, 14.2 and 22.4 mV at +25 and +50 % (listed as sweep_overshoot) |
+| R10 parasitics: limit cycle with 20-50 fF added | `make sweep`: 0, 25, 50 % of each high-impedance node's own capacitance on 14 nodes, ff_cold and ss_cold, 150 pF and 1 nF, settle and loop; wire loads Cw_* on every routed net of the core and the DAC | run: no limit cycle in any case; phase margin 48.6 deg least and 1 nF settling 13.2-21.4 us at +50 %; open: the 150 pF overshoot at ff_cold, 14.2 and 22.4 mV at +25 and +50 % (listed as sweep_overshoot). Issue 7, extracted core (the drawn wiring in place of the Cw_ estimates): no limit cycle, phase margin met, overshoot 20.9 mV at ff_hot, 150 pF (listed as overshoot_full) |
 | R11 DC load at the pin | rows load_ripple and load_error: +-20 uA drawn, 150 pF and 1 nF, tt and ff_cold, inp 0.3/1.65/2.7 V | ripple met: 0 mV in all 24 cases (no limit cycle); mean error 26.0-58.0 mV against 5 mV: out of reach with this stage by analysis (docs/notes.md), listed; loads of 0.5-7 uA not swept (review F6, G7; listed as load_window) |
 | R12 overshoot when a wide device fires | rows overshoot_full and overshoot_mid (1.55-1.75 V): 150 pF and 1 nF, every corner | met: at most 7.8 mV (full) and 9.3 mV (mid), ff_hot, 150 pF; 0 mV at 1 nF (first cut: 75-105 mV) |
 | R13 matching of replicas | floor replicas with area (MRP 9.2 um2, MRN 4.2 um2, sigma(delta VT) 4.0 mV); every ratio device N units `m=N mult=N`; rows rest_floor_p and rest_floor_n on 30 samples | floor met: 0.87-1.33 uA (first cut 0.59-3.08 uA); open: the wide diodes, boost replicas and the splitter pair set large-signal ratios with more than 4 mV (review F7, G5; listed as matching_wide); pre-trim sigma 5.96 mV (stretch) |
