@@ -12,7 +12,7 @@ deck, in Magic's rules and in netgen's LVS, and every figure below comes from Ma
 it (capacitance) with the trim DAC as a schematic. Every locked row but the model's is met at every
 corner on the extracted core; still open: the 150 pF overshoot of the project's own rows (20.9 mV
 at ff_hot against 10), 1 nF settling on mismatch samples, the error with 20 uA drawn, and the area
-target (16,917 um2 against 8,000); signoff/pending and docs/notes.md give each with its attempts.
+target (16,983 um2 against 8,000); signoff/pending and docs/notes.md give each with its attempts.
 
 ## Block diagram
 
@@ -82,7 +82,7 @@ review case 1).
 | Mean pin error, +-20 uA drawn at the pin (R11) | at most 5 | 58.008 | mV | tt cload=150p iload=-20u vin=0.3 | 25.985 | 58.008 | missed on the schematic | extracted core, schematic DAC |
 
 The drawn core alone (`signoff run signoff/core.toml`, same run): DRC clean (the kit's KLayout
-deck and Magic), LVS matched, area 16,917 um2 (signoff's figure sapdrive_core.area_um2; target
+deck and Magic), LVS matched, area 16,983 um2 (signoff's figure sapdrive_core.area_um2; target
 8,000, missed), and its one row, the core's supply current at rest in unity gain at 1.65 V without
 the DAC: 6.08-6.69 uA at tt, ss_hot and ff_hot (at most 8): SIGNOFF PASS.
 
