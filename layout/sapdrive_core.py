@@ -45,11 +45,6 @@ mon2 = Array("n", 0.42, 0.5, 5, [
 mfn = Array("n", 0.42, 0.5, 4, [(["ibn", "vss", "fbp", "vss", "ibn"], ["gnw"] * 4)],
             "MFNN/MFN", dummy="vss")
 
-# the output stage's off switches, beside the arrays whose gates they pull (short gate wiring)
-ofn = Array("n", 0.42, 0.5, 1, [(["gn", "vss", "gnw"], ["enb", "enb"])], "OFNN OFNW")
-ofp = Array("p", 0.42, 0.5, 1, [(["gp", "vdd", "gpw"], ["en", "en"])], "OFPO OFPW")
-fn = Array("p", 0.6, 20.0, 1, [(["gn", "vdd"], ["vbp"])], "FN")
-
 # ---- output pull-up, floor and wide --------------------------------------------------------------
 # MOP1 286 + MRP 22 units of 0.42/1: 11 strips x 28 fingers, MRP the two middle fingers.
 mop1 = Array("p", 0.42, 1.0, 11, [(out_floor(11, 28, "vdd", "out", "gp"), ["gp"] * 28)],
@@ -113,7 +108,8 @@ mkp = Array("n", 4, 1.0, 1, [(["gp", "r"], ["hb"]), (["mb", "hb"], ["hb"]), (["s
 
 # ---- bias and long devices -----------------------------------------------------------------------
 nb1 = [
-    Array("n", 0.42, 0.5, 1, [(["vbn", "vss", "vbt"], ["enb", "enb"])], "OFN OFT"),
+    Array("n", 0.42, 0.5, 1, [(["vbn", "vss", "gn"], ["enb", "enb"]), (["vbt", "vss", "gnw"], ["enb", "enb"])],
+          "OFN OFNN|OFT OFNW"),
     Array("n", 1.0, 0.5, 1, [(["enb", "vss"], ["en"])], "IN"),
     Array("n", 2.0, 0.5, 1, [(["ibias", "vbn"], ["en"])], "SW"),
     Array("n", 2.0, 4.0, 1, [(["vbn", "vss", "sp"], ["vbn", "sp"])], "MB1 NSD"),
@@ -134,7 +130,7 @@ nb3 = [
     Array("n", 1.0, 20.0, 1, [(["lb", "vss"], ["vbn"])], "HL"),
 ]
 pb1 = [
-    Array("p", 0.42, 0.5, 1, [(["vbp", "vdd"], ["en"])], "OFP"),
+    Array("p", 0.42, 0.5, 1, [(["vbp", "vdd", "gp"], ["en", "en"]), (["gpw", "vdd"], ["en"])], "OFP OFPO|OFPW"),
     Array("p", 1.0, 0.5, 1, [(["enb", "vdd"], ["en"])], "IP"),
     Array("p", 2.25, 4.3, 1, [(["vbp", "vdd"], ["vbp"])], "MB3"),
     Array("p", 0.84, 3.2, 1, [(["n1", "vdd"], ["n1"])], "CB1"),
@@ -142,16 +138,17 @@ pb1 = [
 ]
 pb2 = [
     Array("p", 0.42, 20.0, 1, [(["vrp", "vdd", "hb"], ["vrp", "vbp"])], "RFP HS"),
+    Array("p", 0.6, 20.0, 1, [(["gn", "vdd"], ["vbp"])], "FN"),
     Array("p", 1.2, 8.5, 1, [(["vrn", "vdd", "vbt"], ["vbp", "vbp"])], "RFNB MB4"),
 ]
 
 # ---- rows, bottom to top: groups side by side, each in its own guard ring ------------------------
 ROWS = [
-    [Group("n", [mon1], "vss", "output N floor"), Group("n", [mon2, mfn, ofn], "vss", "output N wide")],
-    [Group("p", [mop1], "vdd", "output P floor"), Group("p", [mop2, mfp, ofp], "vdd", "output P wide")],
+    [Group("n", [mon1], "vss", "output N floor"), Group("n", [mon2, mfn], "vss", "output N wide")],
+    [Group("p", [mop1], "vdd", "output P floor"), Group("p", [mop2, mfp], "vdd", "output P wide")],
     [Group("n", [mn], "vss", "N pair"), Group("n", [mfdn], "vss", "N boost mirror"),
      Group("p", [mfdp], "vdd", "P boost mirror"), Group("n", [mwda], "vss", "MWDA"),
-     Group("p", [msbc, mkn, fn], "vdd", "select P2"), Group("n", nb1_extra[:1], "vss", "RFPB")],
+     Group("p", [msbc, mkn], "vdd", "select P2"), Group("n", nb1_extra[:1], "vss", "RFPB")],
     [Group("p", [mp], "ibp", "P pair"), Group("p", [pbg, mwub], "vdd", "select P")],
     [Group("p", [loads], "vdd", "loads"), Group("n", [summ], "vss", "summing")],
     [Group("p", [p44, mswp], "vdd", "tail P"), Group("n", [mkp], "vss", "select N"),

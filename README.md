@@ -12,7 +12,7 @@ deck, in Magic's rules and in netgen's LVS, and every figure below comes from Ma
 it (capacitance) with the trim DAC as a schematic. Every locked row but the model's is met at every
 corner on the extracted core; still open: the 150 pF overshoot of the project's own rows (20.9 mV
 at ff_hot against 10), 1 nF settling on mismatch samples, the error with 20 uA drawn, and the area
-target (16,983 um2 against 8,000); signoff/pending and docs/notes.md give each with its attempts.
+target (16,917 um2 against 8,000); signoff/pending and docs/notes.md give each with its attempts.
 
 ## Block diagram
 
@@ -52,7 +52,9 @@ says (signoff's status column reads "on the schematic" in this run too; "From" i
 schematic-only figures of issue 6 are in docs/notes.md for comparison. With signoff/pending the
 verdict is SIGNOFF OPEN: every miss below is listed there with its reason. The rows after "Model
 against transistors" are the project's own (design checks of findings R4, R8, R9, R11, R12 and
-review case 1).
+review case 1). `.ci/run` in a clean clone of commit c94934e (the same circuits, layout and
+benches), 2026-12-24 15:02-15:12 UTC, gave the same table, SIGNOFF OPEN and exit 0 in 10 min 3 s,
+unit tests and the layout's build included.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
@@ -82,7 +84,7 @@ review case 1).
 | Mean pin error, +-20 uA drawn at the pin (R11) | at most 5 | 58.008 | mV | tt cload=150p iload=-20u vin=0.3 | 25.985 | 58.008 | missed on the schematic | extracted core, schematic DAC |
 
 The drawn core alone (`signoff run signoff/core.toml`, same run): DRC clean (the kit's KLayout
-deck and Magic), LVS matched, area 16,983 um2 (signoff's figure sapdrive_core.area_um2; target
+deck and Magic), LVS matched, area 16,917 um2 (signoff's figure sapdrive_core.area_um2; target
 8,000, missed), and its one row, the core's supply current at rest in unity gain at 1.65 V without
 the DAC: 6.08-6.69 uA at tt, ss_hot and ff_hot (at most 8): SIGNOFF PASS.
 

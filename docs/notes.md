@@ -243,8 +243,8 @@ holds 0.60-0.64 uA against a 1.0 uA floor (operating points at tt). The 39 nA so
 ## Design failures of the drawn core (issue 7)
 
 "The first drawing" is the layout of this issue before note 33's fix, signed off in a copy of the
-project (2026-12-24 14:26 UTC); "the sign-off run" is CI's run of the final layout, the README's
-table. All with Magic's extraction (capacitance) and the schematic trim DAC.
+project (2026-12-24 14:26 UTC); "the sign-off run" is the run of the final layout (2026-12-24 14:44-14:55
+UTC, and CI's on a clean clone of c94934e, 15:02-15:12 UTC, the same table), the README's table. All with Magic's extraction (capacitance) and the schematic trim DAC.
 
 ### 31. A metal3 track that stopped short of its metal4 column: the pair's drains split (LVS)
 The first GDS placed each multi-row net's metal4 column at the left and ran the tracks only over
@@ -265,17 +265,9 @@ Every gate finger had its own stub, and the metal4 columns stood side by side at
 against the schematic's 14-18 fF. The first drawing gave phase margin 44.9 deg (ff_hot, 150 pF,
 1.65 V; schematic 57.8), pm_mm 36.6 deg, overshoot 27.8 and 15.8 mV. Fix: the gates of an island
 of one gate net share a poly bar and one contact and stub, and each metal4 column stands at its
-net's mean stub position: gp 82 fF, gn 59, gpw 51, gnw 48, hb 16 (was 62). Its sign-off run, in a
-copy (14:44 UTC): phase margin 50.6 deg, pm_mm 47.7 deg, both met; overshoot 20.9 and 13.4 mV, still
-over 10 (listed;
-the sweep of issue 6 had shown this sensitivity: sweep_overshoot). Note 36 took it a step further.
-
-### 36. The off switches and MFN at the far end of the gate nodes (attempt 3 on the overshoot)
-gp, gn, gpw and gnw ran from the output rows to the bias rows at the top, where their off switches
-and gn's fixed source MFN stood. Fix: the output stage's off switches in the output groups, MFN
-beside MKN: gn 50 fF (59), gpw 42 (51), gnw 41 (48), gp unchanged at 82. The overshoot at ff_hot,
-150 pF went from 20.9 to 19.2 mV (full step) and from 13.4 to 13.0 mV (mid step) (`signoff sim`,
-settle, ff_hot, nominal; the sign-off run agrees): the layout alone will not bring it to 10 mV.
+net's mean stub position: gp 82 fF, gn 59, gpw 51, gnw 48, hb 16 (was 62). The sign-off run:
+phase margin 50.6 deg, pm_mm 47.7 deg, both met; overshoot 20.9 and 13.4 mV, still over 10 (listed;
+the sweep of issue 6 had shown this sensitivity: sweep_overshoot). Note 36 tried one step further.
 
 ### 34. Two wells of one net 1 um apart
 Groups side by side in one row each had their own nwell, 1.0 um apart (Magic's 2.0 um rule for
@@ -285,6 +277,18 @@ nets (the P pair's on ibp) keep 2.1 um.
 ### 35. Implant islands 0.02 um apart
 Dummy islands 0.32 um from their array had implant boxes of their own, 0.02 um apart (psdm.1,
 0.38 um). Fix: one implant box for each array.
+
+### 36. The off switches and MFN beside the output arrays: less overshoot, less margin on mismatch (attempt 3 on the overshoot, not kept)
+gp, gn, gpw and gnw run from the output rows to the bias rows at the top, where their off switches
+and gn's fixed source MFN stand. Tried: the output stage's off switches in the output groups and
+MFN beside MKN (commit 7e14daa): gn 50 fF (59), gpw 42 (51), gnw 41 (48), gp unchanged at 82. CI on
+a clean clone of 7e14daa (2026-12-24 15:15-15:25 UTC): overshoot at ff_hot, 150 pF 19.2 mV (20.9)
+on the full step and 13.0 mV (13.4) on the mid step, but pm_mm 38.0 deg (ff_cold, 150 pF, 1.65 V,
+sample 15; 2 of 120 below 45) and settle_mm_1n 14 of 30 over 25 us (10). Likely cause of the
+mismatch change (not checked device by device): a sample's shifts are drawn in the netlist's device
+order, and the moved devices changed Magic's order, so every sample was drawn anew (trap below):
+the margin on mismatch is thinner than one order shows. Not kept: the layout went back to c94934e's; the layout alone will
+not bring the overshoot to 10 mV.
 
 ## Figures still missed (in `signoff/pending`)
 
@@ -328,7 +332,7 @@ final state (26.0-58.0 mV, no ripple); a smaller dead zone (note 15) puts the wi
 rest loop, which the amendments forbid. The row stays printed as unmet with its best figure,
 22.9 mV (the first rework).
 
-Area (issue 7 target, 8,000 um2): 16,983 um2, 110 x 154 um. About half of it is the metal3
+Area (issue 7 target, 8,000 um2): 16,917 um2, 109 x 155 um. About half of it is the metal3
 channels (one track for each net of a row, up to 20 in a row) and rings as tall as their row.
 Next: rows back to back on shared channels, and rings sized to their own groups.
 
@@ -425,6 +429,8 @@ and 8.45 uA, where the row is set at tt only).
 - A schematic device name is gone after extraction (Magic writes X0, X1, ...): the floor and
   headroom benches probe the names that `layout/merge_units.py` builds from nets and sizes.
 - Magic's extraction has one device for each drawn unit; see note 32.
+- A mismatch sample seems to draw its shifts in the netlist's device order: moving devices in the
+  layout changed every sample's figures (note 36), so sample N of two layouts are different dice.
 
 ## Block notes
 
