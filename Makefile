@@ -30,7 +30,7 @@ step: deps extract
 	@python3 docs/plot_step.py $(STEP_RUN) $(STEP_PNG)
 	@echo "plot: $(STEP_PNG)"
 
-# --- the drawn core ------------------------------------------------------------------------------
+# --- the drawn core -------------------------------------------------------------------------------
 # the GDS from the klayout.db script; Magic's extraction (signoff extract), its units merged
 layout: deps
 	python3 layout/sapdrive_core.py build/gds/sapdrive_core.gds

@@ -22,9 +22,8 @@ Vt0    t0    0      0
 Vin    inp   0      1.65
 Xdut   vdd vss ibias inp out en t4 t3 t2 t1 t0  sapdrive
 
-* ---- one operating point; MOP1 and MON1 by the names that layout/merge_units.py gives the extracted
-* units (layout/merge_units.py; the schematic's names are gone after extraction)
 * ---- one operating point (the post voids a transient-op fallback) --------------------------------
+* MOP1 and MON1 by the names that layout/merge_units.py gives the extracted units
 .control
 save all @m.xdut.xcore.xp_out_gp_vdd_0p42_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xcore.xn_out_gn_vss_0p42_1.msky130_fd_pr__nfet_g5v0d10v5[id]
 op

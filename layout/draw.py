@@ -3,9 +3,10 @@
 # ==================================================================================================
 # A device array is N strips of diffusion under shared vertical poly gates: each crossing is one
 # device of the strip's width, so an array of 0.42 um strips is N x M units of the schematic's
-# m=N mult=N. Every gate and every source/drain column has its own metal2 stub down to the channel
-# under its row, where each net has one metal3 track; metal4 columns at the left join a net's
-# tracks in several channels. A row is closed by a tap ring (its guard ring). All sizes in um.
+# m=N mult=N. Every source/drain column, and every gate (or one poly bar for an island whose gates
+# are one net), has its own metal2 stub down to the channel under its row, where each net has one
+# metal3 track; a metal4 column near the mean of a net's stubs joins its tracks in several
+# channels. Each group of arrays is closed by a tap ring (its guard ring). All sizes in um.
 
 import klayout.db as db
 
