@@ -8,8 +8,12 @@ SIM       := signoff sim $(CONFIG)
 STEP_RUN  := build/signoff/sapdrive.sim.settle/spec/settle/tt_cload_1n
 STEP_LOG  := build/step.log
 STEP_PNG  := build/step_1n_tt.png
+MODEL_DIR := build/model
+MODEL_RUN := $(MODEL_DIR)/spec/model/tt
+CURVES    := build/curves
 
-.PHONY: deps step test signoff layout extract blocks sweep crossings clean
+.PHONY: deps step test signoff layout extract model minload curves trim-yield blocks sweep \
+        crossings clean
 
 # --- setup ----------------------------------------------------------------------------------------
 # the Python packages the project imports, where missing
@@ -40,7 +44,7 @@ extract: layout
 	python3 layout/merge_units.py build/extracted/sapdrive_core.spice build/extracted/sapdrive_core.units.spice
 
 # --- tests and sign-off ---------------------------------------------------------------------------
-# unit tests of the measurements and the trim search
+# unit tests of the measurements, the trim search, the model and the trim yield
 test: deps
 	python3 -m pytest -q tests
 
@@ -48,6 +52,34 @@ test: deps
 signoff: extract
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
+
+# --- the model and the datasheet (issue 8) -------------------------------------------------------
+# the model bench at tt: block runs, the model, the transistors' steps and noise beside it
+model: deps extract
+	@rm -rf $(MODEL_DIR)
+	$(SIM) model --corner tt --samples 0 --out $(MODEL_DIR)
+	@cat $(MODEL_RUN)/command.log
+
+# the loop bench at every corner and vout over a ladder of loads, then a bisection: docs/minload.md
+minload: deps extract
+	python3 benches/minload.py
+
+# the datasheet's curves: the step at tt into 150 pF and 1 nF, the trim bench's plain run and the
+# model's run, then the PNGs in docs/. signoff sim exits 1 on rows judged at the overridden --at
+# values, so its status goes to the log; plot_curves.py fails on a run that left no data
+curves: deps minload model
+	@rm -rf $(CURVES)/settle $(CURVES)/trim && mkdir -p $(CURVES)
+	@$(SIM) settle --corner tt --at cload=150p,1n --at vlo=0.3 --at vhi=2.7 --at ownoff=0 --samples 0 -j 2 --out $(CURVES)/settle > $(CURVES)/settle.log 2>&1; echo "signoff sim exit status: $$?" >> $(CURVES)/settle.log
+	@$(SIM) trim --corner tt --samples 0 --out $(CURVES)/trim > $(CURVES)/trim.log 2>&1; echo "signoff sim exit status: $$?" >> $(CURVES)/trim.log
+	python3 docs/plot_curves.py --settle $(CURVES)/settle --minload build/minload/pm_load.csv \
+	  --trim $(CURVES)/trim --offset-model $(MODEL_RUN)/model_offset.csv --noise $(MODEL_RUN)/noise.csv
+
+# --- trim yield from the model, outside CI ------------------------------------------------------
+# the model bench at tt once (build/trimyield/model), then 100,000 dice trimmed by the production
+# search, residual at -40, 27 and 85 C, at the transistors' pre-trim sigma and 1.5 times it:
+# docs/trim-yield.md (exit 1 if the bench gives no trim figures)
+trim-yield: deps extract
+	python3 benches/trimyield.py
 
 # --- block runs (findings R1-R3; figures in the design notes) -------------------------------------
 blocks:

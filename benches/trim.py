@@ -7,9 +7,6 @@
 from __future__ import annotations
 
 import math
-import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -17,7 +14,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sapdrive.measure import MeasureError, check_log, read_value  # noqa: E402
+from sapdrive import ngspice  # noqa: E402
+from sapdrive.measure import MeasureError  # noqa: E402
+from sapdrive.ngspice import check_temperatures, once, signoff_inputs  # noqa: E402
 from sapdrive.trim import TrimError, search  # noqa: E402
 
 # ---- conditions and bounds -----------------------------------------------------------------------
@@ -37,25 +36,10 @@ CONDITIONS = (
 RAIL_GAP        = 0.3                   # V, gp and gn off their rails: the loop at rest
 MAX_READING     = 0.25                  # V, catches only a stuck pin (ends reach ~110 mV)
 MIN_VBN_SHIFT   = 1e-3                  # V, the bias diode must move between temperatures
-NGSPICE_TIMEOUT = 600                   # s
 
-SPICEINIT = """\
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 
 # ---- the deck ------------------------------------------------------------------------------------
-def env(name: str) -> str:
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise MeasureError(f"environment variable {name} is not set; run through signoff")
-    return value
-
-
 def reading_name(label: str, code: int, what: str = "off") -> str:
     return f"{what}_{label}_c{code:02d}"
 
@@ -116,66 +100,17 @@ def deck(header: Path, netlist: Path, macro: Path) -> tuple[str, list[float]]:
     return "\n".join(lines), temps
 
 
-# ---- log checks ----------------------------------------------------------------------------------
-def once(text: str, name: str) -> float:
-    """The value printed as 'name = number', which must be printed exactly once."""
-    n = len(re.findall(r"^[ \t]*" + re.escape(name) + r"[ \t]*=", text, re.I | re.M))
-    if n != 1:
-        raise MeasureError(f"{name} is printed {n} times in the log, expected once")
-    return read_value(text, name)
-
-
-def check_not_interleaved(text: str) -> None:
-    """Raise if a stderr message sits inside a stdout line: the log check and the
-    readings both rely on whole lines."""
-    for lineno, line in enumerate(text.splitlines(), start=1):
-        m = re.search(r"(Note|Warning|Error|ERROR)\b", line)
-        if m and line[: m.start()].strip():
-            raise MeasureError(f"log line {lineno} mixes stdout and stderr: {line.strip()!r}")
-
-
-def check_temperatures(text: str, expected: list[float]) -> None:
-    got = [float(x) for x in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", text)]
-    if len(got) != len(expected) or any(abs(g - e) > 1e-6 for g, e in zip(got, expected)):
-        raise MeasureError(
-            f"the log shows {len(got)} analyses at temperatures that do not match the "
-            f"{len(expected)} expected ({sorted(set(got))} against {sorted(set(expected))})"
-        )
-
-
 # ---- run and figures -----------------------------------------------------------------------------
 def run() -> dict:
-    run_dir = Path(env("SIGNOFF_DIR")).resolve()
-    header = Path(env("SIGNOFF_HEADER")).resolve()
-    netlist = Path(env("SIGNOFF_NETLIST")).resolve()
-    vdd = float(env("SIGNOFF_VDD"))
+    run_dir, header, netlist, vdd = signoff_inputs()
     macro = (Path.cwd() / "cells" / "sapdrive.spice").resolve()
-    for p in (header, netlist, macro):
-        if not p.is_file():
-            raise MeasureError(f"{p}: no such file")
-    run_dir.mkdir(parents=True, exist_ok=True)
+    if not macro.is_file():
+        raise MeasureError(f"{macro}: no such file")
 
     text, temps = deck(header, netlist, macro)
-    (run_dir / ".spiceinit").write_text(SPICEINIT)
-    (run_dir / "trim.sp").write_text(text)
-    log_path = run_dir / "trim.log"
     t0 = time.monotonic()
-    with open(log_path, "wb") as log:
-        try:
-            proc = subprocess.run(
-                # line-buffered stdout: ngspice's notes and errors (stderr) then start
-                # their own lines in the shared log instead of splitting a reading
-                ["stdbuf", "-oL", "-eL", "ngspice", "-b", "trim.sp"], cwd=run_dir, stdin=subprocess.DEVNULL,
-                stdout=log, stderr=subprocess.STDOUT, timeout=NGSPICE_TIMEOUT,
-            )
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"ngspice ran over {NGSPICE_TIMEOUT} s; see {log_path}") from None
+    log_text = ngspice.run(run_dir, "trim", text)
     elapsed = time.monotonic() - t0
-    log_text = log_path.read_text(errors="replace")
-    if proc.returncode != 0:
-        raise MeasureError(f"ngspice exited with {proc.returncode}; see {log_path}")
-    check_log(log_text)
-    check_not_interleaved(log_text)
     check_temperatures(log_text, temps)
 
     vd = once(log_text, "vd")

@@ -1,8 +1,10 @@
-"""Plots the 1 nF step at typical from the settle bench's waveform (the README's main job).
-
-Usage: python3 docs/plot_step.py RUN_FOLDER OUT.png
-RUN_FOLDER is the settle run at tt, cload=1n (build/signoff/sapdrive.sim.settle/spec/settle/tt_cload_1n).
-docs/step_1n_tt.png is made by this script from `make step`; the run that made it is named in the README.
+# --------------------------------------------------------------------------------------------------
+# plot_step.py: the 1 nF step at typical from the settle bench's waveform (the README's main job)
+# --------------------------------------------------------------------------------------------------
+"""Usage: python3 docs/plot_step.py RUN_FOLDER OUT.png
+RUN_FOLDER is the settle run at tt, cload=1n
+(build/signoff/sapdrive.sim.settle/spec/settle/tt_cload_1n). docs/step_1n_tt.png is made by this
+script from `make step`; the run that made it is named in the README.
 """
 import sys
 from pathlib import Path
@@ -33,7 +35,8 @@ def main(folder, png):
         inset.tick_params(labelsize=6)
     axes[0].set_ylabel("V")
     axes[0].legend(fontsize=7, loc="upper left")
-    fig.suptitle("sapdrive: 0.3 <-> 2.7 V step into 1 nF, tt, 3.3 V, 27 C (schematic)", fontsize=9)
+    fig.suptitle("sapdrive: 0.3 <-> 2.7 V step into 1 nF, tt, 3.3 V, 27 C (extracted core)",
+                 fontsize=9)
     fig.tight_layout()
     fig.savefig(png)
 

@@ -1,7 +1,7 @@
 # --------------------------------------------------------------------------------------------------
 # trim.py: the production trim search over the 5-bit DAC
 # --------------------------------------------------------------------------------------------------
-# Both end codes for the polarity, then halving: at most bits + 1 reads, never a code twice.
+# Both end codes for the polarity, then halving: at most bits + 2 reads, never a code twice.
 # A missing or garbled reading raises TrimError naming the code; no code is guessed.
 
 from __future__ import annotations

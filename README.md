@@ -8,11 +8,14 @@ dynamic-current feedback: during a step, replicas of the output drive raise the 
 
 Every block is hand-written SPICE and every row of the specification is measured by a bench. The
 core (bias, input, select, output) is drawn by a klayout.db script, clean in the kit's KLayout DRC
-deck, in Magic's rules and in netgen's LVS, and every figure below comes from Magic's extraction of
-it (capacitance) with the trim DAC as a schematic. Every locked row but the model's is met at every
-corner on the extracted core; still open: the 150 pF overshoot of the project's own rows (20.9 mV
-at ff_hot against 10), 1 nF settling on mismatch samples, the error with 20 uA drawn, and the area
-target (16,917 um2 against 8,000); signoff/pending and docs/notes.md give each with its attempts.
+deck, in Magic's rules and in netgen's LVS, and every transistor figure below comes from Magic's
+extraction of it (capacitance) with the trim DAC as a schematic. A Python model of offset against
+trim code, slewing with the tail boost, small-signal settling and noise takes its parameters from
+block runs at each corner; its 1 nF settling time agrees with the transistors' within 0.6 % at tt
+and 4 % at every corner. Every locked row of the specification is met at every corner. Still open,
+in the project's own rows: the 150 pF overshoot (20.9 mV at ff_hot against 10), 1 nF settling on
+mismatch samples, the error with 20 uA drawn, and the area target (16,917 um2 against 8,000);
+signoff/pending and docs/notes.md give each with its attempts. The datasheet is docs/datasheet.md.
 
 ## Block diagram
 
@@ -42,19 +45,22 @@ in docs/notes.md, the review table in docs/review.md.
 
 ## Results
 
-The table below is the `spec/table.md` of `signoff run signoff/sapdrive.toml` on this commit's
-circuits, layout and benches, 2026-12-24 14:55 UTC (about 10 minutes on 8 cores; `.ci/run` runs the same
-in a clean clone): every corner of the specification (tt 3.3 V 27 C; ss 3.0 V -40 and 85 C; ff
+The table below is the `spec/table.md` of the release sign-off, `signoff run signoff/sapdrive.toml
+--release`, on this commit's circuits, layout and benches, 2026-12-24 16:35-16:48 UTC (about 13
+minutes on 8 cores): every corner of the specification (tt 3.3 V 27 C; ss 3.0 V -40 and 85 C; ff
 3.6 V -40 and 85 C), 30 fixed-seed mismatch samples for the project's rows and 100 for the trim
-rows. Every figure is from the extracted core (Magic's extraction of the drawn sapdrive_core,
-parallel units merged, `make extract`) with the trim DAC as a schematic, as the column "From"
-says (signoff's status column reads "on the schematic" in this run too; "From" is the netlist). The
-schematic-only figures of issue 6 are in docs/notes.md for comparison. With signoff/pending the
-verdict is SIGNOFF OPEN: every miss below is listed there with its reason. The rows after "Model
-against transistors" are the project's own (design checks of findings R4, R8, R9, R11, R12 and
-review case 1). `.ci/run` in a clean clone of commit c94934e (the same circuits, layout and
-benches), 2026-12-24 15:02-15:12 UTC, gave the same table, SIGNOFF OPEN and exit 0 in 10 min 3 s,
-unit tests and the layout's build included.
+rows. The transistor figures are from the extracted core (Magic's extraction of the drawn
+sapdrive_core, parallel units merged, `make extract`) with the trim DAC as a schematic, as the
+column "From" says (signoff's status column reads "on the schematic" because the trim DAC is one;
+"From" is the netlist). The model's rows are the model bench's (`benches/model.py`). The rows after
+"Trim range of the model" are the project's own (design checks of findings R4, R8, R9, R11, R12 and
+review case 1).
+
+The release verdict is **SIGNOFF FAIL**: every locked row is met, the three planted faults are
+caught, and four of the project's own rows are missed (overshoot_full, overshoot_mid, settle_mm_1n,
+load_error), which at a release may stand only with the lead's `out_of_reach`; without --release
+the same run is SIGNOFF OPEN, since each is listed in signoff/pending with its attempts. `.ci/run`
+runs the sign-off without --release.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
@@ -70,7 +76,9 @@ unit tests and the layout's build included.
 | Post-trim offset at a 2.7 V input, 27 C, reported | no limit | -0.26343 | mV | tt sample 1 | -5.5563 | 2.7297 | measured on the schematic (stretch) | extracted core, schematic DAC |
 | From enable rising, pin at 0 V, to within 3 mV of a 1.65 V input, 1 nF | at most 30 | 16.192 | us | ss_hot | 8.0807 | 16.192 | met on the schematic | extracted core, schematic DAC |
 | Power-down current | at most 100 | 15.764 | nA | ff_hot | 15.764 | 15.764 | met on the schematic | extracted core, schematic DAC |
-| Model against transistors, 1 nF settling time | at most 15 |  | % |  |  |  | not measured | not measured |
+| Model against transistors, 1 nF settling time | at most 15 | 0.63468 | % | tt | 0.63468 | 0.63468 | met on the schematic | model and extracted core |
+| Trim step of the model, from its block runs (issue 8) | at most 2.5 | 1.7967 | mV | tt | 1.7967 | 1.7967 | met on the schematic | model (block runs on the extracted core, schematic DAC) |
+| Trim range of the model, from its block runs (issue 8) | at least 44 | 55.698 | mV | tt | 55.698 | 55.698 | met on the schematic | model (block runs on the extracted core, schematic DAC) |
 | Phase margin with +-2 I_floor (2 uA) drawn at the pin, design check | at least 45 | 61.453 | deg | ss_cold cload=150p iload=2u vout=2.7 | 61.453 | 88.01 | met on the schematic (stretch) | extracted core, schematic DAC |
 | Phase margin with 20 uA drawn at the pin, design check | at least 45 |  | deg |  |  |  | not measured (stretch) | not measured |
 | Rest current of MOP1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.8674 | uA | tt sample 11 | 0.8674 | 1.1712 | met on the schematic | extracted core, schematic DAC |
@@ -83,10 +91,38 @@ unit tests and the layout's build included.
 | Pin ripple, +-20 uA drawn at the pin (R11) | at most 3 | 0 | mV | tt cload=150p iload=-20u vin=0.3 | 0 | 0 | met on the schematic | extracted core, schematic DAC |
 | Mean pin error, +-20 uA drawn at the pin (R11) | at most 5 | 58.008 | mV | tt cload=150p iload=-20u vin=0.3 | 25.985 | 58.008 | missed on the schematic | extracted core, schematic DAC |
 
-The drawn core alone (`signoff run signoff/core.toml`, same run): DRC clean (the kit's KLayout
-deck and Magic), LVS matched, area 16,917 um2 (signoff's figure sapdrive_core.area_um2; target
-8,000, missed), and its one row, the core's supply current at rest in unity gain at 1.65 V without
-the DAC: 6.08-6.69 uA at tt, ss_hot and ff_hot (at most 8): SIGNOFF PASS.
+The drawn core alone (`signoff run signoff/core.toml`, 2026-12-24 16:58-16:59 UTC): DRC clean (the
+kit's KLayout deck and Magic), LVS matched, area 16,917 um2 (signoff's figure
+sapdrive_core.area_um2; target 8,000, missed), and its one row, the core's supply current at rest
+in unity gain at 1.65 V without the DAC: 6.08-6.69 uA at tt, ss_hot and ff_hot (at most 8), and its
+planted layout fault caught: SIGNOFF PASS.
+
+## Model and datasheet
+
+`sapdrive/model.py` reads as its equations: the offset against trim code (V_os0 + S (c - 16), S =
+I_u (dV/dI_a - dV/dI_b)), slewing (the boosted plateau of the output stage's static transfer over
+C_L), the rest loop L(s) = G_m / (s C_L (1 + s tau_n)) with its phase margin, the step as C_L dx/dt
+= I(e) with the rest loop's part lagging by tau_n, and the output noise as the open loop's input
+noise through L / (1 + L). `benches/model.py` takes every parameter from block runs at the corner
+(the transfer with the pin held, G_m(f), the DAC's unit current and the offset moved by a test
+current at -40, 27 and 85 C, `.noise`), runs the transistors' 1 nF and 150 pF steps and noise
+beside it, and prints error_pct for the row model_settle (0.63 % at tt; 0.03-4.0 % at every
+corner, `signoff sim ... model --corner` all five, 16:55-16:57 UTC). The model's 150 pF settling is
+30-190 % slow and its noise 10-13 % low (docs/datasheet.md, section 8; docs/notes.md 37, 38).
+`tests/test_model.py` checks each equation on a case with a known answer.
+
+`make trim-yield` trims 100,000 dice of the model (the step and range of the model bench, the
+transistors' pre-trim sigma of 4.85 mV, the DAC's unit mismatch) with the production search:
+99.985 % within 3.5 mV at -40, 27 and 85 C, 15 failures, all beyond 15 mV of pre-trim offset
+(docs/trim-yield.md, 2026-12-24 17:04-17:05 UTC). The planted fault
+tests/faults/trim_unit_short.patch (every DAC unit at half its length) doubles the model's trim
+step to 3.61 mV and is caught by the project's row trim_step_model (at most 2.5 mV).
+
+docs/datasheet.md gives the pins, operating conditions, electrical characteristics over the
+corners, the mismatch figures with their sample counts, the model against the transistors, the
+area (16,917 um2 drawn core; about 19,600 um2 with the trim DAC, an estimate), the minimum load
+(128 pF: the smallest load with 45 deg of phase margin at every corner, `make minload`,
+docs/minload.md), the trim procedure, power-down and wake, and the curves of `make curves`.
 
 ## Layout
 
@@ -116,16 +152,20 @@ On a fresh machine, from the project's root:
 
     make step     # the main job: draws and extracts the core, then a 1 nF step at typical on it,
                   # its settling time, and build/step_1n_tt.png
-    make test     # the unit tests of the measurements and the trim search (pytest)
+    make test     # the unit tests of the measurements, the trim search and the model (pytest)
 
 and also `make layout` (build/gds/sapdrive_core.gds), `make extract` (Magic's extraction through
 `signoff extract`, then its parallel units merged by `layout/merge_units.py`), `make signoff` (the
-whole sign-off, about 10 minutes on 8 cores, then the drawn core alone), `make blocks` (the block
-runs of docs/notes.md), `make sweep` and `make crossings` (docs/sweep-crossings.md), and `bash .ci/run` (what CI runs: installs, tests, sign-off, pending list).
+whole sign-off, about 13 minutes on 8 cores, then the drawn core alone), `make model` (the model
+bench at tt), `make minload` (docs/minload.md), `make curves` (the datasheet's PNGs), `make
+trim-yield` (docs/trim-yield.md), `make blocks` (the block runs of docs/notes.md), `make sweep` and
+`make crossings` (docs/sweep-crossings.md), and `bash .ci/run` (what CI runs: installs, tests,
+sign-off, pending list). The release bars: `signoff run signoff/sapdrive.toml --release`.
 
 ![1 nF step at tt](docs/step_1n_tt.png)
 
-`docs/step_1n_tt.png` was made by `docs/plot_step.py` from `make step`.
+`docs/step_1n_tt.png` was made by `docs/plot_step.py` from `make step` (2026-12-24 17:01 UTC,
+17.57 us).
 
 ## Layout of the repository
 
@@ -133,15 +173,19 @@ runs of docs/notes.md), `make sweep` and `make crossings` (docs/sweep-crossings.
 - `layout/`: `sapdrive_core.py` (the core's floorplan), `draw.py` (devices, rings, wiring) and
   `merge_units.py` (the extraction with parallel units as m=N mult=N).
 - `benches/`: the ngspice decks and their post scripts (settle, loop, quiescent, wake, powerdown,
-  floor, load), the trim command bench (`trim.py`), the block runs poles and headroom, and the
-  drivers of `make sweep` and `make crossings`.
-- `sapdrive/`: Python: `measure.py` (settling, wake, phase margin, mean current, log checks) and
-  `trim.py` (the production trim search).
+  floor, load), the command benches `trim.py` (trim search and residual) and `model.py` (the model's
+  block runs, the model against the transistors), the block runs poles and headroom, and the
+  drivers of `make minload`, `make trim-yield`, `make sweep` and `make crossings`.
+- `sapdrive/`: Python: `measure.py` (settling, wake, phase margin, mean current, log checks),
+  `trim.py` (the production trim search), `model.py` (the model's equations), `trimyield.py` (the
+  trim yield from the model), `ngspice.py` (the command benches' runs and logs), `blockrun.py`.
 - `tests/`: unit tests; `tests/cases/` the synthetic inputs, written by `tests/cases/make_cases.py`;
   `tests/faults/` the planted test bugs that signoff applies to a copy.
 - `signoff/`: `sapdrive.limits.toml` (the locked copy of the specification's limits),
   `sapdrive.toml` (cells, benches, the project's own rows and faults), `core.toml` (the drawn core:
   DRC, LVS, its one row and the planted layout fault), `sweep.toml` and
   `crossings.toml` (the block runs), `pending`.
-- `docs/`: `notes.md` (design failures, figures still missed, block runs, block notes), `review.md`
-  (the review table), `sweep-crossings.md`, the plots and their generators.
+- `docs/`: `datasheet.md`, `notes.md` (design failures, figures still missed, block runs, block
+  notes), `review.md` (the review table), `minload.md` and `trim-yield.md` (generated by
+  `benches/minload.py` and `benches/trimyield.py`), `sweep-crossings.md`, the plots and their
+  generators (`plot_curves.py`, `plot_step.py`, `plot_layout.py`).

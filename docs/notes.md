@@ -290,13 +290,41 @@ order, and the moved devices changed Magic's order, so every sample was drawn an
 the margin on mismatch is thinner than one order shows. Not kept: the layout went back to c94934e's; the layout alone will
 not bring the overshoot to 10 mV.
 
+## Design failures of the model (issue 8)
+
+"The model run" is `make model` (the model bench at tt, `signoff sim signoff/sapdrive.toml model
+--corner tt --samples 0`) on the extracted core of this commit, 2026-12-24 16:33 UTC; its figures
+are in docs/datasheet.md.
+
+### 37. One lag on the whole pin current: a 1 V overshoot at 150 pF
+The first model put the node poles (tau_n, 0.48 us from G_m(f) at rest) on the whole pin current,
+the boosted slewing current too: at 150 pF the pin ran on past its input by 0.5-1.0 V, since mA of
+slewing current lagged as long as the rest loop's uA. Cause: the wide devices' gates carry their
+current's own charge and move in nanoseconds under drive; only the rest loop's nodes are slow.
+Fix: the lag acts on the rest loop's linear part only (G_m u, u the error within the transfer's
+linear range e_lin, 22 mV), the rest of the static transfer acts at once (sapdrive/model.py,
+step_response). The 1 nF settling then agrees within 0.6 % (17.46 against 17.57 us).
+
+### 38. The model's 150 pF settling is 83 % slow (a figure, not a row; not mended)
+With the wide path taken at once, the model's pin creeps through the last 100 mV along the static
+transfer (20 uA at 50 mV) and settles in 3.26 us at 150 pF; the transistors arrive at speed, overshoot
+5.4 mV and settle in 1.79 us. Tried in a dev script on the model run's block data: a lag on the whole
+current that is constant up to the current at 100 mV error and falls as 1/I above it (as a gate
+node in weak inversion does), with the lag from G_m(f) at 100 mV error (f at -45 deg: 1.0 MHz rising,
+1.4 MHz falling): 20-50 mV overshoot and 2.1-2.6 us, or with a lag of 0.1 us (a fit, not a block
+run) 1.8 us. Not kept: no lag measured at the corner reproduces the let-go, and a fitted one is not
+a model from block runs. The datasheet gives the model's 150 pF figure beside the transistors'.
+
 ## Figures still missed (in `signoff/pending`)
 
-"The sign-off run" below is `signoff run signoff/sapdrive.toml` on this commit's circuits and
-layout, 2026-12-24 14:44-14:55 UTC, on 8 cores: the extracted core with the schematic trim DAC,
-every corner, 30 fixed-seed samples for the project's mismatch rows and 100 for the trim rows.
-Every locked row but model_settle is met on the extracted core; the README's table is its table.
-Issue 6's schematic figures (09:27 UTC) stand beside them in brackets.
+"The sign-off run" below is `signoff run signoff/sapdrive.toml` on issue 7's circuits and layout,
+2026-12-24 14:44-14:55 UTC, on 8 cores: the extracted core with the schematic trim DAC, every
+corner, 30 fixed-seed samples for the project's mismatch rows and 100 for the trim rows. Issue 8's
+release sign-off (`--release`, 2026-12-24 16:35-16:48 UTC, the README's table) on the same circuits
+and layout gave the same figures to the last digit and met model_settle (0.63 %), so every locked
+row is met; its verdict is SIGNOFF FAIL for the four project rows below, which at a release stand
+only with the lead's out_of_reach. Issue 6's schematic figures (09:27 UTC) stand beside them in
+brackets.
 
 What the extracted core holds (sign-off run): phase margin 50.6-86.0 deg at every corner, load and
 level (57.8), and 47.7 deg or more on the 120 mismatch sample-cases (48.9); settle_150p 1.15-2.85 us

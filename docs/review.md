@@ -27,7 +27,7 @@ extracted core (case 2 below).
 | 1 comparator mismatch can remove the output floor | rows rest_floor_p and rest_floor_n (bench `floor`, 30 fixed-seed samples at tt): the rest currents of MOP1 and MON1 within 0.5-2 x the plan's I_floor of 1 uA | held: 0.59-3.08 uA about a nominal 1.46 uA, 5 of 30 samples outside (sign-off run). By hand estimate the shunt replica's own mismatch is the larger cause. Still open, listed in signoff/pending; the settling step on mismatch samples is not run yet (listed) |
 | 2 settling and phase margin bind on the extracted core | signoff/sapdrive.toml signs off on the drawn core: its `[[cell]]` has the layout, parasitics "c" and the merged extraction (`make extract`), and every bench simulates it with the schematic trim DAC; the core's estimated wire loads are gone from the cells. settle_150p, settle_1n, settle_1n_typ and phase_margin run at all their corners, loads and levels; the mismatch, overshoot and load rows rerun on it. signoff/core.toml holds the drawn core: DRC (KLayout deck and Magic), LVS, its one row | met for every locked row but model_settle (sign-off run of issue 7, 2026-12-24 14:55 UTC): phase margin 50.6 deg or more, settle_150p at most 2.85 us, settle_1n at most 22.2 us; settle_1n_typ 17.6 us (stretch, missed). Project rows missed on the extracted core: overshoot_full 20.9 mV, overshoot_mid 13.4 mV (schematic 7.8, 9.3), settle_mm_1n (10 of 30), load_error; listed in signoff/pending with their attempts (docs/notes.md 33, "Figures still missed") |
 | 3 the power-down bench cannot see the pin pulled | the powerdown bench measures the current through the pin's source at 0.3, 1.65 and 2.7 V and prints no ipd_na if it exceeds 20 nA | fixed: at ff_hot the pin takes under 1 nA, the supply 2.5 nA (sign-off run) |
-| 4 signed figures pass one-sided limits | the trim bench: residual_mv is the largest \|out - inp\| over -40, 27 and 85 C (a magnitude); pretrim_mv, post_low_mv and post_high_mv stay signed. The model's error_pct is defined as 100 \|model - transistor\| / transistor in its pending row | fixed for the trim figures; the model is not built yet (rule in signoff/pending) |
+| 4 signed figures pass one-sided limits | the trim bench: residual_mv is the largest \|out - inp\| over -40, 27 and 85 C (a magnitude); pretrim_mv, post_low_mv and post_high_mv stay signed. The model bench (`benches/model.py`) prints error_pct = 100 \|model - transistor\| / transistor, a magnitude, and the model's trim step as \|S\| with its polarity apart | fixed: model_settle met with 0.63 % at tt in the release sign-off (2026-12-24 16:35-16:48 UTC); 0.03-4.0 % at every corner (model bench, 16:55-16:57 UTC) |
 
 ## Findings R8-R13 (review of the first cut) and the rework of issue 6
 
@@ -83,7 +83,7 @@ runs are the sign-off run unless named.
 | finding | answer |
 |---|---|
 | G1 1 nF at ss_hot misses the amendment's 15 us margin; mismatch may pass 25 us | agreed: 22.4 us nominal (listed as a design target), and 11 of 30 samples over 25 us (settle_mm_1n, listed) |
-| G2 offset drift after trim for large trims | the trim residual row is met on 100 samples (at most 3.26 mV); the 1/T drift of the correction stays the model's (next issue) |
+| G2 offset drift after trim for large trims | the trim residual row is met on 100 samples (at most 3.26 mV on the schematic, 2.27 mV on the extracted core). The model's step changes by -16 % at -40 C and +14 % at 85 C (model bench, tt); `make trim-yield` (100,000 dice, docs/trim-yield.md): 99.985 % within 3.5 mV, the 15 failures all beyond 15 mV of pre-trim offset, where that change alone exceeds 2.4 mV: agreed, large trims fail first |
 | G3 phase margin on mismatch not run at ss corners, 2.7 V | agreed; listed as pm_mismatch_ss. Nominal ss_hot and ss_cold at 2.7 V are in the locked row (57.8 deg least over all) |
 | G4 the stated crossing and the trim step disagree | the description's 250 kHz was a rounded figure; `poles` at tt gives the figures in docs/notes.md (block runs of the rework); the trim step is the trim bench's |
 | G5 the wide diodes, boost replicas and splitter pair break the 4 mV rule | agreed; listed as matching_wide |
@@ -94,3 +94,15 @@ runs are the sign-off run unless named.
 | G10 the tail switch ratio is ambiguous | the P tail goes 1:2 into the N tail near the high rail (MNSC is half of MNSD), the N tail 1:1 into the P tail near the low rail; 7.73 uA at 2.7 V is the quiescent row's worst |
 | G11 the splitter string and cascode stack start slowly on wake | the wake row (from 0 V) is 8.1-16.2 us; a wake with the pin already at its level is not run (wake_glitch) |
 | G12 offsets the trim does not cover at the rails | post-trim offsets at 0.3 and 2.7 V are reported rows: -4.0 to 7.2 mV and -4.5 to 2.6 mV over 100 samples |
+
+## Issue 8: the model and its planted fault
+
+"The release sign-off" is `signoff run signoff/sapdrive.toml --release` on this commit, 2026-12-24
+16:35-16:48 UTC (the README's table).
+
+| item | test or run | status |
+|---|---|---|
+| the model's 1 nF settling against the transistors (row model_settle) | `benches/model.py`: the model's parameters from block runs at the corner, the transistors' 1 nF step in the same bench; `tests/test_model.py` checks each equation on a known case | met: 0.63 % at tt (limit 15); 0.03-4.0 % at every corner (model bench, 16:55-16:57 UTC) |
+| the model's 150 pF settling and noise beside the transistors' | the same bench prints ts_150p_us, ts_150p_model_us, noise_uv, noise_model_uv | printed: 150 pF 30-190 % slow (the wide path's let-go taken as instantaneous; docs/notes.md 38, listed as model_150p), noise 10-13 % low (an estimate) |
+| a planted circuit fault that moves a model figure | tests/faults/trim_unit_short.patch: every DAC unit at L 10 in place of 20; [[fault]] with fails = "spec:trim_step_model" (the model's step, at most 2.5 mV) | caught in the release sign-off (faults: 3 of 3 passed); the model's step goes from 1.80 to 3.61 mV (`signoff sim ... model --corner tt` on a patched copy, before the release sign-off) |
+| the trim's yield and residual beyond 100 samples | `make trim-yield`: 100,000 dice from the model with the model bench's step and range | recorded in docs/trim-yield.md: 99.985 % (15 failures) at the transistors' pre-trim sigma, 99.21 % at 1.5 times it |
