@@ -437,6 +437,19 @@ settling at 21.4 us or less; the 150 pF overshoot at ff_cold grows from 5.3 to 1
 at the crossings every figure met its row but the quiescent current at ff 3.0 V 85 C and sf (8.22
 and 8.45 uA, where the row is set at tt only).
 
+## Block runs of the drawn core (issue 8)
+
+`make blocks` on issue 8's commit (the extracted core with the schematic trim DAC), 2026-12-24
+17:23 UTC. Node poles at tt, 1.65 V: G_m 281 uS (f_u 298 kHz at 150 pF, 44.8 kHz at 1 nF, as the
+schematic's 281 uS); gp 279 fF, 0.77 MHz (2.6 x f_u; the schematic 1.00 MHz, 3.4 x); gn 224 fF,
+0.75 MHz (2.5 x; 0.93 MHz); na 1148 fF, 2.71 MHz (9.1 x); nb 296 fF, 10.4 MHz; pb 302 fF, 2.14 MHz
+(7.2 x; 2.62 MHz). Over tt, ss_cold and ff_cold and 0.3, 1.65, 2.7 V the gate nodes sit at
+2.5-4.6 x f_u(150 pF), below the plan's 8 x; the loop bench gives 50.6 deg or more (README). The
+model's lumped lag, from G_m(f)'s phase (0.33 MHz at tt), stands for these poles together.
+Headroom at 3.0 V (ss_cold, ss_hot; inp 0.3, 1.65, 2.7 V; both directions): at rest -2.2 mV at
+worst (ss_cold, 1.65 V falling); at 20 uA of extra tail current down to -178.9 mV (ss_hot, 1.65 V
+falling, the P tail MTP), as on the schematic (listed as headroom).
+
 ## Traps met here (not in the shared notes)
 
 - The loop bench's AC answer can come out as garbage at a rest point: at ss_hot and ff_hot, with

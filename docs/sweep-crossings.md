@@ -3,8 +3,9 @@
 Block runs of issue 6 (deliverables 3 and 4), outside CI: `make sweep` (design review, finding R10)
 and `make crossings`. Both ran on the schematic (no layout exists) with the circuits committed with
 this version of the file (the final form of issue 6's output stage: the class-AB splitter),
-2026-12-24 09:40-09:45 UTC. Two earlier runs, on a development state (06:31 UTC) and on the first
-rework (commit 5c190a9, 06:38 UTC), are summarised at the end.
+2026-12-24 09:40-09:45 UTC. The crossings were run again on the extracted core in issue 8 (its
+section below). Two earlier runs, on a development state (06:31 UTC) and on the first rework
+(commit 5c190a9, 06:38 UTC), are summarised at the end.
 
 Commands, from the project's root:
 
@@ -100,6 +101,27 @@ Every case gave its figure and met its row's limit, except the quiescent current
 (8.22 uA) and sf (8.45 uA), where the specification sets no limit (its row is at tt alone, 7.73 uA
 there); a reference, listed in signoff/pending as crossing_iq since it leaves no margin on a
 real die.
+
+## The crossings on the extracted core (issue 8)
+
+`make crossings` again on issue 8's commit (a03cd69's circuits and layout), 2026-12-24 17:23-17:25
+UTC, 96 s: signoff/crossings.toml includes signoff/sapdrive.toml, so since issue 7 it simulates the
+extracted core with the schematic trim DAC. The same cases as above:
+
+| bench | at | figure | locked row: limit | ss_hv_cold | ff_lv_hot | sf | fs |
+|---|---|---|---|---|---|---|---|
+| quiescent | - | iq_ua | quiescent: <= 8 uA | 7.518 (met) | 8.216 (missed) | 8.454 (missed) | 7.082 (met) |
+| loop | cload 150p, vout 1.65 | pm_deg | phase_margin: >= 45 deg | 48.84 (met) | 52.41 (met) | 53.76 (met) | 48.15 (met) |
+| settle | cload 150p | ts_us | settle_150p: <= 8 us | 1.766 (met) | 1.669 (met) | 1.496 (met) | 2.076 (met) |
+| wake | - | twake_us | wake: <= 30 us | 8.384 (met) | 14.67 (met) | 12.05 (met) | 11.86 (met) |
+| powerdown | - | ipd_na | powerdown: <= 100 nA | 2.445 (met) | 13.31 (met) | 4.532 (met) | 2.294 (met) |
+
+The drawn core's wiring takes 6.7-7.6 deg of phase margin at these corners (48.2 deg least, at fs,
+against 55.7 on the schematic); the quiescent current is that of the schematic. The capacitance
+sweep is not rerun: it adds capacitance to copies of the schematic cells, which the extracted core
+no longer reads; the extracted core carries its drawn capacitance, and its figures (the README's
+table) are the answer to finding R10: the 150 pF overshoot grew as the sweep foretold (20.9 mV at
+ff_hot, listed), the phase margin and settling hold.
 
 ## The earlier runs
 
