@@ -29,11 +29,11 @@ XMFN    gn   vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=0.6   L=20    ad=0.1
 *--- wide up: MOP2 on while A' > 1.4 B' -------------------------------------------------------------
 XMWUA   gpw  na   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=10    L=2.5   ad=2.9     as=2.9     pd=20.58  ps=20.58                $ A'/4
 XMWUB   gpw  pb   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=7     L=3     ad=2.03    as=2.03    pd=14.58  ps=14.58                $ 1.4 B'/4: the dead zone
-XMDWP   gpw  gpw  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=4  mult=4   $ wide diode, 1:25 of MOP2
+XMDWP   gpw  gpw  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=4  mult=4   $ wide diode, 1:8 of MOP2
 
 *--- wide down: MON2 on while B' > 1.45 A' ----------------------------------------------------------
 XMWDB   gnw  pb   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=5     L=3     ad=1.45    as=1.45    pd=10.58  ps=10.58                $ B'/4
 XMWDA   gnw  na   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=14.5  L=2.5   ad=4.205   as=4.205   pd=29.58  ps=29.58                $ 1.45 A'/4: the dead zone
-XMDWN   gnw  gnw  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=5  mult=5   $ wide diode, 1:20 of MON2
+XMDWN   gnw  gnw  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=5  mult=5   $ wide diode, 1:8 of MON2
 
 .ends sapdrive_select

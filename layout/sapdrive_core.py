@@ -36,11 +36,11 @@ def out_floor(nstrip, nf, rail, drain, rep_net):
 # MON1 150 + MRN 10 units of 0.42/1: 5 strips x 32 fingers, MRN the two middle fingers.
 mon1 = Array("n", 0.42, 1.0, 5, [(out_floor(5, 32, "vss", "out", "gn"), ["gn"] * 32)],
              "MON1+MRN", dummy="vss")
-# MON2 100 + MDWN 5 units of 0.42/0.5: 5 strips x (10 + 1 + 10) fingers, MDWN in the middle.
+# MON2 40 + MDWN 5 units of 0.42/0.5: 5 strips x (4 + 1 + 4) fingers, MDWN in the middle.
 mon2 = Array("n", 0.42, 0.5, 5, [
-    (alt(10, "vss", "out"), ["gnw"] * 10),
+    (alt(4, "vss", "out"), ["gnw"] * 4),
     (["gnw", "vss"], ["gnw"]),
-    (alt(10, "vss", "out"), ["gnw"] * 10)], "MON2+MDWN", dummy="vss")
+    (alt(4, "vss", "out"), ["gnw"] * 4)], "MON2+MDWN", dummy="vss")
 # MFNN (ibn) and MFN (fbp), 8 units each of 0.42/0.5: 4 strips, A B B A.
 mfn = Array("n", 0.42, 0.5, 4, [(["ibn", "vss", "fbp", "vss", "ibn"], ["gnw"] * 4)],
             "MFNN/MFN", dummy="vss")
@@ -49,13 +49,13 @@ mfn = Array("n", 0.42, 0.5, 4, [(["ibn", "vss", "fbp", "vss", "ibn"], ["gnw"] * 
 # MOP1 286 + MRP 22 units of 0.42/1: 11 strips x 28 fingers, MRP the two middle fingers.
 mop1 = Array("p", 0.42, 1.0, 11, [(out_floor(11, 28, "vdd", "out", "gp"), ["gp"] * 28)],
              "MOP1+MRP", dummy="vdd")
-# MOP2 100 + MDWP 4 units of 0.42/0.5: 4 strips x (12 + 1 + 13) fingers, MDWP in the middle.
+# MOP2 32 + MDWP 4 units of 0.42/0.5: 4 strips x (4 + 1 + 4) fingers, MDWP in the middle.
 mop2 = Array("p", 0.42, 0.5, 4, [
-    (alt(12, "vdd", "out"), ["gpw"] * 12),
+    (alt(4, "vdd", "out"), ["gpw"] * 4),
     (["gpw", "vdd"], ["gpw"]),
-    (alt(13, "vdd", "out"), ["gpw"] * 13)], "MOP2+MDWP", dummy="vdd")
-# MFPP (ibp) and MFP (fbn), 8 units each: 4 strips, A B B A.
-mfp = Array("p", 0.42, 0.5, 4, [(["ibp", "vdd", "fbn", "vdd", "ibp"], ["gpw"] * 4)],
+    (alt(4, "vdd", "out"), ["gpw"] * 4)], "MOP2+MDWP", dummy="vdd")
+# MFPP (ibp) and MFP (fbn), 9 units each: 3 strips, A B B A A B.
+mfp = Array("p", 0.42, 0.5, 3, [(["ibp", "vdd", "fbn", "vdd", "ibp", "vdd", "fbn"], ["gpw"] * 6)],
             "MFPP/MFP", dummy="vdd")
 
 # ---- N input pair, boost mirrors -----------------------------------------------------------------

@@ -11,9 +11,10 @@ core (bias, input, select, output) is drawn by a klayout.db script, clean in the
 deck, in Magic's rules and in netgen's LVS, and every transistor figure below comes from Magic's
 extraction of it (capacitance) with the trim DAC as a schematic. A Python model of offset against
 trim code, slewing with the tail boost, small-signal settling and noise takes its parameters from
-block runs at each corner; its 1 nF settling time agrees with the transistors' within 0.6 % at tt
-and 4 % at every corner. Every locked row of the specification is met at every corner. Still open,
-in the project's own rows: the 150 pF overshoot (20.9 mV at ff_hot against 10), 1 nF settling on
+block runs at each corner; its 1 nF settling time agrees with the transistors' within 3.4 % at tt
+and 4.2 % at every corner. Every locked row of the specification is met at every corner, and so
+are the 150 pF overshoot rows of the project (9.2 mV at most). Still open, in the project's own
+rows: the phase margin on mismatch samples (40.6 deg on 4 of 120 against 45), 1 nF settling on
 mismatch samples, the error with 20 uA drawn, and the area target (16,917 um2 against 8,000);
 signoff/pending and docs/notes.md give each with its attempts. The datasheet is docs/datasheet.md.
 
@@ -46,10 +47,11 @@ in docs/notes.md, the review table in docs/review.md.
 ## Results
 
 The table below is the `spec/table.md` of the release sign-off, `signoff run signoff/sapdrive.toml
---release`, on this commit's circuits, layout and benches, 2026-12-24 16:35-16:48 UTC (about 13
-minutes on 8 cores): every corner of the specification (tt 3.3 V 27 C; ss 3.0 V -40 and 85 C; ff
+--release`, on this commit's circuits, layout and benches, 2026-12-24 18:26-18:51 UTC (about 25
+minutes on 8 cores, shared with the block runs of other work): every corner of the specification (tt 3.3 V 27 C; ss 3.0 V -40 and 85 C; ff
 3.6 V -40 and 85 C), 30 fixed-seed mismatch samples for the project's rows and 100 for the trim
-rows. The transistor figures are from the extracted core (Magic's extraction of the drawn
+rows, each sample's shifts drawn in the fixed device order of `layout/merge_units.py` (docs/notes.md
+41). The transistor figures are from the extracted core (Magic's extraction of the drawn
 sapdrive_core, parallel units merged, `make extract`) with the trim DAC as a schematic, as the
 column "From" says (signoff's status column reads "on the schematic" because the trim DAC is one;
 "From" is the netlist). The model's rows are the model bench's (`benches/model.py`). The rows after
@@ -57,41 +59,43 @@ column "From" says (signoff's status column reads "on the schematic" because the
 review case 1).
 
 The release verdict is **SIGNOFF FAIL**: every locked row is met, the three planted faults are
-caught, and four of the project's own rows are missed (overshoot_full, overshoot_mid, settle_mm_1n,
-load_error), which at a release may stand only with the lead's `out_of_reach`; without --release
-the same run is SIGNOFF OPEN, since each is listed in signoff/pending with its attempts. `.ci/run`
-runs the sign-off without --release.
+caught, and three of the project's own rows are missed (pm_mm, settle_mm_1n, load_error), which at
+a release may stand only with the lead's `out_of_reach`; without --release the same run is SIGNOFF
+OPEN, since each is listed in signoff/pending with its attempts. `.ci/run` runs the sign-off
+without --release. An earlier release sign-off of this issue (16:35-16:48 UTC, before the output
+stage's wide devices were resized, docs/notes.md 40, and before the fixed draw order) missed
+overshoot_full, overshoot_mid, settle_mm_1n and load_error instead.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
-| Settling to 3 mV of final value, 0.3-2.7 V step, 150 pF | at most 8 | 2.8484 | us | ss_cold cload=150p | 1.1498 | 2.8484 | met on the schematic | extracted core, schematic DAC |
-| Settling to 3 mV of final value, 0.3-2.7 V step, 1 nF | at most 25 | 22.185 | us | ss_hot cload=1n | 13.287 | 22.185 | met on the schematic | extracted core, schematic DAC |
-| Settling to 3 mV, 1 nF, typical (stretch) | at most 12 | 17.572 | us | tt cload=1n | 17.572 | 17.572 | missed on the schematic (stretch) | extracted core, schematic DAC |
-| Quiescent supply current, bench bias excluded | at most 8 | 7.7333 | uA | tt | 7.7333 | 7.7333 | met on the schematic | extracted core, schematic DAC |
-| Loop phase margin, output at 0.3, 1.65 and 2.7 V, 150 pF and 1 nF | at least 45 | 50.55 | deg | ff_hot cload=150p vout=1.65 | 50.55 | 85.994 | met on the schematic | extracted core, schematic DAC |
-| Offset at 1.65 V after trim at 27 C, worst from -40 to 85 C | at most 3.5 | 2.2729 | mV | tt sample 64 | 0.1377 | 2.2729 | met on the schematic | extracted core, schematic DAC |
-| Pre-trim offset sigma at 1.65 V (stretch) | at most 3 | 4.8507 | mV | tt, sigma of 100 samples | 4.8507 | 4.8507 | missed on the schematic (stretch) | extracted core, schematic DAC |
-| Pre-trim offset at 1.65 V, reported | no limit | -6.2431 | mV | tt sample 1 | -14.188 | 11.54 | measured on the schematic (stretch) | extracted core, schematic DAC |
-| Post-trim offset at a 0.3 V input, 27 C, reported | no limit | -0.35591 | mV | tt sample 1 | -3.6651 | 7.4697 | measured on the schematic (stretch) | extracted core, schematic DAC |
-| Post-trim offset at a 2.7 V input, 27 C, reported | no limit | -0.26343 | mV | tt sample 1 | -5.5563 | 2.7297 | measured on the schematic (stretch) | extracted core, schematic DAC |
-| From enable rising, pin at 0 V, to within 3 mV of a 1.65 V input, 1 nF | at most 30 | 16.192 | us | ss_hot | 8.0807 | 16.192 | met on the schematic | extracted core, schematic DAC |
-| Power-down current | at most 100 | 15.764 | nA | ff_hot | 15.764 | 15.764 | met on the schematic | extracted core, schematic DAC |
-| Model against transistors, 1 nF settling time | at most 15 | 0.63468 | % | tt | 0.63468 | 0.63468 | met on the schematic | model and extracted core |
+| Settling to 3 mV of final value, 0.3-2.7 V step, 150 pF | at most 8 | 3.0324 | us | ss_cold cload=150p | 1.4452 | 3.0324 | met on the schematic | extracted core, schematic DAC |
+| Settling to 3 mV of final value, 0.3-2.7 V step, 1 nF | at most 25 | 23.444 | us | ss_hot cload=1n | 13.999 | 23.444 | met on the schematic | extracted core, schematic DAC |
+| Settling to 3 mV, 1 nF, typical (stretch) | at most 12 | 18.542 | us | tt cload=1n | 18.542 | 18.542 | missed on the schematic (stretch) | extracted core, schematic DAC |
+| Quiescent supply current, bench bias excluded | at most 8 | 7.7329 | uA | tt | 7.7329 | 7.7329 | met on the schematic | extracted core, schematic DAC |
+| Loop phase margin, output at 0.3, 1.65 and 2.7 V, 150 pF and 1 nF | at least 45 | 50.359 | deg | ff_hot cload=150p vout=1.65 | 50.359 | 85.965 | met on the schematic | extracted core, schematic DAC |
+| Offset at 1.65 V after trim at 27 C, worst from -40 to 85 C | at most 3.5 | 2.6822 | mV | tt sample 39 | 0.10462 | 2.6822 | met on the schematic | extracted core, schematic DAC |
+| Pre-trim offset sigma at 1.65 V (stretch) | at most 3 | 5.0354 | mV | tt, sigma of 100 samples | 5.0354 | 5.0354 | missed on the schematic (stretch) | extracted core, schematic DAC |
+| Pre-trim offset at 1.65 V, reported | no limit | 7.8682 | mV | tt sample 1 | -18.224 | 13.662 | measured on the schematic (stretch) | extracted core, schematic DAC |
+| Post-trim offset at a 0.3 V input, 27 C, reported | no limit | 0.55203 | mV | tt sample 1 | -5.2008 | 6.0069 | measured on the schematic (stretch) | extracted core, schematic DAC |
+| Post-trim offset at a 2.7 V input, 27 C, reported | no limit | -2.8477 | mV | tt sample 1 | -4.4296 | 3.4441 | measured on the schematic (stretch) | extracted core, schematic DAC |
+| From enable rising, pin at 0 V, to within 3 mV of a 1.65 V input, 1 nF | at most 30 | 16.919 | us | ss_hot | 8.5489 | 16.919 | met on the schematic | extracted core, schematic DAC |
+| Power-down current | at most 100 | 15.262 | nA | ff_hot | 15.262 | 15.262 | met on the schematic | extracted core, schematic DAC |
+| Model against transistors, 1 nF settling time | at most 15 | 3.4077 | % | tt | 3.4077 | 3.4077 | met on the schematic | model and extracted core |
 | Trim step of the model, from its block runs (issue 8) | at most 2.5 | 1.7967 | mV | tt | 1.7967 | 1.7967 | met on the schematic | model (block runs on the extracted core, schematic DAC) |
 | Trim range of the model, from its block runs (issue 8) | at least 44 | 55.698 | mV | tt | 55.698 | 55.698 | met on the schematic | model (block runs on the extracted core, schematic DAC) |
-| Phase margin with +-2 I_floor (2 uA) drawn at the pin, design check | at least 45 | 61.453 | deg | ss_cold cload=150p iload=2u vout=2.7 | 61.453 | 88.01 | met on the schematic (stretch) | extracted core, schematic DAC |
+| Phase margin with +-2 I_floor (2 uA) drawn at the pin, design check | at least 45 | 62.372 | deg | ff_cold cload=150p iload=-2u vout=2.7 | 62.372 | 88.007 | met on the schematic (stretch) | extracted core, schematic DAC |
 | Phase margin with 20 uA drawn at the pin, design check | at least 45 |  | deg |  |  |  | not measured (stretch) | not measured |
-| Rest current of MOP1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.8674 | uA | tt sample 11 | 0.8674 | 1.1712 | met on the schematic | extracted core, schematic DAC |
-| Rest current of MON1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.867 | uA | tt sample 11 | 0.867 | 1.1709 | met on the schematic | extracted core, schematic DAC |
-| Overshoot beyond the final value, 0.3-2.7 V step (R12) | at most 10 | 20.932 | mV | ff_hot cload=150p | 0 | 20.932 | missed on the schematic | extracted core, schematic DAC |
-| Overshoot beyond the final value, 1.55-1.75 V step (R12) | at most 10 | 13.369 | mV | ff_hot cload=150p vhi=1.75 vlo=1.55 | 0 | 13.369 | missed on the schematic | extracted core, schematic DAC |
-| Settling to 3 mV, 1 nF, mismatch samples, own offset (R9) | at most 25 | 40.252 | us | ss_hot cload=1n ownoff=1 sample 2 | 19.014 | 40.252 | missed on the schematic | extracted core, schematic DAC |
-| Settling to 3 mV, 150 pF, mismatch samples, own offset (R9) | at most 8 | 4.1957 | us | ff_cold cload=150p ownoff=1 sample 2 | 0.7594 | 4.1957 | met on the schematic | extracted core, schematic DAC |
-| Phase margin, 150 pF, mismatch samples (R8) | at least 45 | 47.735 | deg | ff_cold cload=150p vout=1.65 sample 15 | 47.735 | 67.343 | met on the schematic | extracted core, schematic DAC |
+| Rest current of MOP1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.8313 | uA | tt sample 17 | 0.8313 | 1.1548 | met on the schematic | extracted core, schematic DAC |
+| Rest current of MON1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.8313 | uA | tt sample 17 | 0.8313 | 1.1548 | met on the schematic | extracted core, schematic DAC |
+| Overshoot beyond the final value, 0.3-2.7 V step (R12) | at most 10 | 7.773 | mV | ff_cold cload=150p | 0 | 7.773 | met on the schematic | extracted core, schematic DAC |
+| Overshoot beyond the final value, 1.55-1.75 V step (R12) | at most 10 | 9.166 | mV | ff_hot cload=150p vhi=1.75 vlo=1.55 | 0 | 9.166 | met on the schematic | extracted core, schematic DAC |
+| Settling to 3 mV, 1 nF, mismatch samples, own offset (R9) | at most 25 | 36.215 | us | ss_hot cload=1n ownoff=1 sample 24 | 18.741 | 36.215 | missed on the schematic | extracted core, schematic DAC |
+| Settling to 3 mV, 150 pF, mismatch samples, own offset (R9) | at most 8 | 3.7133 | us | ff_cold cload=150p ownoff=1 sample 24 | 0.6635 | 3.7133 | met on the schematic | extracted core, schematic DAC |
+| Phase margin, 150 pF, mismatch samples (R8) | at least 45 | 40.606 | deg | ff_cold cload=150p vout=1.65 sample 16 | 40.606 | 64.354 | missed on the schematic | extracted core, schematic DAC |
 | Pin ripple, +-20 uA drawn at the pin (R11) | at most 3 | 0 | mV | tt cload=150p iload=-20u vin=0.3 | 0 | 0 | met on the schematic | extracted core, schematic DAC |
-| Mean pin error, +-20 uA drawn at the pin (R11) | at most 5 | 58.008 | mV | tt cload=150p iload=-20u vin=0.3 | 25.985 | 58.008 | missed on the schematic | extracted core, schematic DAC |
+| Mean pin error, +-20 uA drawn at the pin (R11) | at most 5 | 61.145 | mV | tt cload=150p iload=-20u vin=0.3 | 29.371 | 61.145 | missed on the schematic | extracted core, schematic DAC |
 
-The drawn core alone (`signoff run signoff/core.toml`, 2026-12-24 16:58-16:59 UTC): DRC clean (the
+The drawn core alone (`signoff run signoff/core.toml`, 2026-12-24 18:24 UTC): DRC clean (the
 kit's KLayout deck and Magic), LVS matched, area 16,917 um2 (signoff's figure
 sapdrive_core.area_um2; target 8,000, missed), and its one row, the core's supply current at rest
 in unity gain at 1.65 V without the DAC: 6.08-6.69 uA at tt, ss_hot and ff_hot (at most 8), and its
@@ -106,22 +110,22 @@ C_L), the rest loop L(s) = G_m / (s C_L (1 + s tau_n)) with its phase margin, th
 noise through L / (1 + L). `benches/model.py` takes every parameter from block runs at the corner
 (the transfer with the pin held, G_m(f), the DAC's unit current and the offset moved by a test
 current at -40, 27 and 85 C, `.noise`), runs the transistors' 1 nF and 150 pF steps and noise
-beside it, and prints error_pct for the row model_settle (0.63 % at tt; 0.03-4.0 % at every
-corner, `signoff sim ... model --corner` all five, 16:55-16:57 UTC). The model's 150 pF settling is
-30-190 % slow and its noise 10-13 % low (docs/datasheet.md, section 8; docs/notes.md 37, 38).
+beside it, and prints error_pct for the row model_settle (3.41 % at tt; 0.35-4.15 % at every
+corner, `signoff sim ... model --corner` all five, 18:54-18:56 UTC). The model's 150 pF settling is
+21-117 % slow and its noise 10-13 % low (docs/datasheet.md, section 8; docs/notes.md 37, 38).
 `tests/test_model.py` checks each equation on a case with a known answer.
 
 `make trim-yield` trims 100,000 dice of the model (the step and range of the model bench, the
-transistors' pre-trim sigma of 4.85 mV, the DAC's unit mismatch) with the production search:
-99.985 % within 3.5 mV at -40, 27 and 85 C, 15 failures, all beyond 15 mV of pre-trim offset
-(docs/trim-yield.md, 2026-12-24 17:04-17:05 UTC). The planted fault
+transistors' pre-trim sigma of 5.04 mV, the DAC's unit mismatch) with the production search:
+99.985 % within 3.5 mV at -40, 27 and 85 C, 15 failures, all beyond 14.9 mV of pre-trim offset
+(docs/trim-yield.md, 2026-12-24 19:00-19:01 UTC). The planted fault
 tests/faults/trim_unit_short.patch (every DAC unit at half its length) doubles the model's trim
 step to 3.61 mV and is caught by the project's row trim_step_model (at most 2.5 mV).
 
 docs/datasheet.md gives the pins, operating conditions, electrical characteristics over the
 corners, the mismatch figures with their sample counts, the model against the transistors, the
 area (16,917 um2 drawn core; about 19,600 um2 with the trim DAC, an estimate), the minimum load
-(128 pF: the smallest load with 45 deg of phase margin at every corner, `make minload`,
+(132 pF: the smallest load with 45 deg of phase margin at every corner, `make minload`,
 docs/minload.md), the trim procedure, power-down and wake, and the curves of `make curves`.
 
 ## Layout
@@ -164,8 +168,8 @@ sign-off, pending list). The release bars: `signoff run signoff/sapdrive.toml --
 
 ![1 nF step at tt](docs/step_1n_tt.png)
 
-`docs/step_1n_tt.png` was made by `docs/plot_step.py` from `make step` (2026-12-24 17:01 UTC,
-17.57 us).
+`docs/step_1n_tt.png` was made by `docs/plot_step.py` from `make step` (2026-12-24 19:02 UTC,
+18.54 us).
 
 ## Layout of the repository
 

@@ -293,8 +293,8 @@ not bring the overshoot to 10 mV.
 ## Design failures of the model (issue 8)
 
 "The model run" is `make model` (the model bench at tt, `signoff sim signoff/sapdrive.toml model
---corner tt --samples 0`) on the extracted core of this commit, 2026-12-24 16:33 UTC; its figures
-are in docs/datasheet.md.
+--corner tt --samples 0`) on the extracted core with issue 7's output stage (before note 40),
+2026-12-24 16:33 UTC; the datasheet's figures are from this commit's circuits.
 
 ### 37. One lag on the whole pin current: a 1 V overshoot at 150 pF
 The first model put the node poles (tau_n, 0.48 us from G_m(f) at rest) on the whole pin current,
@@ -315,59 +315,99 @@ node in weak inversion does), with the lag from G_m(f) at 100 mV error (f at -45
 run) 1.8 us. Not kept: no lag measured at the corner reproduces the let-go, and a fitted one is not
 a model from block runs. The datasheet gives the model's 150 pF figure beside the transistors'.
 
+### 39. Wide devices of 48 and 40 units, boost kept at 8 units (attempt 4 on the overshoot, not kept)
+The overshoot rows missed on the extracted core (20.9 and 13.4 mV at ff_hot, 150 pF; three layout
+attempts, notes 33 and 36). Screens on copies of the extracted netlist (unit counts edited, drawn
+wiring kept; orientation only) showed the full-step overshoot set by the wide gain (100 units: 20.9
+mV, 60: 10.0, 50: 7.3) and the 1 nF settling by the boost loop, the boost replicas against the wide
+diode (wide diodes of 5 and 6 units: 2.2 mV but 30.2 us at ss_hot). Tried: MOP2 100 to 48 units
+(1:12 of MDWP) and MON2 100 to 40 (1:8 of MDWN), the boost replicas at 8 units (`signoff sim` on
+the extracted core, 2026-12-24 17:19-17:42 UTC, in a clone): overshoot at most 9.25 mV (mid step)
+and 6.95 mV (full step) at every corner and load, settle_1n 23.53 us at ss_hot (22.19), phase
+margin 50.0 deg or more; but settle_mm_1n 16 of 30 over 25 us (19.5-42.9 us). Cause: the lower
+wide gain slows the 1 nF approach beyond the dead zone on both edges. Not kept.
+
+### 40. Wide devices of 32 and 40 units, up boost 9 units (attempt 5 on the overshoot, kept)
+As note 39 with MOP2 at 32 units (1:8 of MDWP) and the up path's boost replicas at 9 units (2.25
+times MDWP's current) to win back the rising edge; MON2 at 40 units (1:8 of MDWN) with its boost
+at 8. DRC and LVS clean, area unchanged. In the clone (17:43-18:14 UTC): overshoot at most 9.17
+mV (ff_hot, mid step) and 7.77 mV (ff_cold, full step), settle_1n 23.44 us at ss_hot (the falling
+edge; rising 21.17), phase margin 50.4 deg or more, quiescent 7.73 uA, wake 16.9 us at ss_hot.
+The down path cannot take a stronger boost (9 units gave an 11.1 mV mid step on a screen). Kept:
+the overshoot rows are met; the price is the 1 nF margin at ss_hot (23.4 us against 25) and the
+1 nF fall on mismatch (note 41). The release sign-off of this commit gives the figures in
+"Figures still missed".
+
+### 41. The mismatch draws follow the netlist's order: pm_mm 40.6 deg in a fixed order
+Magic's device order moves with the layout, and a sample's threshold shifts are drawn in the
+netlist's order (note 36), so a layout change re-drew every sample. `layout/merge_units.py` now
+writes the devices in the order of their names, which no placement moves (a change of a unit
+count keeps a device's name and place). In that order, on issue 8's first commit's circuits
+(2026-12-24 17:36-18:15 UTC, a clone): pm_mm 40.85 deg (ff_cold, 150 pF, 1.65 V, sample 16; 4 of
+120 below 45; Magic's order gave 47.7) and settle_mm_1n 15 of 30 over (17.8-41.3 us; 10 of 30);
+with note 40's circuit on the same draws: pm_mm 40.61 deg (4 of 120), settle_mm_1n 16 of 30 over
+(18.7-36.2 us). Cause: the floor loop's nominal margin at 150 pF and 1.65 V (50.6-51.9 deg) leaves
+5-7 deg, and the floor replicas' and splitter's mismatch moves G_m and the gate poles by up to 11
+deg; the wide gain does not enter. Not mended: pm_mm is listed in signoff/pending with its figure.
+
 ## Figures still missed (in `signoff/pending`)
 
-"The sign-off run" below is `signoff run signoff/sapdrive.toml` on issue 7's circuits and layout,
-2026-12-24 14:44-14:55 UTC, on 8 cores: the extracted core with the schematic trim DAC, every
-corner, 30 fixed-seed samples for the project's mismatch rows and 100 for the trim rows. Issue 8's
-release sign-off (`--release`, 2026-12-24 16:35-16:48 UTC, the README's table) on the same circuits
-and layout gave the same figures to the last digit and met model_settle (0.63 %), so every locked
-row is met; its verdict is SIGNOFF FAIL for the four project rows below, which at a release stand
-only with the lead's out_of_reach. Issue 6's schematic figures (09:27 UTC) stand beside them in
-brackets.
+"The release sign-off" below is `signoff run signoff/sapdrive.toml --release` on this commit (note
+40's output stage, the fixed draw order of note 41), 2026-12-24 18:26-18:51 UTC, on 8 cores: the
+extracted core with the schematic trim DAC, every corner, 30 fixed-seed samples for the project's
+mismatch rows and 100 for the trim rows; the README's table is its table. Its verdict is SIGNOFF
+FAIL: every locked row is met, and three project rows are missed, which at a release stand only
+with the lead's out_of_reach. Issue 7's sign-off run (14:44-14:55 UTC; Magic's draw order and the
+wide devices of 100 units) stands beside the figures in brackets.
 
-What the extracted core holds (sign-off run): phase margin 50.6-86.0 deg at every corner, load and
-level (57.8), and 47.7 deg or more on the 120 mismatch sample-cases (48.9); settle_150p 1.15-2.85 us
-(1.4-2.9) and settle_1n 13.3-22.2 us at ss_hot (22.4); no ripple with 20 uA drawn; the rest floor
-0.87-1.17 uA over 30 samples (0.87-1.33); quiescent 7.73 uA at tt (7.73); wake 8.1-16.2 us; trim
-residual at most 2.27 mV (3.26); power-down 15.8 nA at ff_hot (15.7). The core alone (signoff/
-core.toml): 6.08-6.69 uA at rest.
+What the extracted core holds (release sign-off): phase margin 50.4-86.0 deg at every corner, load
+and level (50.6); settle_150p 1.45-3.03 us (1.15-2.85) and settle_1n 14.0-23.4 us at ss_hot (22.2);
+overshoot at most 7.8 mV (full step, ff_cold) and 9.2 mV (mid step, ff_hot) (20.9, 13.4); no
+ripple with 20 uA drawn; the rest floor 0.83-1.15 uA over 30 samples; quiescent 7.73 uA at tt;
+wake 8.5-16.9 us; trim residual at most 2.68 mV (2.27; other draws); power-down 15.3 nA at ff_hot;
+model_settle 3.41 % (0.63 % on issue 7's output stage, the first release sign-off of this issue).
+The core alone (signoff/core.toml): 6.08-6.69 uA at rest.
 
-overshoot_full and overshoot_mid (project rows, 10 mV; R12): 20.9 and 13.4 mV at ff_hot, 150 pF
-(7.8 and 9.3). Cause: the drawn wiring on gp, gn, gpw, gnw and the summing nodes (48-82 fF against
-14-18 fF estimated) delays the wide devices' let-go, as issue 6's sweep foretold (14.2 and 22.4 mV
-with 25 and 50 % of each node's capacitance added). Attempts: the first drawing (27.8 and 15.8
-mV) and note 33's fix. Next: less wiring on gpw and gnw (their rows next to the output arrays), or
-a wide gain sized for the drawn nodes, which trades against the 1 nF settling (notes 21, 28).
+pm_mm (project row, 45 deg; R8): 40.6 deg at ff_cold, 150 pF, 1.65 V, sample 16, and 4 of 120
+sample-cases below 45 (Magic's draw order had given 47.7 deg). Cause: note 41: the floor loop's
+nominal margin at 150 pF and 1.65 V is 50.4-51.6 deg at the fast and typical corners, and the
+floor replicas' and splitter's mismatch moves it by up to 11 deg; the wide devices do not enter
+(40.9 deg with issue 7's wide devices on the same draws). Attempts on the floor loop's margin:
+notes 13, 14, 23 (the floor ratio against the gate poles), 33 (the drawn wiring on gp and gn).
+Next: gate poles above 4 x f_u (shorter gp and gn wiring, smaller floor devices at a larger
+replica current), paid by quiescent current or 1 nF settling.
 
-settle_mm_1n (project row, 25 us; R9): 10 of 30 samples over at ss_hot, 1 nF, 19.0-40.3 us (11 of
-30, 19.5-35.4), while the nominal settles in 22.2 us; every slow sample is slow on its rising edge.
-Cause: the wide up path's dead zone is set by a 1.4 ratio between copies whose mismatch is about
-12 % (the pb reference and MWUB at 15-21 um2 of PMOS); on a sample whose ratio comes out larger
-the floor path alone closes a wider error at G_m about 170 uS (tau about 6 us at 1 nF). Attempts:
-notes 13, 15, 18, 22, 23 and 28; the ratio cannot come down (note 15: the wide devices then
-conduct at rest on other samples), and a larger floor ratio costs the phase margin (note 23).
-Next: larger PMOS copies of pb, with pb's current raised to keep its pole, paid by the quiescent
-margin; or a middle path.
+settle_mm_1n (project row, 25 us; R9): 16 of 30 samples over at ss_hot, 1 nF, 18.7-36.2 us (10 of
+30, 19.0-40.3 on Magic's draws; on the fixed draws issue 7's stage gives 15 of 30, 17.8-41.3),
+while the nominal settles in 23.4 us. Cause: the wide paths' dead zones are set by 1.4 and 1.45
+ratios between copies whose mismatch is about 12 % (the pb reference and MWUB at 15-21 um2 of
+PMOS); on a sample whose ratio comes out larger the floor path alone closes a wider error at G_m
+about 170 uS (tau about 6 us at 1 nF). Attempts: notes 13, 15, 18, 22, 23, 28, 39 and 40; the
+ratio cannot come down (note 15: the wide devices then conduct at rest on other samples), and a
+larger floor ratio costs the phase margin (note 23). Next: larger PMOS copies of pb, with pb's
+current raised to keep its pole, paid by the quiescent margin; or a middle path.
 
-load_error (project row, 5 mV mean error with +-20 uA drawn; R11): 26.0-58.0 mV on the extracted
-core as on the schematic. Out of reach with this architecture by analysis: 20 uA at 5 mV needs
-about 4 mS of DC transconductance; the floor path gives (1.25 gm_in) x 13-15, about 0.2 mS, and
-saturates at its copies' currents, so 20 uA comes from a wide device, which conducts only beyond
-its 20-25 mV dead zone plus the error that sets its current. States recorded: the first cut (a
-126 mV p-p limit cycle at 12 uA, no mean), the first rework (22.9-63.7 mV, no ripple) and issue 6's
-final state (26.0-58.0 mV, no ripple); a smaller dead zone (note 15) puts the wide devices into the
-rest loop, which the amendments forbid. The row stays printed as unmet with its best figure,
-22.9 mV (the first rework).
+load_error (project row, 5 mV mean error with +-20 uA drawn; R11): 29.4-61.1 mV (26.0-58.0). Out
+of reach with this architecture by analysis: 20 uA at 5 mV needs about 4 mS of DC
+transconductance; the floor path gives (1.25 gm_in) x 13-15, about 0.2 mS, and saturates at its
+copies' currents, so 20 uA comes from a wide device, which conducts only beyond its 20-25 mV dead
+zone plus the error that sets its current. States recorded: the first cut (a 126 mV p-p limit
+cycle at 12 uA, no mean), the first rework (22.9-63.7 mV, no ripple), issue 6's and issue 7's
+final state (26.0-58.0 mV, no ripple) and note 40's (29.4-61.1 mV, no ripple); a smaller dead
+zone (note 15) puts the wide devices into the rest loop, which the amendments forbid. The row
+stays printed as unmet with its best figure, 22.9 mV (the first rework).
+
+overshoot_full and overshoot_mid (project rows, 10 mV; R12): met since note 40 (7.8 and 9.2 mV);
+three layout attempts (notes 33, 36) had not met them.
 
 Area (issue 7 target, 8,000 um2): 16,917 um2, 109 x 155 um. About half of it is the metal3
 channels (one track for each net of a row, up to 20 in a row) and rings as tall as their row.
 Next: rows back to back on shared channels, and rings sized to their own groups.
 
-Stretch rows and design targets: settle_1n_typ 17.6 us at tt (12 us; 17.7); pretrim_sigma 4.85 mV
-(3 mV; 5.96); pm_loaded_20u gives no figure (the error with 20 uA drawn is beyond the loop bench's
-+-20 mV check); the amendment's margin target, 1 nF at ss_hot within 15 us, is missed (22.2 us);
-the issue's target of 6.5 uA quiescent is missed (7.73 uA at tt).
+Stretch rows and design targets: settle_1n_typ 18.5 us at tt (12 us; 17.6); pretrim_sigma 5.04 mV
+(3 mV; 4.85 on Magic's draws); pm_loaded_20u gives no figure (the error with 20 uA drawn is beyond
+the loop bench's +-20 mV check); the amendment's margin target, 1 nF at ss_hot within 15 us, is
+missed (23.4 us); the issue's target of 6.5 uA quiescent is missed (7.73 uA at tt).
 
 ## Block runs of the first cut
 
@@ -439,16 +479,23 @@ and 8.45 uA, where the row is set at tt only).
 
 ## Block runs of the drawn core (issue 8)
 
-`make blocks` on issue 8's commit (the extracted core with the schematic trim DAC), 2026-12-24
-17:23 UTC. Node poles at tt, 1.65 V: G_m 281 uS (f_u 298 kHz at 150 pF, 44.8 kHz at 1 nF, as the
-schematic's 281 uS); gp 279 fF, 0.77 MHz (2.6 x f_u; the schematic 1.00 MHz, 3.4 x); gn 224 fF,
-0.75 MHz (2.5 x; 0.93 MHz); na 1148 fF, 2.71 MHz (9.1 x); nb 296 fF, 10.4 MHz; pb 302 fF, 2.14 MHz
-(7.2 x; 2.62 MHz). Over tt, ss_cold and ff_cold and 0.3, 1.65, 2.7 V the gate nodes sit at
-2.5-4.6 x f_u(150 pF), below the plan's 8 x; the loop bench gives 50.6 deg or more (README). The
-model's lumped lag, from G_m(f)'s phase (0.33 MHz at tt), stands for these poles together.
-Headroom at 3.0 V (ss_cold, ss_hot; inp 0.3, 1.65, 2.7 V; both directions): at rest -2.2 mV at
-worst (ss_cold, 1.65 V falling); at 20 uA of extra tail current down to -178.9 mV (ss_hot, 1.65 V
-falling, the P tail MTP), as on the schematic (listed as headroom).
+`make blocks` on this commit (the extracted core with note 40's output stage and the schematic trim
+DAC), 2026-12-24 19:02 UTC. Node poles at tt, 1.65 V: G_m 281 uS (f_u 298 kHz at 150 pF, 44.8 kHz
+at 1 nF, as the schematic's 281 uS); gp 281 fF, 0.76 MHz (2.6 x f_u; the schematic 1.00 MHz, 3.4 x);
+gn 225 fF, 0.75 MHz (2.5 x; 0.93 MHz); na 1170 fF, 2.66 MHz (8.9 x); nb 296 fF, 10.4 MHz; pb 306 fF,
+2.11 MHz (7.1 x; 2.62 MHz). The same run before note 40 (17:23 UTC) gave these within 2 %. The gate
+nodes sit at 2.5-4.6 x f_u(150 pF) over tt, ss_cold and ff_cold and 0.3, 1.65, 2.7 V, below the
+plan's 8 x; the loop bench gives 50.4 deg or more (README), and this is the floor loop's thin
+margin on mismatch (note 41). The model's lumped lag, from G_m(f)'s phase (0.33 MHz at tt), stands
+for these poles together.
+
+Headroom at 3.0 V (ss_cold, ss_hot; inp 0.3, 1.65, 2.7 V; both directions; fb at the far rail, so
+the wide device and its boost conduct): with note 40's up boost of 9 units the N pair's MN1 leaves
+saturation at inp 2.7 V rising before any extra tail current, -78 mV at ss_cold and -114 mV at
+ss_hot (before note 40: +88 and +41 mV), and down to -264 mV with 20 uA extra (ss_hot); elsewhere
+as before: -2.2 mV at rest at worst (ss_cold, 1.65 V falling) and -178.9 mV with 20 uA extra
+(ss_hot, 1.65 V falling, the P tail MTP). The settle and wake rows hold at every corner with it
+(listed as headroom).
 
 ## Traps met here (not in the shared notes)
 
@@ -592,22 +639,24 @@ the idle device holds at least 13 x 39 or 15 x 38 nA, 0.50-0.57 uA, and with 10 
 ratios are a compromise: the gate pole falls as the square of the ratio and G_m grows with it
 (design failures 13, 23); at tt gp and gn sit at about 1.0 and 1.2 MHz (block run `poles`).
 
-Wide paths: gpw is the diode of 4 units of 0.42/0.5 (1:25 of MOP2); it takes A'/4 (MWUA, one NMOS
+Wide paths: gpw is the diode of 4 units of 0.42/0.5 (1:8 of MOP2); it takes A'/4 (MWUA, one NMOS
 unit) against 1.4 B'/4 (MWUB, 7/3): no current while A' < 1.4 B' (a dead zone of about +-20 to
-+-25 mV of input error at ss_hot), beyond it MOP2 carries 25 (A'/4 - 1.4 B'/4), which falls
++-25 mV of input error at ss_hot), beyond it MOP2 carries 8 (A'/4 - 1.4 B'/4), which falls
 continuously to zero as the error closes (the amendment's handover). gnw is the mirror image
-with a 5-unit diode (1:20 of MON2) and a 1.45 offset (MWDA 14.5/2.5 against MWDB's B'/4): the
+with a 5-unit diode (1:8 of MON2) and a 1.45 offset (MWDA 14.5/2.5 against MWDB's B'/4): the
 down path a little weaker than the up path, which kept the mid step's fall within 10 mV at the
 fast corners (design failure 28). MWUB and MWDA are not whole units of their references: the
 offsets are margins against the copies' mismatch (design failures 15, 23), not precise ratios.
 
 ### sapdrive_output
 The output devices in units of 0.42 um, written m=N mult=N: MOP1 286 and MON1 150 units at L 1 (L 1
-for output resistance, design failure 3), held at I_f by the floor replicas; MOP2 and MON2 100 units
-at L 0.5, off at rest, which slew the pin (4.9 mA peak into 1 nF at ff_cold, settle's `ipeak_ma`).
-Boost (dynamic-current feedback): eight units on gpw feed 8 % of MOP2's current straight into the P
-tail and, through the NMOS mirror MFDN/MFCN, into the N tail; eight units on gnw do the mirror
-image. The boost mirrors are 40/1 so that they keep their room at 20 uA (block run `headroom`). At
+for output resistance, design failure 3), held at I_f by the floor replicas; MOP2 32 and MON2 40 units
+at L 0.5 (design failure 40; 100 each before, whose let-go overshot with the drawn wiring), off at
+rest, which slew the pin (5.5 mA peak into 1 nF at ff_cold, settle's `ipeak_ma`). Boost
+(dynamic-current feedback): nine units on gpw feed 2.25 times the wide diode's current straight
+into the P tail and, through the NMOS mirror MFDN/MFCN, into the N tail; eight units on gnw do the
+mirror image at 1.6 times its diode's current (the boost loop, not the wide gain, sets the 1 nF
+slew). The boost mirrors are 40/1 so that they keep their room at 20 uA (block run `headroom`). At
 rest the wide devices are off, and so is the boost. With en low XOFP and XOFPW hold gp and gpw at
 vdd, XOFN and XOFNW hold gn and gnw at vss, so the pin is high-impedance (the planted fault
 tests/faults/off_switch_wrong_rail.patch puts XOFN's source on vdd: powerdown must fail).

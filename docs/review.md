@@ -27,7 +27,7 @@ extracted core (case 2 below).
 | 1 comparator mismatch can remove the output floor | rows rest_floor_p and rest_floor_n (bench `floor`, 30 fixed-seed samples at tt): the rest currents of MOP1 and MON1 within 0.5-2 x the plan's I_floor of 1 uA | held: 0.59-3.08 uA about a nominal 1.46 uA, 5 of 30 samples outside (sign-off run). By hand estimate the shunt replica's own mismatch is the larger cause. Still open, listed in signoff/pending; the settling step on mismatch samples is not run yet (listed) |
 | 2 settling and phase margin bind on the extracted core | signoff/sapdrive.toml signs off on the drawn core: its `[[cell]]` has the layout, parasitics "c" and the merged extraction (`make extract`), and every bench simulates it with the schematic trim DAC; the core's estimated wire loads are gone from the cells. settle_150p, settle_1n, settle_1n_typ and phase_margin run at all their corners, loads and levels; the mismatch, overshoot and load rows rerun on it. signoff/core.toml holds the drawn core: DRC (KLayout deck and Magic), LVS, its one row | met for every locked row but model_settle (sign-off run of issue 7, 2026-12-24 14:55 UTC): phase margin 50.6 deg or more, settle_150p at most 2.85 us, settle_1n at most 22.2 us; settle_1n_typ 17.6 us (stretch, missed). Project rows missed on the extracted core: overshoot_full 20.9 mV, overshoot_mid 13.4 mV (schematic 7.8, 9.3), settle_mm_1n (10 of 30), load_error; listed in signoff/pending with their attempts (docs/notes.md 33, "Figures still missed") |
 | 3 the power-down bench cannot see the pin pulled | the powerdown bench measures the current through the pin's source at 0.3, 1.65 and 2.7 V and prints no ipd_na if it exceeds 20 nA | fixed: at ff_hot the pin takes under 1 nA, the supply 2.5 nA (sign-off run) |
-| 4 signed figures pass one-sided limits | the trim bench: residual_mv is the largest \|out - inp\| over -40, 27 and 85 C (a magnitude); pretrim_mv, post_low_mv and post_high_mv stay signed. The model bench (`benches/model.py`) prints error_pct = 100 \|model - transistor\| / transistor, a magnitude, and the model's trim step as \|S\| with its polarity apart | fixed: model_settle met with 0.63 % at tt in the release sign-off (2026-12-24 16:35-16:48 UTC); 0.03-4.0 % at every corner (model bench, 16:55-16:57 UTC) |
+| 4 signed figures pass one-sided limits | the trim bench: residual_mv is the largest \|out - inp\| over -40, 27 and 85 C (a magnitude); pretrim_mv, post_low_mv and post_high_mv stay signed. The model bench (`benches/model.py`) prints error_pct = 100 \|model - transistor\| / transistor, a magnitude, and the model's trim step as \|S\| with its polarity apart | fixed: model_settle met with 3.41 % at tt in the release sign-off (2026-12-24 18:26-18:51 UTC); 0.35-4.15 % at every corner (model bench, 18:54-18:56 UTC) |
 
 ## Findings R8-R13 (review of the first cut) and the rework of issue 6
 
@@ -37,11 +37,11 @@ crossings` on the same circuits (docs/sweep-crossings.md). All on the schematic.
 
 | finding | test or run | status |
 |---|---|---|
-| R8 phase margin on mismatch (26.0 deg on the first cut) | row pm_mm: loop bench, 30 fixed-seed samples, tt and ff_cold, 150 pF, 1.65 and 2.7 V | met: 48.9-70.2 deg over 120 sample-cases; ss corners on mismatch not run (review G3, listed as pm_mismatch_ss). Extracted core (issue 7 sign-off run): met, 47.7-67.3 deg; a moved layout (note 36) gave 38.0 deg on one sample (listed as mm_draw_order) |
-| R9 1 nF settling on mismatch, voided samples | rows settle_mm_1n (ss_hot, 1 nF) and settle_mm_150p (ff_cold, 150 pF): 30 samples, each judged against its own offset (ownoff = 1), none voided | 150 pF met: 0.93-3.35 us; 1 nF open: 19.5-35.4 us, 11 of 30 over 25 us, with the nominal at 22.4 us; listed in signoff/pending. Extracted core (issue 7): 150 pF met, 0.76-4.20 us; 1 nF 19.0-40.3 us, 10 of 30 over, listed |
+| R8 phase margin on mismatch (26.0 deg on the first cut) | row pm_mm: loop bench, 30 fixed-seed samples, tt and ff_cold, 150 pF, 1.65 and 2.7 V | met: 48.9-70.2 deg over 120 sample-cases; ss corners on mismatch not run (review G3, listed as pm_mismatch_ss). Extracted core (issue 7 sign-off run): met, 47.7-67.3 deg; a moved layout (note 36) gave 38.0 deg on one sample (listed as mm_draw_order). Issue 8 (release sign-off, fixed draw order of docs/notes.md 41): missed, 40.6-64.4 deg, 4 of 120 below 45; listed as pm_mm |
+| R9 1 nF settling on mismatch, voided samples | rows settle_mm_1n (ss_hot, 1 nF) and settle_mm_150p (ff_cold, 150 pF): 30 samples, each judged against its own offset (ownoff = 1), none voided | 150 pF met: 0.93-3.35 us; 1 nF open: 19.5-35.4 us, 11 of 30 over 25 us, with the nominal at 22.4 us; listed in signoff/pending. Extracted core (issue 7): 150 pF met, 0.76-4.20 us; 1 nF 19.0-40.3 us, 10 of 30 over, listed. Issue 8 (release sign-off, fixed draw order, note 40's output stage): 150 pF met, 0.66-3.71 us; 1 nF 18.7-36.2 us, 16 of 30 over, listed |
 | R10 parasitics: limit cycle with 20-50 fF added | `make sweep`: 0, 25, 50 % of each high-impedance node's own capacitance on 14 nodes, ff_cold and ss_cold, 150 pF and 1 nF, settle and loop; wire loads Cw_* on every routed net of the core and the DAC | run: no limit cycle in any case; phase margin 48.6 deg least and 1 nF settling 13.2-21.4 us at +50 %; open: the 150 pF overshoot at ff_cold, 14.2 and 22.4 mV at +25 and +50 % (listed as sweep_overshoot). Issue 7, extracted core (the drawn wiring in place of the Cw_ estimates): no limit cycle, phase margin met, overshoot 20.9 mV at ff_hot, 150 pF (listed as overshoot_full) |
-| R11 DC load at the pin | rows load_ripple and load_error: +-20 uA drawn, 150 pF and 1 nF, tt and ff_cold, inp 0.3/1.65/2.7 V | ripple met: 0 mV in all 24 cases (no limit cycle); mean error 26.0-58.0 mV against 5 mV: out of reach with this stage by analysis (docs/notes.md), listed; loads of 0.5-7 uA not swept (review F6, G7; listed as load_window). Extracted core (issue 7): the same, 0 mV ripple, 26.0-58.0 mV error |
-| R12 overshoot when a wide device fires | rows overshoot_full and overshoot_mid (1.55-1.75 V): 150 pF and 1 nF, every corner | met: at most 7.8 mV (full) and 9.3 mV (mid), ff_hot, 150 pF; 0 mV at 1 nF (first cut: 75-105 mV). Extracted core (issue 7): missed, 20.9 and 13.4 mV at ff_hot, 150 pF (the drawn wiring on the gate nodes, notes 33 and 36), listed |
+| R11 DC load at the pin | rows load_ripple and load_error: +-20 uA drawn, 150 pF and 1 nF, tt and ff_cold, inp 0.3/1.65/2.7 V | ripple met: 0 mV in all 24 cases (no limit cycle); mean error 26.0-58.0 mV against 5 mV: out of reach with this stage by analysis (docs/notes.md), listed; loads of 0.5-7 uA not swept (review F6, G7; listed as load_window). Extracted core (issue 7): the same, 0 mV ripple, 26.0-58.0 mV error. Issue 8 (release sign-off): ripple 0 mV, mean error 29.4-61.1 mV, listed |
+| R12 overshoot when a wide device fires | rows overshoot_full and overshoot_mid (1.55-1.75 V): 150 pF and 1 nF, every corner | met: at most 7.8 mV (full) and 9.3 mV (mid), ff_hot, 150 pF; 0 mV at 1 nF (first cut: 75-105 mV). Extracted core (issue 7): missed, 20.9 and 13.4 mV at ff_hot, 150 pF (the drawn wiring on the gate nodes, notes 33 and 36), listed. Issue 8: met again with the wide devices sized for the drawn nodes (MOP2 32, MON2 40 units, up boost 9; docs/notes.md 39, 40): at most 7.8 mV (full, ff_cold) and 9.2 mV (mid, ff_hot) in the release sign-off |
 | R13 matching of replicas | floor replicas with area (MRP 9.2 um2, MRN 4.2 um2, sigma(delta VT) 4.0 mV); every ratio device N units `m=N mult=N`; rows rest_floor_p and rest_floor_n on 30 samples | floor met: 0.87-1.33 uA (first cut 0.59-3.08 uA); open: the wide diodes, boost replicas and the splitter pair set large-signal ratios with more than 4 mV (review F7, G5; listed as matching_wide); pre-trim sigma 5.96 mV (stretch) |
 
 The planted circuit fault of issue 6 (tests/faults/off_switch_wrong_rail.patch: gn's off switch
@@ -83,7 +83,7 @@ runs are the sign-off run unless named.
 | finding | answer |
 |---|---|
 | G1 1 nF at ss_hot misses the amendment's 15 us margin; mismatch may pass 25 us | agreed: 22.4 us nominal (listed as a design target), and 11 of 30 samples over 25 us (settle_mm_1n, listed) |
-| G2 offset drift after trim for large trims | the trim residual row is met on 100 samples (at most 3.26 mV on the schematic, 2.27 mV on the extracted core). The model's step changes by -16 % at -40 C and +14 % at 85 C (model bench, tt); `make trim-yield` (100,000 dice, docs/trim-yield.md): 99.985 % within 3.5 mV, the 15 failures all beyond 15 mV of pre-trim offset, where that change alone exceeds 2.4 mV: agreed, large trims fail first |
+| G2 offset drift after trim for large trims | the trim residual row is met on 100 samples (at most 3.26 mV on the schematic, 2.27 mV on the extracted core). The model's step changes by -16 % at -40 C and +14 % at 85 C (model bench, tt); `make trim-yield` (100,000 dice, docs/trim-yield.md): 99.985 % within 3.5 mV, the 15 failures all beyond 14.9 mV of pre-trim offset, where that change alone exceeds 2.3 mV: agreed, large trims fail first |
 | G3 phase margin on mismatch not run at ss corners, 2.7 V | agreed; listed as pm_mismatch_ss. Nominal ss_hot and ss_cold at 2.7 V are in the locked row (57.8 deg least over all) |
 | G4 the stated crossing and the trim step disagree | the description's 250 kHz was a rounded figure; `poles` at tt gives the figures in docs/notes.md (block runs of the rework); the trim step is the trim bench's |
 | G5 the wide diodes, boost replicas and splitter pair break the 4 mV rule | agreed; listed as matching_wide |
@@ -98,11 +98,11 @@ runs are the sign-off run unless named.
 ## Issue 8: the model and its planted fault
 
 "The release sign-off" is `signoff run signoff/sapdrive.toml --release` on this commit, 2026-12-24
-16:35-16:48 UTC (the README's table).
+18:26-18:51 UTC (the README's table).
 
 | item | test or run | status |
 |---|---|---|
-| the model's 1 nF settling against the transistors (row model_settle) | `benches/model.py`: the model's parameters from block runs at the corner, the transistors' 1 nF step in the same bench; `tests/test_model.py` checks each equation on a known case | met: 0.63 % at tt (limit 15); 0.03-4.0 % at every corner (model bench, 16:55-16:57 UTC) |
-| the model's 150 pF settling and noise beside the transistors' | the same bench prints ts_150p_us, ts_150p_model_us, noise_uv, noise_model_uv | printed: 150 pF 30-190 % slow (the wide path's let-go taken as instantaneous; docs/notes.md 38, listed as model_150p), noise 10-13 % low (an estimate) |
+| the model's 1 nF settling against the transistors (row model_settle) | `benches/model.py`: the model's parameters from block runs at the corner, the transistors' 1 nF step in the same bench; `tests/test_model.py` checks each equation on a known case | met: 3.41 % at tt (limit 15); 0.35-4.15 % at every corner (model bench, 18:54-18:56 UTC) |
+| the model's 150 pF settling and noise beside the transistors' | the same bench prints ts_150p_us, ts_150p_model_us, noise_uv, noise_model_uv | printed: 150 pF 21-117 % slow (the wide path's let-go taken as instantaneous; docs/notes.md 38, listed as model_150p), noise 10-13 % low (an estimate) |
 | a planted circuit fault that moves a model figure | tests/faults/trim_unit_short.patch: every DAC unit at L 10 in place of 20; [[fault]] with fails = "spec:trim_step_model" (the model's step, at most 2.5 mV) | caught in the release sign-off (faults: 3 of 3 passed); the model's step goes from 1.80 to 3.61 mV (`signoff sim ... model --corner tt` on a patched copy, before the release sign-off) |
-| the trim's yield and residual beyond 100 samples | `make trim-yield`: 100,000 dice from the model with the model bench's step and range | recorded in docs/trim-yield.md: 99.985 % (15 failures) at the transistors' pre-trim sigma, 99.21 % at 1.5 times it |
+| the trim's yield and residual beyond 100 samples | `make trim-yield`: 100,000 dice from the model with the model bench's step and range | recorded in docs/trim-yield.md: 99.985 % (15 failures) at the transistors' pre-trim sigma, 98.995 % at 1.5 times it |

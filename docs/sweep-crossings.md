@@ -104,24 +104,24 @@ real die.
 
 ## The crossings on the extracted core (issue 8)
 
-`make crossings` again on issue 8's commit (a03cd69's circuits and layout), 2026-12-24 17:23-17:25
-UTC, 96 s: signoff/crossings.toml includes signoff/sapdrive.toml, so since issue 7 it simulates the
+`make crossings` again on issue 8's final commit (note 40's output stage), 2026-12-24 19:03-19:05
+UTC: signoff/crossings.toml includes signoff/sapdrive.toml, so since issue 7 it simulates the
 extracted core with the schematic trim DAC. The same cases as above:
 
 | bench | at | figure | locked row: limit | ss_hv_cold | ff_lv_hot | sf | fs |
 |---|---|---|---|---|---|---|---|
-| quiescent | - | iq_ua | quiescent: <= 8 uA | 7.518 (met) | 8.216 (missed) | 8.454 (missed) | 7.082 (met) |
-| loop | cload 150p, vout 1.65 | pm_deg | phase_margin: >= 45 deg | 48.84 (met) | 52.41 (met) | 53.76 (met) | 48.15 (met) |
-| settle | cload 150p | ts_us | settle_150p: <= 8 us | 1.766 (met) | 1.669 (met) | 1.496 (met) | 2.076 (met) |
-| wake | - | twake_us | wake: <= 30 us | 8.384 (met) | 14.67 (met) | 12.05 (met) | 11.86 (met) |
-| powerdown | - | ipd_na | powerdown: <= 100 nA | 2.445 (met) | 13.31 (met) | 4.532 (met) | 2.294 (met) |
+| quiescent | - | iq_ua | quiescent: <= 8 uA | 7.518 (met) | 8.204 (missed) | 8.45 (missed) | 7.082 (met) |
+| loop | cload 150p, vout 1.65 | pm_deg | phase_margin: >= 45 deg | 48.59 (met) | 52.19 (met) | 53.54 (met) | 47.92 (met) |
+| settle | cload 150p | ts_us | settle_150p: <= 8 us | 1.926 (met) | 1.966 (met) | 1.755 (met) | 2.27 (met) |
+| wake | - | twake_us | wake: <= 30 us | 8.829 (met) | 15.29 (met) | 12.4 (met) | 12.53 (met) |
+| powerdown | - | ipd_na | powerdown: <= 100 nA | 2.259 (met) | 12.87 (met) | 4.35 (met) | 2.102 (met) |
 
-The drawn core's wiring takes 6.7-7.6 deg of phase margin at these corners (48.2 deg least, at fs,
-against 55.7 on the schematic); the quiescent current is that of the schematic. The capacitance
-sweep is not rerun: it adds capacitance to copies of the schematic cells, which the extracted core
-no longer reads; the extracted core carries its drawn capacitance, and its figures (the README's
-table) are the answer to finding R10: the 150 pF overshoot grew as the sweep foretold (20.9 mV at
-ff_hot, listed), the phase margin and settling hold.
+The drawn core's wiring takes 7.0-7.8 deg of phase margin at these corners (47.9 deg least, at fs,
+against 55.7 on the schematic); the quiescent current is that of the schematic. The same run on
+issue 8's first commit (issue 7's output stage, 17:23-17:25 UTC) gave these within 0.3 deg, 0.3 us
+and 0.7 us. The capacitance sweep is not rerun: it adds capacitance to copies of the schematic
+cells, which the extracted core no longer reads; the extracted core carries its drawn capacitance,
+and its figures (the README's table) are the answer to finding R10.
 
 ## The earlier runs
 
