@@ -62,7 +62,9 @@ The release verdict is **SIGNOFF FAIL**: every locked row is met, the three plan
 caught, and three of the project's own rows are missed (pm_mm, settle_mm_1n, load_error), which at
 a release may stand only with the lead's `out_of_reach`; without --release the same run is SIGNOFF
 OPEN, since each is listed in signoff/pending with its attempts. `.ci/run` runs the sign-off
-without --release. An earlier release sign-off of this issue (16:35-16:48 UTC, before the output
+without --release: on a clean clone of commit c24be26 (the circuits, layout and benches of this
+table), with ../shared beside it and an empty environment, 2026-12-24 19:06-19:18 UTC, it gave
+SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn core, exit 0, in 11 min 18 s. An earlier release sign-off of this issue (16:35-16:48 UTC, before the output
 stage's wide devices were resized, docs/notes.md 40, and before the fixed draw order) missed
 overshoot_full, overshoot_mid, settle_mm_1n and load_error instead.
 

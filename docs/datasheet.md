@@ -163,7 +163,7 @@ of `layout/merge_units.py` (docs/notes.md 41):
 | residual offset after trim | tt, -40 to 85 C | 100 | 0.10 | 2.68 | at most 3.5 mV | 100 of 100 | X |
 
 Two project rows miss on mismatch. The phase margin falls to 40.6 deg on 4 of 120 sample-cases
-(ff_cold and tt, 150 pF, 1.65 V): the floor loop's nominal 50.4-51.6 deg there leaves 5-7 deg for
+(ff_cold and tt, 150 pF, 1.65 V): the floor loop's nominal 50.9-51.6 deg there leaves 6-7 deg for
 mismatch, which moves it by up to 11 deg. The 1 nF settling misses on 16 of 30 samples (the
 nominal die settles in 23.4 us at ss_hot): on those samples the wide path's dead zone comes out
 wider and the floor path closes the last 20-40 mV alone (docs/notes.md 41, "Figures still missed").

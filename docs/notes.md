@@ -305,7 +305,7 @@ Fix: the lag acts on the rest loop's linear part only (G_m u, u the error within
 linear range e_lin, 22 mV), the rest of the static transfer acts at once (sapdrive/model.py,
 step_response). The 1 nF settling then agrees within 0.6 % (17.46 against 17.57 us).
 
-### 38. The model's 150 pF settling is 83 % slow (a figure, not a row; not mended)
+### 38. The model's 150 pF settling is 83 % slow (a figure, not a row; not mended; issue 7's stage)
 With the wide path taken at once, the model's pin creeps through the last 100 mV along the static
 transfer (20 uA at 50 mV) and settles in 3.26 us at 150 pF; the transistors arrive at speed, overshoot
 5.4 mV and settle in 1.79 us. Tried in a dev script on the model run's block data: a lag on the whole
@@ -346,9 +346,10 @@ count keeps a device's name and place). In that order, on issue 8's first commit
 (2026-12-24 17:36-18:15 UTC, a clone): pm_mm 40.85 deg (ff_cold, 150 pF, 1.65 V, sample 16; 4 of
 120 below 45; Magic's order gave 47.7) and settle_mm_1n 15 of 30 over (17.8-41.3 us; 10 of 30);
 with note 40's circuit on the same draws: pm_mm 40.61 deg (4 of 120), settle_mm_1n 16 of 30 over
-(18.7-36.2 us). Cause: the floor loop's nominal margin at 150 pF and 1.65 V (50.6-51.9 deg) leaves
-5-7 deg, and the floor replicas' and splitter's mismatch moves G_m and the gate poles by up to 11
-deg; the wide gain does not enter. Not mended: pm_mm is listed in signoff/pending with its figure.
+(18.7-36.2 us). Cause: the floor loop's nominal margin at 150 pF and 1.65 V (51.2-51.9 deg at tt
+and ff_cold) leaves 6-7 deg, and the floor replicas' and splitter's mismatch moves G_m and the gate
+poles by up to 11 deg; the wide gain does not enter. Not mended: pm_mm is listed in signoff/pending
+with its figure.
 
 ## Figures still missed (in `signoff/pending`)
 
@@ -370,7 +371,7 @@ The core alone (signoff/core.toml): 6.08-6.69 uA at rest.
 
 pm_mm (project row, 45 deg; R8): 40.6 deg at ff_cold, 150 pF, 1.65 V, sample 16, and 4 of 120
 sample-cases below 45 (Magic's draw order had given 47.7 deg). Cause: note 41: the floor loop's
-nominal margin at 150 pF and 1.65 V is 50.4-51.6 deg at the fast and typical corners, and the
+nominal margin at 150 pF and 1.65 V is 50.9-51.6 deg at tt and ff_cold (the pm_mm corners), and the
 floor replicas' and splitter's mismatch moves it by up to 11 deg; the wide devices do not enter
 (40.9 deg with issue 7's wide devices on the same draws). Attempts on the floor loop's margin:
 notes 13, 14, 23 (the floor ratio against the gate poles), 33 (the drawn wiring on gp and gn).
