@@ -18,6 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from sapdrive import blockrun  # noqa: E402
 from sapdrive import trimyield as ty  # noqa: E402
 
 # ---- the runs ------------------------------------------------------------------------------------
@@ -70,16 +71,6 @@ def reason(folder: Path, sim_log: Path | None) -> str:
         tail = [l for l in sim_log.read_text(errors="replace").splitlines() if l.strip()][-3:]
         return " / ".join(tail)
     return f"no figures and no reason in {folder}"
-
-
-def netlist_of(folder: Path) -> str:
-    path = folder / "cells.spice"
-    if not path.is_file():
-        return "netlist not found"
-    head = path.read_text(errors="replace")[:400]
-    core = "extracted core" if "sapdrive_core, extracted" in head else "schematic core"
-    dac = "extracted DAC" if "sapdrive_trim, extracted" in head else "schematic DAC"
-    return f"{core}, {dac}"
 
 
 # ---- the document --------------------------------------------------------------------------------
@@ -321,7 +312,7 @@ def main(argv=None) -> int:
     end = datetime.now(timezone.utc)
 
     lines = header((start, end), times) + [
-        f"The model bench ({source}; {netlist_of(folder)}, no mismatch) gave the nominal die's "
+        f"The model bench ({source}; {blockrun.netlist_of(folder)}, no mismatch) gave the nominal die's "
         "offset against trim code at -40, 27 and 85 C. Each record draws "
         f"{args.n:,} dice of seed {args.seed} (the same standard normals in both records): a "
         "pre-trim offset V_mm, normal, plus the nominal die's offset, plus the DAC's unit "

@@ -37,7 +37,7 @@ import matplotlib.ticker  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from sapdrive import measure  # noqa: E402
+from sapdrive import blockrun, measure  # noqa: E402
 
 # ---- settings ------------------------------------------------------------------------------------
 SIZE        = (8, 3)                     # inches
@@ -71,12 +71,10 @@ def stamp(path):
 
 def netlist(run):
     """'extracted core' or 'schematic core', with the DAC's, from a run's cells.spice."""
-    path = run / "cells.spice"
-    if not path.is_file():
+    found = blockrun.netlist_of(run)
+    if found == "netlist not found":
         return "netlist unknown"
-    head = path.read_text(errors="replace")[:400]
-    core = "extracted core" if "sapdrive_core, extracted" in head else "schematic core"
-    dac = "extracted DAC" if "sapdrive_trim, extracted" in head else "schematic DAC"
+    core, dac = found.split(", ")
     return f"{core}{extraction_age() if core.startswith('extracted') else ''}, {dac}"
 
 

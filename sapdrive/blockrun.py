@@ -57,6 +57,18 @@ def reason(out, bench, corner, params, log):
     return f"no figure printed; see {folder.relative_to(ROOT)}"
 
 
+def netlist_of(folder):
+    """'extracted core' or 'schematic core', with the DAC's, from a run's cells.spice; "netlist
+    not found" without one."""
+    path = Path(folder) / "cells.spice"
+    if not path.is_file():
+        return "netlist not found"
+    head = path.read_text(errors="replace")[:400]
+    core = "extracted core" if "sapdrive_core, extracted" in head else "schematic core"
+    dac = "extracted DAC" if "sapdrive_trim, extracted" in head else "schematic DAC"
+    return f"{core}, {dac}"
+
+
 # ---- limits --------------------------------------------------------------------------------------
 def limit(row, source=LIMITS):
     """(min, max, unit) of a [[spec]] row, by name, of the locked limits file (or another)."""
