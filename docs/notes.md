@@ -351,6 +351,22 @@ and ff_cold) leaves 6-7 deg, and the floor replicas' and splitter's mismatch mov
 poles by up to 11 deg; the wide gain does not enter. Not mended: pm_mm is listed in signoff/pending
 with its figure.
 
+### 42. The model bench's block runs at 27 C at every corner
+The first model bench set `option temp=27` before its block runs (the trim's temperature) and
+kept it for the transfer, G_m(f) and the noise, while its transistor steps ran at the corner's
+temperature: at ss_cold and ss_hot (and ff_cold, ff_hot) the model's parameters came out the same,
+and the model's 1 nF error reached 13.1 % at ff_cold (model bench at four corners, 2026-12-24 16:52
+UTC). Seen because two corners gave one model figure to the digit. Fix: the transfer, G_m(f) and
+the noise run at the corner's temperature ($SIGNOFF_TEMP), the trim at -40, 27 and 85 C; the log's
+temperatures are checked against that list. At tt nothing changed (0.63 % before and after); at
+the other corners the error fell to 0.03-4.0 % (16:55-16:57 UTC).
+
+### 43. A planted trim fault out of the kit's bins
+The first trim fault drew every DAC unit at L 40; ngspice found no model for a 0.5/40 nfet ("could
+not find a valid modelname") and the run gave no figure, which a [[fault]] does not count as a
+catch. Fix: the units at L 10 (inside the bins), which doubles the step; caught by
+trim_step_model (3.61 mV against 2.5).
+
 ## Figures still missed (in `signoff/pending`)
 
 "The release sign-off" below is `signoff run signoff/sapdrive.toml --release` on this commit (note
@@ -500,6 +516,13 @@ as before: -2.2 mV at rest at worst (ss_cold, 1.65 V falling) and -178.9 mV with
 
 ## Traps met here (not in the shared notes)
 
+- A build folder outlives a `git checkout` of the layout: after going back to an earlier layout
+  the extraction in build/ was still the moved layout's until `make extract` ran again (a helper
+  saw attempt 3's 19.2 mV overshoot on HEAD's sources). CI builds from source; local runs should
+  start with `make extract`.
+- `signoff sim BENCH --corner a,b` runs every row of the bench at every corner named, the
+  mismatch rows' samples too (the trim's 100 samples at three corners), whatever the rows' own
+  corners.
 - The loop bench's AC answer can come out as garbage at a rest point: at ss_hot and ff_hot, with
   gp's fixed source drawn as one 0.42/20 NMOS, the loop gain alternated between 1 and -5993 from
   one frequency point to the next (the post rightly gave no figure: "the loop is not open", "wrong
