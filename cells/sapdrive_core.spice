@@ -12,5 +12,5 @@
 Xbias  vdd vss ibias en enb vbn vbp vbt               sapdrive_bias    $ bias mirror, enable, trim bias vbt
 Xin    vdd vss inp fb vbn vbp ibn ibp pb na nb trima trimb  sapdrive_input   $ input pairs; the trim sinks from the loads xa, xb
 Xsel   vdd vss na pb vbn vbp gp gn gpw gnw               sapdrive_select  $ gate nodes of the output stage
-Xout   vdd vss gp gn gpw gnw out ibn ibp en enb       sapdrive_output  $ output stage, boost into the tails
+Xout   vdd vss gp gn gpw gnw out ibn ibp vbn vbp en enb  sapdrive_output  $ output stage, boost into the tails
 .ends sapdrive_core

@@ -20,10 +20,10 @@ XMHP    lb   lb   mb   vdd  sky130_fd_pr__pfet_g5v0d10v5  W=8     L=1     ad=2.3
 XMHL    lb   vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=1     L=20    ad=0.29    as=0.29    pd=2.58   ps=2.58                 $ holds lb near vss: 2 x I_b, in triode
 
 *--- floor replicas: a fixed part and the splitter's share -----------------------------------------
-XMRP    gp   gp   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=22 mult=22  $ floor replica, 1:13 of MOP1; 9.2 um2
+XMRP    gp   gp   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=26 mult=26  $ floor replica, 1:11 of MOP1; 10.9 um2
 XMFP    gp   vbn  sf   vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=10    ad=0.1218  as=0.1218  pd=1.42   ps=1.42                 $ fixed part: 39 nA, MOP1 >= I_f/2
 XMFP2   sf   vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=10    ad=0.1218  as=0.1218  pd=1.42   ps=1.42                 $ its series half: L 20
-XMRN    gn   gn   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=10 mult=10  $ floor replica, 1:15 of MON1; 4.2 um2
+XMRN    gn   gn   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=12 mult=12  $ floor replica, 1:12.5 of MON1; 5.0 um2
 XMFN    gn   vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=0.6   L=20    ad=0.174   as=0.174   pd=1.78   ps=1.78                 $ fixed part: 38 nA, MON1 >= I_f/2
 
 *--- wide up: MOP2 on while A' > 1.4 B' -------------------------------------------------------------
