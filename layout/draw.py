@@ -17,7 +17,7 @@ LAYERS = {
     "m1":    (68, 20),  "via1":  (68, 44),  "m2":    (69, 20),  "via2":  (69, 44),
     "m3":    (70, 20),  "via3":  (70, 44),  "m4":    (71, 20),  "nsdm":  (93, 44),
     "psdm":  (94, 20),  "hvi":   (75, 20),  "m3lbl": (70, 5),   "m4lbl": (71, 5),
-    "m3pin": (70, 16),  "m4pin": (71, 16),
+    "m3pin": (70, 16),  "m4pin": (71, 16),  "capm":  (89, 44),
 }
 
 # ---- rules used (5 V devices; the kit's deck and Magic's rules) ----------------------------------
@@ -47,6 +47,10 @@ TAPW    = 0.41    # tap strip of a ring
 RGAP    = 0.55    # ring tap to device diffusion, gate contact or poly
 SDE     = 0.15    # implant around diffusion (0.125)
 NWE     = 0.40    # nwell around p diffusion or n tap (0.33)
+CAPE    = 0.20    # metal3 bottom plate around capm (capm.3, 0.14)
+CAPG    = 2.00    # capm to capm (0.84); capm to unrelated metal3 (Magic's capm.11, 1.34)
+CAPT    = 0.50    # metal4 top plate inside capm
+CAPV    = 1.00    # via3 pitch on the top plate (mimcc 0.32, 0.08 apart)
 
 
 def snap(v):
@@ -84,20 +88,22 @@ class Layout:
 class Array:
     """nstrip strips of width w under poly gates of length l, in one or more diffusion islands.
 
-    islands: (cols, gates) each; cols the source/drain net of each column (len(gates) + 1),
-    gates each gate's net; finger i lies between column i and column i + 1. dummy: the rail
-    that the end dummies are tied to (all terminals, so that LVS drops them).
+    islands: (cols, gates) or (cols, gates, (j0, n)) each; cols the source/drain net of each
+    column (len(gates) + 1), gates each gate's net; finger i lies between column i and column
+    i + 1; (j0, n): the island has only strips j0 to j0 + n - 1 of the array (a small replica at
+    the array's centre). dummy: the rail that the end dummies are tied to (all terminals, so
+    that LVS drops them).
     """
 
     def __init__(self, kind, w, l, nstrip, islands, tag="", dummy=None):
-        for cols, gates in islands:
+        for cols, gates, *_ in islands:
             assert len(cols) == len(gates) + 1, tag
         self.kind, self.w, self.l, self.nstrip = kind, w, l, nstrip
         self.parts, self.tag, self.dummy = islands, tag, dummy
 
     def nets(self):
         out = [self.dummy] if self.dummy else []
-        for cols, gates in self.parts:
+        for cols, gates, *_ in self.parts:
             out += cols + gates
         return out
 
@@ -113,19 +119,19 @@ class Array:
         return self.col_x(ncols - 1) + CON / 2 + DENC
 
     def islands(self):
-        """(x offset, cols, gates) of each diffusion island: dummies at both ends."""
+        """(x offset, cols, gates, strips) of each diffusion island: dummies at both ends."""
         out, x = [], 0.0
         parts = list(self.parts)
         if self.dummy:
             d = self.dummy
             parts = [([d, d], [d])] + parts + [([d, d], [d])]
-        for cols, gates in parts:
-            out.append((x, cols, gates))
+        for cols, gates, *strips in parts:
+            out.append((x, cols, gates, strips[0] if strips else (0, self.nstrip)))
             x += self.island_w(len(cols)) + SGAP
         return out
 
     def width(self):
-        x, cols, _ = self.islands()[-1]
+        x, cols, _, _ = self.islands()[-1]
         return x + self.island_w(len(cols))
 
     def strips_h(self):
@@ -139,27 +145,28 @@ class Array:
 
     def draw(self, L, x0, y0, stubs):
         """Draw with the gate-contact zone's bottom at y0; append (net, x, y_pad) to stubs."""
-        for dx, cols, gates in self.islands():
-            self._island(L, x0 + dx, y0, cols, gates, stubs)
+        for dx, cols, gates, strips in self.islands():
+            self._island(L, x0 + dx, y0, cols, gates, strips, stubs)
         ys = y0 + self.contact_h()
         L.box("nsdm" if self.kind == "n" else "psdm", x0 - SDE, ys - SDE,
               x0 + self.width() + SDE, ys + self.strips_h() + SDE)
 
-    def _island(self, L, x0, y0, cols, gates, stubs):
+    def _island(self, L, x0, y0, cols, gates, strips, stubs):
         w, l = self.w, self.l
-        ys = y0 + self.contact_h()            # bottom of strip 0
+        j0, ns = strips
+        ys = y0 + self.contact_h() + j0 * (w + SGAP)     # bottom of the island's first strip
         wid = self.island_w(len(cols))
-        top = ys + self.strips_h()
+        top = ys + ns * w + (ns - 1) * SGAP
         n = max(1, int((w - 2 * DENC - CON) / (2 * CON)) + 1)   # licons a column a strip
         span = (n - 1) * 2 * CON
-        for j in range(self.nstrip):
+        for j in range(ns):
             yb = ys + j * (w + SGAP)
             L.box("diff", x0, yb, x0 + wid, yb + w)
             for i in range(len(cols)):
                 xc = x0 + self.col_x(i)
                 for k in range(n):
                     L.cbox("licon", xc, yb + w / 2 - span / 2 + k * 2 * CON, CON, CON)
-        # column li from strip 0 to the top strip; mcon, metal1 and via1 on strip 0
+        # column li from the first strip to the top strip; mcon, metal1 and via1 on the first
         for i, net in enumerate(cols):
             xc = x0 + self.col_x(i)
             ylo = ys + w / 2 - span / 2 - CON / 2 - LIE
@@ -254,8 +261,10 @@ CH_GAP  = 0.35    # channel's outer track edge to a ring
 NW_GAP  = 2.10    # nwell to nwell (2.0)
 
 
-def build(name, rows, ports, path, hvi=True):
+def build(name, rows, ports, path, caps=(), hvi=True):
     """rows bottom to top, each a list of Groups over one channel; ports labelled on metal4.
+    caps: MIM capacitors (tag, c0, c1, w, l) in a row of their own at the top, over a channel of
+    their nets: c0 the top plate (capm, via3, metal4), c1 the metal3 bottom plate.
 
     Returns the Layout and a list of (group, array, x, y, w, h) for the floorplan notes."""
     L = Layout(name)
@@ -270,8 +279,11 @@ def build(name, rows, ports, path, hvi=True):
             if g.ring_net not in nets:
                 nets.append(g.ring_net)
         rowinfo.append(nets)
+    capnets = []
+    for _, c0, c1, _, _ in caps:
+        capnets += [n for n in (c0, c1) if n not in capnets]
     count = {}
-    for nets in rowinfo:
+    for nets in rowinfo + ([capnets] if caps else []):
         for n in nets:
             count[n] = count.get(n, 0) + 1
     for p in ports:
@@ -338,6 +350,8 @@ def build(name, rows, ports, path, hvi=True):
             tracks.setdefault(net, []).append((yt, sx))
         y = yr0 + 2 * (TAPW + RGAP) + hrow + max(g.margin() for g in row)
         wells_prev = wells
+    # the capacitors' channel over the top row: one metal3 track a net
+    capty = {n: y + CH_GAP + M3W / 2 + i * M3P for i, n in enumerate(sorted(capnets))}
     # metal4 columns over the rows, each in the free slot nearest its net's mean stub x
     spx, used = {}, set()
     for net in sorted(spined, key=lambda n: sum(p[1] for p in tracks[n]) / len(tracks[n])):
@@ -353,6 +367,50 @@ def build(name, rows, ports, path, hvi=True):
             step += 1
         used.add(k)
         spx[net] = 1.0 + k * M4P + M4W / 2
+    # capacitors: each plate joined by a metal4 stub up from its net's track, placed clear of
+    # the metal4 columns that end in the capacitors' channel
+    cols_up = [(spx[n], capty[n]) for n in capnets]
+    capstubs = []
+    if caps:
+        yc0 = max(capty.values()) + M3W / 2 + CAPG          # capm bottom
+        xc = xstart + CAPE
+
+        def clear(x, y0):
+            return all(abs(x - cx) >= M4W + 0.35 for cx, cy in cols_up if cy > y0 - 1.0)
+
+        def place(lo, hi, y0):
+            x = lo
+            while x <= hi:
+                if clear(x, y0) and all(abs(x - sx) >= M4W + 0.35 for _, sx, _, _ in capstubs):
+                    return x
+                x += 0.05
+            raise SystemExit("no clear place for a capacitor's stub")
+
+        for tag, c0, c1, w, l in caps:
+            x1, y1, x2, y2 = xc, yc0, xc + w, yc0 + l
+            L.box("capm", x1, y1, x2, y2)
+            L.box("m3", x1 - CAPE, y1 - CAPE, x2 + CAPE, y2 + CAPE)
+            # top plate: metal4 over capm, via3 on a grid inside it
+            L.box("m4", x1 + CAPT, y1 + CAPT, x2 - CAPT, y2 - CAPT)
+            nx, ny = int((w - 2 * CAPT - 0.5) / CAPV) + 1, int((l - 2 * CAPT - 0.5) / CAPV) + 1
+            for i in range(nx):
+                for j in range(ny):
+                    L.cbox("via3", (x1 + x2) / 2 + (i - (nx - 1) / 2) * CAPV,
+                           (y1 + y2) / 2 + (j - (ny - 1) / 2) * CAPV, V3, V3)
+            # bottom plate: a metal3 tab below capm with a via3 for the stub of c1
+            sx1 = place(x1 + 0.3, x2 - 0.3, capty[c1])
+            capstubs.append((c1, sx1, capty[c1], y1 - 1.0))
+            L.box("m3", sx1 - 0.3, y1 - 1.3, sx1 + 0.3, y1)
+            L.cbox("via3", sx1, y1 - 1.0, V3, V3)
+            sx0 = place(x1 + CAPT + M4W / 2, x2 - CAPT - M4W / 2, capty[c0])
+            capstubs.append((c0, sx0, capty[c0], y1 + CAPT + 0.5))
+            xc = x2 + 2 * CAPE + CAPG
+        for net, sx, yt, ytop in capstubs:
+            L.box("m4", sx - M4W / 2, yt - 0.3, sx + M4W / 2, ytop + 0.3)
+            L.cbox("via3", sx, yt, V3, V3)
+            tracks.setdefault(net, []).append((yt, sx))
+        for net in capnets:
+            tracks[net].append((capty[net], spx[net]))
     spans = {}
     for net, pts in tracks.items():
         for yt in sorted(set(p[0] for p in pts)):

@@ -10,8 +10,10 @@
 # and source sorted by name, gate between), so that a bench can probe it, and the devices are
 # written in the order of their names, so that a sample's mismatch draws do not move with the
 # layout (docs/notes.md 41). Devices whose four terminals are one net (end dummies) carry no
-# current and are left out. Every capacitor is kept as Magic wrote it. The output says that it is
-# generated.
+# current and are left out. A MIM capacitor (two terminals, top plate first) is kept as a device
+# named from its nets and size (Xc_lu_out_10_10), in the same name order; parallel ones of one
+# size would be written m=N. Every parasitic capacitor is kept as Magic wrote it. The output says
+# that it is generated.
 
 import re
 import sys
@@ -41,9 +43,20 @@ def main(src, dst):
             body.append(line)
             continue
         words = line.split()
+        n_in += 1
+        if "cap_mim" in line:
+            # a MIM capacitor: two terminals, top plate first; named from its nets and size
+            name, c0, c1, model = words[:4]
+            params = dict(PARAM.findall(" ".join(words[4:])))
+            key = (model, c0, c1, params["w"], params["l"])
+            if key not in groups:
+                stable = "Xc_%s_%s_%s_%s" % (c0, c1, params["w"], params["l"])
+                groups[key] = {"name": stable.replace(".", "p"), "units": []}
+                body.append(("DEV", key))
+            groups[key]["units"].append(params)
+            continue
         name, d, g, s, b, model = words[:6]
         params = dict(PARAM.findall(" ".join(words[6:])))
-        n_in += 1
         if d == g == s == b:
             n_dummy += 1
             continue
@@ -73,9 +86,14 @@ def main(src, dst):
             if isinstance(item, tuple):
                 key = item[1]
                 grp = groups[key]
-                model, g, b, w, l, _ = key
                 units = grp["units"]
                 n = len(units)
+                if len(key) == 5:                 # a MIM capacitor
+                    model, c0, c1, w, l = key
+                    line = "%s %s %s %s w=%s l=%s" % (grp["name"], c0, c1, model, w, l)
+                    f.write(line + (" m=%d" % n if n > 1 else "") + "\n")
+                    continue
+                model, g, b, w, l, _ = key
                 mean = {k: sum(float(u.get(k, 0)) for u in units) / n for k in ("ad", "as", "pd", "ps")}
                 line = "%s %s %s %s %s %s ad=%.4g pd=%.4g as=%.4g ps=%.4g w=%s l=%s" % (
                     grp["name"], grp["d"], g, grp["s"], b, model,

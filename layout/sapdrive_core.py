@@ -2,9 +2,10 @@
 # sapdrive_core.py: the drawn core (bias, input, select, output), written to build/gds
 # ==================================================================================================
 # Usage: python3 layout/sapdrive_core.py [OUT.gds]. Rows from the bottom (ROWS below): the output
-# devices, the N pair and boost mirrors, the P pair, the loads and summing mirrors, the selector
-# devices, then the bias and long-channel devices. Each group has its own tap ring (guard ring); each matched group has end
-# dummies tied to its rail. Nets are the core's: the trim nodes xa, xb are the ports trima, trimb.
+# devices and the boost up, the N pair and the boost down, the P pair, the loads and summing
+# mirrors, the selector devices, the boost's sense mirrors, then the bias and long-channel devices,
+# and over them the MIM capacitors. Each group has its own tap ring (guard ring); each matched
+# group has end dummies tied to its rail. Nets are the core's: the trim nodes xa, xb are the ports trima, trimb.
 # Sizes: cells/sapdrive_*.spice; drawing rules and the wiring scheme: layout/draw.py.
 
 import os
@@ -33,41 +34,64 @@ def out_floor(nstrip, nf, rail, drain, rep_net):
 
 
 # ---- output pull-down, floor and wide ------------------------------------------------------------
-# MON1 150 + MRN 10 units of 0.42/1: 5 strips x 32 fingers, MRN the two middle fingers.
-mon1 = Array("n", 0.42, 1.0, 5, [(out_floor(5, 32, "vss", "out", "gn"), ["gn"] * 32)],
-             "MON1+MRN", dummy="vss")
+# MON1 150 + MRN 12 units of 0.42/1: 3 strips; two mirrored halves of 25 MON1 and 2 MRN fingers,
+# MRN's inner fingers at the centre; the replica MBRN (md, 2 units) on the middle strip between.
+mon1_half = ["vss", "gn", "vss"] + ["out", "vss"] * 12 + ["out"]       # from the centre out
+mon1 = Array("n", 0.42, 1.0, 3, [
+    (mon1_half[::-1], ["gn"] * 27),
+    (["vss", "md", "vss"], ["gn"] * 2, (1, 1)),
+    (mon1_half, ["gn"] * 27)], "MON1+MRN+MBRN", dummy="vss")
 # MON2 40 + MDWN 5 units of 0.42/0.5: 5 strips x (4 + 1 + 4) fingers, MDWN in the middle.
 mon2 = Array("n", 0.42, 0.5, 5, [
     (alt(4, "vss", "out"), ["gnw"] * 4),
     (["gnw", "vss"], ["gnw"]),
     (alt(4, "vss", "out"), ["gnw"] * 4)], "MON2+MDWN", dummy="vss")
-# MFNN (ibn) and MFN (fbp), 8 units each of 0.42/0.5: 4 strips, A B B A.
-mfn = Array("n", 0.42, 0.5, 4, [(["ibn", "vss", "fbp", "vss", "ibn"], ["gnw"] * 4)],
-            "MFNN/MFN", dummy="vss")
 
 # ---- output pull-up, floor and wide --------------------------------------------------------------
-# MOP1 286 + MRP 22 units of 0.42/1: 11 strips x 28 fingers, MRP the two middle fingers.
-mop1 = Array("p", 0.42, 1.0, 11, [(out_floor(11, 28, "vdd", "out", "gp"), ["gp"] * 28)],
-             "MOP1+MRP", dummy="vdd")
+# MOP1 286 + MRP 26 units of 0.42/1: 13 strips; two mirrored halves of 11 MOP1 and 1 MRP fingers,
+# MRP's at the centre; the replica MBRP (mu, 4 units) on the middle strip between them.
+mop1_half = ["out" if i % 2 == 0 else "vdd" for i in range(12)] + ["gp"]   # from the edge in
+mop1 = Array("p", 0.42, 1.0, 13, [
+    (mop1_half, ["gp"] * 12),
+    (["vdd", "mu", "vdd", "mu", "vdd"], ["gp"] * 4, (6, 1)),
+    (mop1_half[::-1], ["gp"] * 12)], "MOP1+MRP+MBRP", dummy="vdd")
 # MOP2 32 + MDWP 4 units of 0.42/0.5: 4 strips x (4 + 1 + 4) fingers, MDWP in the middle.
 mop2 = Array("p", 0.42, 0.5, 4, [
     (alt(4, "vdd", "out"), ["gpw"] * 4),
     (["gpw", "vdd"], ["gpw"]),
     (alt(4, "vdd", "out"), ["gpw"] * 4)], "MOP2+MDWP", dummy="vdd")
-# MFPP (ibp) and MFP (fbn), 9 units each: 3 strips, A B B A A B.
-mfp = Array("p", 0.42, 0.5, 3, [(["ibp", "vdd", "fbn", "vdd", "ibp", "vdd", "fbn"], ["gpw"] * 6)],
-            "MFPP/MFP", dummy="vdd")
 
-# ---- N input pair, boost mirrors -----------------------------------------------------------------
+# ---- boost diodes and their 40 x copies (issue 13) -----------------------------------------------
+# MBPU (ibp) and MBQU (fu), 80 units each of 0.42/1, gate bu: 10 strips, two halves of
+# A B A B (4 fingers each a half); the diode MBDU (2 units) on one strip at the centre.
+bst_half = ["ibp", "vdd", "fu", "vdd", "ibp", "vdd", "fu", "vdd", "ibp"]
+bup = Array("p", 0.42, 1.0, 10, [
+    (bst_half, ["bu"] * 8),
+    (["vdd", "bu", "vdd"], ["bu"] * 2, (4, 1)),
+    (bst_half, ["bu"] * 8)], "MBPU/MBQU+MBDU", dummy="vdd")
+# MBND (ibn) and MBOD (fd), gate bd, the diode MBDD: the NMOS mirror image.
+bdn_half = ["ibn", "vss", "fd", "vss", "ibn", "vss", "fd", "vss", "ibn"]
+bdn = Array("n", 0.42, 1.0, 10, [
+    (bdn_half, ["bd"] * 8),
+    (["vss", "bd", "vss"], ["bd"] * 2, (4, 1)),
+    (bdn_half, ["bd"] * 8)], "MBND/MBOD+MBDD", dummy="vss")
+
+# ---- boost sense mirrors -------------------------------------------------------------------------
+# NMOS 1/4: MBXD (bd) and MBSU (mu diode) | MBCU (bu, source lu) and its cap MBLU (vbn) | MBXD.
+sen = Array("n", 1.0, 4.0, 1, [
+    (["bd", "vss", "mu"], ["mu", "mu"]),
+    (["bu", "lu", "vss"], ["mu", "vbn"]),
+    (["vss", "bd"], ["mu"])], "MBXD MBSU|MBCU MBLU|MBXD", dummy="vss")
+# PMOS 2/4: MBXU (bu) and MBSD (md diode) | MBCD (bd, source ld) | MBXU.
+sep = Array("p", 2.0, 4.0, 1, [
+    (["bu", "vdd", "md"], ["md", "md"]),
+    (["bd", "ld"], ["md"]),
+    (["vdd", "bu"], ["md"])], "MBXU MBSD|MBCD|MBXU", dummy="vdd")
+
+# ---- N input pair --------------------------------------------------------------------------------
 # MN1 (inp, xa) and MN2 (fb, xb): 2 fingers of 20/2.5 each, A B B A on the common tail.
 mn = Array("n", 20, 2.5, 1, [(["trima", "ibn", "trimb", "ibn", "trima"], ["inp", "fb", "fb", "inp"])],
            "MN1/MN2", dummy="vss")
-# MFDN (fbn diode) and MFCN (into ibn): 2 fingers of 20/1 each, A B B A.
-mfdn = Array("n", 20, 1.0, 1, [(["fbn", "vss", "ibn", "vss", "fbn"], ["fbn"] * 4)],
-             "MFDN/MFCN", dummy="vss")
-# MFDP (fbp diode) and MFCP (into ibp): 2 fingers of 20/1 each, A B B A.
-mfdp = Array("p", 20, 1.0, 1, [(["fbp", "vdd", "ibp", "vdd", "fbp"], ["fbp"] * 4)],
-             "MFDP/MFCP", dummy="vdd")
 
 # ---- P input pair (own well on ibp), MWDA --------------------------------------------------------
 # MP1 (inp, nb) and MP2 (fb, na): 4 fingers of 7.5/5 each, A B B A A B B A.
@@ -101,15 +125,18 @@ msbc = Array("p", 12.5, 0.5, 1, [(["r", "c", "r"], ["pbc", "pbc"])], "MSBC")
 mkn = Array("p", 8, 1.0, 1, [(["gn", "r"], ["lb"]), (["mb", "lb"], ["lb"])], "MKN|MHP", dummy="vdd")
 # N-to-P tail mirror MPSD (sn) and MPSC (ibp), P tail MTP: 4/4
 p44 = Array("p", 4, 4.0, 1, [(["sn", "vdd", "ibp", "vdd"], ["sn", "sn", "vbp"])], "MPSD MPSC MTP")
-mswp = Array("p", 4, 1.0, 1, [(["sp", "ibp"], ["vrp"])], "MSWP")
-# splitter MKP (gp, r, hb) and its replica MHN (hb, mb, hb); N tail switch MSWN: 4/1
-mkp = Array("n", 4, 1.0, 1, [(["gp", "r"], ["hb"]), (["mb", "hb"], ["hb"]), (["sn", "ibn"], ["vrn"])],
-            "MKP|MHN|MSWN", dummy="vss")
+# P tail switch MSWP; the boost's P-tail mirror MBFD (fd diode) and MBGD (ibp): 4/1
+mswp = Array("p", 4, 1.0, 1, [(["sp", "ibp"], ["vrp"]), (["fd", "vdd", "ibp"], ["fd", "fd"])],
+             "MSWP|MBFD MBGD")
+# splitter MKP (gp, r, hb) and its replica MHN (hb, mb, hb); N tail switch MSWN; the boost's N-tail
+# mirror MBFU (fu diode) and MBGU (ibn): 4/1
+mkp = Array("n", 4, 1.0, 1, [(["gp", "r"], ["hb"]), (["mb", "hb"], ["hb"]), (["sn", "ibn"], ["vrn"]),
+                             (["fu", "vss", "ibn"], ["fu", "fu"])], "MKP|MHN|MSWN|MBFU MBGU", dummy="vss")
 
 # ---- bias and long devices -----------------------------------------------------------------------
 nb1 = [
-    Array("n", 0.42, 0.5, 1, [(["vbn", "vss", "gn"], ["enb", "enb"]), (["vbt", "vss", "gnw"], ["enb", "enb"])],
-          "OFN OFNN|OFT OFNW"),
+    Array("n", 0.42, 0.5, 1, [(["vbn", "vss", "gn"], ["enb", "enb"]), (["vbt", "vss", "gnw"], ["enb", "enb"]),
+                              (["vss", "bd"], ["enb"])], "OFN OFNN|OFT OFNW|OFBD"),
     Array("n", 1.0, 0.5, 1, [(["enb", "vss"], ["en"])], "IN"),
     Array("n", 2.0, 0.5, 1, [(["ibias", "vbn"], ["en"])], "SW"),
     Array("n", 2.0, 4.0, 1, [(["vbn", "vss", "sp"], ["vbn", "sp"])], "MB1 NSD"),
@@ -126,42 +153,55 @@ nb2 = [
     Array("n", 0.5, 20.0, 1, [(["vss", "kb", "trimb"], ["vbn"] * 2)], "MKB2 MKB"),
 ]
 nb3 = [
-    Array("n", 0.42, 20.0, 1, [(["vrn", "vss", "pbc"], ["vrn", "vbn"])], "RFN CBS"),
+    Array("n", 0.42, 20.0, 1, [(["vrn", "vss", "pbc"], ["vrn", "vbn"]), (["mu", "vss"], ["vbn"])],
+          "RFN CBS|MBTU"),
     Array("n", 1.0, 20.0, 1, [(["lb", "vss"], ["vbn"])], "HL"),
 ]
 pb1 = [
-    Array("p", 0.42, 0.5, 1, [(["vbp", "vdd", "gp"], ["en", "en"]), (["gpw", "vdd"], ["en"])], "OFP OFPO|OFPW"),
+    Array("p", 0.42, 0.5, 1, [(["vbp", "vdd", "gp"], ["en", "en"]), (["gpw", "vdd", "bu"], ["en", "en"])],
+          "OFP OFPO|OFPW OFBU"),
     Array("p", 1.0, 0.5, 1, [(["enb", "vdd"], ["en"])], "IP"),
-    Array("p", 2.25, 4.3, 1, [(["vbp", "vdd"], ["vbp"])], "MB3"),
+    Array("p", 2.25, 4.3, 1, [(["vbp", "vdd", "ld"], ["vbp", "vbp"])], "MB3 MBLD"),
     Array("p", 0.84, 3.2, 1, [(["n1", "vdd"], ["n1"])], "CB1"),
     Array("p", 1.0, 0.65, 1, [(["pbc", "n1"], ["pbc"])], "CB2"),
 ]
 pb2 = [
     Array("p", 0.42, 20.0, 1, [(["vrp", "vdd", "hb"], ["vrp", "vbp"])], "RFP HS"),
-    Array("p", 0.6, 20.0, 1, [(["gn", "vdd"], ["vbp"])], "FN"),
+    Array("p", 0.6, 20.0, 1, [(["gn", "vdd", "md"], ["vbp", "vbp"])], "FN MBTD"),
     Array("p", 1.2, 8.5, 1, [(["vrn", "vdd", "vbt"], ["vbp", "vbp"])], "RFNB MB4"),
 ]
 
 # ---- rows, bottom to top: groups side by side, each in its own guard ring ------------------------
 ROWS = [
-    [Group("n", [mon1], "vss", "output N floor"), Group("n", [mon2, mfn], "vss", "output N wide")],
-    [Group("p", [mop1], "vdd", "output P floor"), Group("p", [mop2, mfp], "vdd", "output P wide")],
-    [Group("n", [mn], "vss", "N pair"), Group("n", [mfdn], "vss", "N boost mirror"),
-     Group("p", [mfdp], "vdd", "P boost mirror"), Group("n", [mwda], "vss", "MWDA"),
-     Group("p", [msbc, mkn], "vdd", "select P2"), Group("n", nb1_extra[:1], "vss", "RFPB")],
+    [Group("n", [mon1], "vss", "output N floor"), Group("n", [mon2], "vss", "output N wide")],
+    [Group("p", [mop1], "vdd", "output P floor"), Group("p", [mop2], "vdd", "output P wide"),
+     Group("p", [bup], "vdd", "boost up")],
+    [Group("n", [mn], "vss", "N pair"), Group("n", [bdn], "vss", "boost down"),
+     Group("n", [mwda], "vss", "MWDA"), Group("p", [msbc, mkn], "vdd", "select P2"),
+     Group("n", nb1_extra[:1], "vss", "RFPB")],
     [Group("p", [mp], "ibp", "P pair"), Group("p", [pbg, mwub], "vdd", "select P")],
     [Group("p", [loads], "vdd", "loads"), Group("n", [summ], "vss", "summing")],
     [Group("p", [p44, mswp], "vdd", "tail P"), Group("n", [mkp], "vss", "select N"),
      Group("n", nb1 + nb1_extra[1:], "vss", "bias N")],
+    [Group("n", [sen], "vss", "boost sense N"), Group("p", [sep], "vdd", "boost sense P")],
     [Group("n", nb2, "vss", "keep-alive")],
     [Group("n", nb3, "vss", "long N"), Group("p", pb1, "vdd", "bias P")],
     [Group("p", pb2, "vdd", "long P")],
 ]
 
+# ---- MIM capacitors, 10 x 10 um (0.2 pF): a row of their own over the top row --------------------
+# (tag, top plate c0, bottom plate c1, W, L), as cells/sapdrive_output.spice writes them
+CAPS = [
+    ("XCSU", "lu", "out", 10.0, 10.0),
+    ("XCBU", "bu", "vdd", 10.0, 10.0),
+    ("XCSD", "ld", "out", 10.0, 10.0),
+    ("XCBD", "bd", "vss", 10.0, 10.0),
+]
+
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/sapdrive_core.gds"
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    L, report = build("sapdrive_core", ROWS, PORTS, out)
+    L, report = build("sapdrive_core", ROWS, PORTS, out, caps=CAPS)
     b = L.bbox()
     print(f"sapdrive_core: {b.width():.1f} x {b.height():.1f} um = {b.width() * b.height():.0f} um2 -> {out}")
     if os.environ.get("FLOORPLAN"):
