@@ -1,5 +1,5 @@
 # --------------------------------------------------------------------------------------------------
-# settle_post.py: settling time and overshoot of both edges
+# settle_post.py: settling time, overshoot and slewing level of both edges
 # --------------------------------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -17,28 +17,18 @@ OWN_MAX   = 25e-3     # V, largest own offset of a sample (ownoff = 1)
 
 
 # ---- figures -------------------------------------------------------------------------------------
-def own_offsets(log):
-    """(at vlo, at vhi): 0 unless the deck ran with ownoff = 1."""
-    ownoff = post.param("ownoff", 0, log)
-    if ownoff not in (0, 1):
-        raise measure.MeasureError(f"ownoff is {ownoff:g}, not 0 or 1")
-    if not ownoff:
-        return 0.0, 0.0
-    low = measure.own_offset(log, "ownoff_lo", OWN_MAX)
-    high = measure.own_offset(log, "ownoff_hi", OWN_MAX)
-    print(f"own_lo_mv = {low * 1e3:.3f}")
-    print(f"own_hi_mv = {high * 1e3:.3f}")
-    return low, high
-
-
 def figures(folder, log):
     cload = post.param("cload", CLOAD)
     v_lo, v_hi = post.param("vlo", V_LO, log), post.param("vhi", V_HI, log)
-    off_lo, off_hi = own_offsets(log)
+    own = post.own_offsets(log, {"ownoff_lo": "own_lo_mv", "ownoff_hi": "own_hi_mv"}, OWN_MAX)
+    off_lo, off_hi = own["ownoff_lo"], own["ownoff_hi"]
     t, w = measure.load_wrdata(folder / "settle.dat", ["v(out)", "v(inp)", "i(vdd)"])
     out = w["v(out)"]
     step = measure.step_pair(t, out, T_EDGE, T_EDGE + T_WINDOW, T_EDGE + 2 * T_WINDOW,
                              v_lo, v_hi, off_lo, off_hi)
+    lo, hi = v_lo + off_lo, v_hi + off_hi                               # finding R14
+    rise = measure.slew_current(t, out, T_EDGE, T_EDGE + T_WINDOW, lo, hi, cload)
+    fall = measure.slew_current(t, out, T_EDGE + T_WINDOW, T_EDGE + 2 * T_WINDOW, hi, lo, cload)
     print(f"ts_rise_us = {step.rise.ts * 1e6:.4f}")
     print(f"ts_fall_us = {step.fall.ts * 1e6:.4f}")
     print(f"overshoot_rise_mv = {step.rise.overshoot * 1e3:.3f}")
@@ -47,6 +37,9 @@ def figures(folder, log):
     print(f"final_err_low_mv = {(step.fall.final - v_lo) * 1e3:.3f}")
     slope = abs((out[1:] - out[:-1]) / (t[1:] - t[:-1]))
     print(f"ipeak_ma = {cload * slope.max() * 1e3:.4f}")                # finding R2
+    print(f"islew_rise_ua = {rise * 1e6:.3f}")
+    print(f"islew_fall_ua = {fall * 1e6:.3f}")
+    print(f"islew_ua = {min(rise, fall) * 1e6:.3f}")                     # finding R14
     print(f"overshoot_mv = {step.overshoot * 1e3:.3f}")                 # finding R12
     print(f"ts_us = {step.ts * 1e6:.4f}")
 

@@ -23,6 +23,7 @@ __all__ = [
     "settling",
     "step_pair",
     "own_offset",
+    "slew_current",
     "wake_time",
     "hold",
     "phase_margin",
@@ -374,11 +375,13 @@ def wake_time(
     band: float = 3e-3,
     min_window: float = 60e-6,
     still_frac: float = 0.2,
+    offset: float = 0.0,
 ) -> Wake:
-    """Wake over [t_en, t_end], the pin starting low (finding R6).
+    """Wake over [t_en, t_end], the pin starting low (finding R6), judged at v_in + offset (a
+    sample's own offset; 0: the input).
 
-    No figure unless: >= min_window, sampled; last still_frac inside v_in +- band; rose
-    through v_in / 2. twake = last exit from v_in +- band; overshoot = max(v - v_in, 0).
+    No figure unless: >= min_window, sampled; last still_frac inside the target +- band; rose
+    through v_in / 2. twake = last exit from the target +- band; overshoot = max(v - target, 0).
     """
     what = f"wake to {v_in:g} V from {t_en:.6g} s"
     t, v = _as_wave(t, v, what)
@@ -387,23 +390,95 @@ def wake_time(
     _check_fraction(still_frac, what)
     if not (math.isfinite(v_in) and v_in > 0):
         raise MeasureError(f"{what}: v_in must be positive, got {v_in}")
+    if not math.isfinite(offset):
+        raise MeasureError(f"{what}: offset must be finite, got {offset}")
     if not (t_end - t_en >= min_window):
         raise MeasureError(
             f"{what}: window of {1e6 * (t_end - t_en):.3f} us is shorter than "
             f"{1e6 * min_window:.3f} us"
         )
+    target = v_in + offset
+    against = "the input" if offset == 0 else f"the input plus its own offset {1e3 * offset:+.3f} mV"
     tw, vw = _window(t, v, t_en, t_end, what, min_inside=3)
-    _still(t, v, t_en, t_end, v_in, band, still_frac, what, "the input")
+    _still(t, v, t_en, t_end, target, band, still_frac, what, against)
     if not _crossed(vw, 0.5 * v_in, +1.0):
         raise MeasureError(
             f"{what}: the output never rose through half the input ({0.5 * v_in:.4f} V) "
             f"inside the window"
         )
-    t_exit = _last_exit(tw, vw, v_in, band)
+    t_exit = _last_exit(tw, vw, target, band)
     if t_exit is None:
-        raise MeasureError(f"{what}: the output never left v_in +- band; cannot time the wake")
-    overshoot = max(0.0, float(np.max(vw - v_in)))
+        raise MeasureError(f"{what}: the output never left the target +- band; cannot time the wake")
+    overshoot = max(0.0, float(np.max(vw - target)))
     return Wake(twake=t_exit - t_en, overshoot=overshoot)
+
+
+# ---- slewing level -------------------------------------------------------------------------------
+
+
+def _crossing_time(tw, vw, level: float, direction: float, k0: int, first: bool) -> float | None:
+    """Time of the first (or last) crossing of level in direction at or after sample k0 (or
+    before it), interpolated; None if there is none."""
+    s = direction * (vw - level)
+    ks = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0))
+    ks = ks[ks >= k0] if first else ks[ks < k0]
+    if ks.size == 0:
+        return None
+    k = int(ks[0] if first else ks[-1])
+    frac = (level - vw[k]) / (vw[k + 1] - vw[k])
+    return float(tw[k] + frac * (tw[k + 1] - tw[k]))
+
+
+def slew_current(
+    t,
+    v,
+    t_step: float,
+    t_end: float,
+    v_from: float,
+    v_to: float,
+    cload: float,
+    low: float = 0.4,
+    high: float = 0.6,
+) -> float:
+    """The pin current C_L dV/dt as the pin crosses 50 % of the step (R14's slewing level), A,
+    >= 0: its average over the middle of the swing, C_L (high - low) |v_to - v_from| / (t_high -
+    t_low), from the last crossing of low before the first of 50 % to the first of high after it.
+
+    No figure unless the pin crosses 50 % and then high of the step inside [t_step, t_end].
+    """
+    what = f"slewing {v_from:g} -> {v_to:g} V at {t_step:.6g} s"
+    t, v = _as_wave(t, v, what)
+    if not (math.isfinite(cload) and cload > 0):
+        raise MeasureError(f"{what}: cload must be positive, got {cload}")
+    if not (0.0 < low < 0.5 < high < 1.0):
+        raise MeasureError(f"{what}: need 0 < low < 0.5 < high < 1, got {low}, {high}")
+    step = v_to - v_from
+    if not (math.isfinite(step) and step != 0):
+        raise MeasureError(f"{what}: the step must be nonzero and finite")
+    direction = math.copysign(1.0, step)
+    way = "upwards" if direction > 0 else "downwards"
+    tw, vw = _window(t, v, t_step, t_end, what, min_inside=3)
+    level = {x: v_from + x * step for x in (low, 0.5, high)}
+    s = direction * (vw - level[0.5])
+    mids = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0))
+    if mids.size == 0:
+        raise MeasureError(
+            f"{what}: the output never crossed 50 % of the step ({level[0.5]:.4f} V) {way} "
+            f"inside the window"
+        )
+    k_mid = int(mids[0])
+    t_low = _crossing_time(tw, vw, level[low], direction, k_mid + 1, first=False)
+    t_high = _crossing_time(tw, vw, level[high], direction, k_mid, first=True)
+    if t_low is None:
+        raise MeasureError(
+            f"{what}: the output started beyond {low:.0%} of the step ({level[low]:.4f} V)"
+        )
+    if t_high is None:
+        raise MeasureError(
+            f"{what}: the output never crossed {high:.0%} of the step ({level[high]:.4f} V) "
+            f"{way} after 50 %"
+        )
+    return cload * (high - low) * abs(step) / (t_high - t_low)
 
 
 # ---- loop ----------------------------------------------------------------------------------------

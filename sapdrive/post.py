@@ -6,7 +6,7 @@ import os
 import re
 from pathlib import Path
 
-from .measure import MeasureError, check_log, read_value
+from .measure import MeasureError, check_log, own_offset, read_value
 
 # ---- deck parameters -----------------------------------------------------------------------------
 _SCALE = {"t": 1e12,  "g": 1e9,   "meg": 1e6,  "k": 1e3,   "m": 1e-3,
@@ -35,6 +35,21 @@ def param(name, default, log=None):
         if abs(ran - value) > 1e-9 * max(1.0, abs(value)):
             raise MeasureError(f"the deck ran at {name} = {ran:g}, the post expects {value:g}")
     return value
+
+
+def own_offsets(log, figures, limit):
+    """{printed name: V} of a sample's own offsets, each printed by the deck as NAME = number and
+    then by the post as its figure name in mV; all 0 (and none printed) unless the deck ran
+    with ownoff = 1. figures: {name in the log: figure name}."""
+    ownoff = param("ownoff", 0, log)
+    if ownoff not in (0, 1):
+        raise MeasureError(f"ownoff is {ownoff:g}, not 0 or 1")
+    if not ownoff:
+        return {name: 0.0 for name in figures}
+    offsets = {name: own_offset(log, name, limit) for name in figures}
+    for name, figure in figures.items():
+        print(f"{figure} = {offsets[name] * 1e3:.3f}")
+    return offsets
 
 
 # ---- the frame -----------------------------------------------------------------------------------

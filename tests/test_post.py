@@ -114,6 +114,12 @@ def test_settle_post_own_offset(tmp_path, monkeypatch, capsys, mc):
     span = mc.V_HI + mc.OWN_HI - mc.V_LO - mc.OWN_LO
     assert got["ts_us"] == pytest.approx(1e6 * mc.TAU_DECK * math.log(span / mc.BAND), abs=0.01)
     assert got["overshoot_mv"] == pytest.approx(0.0, abs=1e-3)
+    # first order: 40 to 60 % of the swing takes tau ln(0.6 / 0.4), so C_L 0.2 span / that; the
+    # crossings are interpolated on 0.25 us samples of a 2 us exponential: within 1 %
+    islew = 1e6 * 1e-9 * 0.2 * span / (mc.TAU_DECK * math.log(1.5))      # the default 1 nF
+    assert got["islew_rise_ua"] == pytest.approx(islew, rel=1e-2)
+    assert got["islew_fall_ua"] == pytest.approx(islew, rel=1e-2)
+    assert got["islew_ua"] == min(got["islew_rise_ua"], got["islew_fall_ua"])
 
 
 def test_settle_post_offset_void_without_ownoff(tmp_path, monkeypatch, capsys):
@@ -133,6 +139,48 @@ def test_settle_post_own_offset_too_far(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert out == "settle: no figure: own offset ownoff_hi is +31.000 mV, beyond +-25 mV: " \
                   "the pin does not follow its input\n"
+
+
+# ---- the wake post with the sample's own offset (R17) --------------------------------------------
+
+
+def _wake_run(tmp_path, monkeypatch, log, ownoff):
+    folder = _folder(tmp_path, monkeypatch, log)
+    (folder / "wake.dat").write_text((CASES / "wake_deck_own.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_VIN", "2.7")
+    monkeypatch.setenv("SIGNOFF_OWNOFF", ownoff)
+    post.run("wake", _bench("wake_post").figures)
+
+
+def test_wake_post_own_offset(tmp_path, monkeypatch, capsys, mc):
+    _wake_run(tmp_path, monkeypatch, (CASES / "log_wake_own.log").read_text(), "1")
+    got = _figures(capsys.readouterr().out)
+    assert got["own_in_mv"] == pytest.approx(1e3 * mc.OWN_IN)
+    final = mc.V_IN_OWN + mc.OWN_IN
+    twake = mc.WAKE_OWN_DELAY + mc.WAKE_OWN_TAU * math.log(final / mc.BAND)
+    assert got["twake_us"] == pytest.approx(1e6 * twake, abs=1e-3)
+    assert got["overshoot_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_wake_post_own_offset_missing(tmp_path, monkeypatch, capsys):
+    _wake_run(tmp_path, monkeypatch, (CASES / "log_wake_own_missing.log").read_text(), "1")
+    out = capsys.readouterr().out
+    assert out == "wake: no figure: read_value: 'ownoff_in' is not printed in the log\n"
+
+
+def test_wake_post_offset_void_without_ownoff(tmp_path, monkeypatch, capsys):
+    log = (CASES / "log_wake_own.log").read_text().replace("deck_ownoff = 1.0", "deck_ownoff = 0.0")
+    _wake_run(tmp_path, monkeypatch, log, "0")
+    out = capsys.readouterr().out
+    assert out.startswith("wake: no figure:") and "-7.000 mV off the input at" in out
+    assert "twake_us" not in out
+
+
+def test_wake_post_deck_ran_without_ownoff(tmp_path, monkeypatch, capsys):
+    log = (CASES / "log_wake_own.log").read_text().replace("deck_ownoff = 1.0", "deck_ownoff = 0.0")
+    _wake_run(tmp_path, monkeypatch, log, "1")
+    assert capsys.readouterr().out == ("wake: no figure: the deck ran at ownoff = 0, "
+                                       "the post expects 1\n")
 
 
 @pytest.mark.parametrize("case, ripple, err", [("load_held.txt", 1.2, 1.5), ("load_cycle.txt", 120.0, 25.0)])

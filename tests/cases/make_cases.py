@@ -52,6 +52,18 @@ V_EN, V_IN_WAKE                               = 3.3, 1.65
 WAKE_DELAY, WAKE_TAU                          = 2e-6, 0.5e-6
 WAKE_RING_A, WAKE_RING_TAU, WAKE_RING_PERIOD  = 12e-3, 8e-6, 4e-6
 
+# ---- wake at the deck's timing, 2.7 V, own offset (ownoff = 1): first order to V_IN_OWN + OWN_IN ---
+T_DECK_EN, T_DECK_WAKE_STOP, H_DECK_WAKE  = 10e-6, 90e-6, 50e-9
+V_IN_OWN, OWN_IN                          = 2.7, -7e-3
+WAKE_OWN_DELAY, WAKE_OWN_TAU              = 3e-6, 2e-6
+
+# ---- slewing level: ramps of known slope between 20 and 80 % of the step, at the settle timing ----
+SLEW_RISE, SLEW_FALL    = 1.0e6, 0.6e6        # V/s, slope between 20 and 80 %
+SLEW_START              = 0.25                 # the first 20 % at this fraction of the slope
+TAU_SLEW                = 0.3e-6               # s, first-order tail beyond 80 %
+CLOAD_SLEW              = 1e-9                 # F
+STALL_LOW, STALL_HIGH   = 0.45, 0.55           # a rise that stalls short of 50 %, of 60 %
+
 # ---- quiescent: inp 1.65 V, 3.3 V supply, 20 us --------------------------------------------------
 Q_VDD, Q_VIN, Q_STOP, Q_H         = 3.3, 1.65, 20e-6, 0.5e-6
 Q_IVDD                            = -5.4e-6        # mean I(vdd): negative when it delivers
@@ -186,6 +198,46 @@ def v_wake(t: float) -> float:
         return 0.0
     ring = WAKE_RING_A * math.exp(-x / WAKE_RING_TAU) * math.sin(2 * math.pi * x / WAKE_RING_PERIOD)
     return V_IN_WAKE * (1 - math.exp(-x / WAKE_TAU)) + ring
+
+
+def v_wake_own(t: float) -> float:
+    x = t - T_DECK_EN - WAKE_OWN_DELAY
+    if x <= 0:
+        return 0.0
+    return (V_IN_OWN + OWN_IN) * (1 - math.exp(-x / WAKE_OWN_TAU))
+
+
+def ramp_edge(x: float, v_from: float, v_to: float, slope: float, stall: float = 1.0) -> float:
+    """x from the step: SLEW_START x slope to 20 % of the step, slope to 80 %, then first order
+    with TAU_SLEW; held at the fraction stall of the step once it gets there."""
+    if x <= 0:
+        return v_from
+    step = v_to - v_from
+    sgn = math.copysign(1.0, step)
+    t20 = 0.2 * abs(step) / (SLEW_START * slope)
+    t80 = t20 + 0.6 * abs(step) / slope
+    if x < t20:
+        frac = SLEW_START * slope * x / abs(step)
+    elif x < t80:
+        frac = 0.2 + slope * (x - t20) / abs(step)
+    else:
+        frac = 1 - 0.2 * math.exp(-(x - t80) / TAU_SLEW)
+    return v_from + sgn * abs(step) * min(frac, stall)
+
+
+def v_slew(t: float) -> float:
+    if t < T_FALL:
+        return ramp_edge(t - T_RISE, V_LO, V_HI, SLEW_RISE)
+    start = ramp_edge(T_FALL - T_RISE, V_LO, V_HI, SLEW_RISE)
+    return ramp_edge(t - T_FALL, start, V_LO, SLEW_FALL)
+
+
+def v_slew_stall_low(t: float) -> float:
+    return ramp_edge(t - T_RISE, V_LO, V_HI, SLEW_RISE, STALL_LOW)
+
+
+def v_slew_stall_high(t: float) -> float:
+    return ramp_edge(t - T_RISE, V_LO, V_HI, SLEW_RISE, STALL_HIGH)
 
 
 def v_en(t: float) -> float:
@@ -330,6 +382,29 @@ No. of Data Rows : 25043
 Note: Simulation executed from .control section 
 """
 
+LOG_WAKE_OWN = """
+Note: Compatibility modes selected: hs a
+
+
+Circuit: * run at ss_hot, 3.0 v, 85 c
+
+deck_vin = 2.7000000000e+00
+deck_ownoff = 1.0000000000e+00
+Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+No. of Data Rows : 1
+ownoff_in = -7.000000000e-03
+Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
+
+Initial Transient Solution
+--------------------------
+
+No. of Data Rows : 9043
+Note: Simulation executed from .control section 
+"""
+
 LOG_TRAN_ABORT = """
 Note: No compatibility mode selected!
 
@@ -406,6 +481,12 @@ def build():
     tw = grid(T_WAKE_STOP, H_WAKE)                              # rings out after crossing
     files["wake.txt"] = wrdata_real(tw, [[v_en(x) for x in tw], [v_wake(x) for x in tw]])
 
+    files["wake_deck_own.txt"] = deck_file(T_DECK_WAKE_STOP, H_DECK_WAKE,
+                                           [v_wake_own, lambda t: V_IN_OWN])
+    files["slew_ramp.txt"] = settle_file(v_slew)                   # slopes known
+    files["slew_stall_45.txt"] = settle_file(v_slew_stall_low)     # never crosses 50 %
+    files["slew_stall_55.txt"] = settle_file(v_slew_stall_high)    # never crosses 60 %
+
     tq = grid(Q_STOP, Q_H)
     for name, fn in (("quiescent_good.txt", quiescent_good), ("quiescent_railed.txt", quiescent_railed)):
         cols = list(zip(*(fn(x) for x in tq)))
@@ -422,6 +503,9 @@ def build():
     files["log_ownoff.log"] = HEADER + "\n" + LOG_OWNOFF
     files["log_ownoff_far.log"] = HEADER + "\n" + LOG_OWNOFF.replace(
         "ownoff_hi = 1.200000000e-02", "ownoff_hi = 3.100000000e-02")
+    files["log_wake_own.log"] = HEADER + "\n" + LOG_WAKE_OWN
+    files["log_wake_own_missing.log"] = HEADER + "\n" + LOG_WAKE_OWN.replace(
+        "ownoff_in = -7.000000000e-03\n", "")
     files["log_op_fallback.log"] = HEADER + "\n" + LOG_OP_FALLBACK    # R7
     files["log_tran_abort.log"] = HEADER + "\n" + LOG_TRAN_ABORT
     files.update(wrdata_cases())                                 # the reader's own cases
