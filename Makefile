@@ -13,7 +13,7 @@ MODEL_RUN := $(MODEL_DIR)/spec/model/tt
 CURVES    := build/curves
 
 .PHONY: deps step test signoff layout extract model minload curves trim-yield blocks sweep \
-        crossings clean
+        crossings leakage clean
 
 # --- setup ----------------------------------------------------------------------------------------
 # the Python packages the project imports, where missing
@@ -96,6 +96,12 @@ sweep: deps
 # the locked limits
 crossings: deps
 	python3 benches/crossings.py
+
+# --- block run of issue 13, outside CI (finding R18) ----------------------------------------------
+# the powered-down pin's current at tt, ss and ff, -40, 27 and 85 C, pin 0 to 3.3 V (or vdd):
+# docs/leakage.md (signoff/leakage.toml; exit 1 if a run gave no figure)
+leakage: deps extract
+	python3 benches/leakage.py
 
 # --- housekeeping ---------------------------------------------------------------------------------
 clean:
