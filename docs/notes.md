@@ -514,6 +514,55 @@ as before: -2.2 mV at rest at worst (ss_cold, 1.65 V falling) and -178.9 mV with
 (ss_hot, 1.65 V falling, the P tail MTP). The settle and wake rows hold at every corner with it
 (listed as headroom).
 
+## Issue 13's rows and the pin leakage, on the release circuit (commit a3c0226)
+
+These figures are of the release circuit, commit a3c0226's cells and layout (the extracted core
+with the schematic trim DAC, `make extract` first), run with this issue's benches; they are not
+in the README's table and are to be run again on the reworked output stage. Each is one `signoff
+sim signoff/sapdrive.toml ... -j 2` of a clone, 2026-12-24/25 UTC; the other rows that such a
+run prints at its overridden parameters are not figures of those rows.
+
+- wake_levels (R17), `wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, 23:40-23:41:
+  met, 10.36-28.70 us. At 2.7 V: tt 21.15, ss_cold 23.66, ss_hot 28.70, ff_cold 12.89, ff_hot
+  20.40 us; at 0.3 V 10.36-15.94 us. The locked wake row (1.65 V) reads as before, 8.55-16.92 us.
+- wake_mm (R17), `wake --corner ss_hot --samples 30`, 23:34-23:40: missed, 37.06 us at 2.7 V,
+  sample 24, 1 of 90 runs over 30 us (then 29.66 us, sample 22; 29.59 us, sample 29); 0.3 V
+  14.30-18.78 us, 1.65 V 12.36-17.81 us; own offsets -11.6 to +12.3 mV.
+- overshoot_mm_full (R16), `settle --corner ff_cold --samples 30 --at cload=150p --at ownoff=1`,
+  23:41-23:52: missed, 20.46 mV (sample 25), 12 of 30 over 10 mV (0.42-20.46 mV), all on the
+  rising edge (falling 0.21-1.70 mV).
+- overshoot_mm_mid (R16), the same run: missed, 25.26 mV (sample 8), 13 of 30 over 10 mV
+  (2.66-25.26 mV); rising up to 25.26 mV, falling up to 19.02 mV.
+- slew_mm (R14, reported), `settle --corner ss_hot --samples 30 --at cload=1n --at ownoff=1 --at
+  vlo=0.3 --at vhi=2.7`, 23:54-00:00: 170.0-801.0 uA (nominal 522.4 uA, the falling edge; rising
+  694.9 uA). The three lowest are the three slowest settlers: sample 18, 170.0 uA (falling; ts
+  34.2 us), sample 25, 193.7 uA (falling; 30.3 us), sample 24, 197.7 uA (rising; 36.2 us).
+  settle_mm_1n on the same runs: 16 of 30 over 25 us, 18.74-36.22 us, as the release sign-off.
+
+Cause of the three misses: R14 and R16 (the tail boost's level is a loop gain near 1 of small
+copies, so the fast-boost samples overshoot and the slow-boost ones wake and settle late); left
+to the rework of the tail boost, not mended here.
+
+Leakage (R18), `make leakage` (docs/leakage.md), 2026-12-25 00:03 UTC: the devices' own leakage
+into the pin is at most 9.91 nA (ff, 3.6 V, 85 C, pin at 3.3 V), 3.48 nA at tt 85 C and 0.19 nA
+at tt 27 C; a floating pin at ff 85 C falls at 66 mV/ms on 150 pF and 9.9 mV/ms on 1 nF. R18's
+8.5 nA at 1.65 V is not what this bench reads at 1.65 V (5.47 nA at the default gmin, 5.78 nA at
+1e-15 S) but is what it reads at 2.7 V (8.57 nA).
+
+### 44. The leakage bench's first form read a transient 10 us after each pin step: low at 85 C
+It held the pin at each level for 20 us (as the powerdown bench) and read the mean current over
+the last 10 us: at ff 85 C, 3.3 V, 9.35 nA against 10.44 nA from an operating point (00:00 and
+00:01 UTC). Cause: the powered-down nodes that the pin couples to settle through leakage, slower
+than 10 us. Fix: one operating point a level (alter of the holding source), the steady state of
+a held pin; a transient-op fallback voids the run.
+
+### 45. ngspice's default gmin is 1 nA of the pin's leakage
+At the default gmin (1e-12 S across every junction, times the instance's m) a 0 V pin drew
+-1.05 nA at tt at every temperature, in proportion to vdd over the corners (0.318 nS). Cause: the
+output arrays' drain junctions, 318 PMOS units from vdd and 190 NMOS units to vss; with gmin at
+1e-15 S the same pin reads -0.002 nA. Fix: the leakage bench runs at both and states both; the
+powerdown bench's figures (ipin_*_na, ipd_na) carry the same conductances and are left as they are.
+
 ## Traps met here (not in the shared notes)
 
 - A build folder outlives a `git checkout` of the layout: after going back to an earlier layout
@@ -541,6 +590,9 @@ as before: -2.2 mV at rest at worst (ss_cold, 1.65 V falling) and -178.9 mV with
 - A schematic device name is gone after extraction (Magic writes X0, X1, ...): the floor and
   headroom benches probe the names that `layout/merge_units.py` builds from nets and sizes.
 - Magic's extraction has one device for each drawn unit; see note 32.
+- ngspice's gmin (1e-12 S) sits across every junction of an instance times its m: on a device of
+  hundreds of units it is a conductance of a few tenths of a nS, about 1 nA at 3.3 V. In .control,
+  `option gmin=1e-15` before an `op` leaves the devices' own leakage (note 45).
 - A mismatch sample seems to draw its shifts in the netlist's device order: moving devices in the
   layout changed every sample's figures (note 36), so sample N of two layouts are different dice.
 
