@@ -26,7 +26,7 @@ deps:
 step: deps extract
 	@rm -rf $(STEP_RUN) && mkdir -p build
 	@echo "settle bench, tt, 1 nF (log: $(STEP_LOG))"
-	@$(SIM) settle --corner tt --at cload=1n > $(STEP_LOG) 2>&1; echo "signoff sim exit status: $$?" >> $(STEP_LOG)
+	@$(SIM) settle --corner tt --at cload=1n --samples 0 > $(STEP_LOG) 2>&1; echo "signoff sim exit status: $$?" >> $(STEP_LOG)
 	@ts=$$(sed -n 's/^ts_us = //p' $(STEP_RUN)/post.log 2>/dev/null); \
 	  if [ -z "$$ts" ]; then tail -n 20 $(STEP_LOG); echo "step: the settle bench printed no ts_us"; exit 1; fi; \
 	  echo "settling time to 3 mV, 1 nF, tt: $$ts us"
