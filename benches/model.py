@@ -3,7 +3,9 @@
 # --------------------------------------------------------------------------------------------------
 # One corner, one die. blocks.sp (one ngspice process, one core and one DAC): the output stage's
 # static transfer along both edges (pin held), G_m(f) at rest and the open loop's input noise, at
-# the corner's temperature; the trim's offsets and currents at -40, 27 and 85 C. step_1n.sp,
+# the corner's temperature; the trim's offsets and currents at -40, 27 and 85 C. ramp_r.sp,
+# ramp_f.sp (issue 13): the transfer at pin rates r > 0, the input held and the pin driven by a
+# ramp at r through the static transfer's errors, its current read along the ramp. step_1n.sp,
 # step_150p.sp, noise.sp: the macro's own steps and output noise, as the settle bench. The model
 # (sapdrive/model.py) takes only the block runs; error_pct compares its 1 nF settling time with the
 # transistors' (row model_settle).
@@ -40,11 +42,25 @@ MIN_VBN_SHIFT   = 1e-3                  # V, the bias diode must move between te
 # errors of the transfer (mV): dense about rest, out to the full step
 ERRORS_MV = (-20, -10, -6, -4, -3, -2, -1, 0, 1, 2, 3, 4, 6, 8, 10, 13, 16, 20, 25, 30, 40, 50,
              65, 80, 100, 130, 160, 200, 300, 500, 800, 1200, 1600, 2000, 2400)
-# the pair devices, by the names that layout/merge_units.py gives the extracted units
-PAIRS = ("xn_ibn_inp_trima_20_2p5.msky130_fd_pr__nfet_g5v0d10v5",
-         "xn_ibn_fb_trimb_20_2p5.msky130_fd_pr__nfet_g5v0d10v5",
-         "xp_ibp_inp_nb_7p5_5.msky130_fd_pr__pfet_g5v0d10v5",
-         "xp_ibp_fb_na_7p5_5.msky130_fd_pr__pfet_g5v0d10v5")
+# the transfer at pin rates (issue 13): ramps at these rates, each from E_LEAD beyond the largest
+# error (its start from the held pin's operating point kept off the table); the boost pulses along
+# a ramp, so the current at an error is its mean over e +- max(AVG_MIN, AVG_FRAC e)
+RATES_V_PER_US  = (0.1, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)  # V/us; r = 0 is the held pin
+E_LEAD          = 0.2                   # V
+AVG_FRAC        = 0.35                  # of the error
+AVG_MIN         = 10e-3                 # V
+RAMP_POINTS     = 2000                  # time steps along a ramp
+E_MID           = 1.2                   # V, the error at mid step: the model's slew rate there
+# the pair devices: by the names that layout/merge_units.py gives the extracted units, or by the
+# schematic's (--schematic: the netlist holds sapdrive_input)
+PAIRS = {"extracted": ("xn_ibn_inp_trima_20_2p5.msky130_fd_pr__nfet_g5v0d10v5",
+                       "xn_ibn_fb_trimb_20_2p5.msky130_fd_pr__nfet_g5v0d10v5",
+                       "xp_ibp_inp_nb_7p5_5.msky130_fd_pr__pfet_g5v0d10v5",
+                       "xp_ibp_fb_na_7p5_5.msky130_fd_pr__pfet_g5v0d10v5"),
+         "schematic": ("xin.xmn1.msky130_fd_pr__nfet_g5v0d10v5",
+                       "xin.xmn2.msky130_fd_pr__nfet_g5v0d10v5",
+                       "xin.xmp1.msky130_fd_pr__pfet_g5v0d10v5",
+                       "xin.xmp2.msky130_fd_pr__pfet_g5v0d10v5")}
 
 SUPPLIES = """\
 Vdd    vdd   0      {vdd}
@@ -68,7 +84,8 @@ def code_lines(code: int) -> list[str]:
 def blocks_deck(header: Path, netlist: Path, t_corner: float) -> tuple[str, list[float]]:
     """Block runs on one core and one DAC: the transfer, G_m(f) and the noise at the corner's
     temperature, the trim at -40, 27 and 85 C; returns the deck and each analysis' temperature."""
-    tails = " + ".join(f"abs(@m.xcore.{p}[id])" for p in PAIRS)
+    drawn = "schematic" if ".subckt sapdrive_input" in netlist.read_text().lower() else "extracted"
+    tails = " + ".join(f"abs(@m.xcore.{p}[id])" for p in PAIRS[drawn])
     lines = [
         "* model: block runs of sapdrive at one corner",
         f".include {header}",
@@ -159,6 +176,28 @@ def step_deck(header, netlist, macro, c_load: float, name: str) -> str:
         ".end"])
 
 
+def ramp_deck(header, netlist, macro, edge: str) -> str:
+    """The transfer at each pin rate along one edge: the input held at the edge's end, the pin
+    driven through Rpin (1 mOhm) from E_LEAD beyond the largest error to the least, at rate r."""
+    v_in, sign = (V_HI, 1) if edge == "r" else (V_LO, -1)
+    v0 = v_in - sign * (1e-3 * max(ERRORS_MV) + E_LEAD)
+    v1 = v_in - sign * 1e-3 * min(ERRORS_MV)
+    body = [f"Vin    inp   0      DC {v_in}",
+            ".param tramp=1u",
+            f"Vpin   hold  0      PWL(0 {v0:.6f} {{tramp}} {v1:.6f})",
+            "Rpin   out   hold   1m",
+            ".control", "save v(hold) i(vpin)"]
+    for k, rate in enumerate(RATES_V_PER_US):
+        t_ramp = abs(v1 - v0) / (rate * 1e6)
+        step = t_ramp / RAMP_POINTS
+        body += [f"alterparam tramp = {t_ramp:.6g}", "reset",
+                 f"tran {step:.6g} {t_ramp:.6g} 0 {step:.6g}",
+                 f"wrdata ramp_{edge}{k} v(hold) i(vpin)"]
+    body += [".endc", ".end"]
+    return macro_deck(header, netlist, macro,
+                      f"the transfer at pin rates, {'rising' if sign > 0 else 'falling'} edge", body)
+
+
 def noise_deck(header, netlist, macro) -> str:
     """The follower's own output noise at rest into the noise load."""
     return macro_deck(header, netlist, macro, "the transistors' output noise", [
@@ -177,6 +216,32 @@ def transfers(log: str) -> dict:
         i = np.array([sign * once(log, f"i_{edge}{k:02d}") for k in range(len(ERRORS_MV))])
         tail = np.array([once(log, f"t_{edge}{k:02d}") for k in range(len(ERRORS_MV))])
         out[edge] = (model.Transfer(errors, i), tail)
+    return out
+
+
+def rate_transfers(folder: Path, tr: dict) -> dict:
+    """{'r': RateTransfer, 'f': RateTransfer}: row 0 the held pin's transfer, then one row for
+    each ramp, the mean current over a window of errors about each of the table's errors."""
+    out = {}
+    errors = np.array(ERRORS_MV) * 1e-3
+    for edge, sign, v_in in (("r", 1, V_HI), ("f", -1, V_LO)):
+        rows = [tr[edge][0].i]
+        for k in range(len(RATES_V_PER_US)):
+            t, w = measure.load_wrdata(folder / f"ramp_{edge}{k}", ["v(hold)", "i(vpin)"])
+            e, i = sign * (v_in - w["v(hold)"]), sign * w["i(vpin)"]
+            if np.any(np.diff(e) > 0) or np.any(np.diff(t) <= 0):
+                raise MeasureError(f"ramp_{edge}{k}: the pin's error does not fall along the ramp")
+            if not (e[0] > errors[-1] and e[-1] <= errors[0] + 1e-6):
+                raise MeasureError(f"ramp_{edge}{k}: the ramp does not span the table's errors")
+            q = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
+            half = np.maximum(AVG_MIN, AVG_FRAC * np.abs(errors))
+            # the window's ends as times on the ramp (e falls linearly with t), clipped to it
+            def at(err):
+                return t[0] + (e[0] - np.clip(err, e[-1], e[0])) / (e[0] - e[-1]) * (t[-1] - t[0])
+            t_lo, t_hi = at(errors + half), at(errors - half)
+            rows.append((np.interp(t_hi, t, q) - np.interp(t_lo, t, q)) / (t_hi - t_lo))
+        out[edge] = model.RateTransfer(errors, np.array((0.0,) + RATES_V_PER_US) * 1e6,
+                                       np.array(rows))
     return out
 
 
@@ -223,13 +288,13 @@ def noise_density(folder: Path, name: str, vector: str) -> tuple[np.ndarray, np.
 
 
 # ---- the model against the transistors -----------------------------------------------------------
-def model_step(tr: dict, c_load: float, tau_n: float) -> tuple[float, float]:
-    """(t_s, overshoot) of the model's worse edge: rise from the fall's rest point and back."""
+def model_step(tr: dict, rtr: dict, c_load: float, tau_n: float) -> tuple[float, float]:
+    """(t_s, overshoot) of the model's worse edge: rise from the fall's rest point and back,
+    C_L r = I(e, r) on the transfer at pin rates."""
     worst = (0.0, 0.0)
     for edge, other in (("r", "f"), ("f", "r")):
-        transfer = tr[edge][0]
         e0 = (V_HI - V_LO) - tr[other][0].rest_error()
-        t, x = model.step_response(transfer, c_load, tau_n, e0, T_WIN)
+        t, x = model.step_response(rtr[edge], c_load, tau_n, e0, T_WIN)
         ts, _, over = model.settle_time(t, x, BAND)
         worst = (max(worst[0], ts), max(worst[1], over))
     return worst
@@ -259,7 +324,14 @@ def run() -> dict:
                                                  "step_150p")),
             "noise": ngspice.start(run_dir, "noise", noise_deck(header, netlist, macro))}
     logs.update({name: ngspice.finish(run_dir, name, job) for name, job in jobs.items()})
+    jobs = {f"ramp_{edge}": ngspice.start(run_dir, f"ramp_{edge}",
+                                          ramp_deck(header, netlist, macro, edge))
+            for edge in ("r", "f")}
+    logs.update({name: ngspice.finish(run_dir, name, job) for name, job in jobs.items()})
     ngspice.check_temperatures(logs["blocks"], temps)
+    for edge in ("r", "f"):
+        ngspice.check_temperatures(logs[f"ramp_{edge}"],
+                                   [temps[0]] * len(RATES_V_PER_US))
     vd = once(logs["blocks"], "vd")
     if abs(vd - vdd) > 1e-9 * max(1.0, vdd):
         raise MeasureError(f"the deck's supply is {vd} V, SIGNOFF_VDD is {vdd} V")
@@ -267,6 +339,7 @@ def run() -> dict:
 
     # parameters
     tr = transfers(logs["blocks"])
+    rtr = rate_transfers(run_dir, tr)
     gm_ac, tau_n = gm_and_lag(run_dir)
     loop = model.Loop(gm=gm_ac, tau_n=tau_n)        # at rest, 1.65 V: phase margin and noise
     trim = trims(logs["blocks"])
@@ -275,8 +348,8 @@ def run() -> dict:
     # settling
     ts_1n, over_1n = transistor_step(run_dir, "step_1n")
     ts_150p, over_150p = transistor_step(run_dir, "step_150p")
-    ts_1n_m, over_1n_m = model_step(tr, 1e-9, tau_n)
-    ts_150p_m, over_150p_m = model_step(tr, 150e-12, tau_n)
+    ts_1n_m, over_1n_m = model_step(tr, rtr, 1e-9, tau_n)
+    ts_150p_m, over_150p_m = model_step(tr, rtr, 150e-12, tau_n)
 
     # trim: the model's line against the transistors' offsets; the residual at the model's code
     lines = ["code,temp_c,offset_mv"]
@@ -325,6 +398,10 @@ def run() -> dict:
         "islew_rise_ma":    1e3 * i_slew["r"],
         "islew_fall_ma":    1e3 * i_slew["f"],
         "sr_1n_v_per_us":   1e-6 * model.slew_rate(min(i_slew.values()), 1e-9),
+        "sr_1n_model_v_per_us":   1e-6 * min(model.pin_rate(rtr[edge], 1e-9, E_MID)
+                                             for edge in ("r", "f")),
+        "sr_150p_model_v_per_us": 1e-6 * min(model.pin_rate(rtr[edge], 150e-12, E_MID)
+                                             for edge in ("r", "f")),
         "boost_rise_x":     boost["r"],
         "boost_fall_x":     boost["f"],
         "trim_step_mv":     1e3 * abs(model.trim_step(p27)),

@@ -13,6 +13,9 @@
 #             linear step : t_s = (C_L / G_m) ln(e_0 / band)       (tau_n = 0)
 #   settling  C_L dx/dt   = G_m z + I(e) - G_m u,  tau_n dz/dt = u - z,  u = e - e_r within +-e_lin
 #             (the transfer I(e) in large signal; L(s) near rest; e = e0 - x)
+#   boost     C_L r       = G_m z + I(e, r) - G_m u,  r = dx/dt     (issue 13: the tail boost backs
+#             off with the pin's rate, I(e, r) falls with r, so one root r; I(e, r) tabulated at
+#             rates r_k, linear in r between them; against the step, r < 0: I(e, r) = I(e, 0))
 #   noise     S_out(f)    = S_in(f) |L / (1 + L)|^2;   v_n = sqrt(integral of S_out df)
 #             white S_in, tau_n = 0:  v_n^2 = S_in (pi / 2) f_u    (the follower's noise bandwidth)
 #
@@ -21,16 +24,16 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
 __all__ = [
-    "ModelError", "Trim", "Transfer", "Loop",
+    "ModelError", "Trim", "Transfer", "RateTransfer", "Loop",
     "trim_step", "offset", "trim_range", "pick_code",
     "slew_rate", "slew_time",
     "unity_gain", "phase_margin", "linear_settle_time",
-    "step_response", "settle_time",
+    "pin_rate", "step_response", "settle_time",
     "closed_loop", "output_noise_density", "rms_noise", "follower_noise_white",
 ]
 
@@ -171,36 +174,97 @@ class Transfer:
         return float(self.i.max())
 
 
-def step_response(transfer: Transfer, c_load: float, tau_n: float, e0: float, t_end: float,
-                  dt: float | None = None):
+@dataclass(frozen=True)
+class RateTransfer:
+    """The output stage's transfer along one edge at several pin rates: I(e, r_k) (A, in the
+    direction of the step) on one rising grid of errors e (V), r_k (V/s) rising from 0 in the
+    step's direction. Row 0 is the static transfer (pin held); between rates I is linear in r."""
+
+    e:      np.ndarray                                     # V, rising
+    rates:  np.ndarray                                     # V/s, rising from 0
+    i:      np.ndarray                                     # A, shape (rates, errors)
+    static: Transfer = field(init=False, repr=False)       # row 0, pin held
+
+    def __post_init__(self):
+        e, r = np.asarray(self.e, dtype=float), np.asarray(self.rates, dtype=float)
+        i = np.asarray(self.i, dtype=float)
+        if r.ndim != 1 or r.size < 1 or r[0] != 0 or np.any(np.diff(r) <= 0):
+            raise ModelError("a rate transfer's rates must rise from 0")
+        if i.shape != (r.size, np.size(e)):
+            raise ModelError(f"a rate transfer needs I of shape {(r.size, np.size(e))}, "
+                             f"got {i.shape}")
+        if not np.all(np.isfinite(i)):
+            raise ModelError("a rate transfer has a non-finite point")
+        object.__setattr__(self, "static", Transfer(e, i[0]))   # checks the grid and row 0
+        object.__setattr__(self, "e", e)
+        object.__setattr__(self, "rates", r)
+        object.__setattr__(self, "i", i)
+
+    def __call__(self, e) -> np.ndarray:
+        """I(e, r_k) at every tabulated rate (A); beyond the grid the end values hold."""
+        return np.array([np.interp(e, self.e, row) for row in self.i])
+
+
+def pin_rate(transfer: RateTransfer, c_load: float, e: float, extra: float = 0.0) -> float:
+    """The root r of C_L r = I(e, r) + extra (V/s), I linear in r between the tabulated rates;
+    extra: the lagged part of the rest loop, G_m (z - u). Against the step (I(e, 0) + extra
+    <= 0) the static row holds: r = (I(e, 0) + extra) / C_L. Raises ModelError where C_L r stays
+    below I(e, r) up to the last rate (no root in the table) or crosses it more than once."""
+    g = transfer(e) + extra - c_load * transfer.rates       # C_L r = I + extra where g = 0
+    if g[0] <= 0:
+        return float(g[0] / c_load)
+    down = np.flatnonzero(g <= 0)
+    if not down.size:
+        raise ModelError(f"no pin rate up to {transfer.rates[-1]:.3g} V/s carries "
+                         f"{g[-1] + c_load * transfer.rates[-1]:.3g} A into {c_load:.3g} F "
+                         f"at e = {e:.4g} V: the root is beyond the table")
+    k = int(down[0])
+    if np.any(g[k:] > 0):
+        raise ModelError(f"C_L r = I(e, r) has more than one root at e = {e:.4g} V")
+    r0, r1 = transfer.rates[k - 1], transfer.rates[k]
+    return float(r0 + g[k - 1] * (r1 - r0) / (g[k - 1] - g[k]))
+
+
+def step_response(transfer: Transfer | RateTransfer, c_load: float, tau_n: float, e0: float,
+                  t_end: float, dt: float | None = None):
     """The pin's progress x (V) after the input steps so that the error is e0, from rest; the
     input's edge is taken as ideal. The rest loop's part of the current lags by the node poles,
     the rest of the transfer (wide devices, boost) does not:
 
         C_L dx/dt = G_m z + I(e) - G_m u(e),   tau_n dz/dt = u(e) - z,   e = e0 - x,
-        u(e) = e - e_r clipped to +-e_lin      (G_m, e_r, e_lin: the transfer's own)
+        u(e) = e - e_r clipped to +-e_lin      (G_m, e_r, e_lin: the static transfer's own)
 
-    so that the current is I(e) at rest and the loop is L(s) near it. Returns t and x. Fixed-step
-    RK4; tau_n = 0 gives C_L dx/dt = I(e)."""
+    so that the current is I(e) at rest and the loop is L(s) near it. With a RateTransfer the
+    current also depends on the pin's rate: C_L r = G_m z + I(e, r) - G_m u(e), r = dx/dt the
+    root of pin_rate. Returns t and x. Fixed-step RK4; tau_n = 0 gives C_L dx/dt = I(e) (or
+    C_L r = I(e, r))."""
     if not (c_load > 0 and t_end > 0 and tau_n >= 0 and e0 > 0):
         raise ModelError("step response needs C_L, t_end, e0 positive and tau_n >= 0")
-    g_max = float(np.max(np.abs(np.diff(transfer.i) / np.diff(transfer.e))))
+    static = transfer.static if isinstance(transfer, RateTransfer) else transfer
+    g_max = float(np.max(np.abs(np.diff(static.i) / np.diff(static.e))))
     tau_fast = c_load / g_max
     if dt is None:
         dt = min(tau_fast / 4, tau_n / 4 if tau_n > 0 else tau_fast / 4, t_end / 2000)
     n = int(math.ceil(t_end / dt))
     dt = t_end / n
-    gm, e_r, e_lin = transfer.gm_at_rest(), transfer.rest_error(), transfer.linear_range()
+    gm, e_r, e_lin = static.gm_at_rest(), static.rest_error(), static.linear_range()
+
+    if isinstance(transfer, RateTransfer):
+        def rate(e, extra):                         # C_L r = I(e, r) + extra
+            return pin_rate(transfer, c_load, e, extra)
+    else:
+        def rate(e, extra):                         # C_L r = I(e) + extra
+            return (float(transfer(e)) + extra) / c_load
 
     if tau_n > 0:
         def f(y):
             e = e0 - y[0]
             u = min(e_lin, max(-e_lin, e - e_r))
-            return np.array([(gm * y[1] + transfer(e) - gm * u) / c_load, (u - y[1]) / tau_n])
+            return np.array([rate(e, gm * (y[1] - u)), (u - y[1]) / tau_n])
         y = np.array([0.0, 0.0])
     else:
         def f(y):
-            return np.array([transfer(e0 - y[0]) / c_load])
+            return np.array([rate(e0 - y[0], 0.0)])
         y = np.array([0.0])
 
     x = np.empty(n + 1)

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from sapdrive import model
-from sapdrive.model import Loop, ModelError, Transfer, Trim
+from sapdrive.model import Loop, ModelError, RateTransfer, Transfer, Trim
 
 # ---- cases ---------------------------------------------------------------------------------------
 G_M     = 100e-6        # S
@@ -124,7 +124,7 @@ def test_step_of_a_clipped_stage_slews_then_settles():
     # I = G_m e within +-10 mV, I_s = 1 uA beyond: slews 1 V at 1 mV/us, then one exponential
     e = np.array([-3.0, -0.01, 0.01, 3.0])
     tr = Transfer(e, np.array([-1e-6, -1e-6, 1e-6, 1e-6]))
-    t, x = model.step_response(tr, C_L, 0.0, 1.01, 1.5e-3, dt=50e-9)
+    t, x = model.step_response(tr, C_L, 0.0, 1.01, 1.5e-3, dt=0.5e-6)
     k = int(np.flatnonzero(x >= 1.0)[0])
     assert t[k] == pytest.approx(model.slew_time(1.0, 1e-6, C_L), rel=0.01)
     ts, _, _ = model.settle_time(t, x, 1e-3)
@@ -144,6 +144,77 @@ def test_settle_time_refuses_a_moving_end():
     t = np.linspace(0, 1, 101)
     with pytest.raises(ModelError):
         model.settle_time(t, t, 1e-3)
+
+
+# ---- the step with a rate-dependent boost (issue 13) ----------------------------------------------
+I_0     = 1e-6          # A, the clipped stage's slewing current
+C_S     = 0.5e-9        # F, current given up per pin rate
+RATES   = np.array([0.0, 0.25e3, 0.5e3, 1e3, 2e3])    # V/s
+
+
+def clipped():
+    """I = G_m e within +-10 mV, +-I_0 beyond (as the clipped stage above): e and I."""
+    e = np.array([-3.0, -0.01, 0.01, 3.0])
+    return e, np.clip(G_M * e, -I_0, I_0)
+
+
+def backing_off(c_s=C_S, rates=RATES):
+    """I(e, r) = I(e) - C_s r: the clipped stage less a capacitor's current at the pin's rate."""
+    e, i = clipped()
+    return RateTransfer(e, rates, i[None, :] - c_s * rates[:, None])
+
+
+def test_a_rate_free_table_gives_the_static_step():
+    e, i = clipped()
+    static = Transfer(e, i)
+    flat = RateTransfer(e, RATES, np.tile(i, (RATES.size, 1)))
+    for tau in (0.0, 2e-6):
+        t, x = model.step_response(static, C_L, tau, 1.01, 1.5e-3, dt=0.2e-6)
+        t2, x2 = model.step_response(flat, C_L, tau, 1.01, 1.5e-3, dt=0.2e-6)
+        assert np.allclose(t, t2) and np.allclose(x, x2, atol=1e-9)
+
+
+def test_a_stage_that_gives_up_c_s_r_slews_at_i0_over_c_l_plus_c_s():
+    tr = backing_off()
+    sr = I_0 / (C_L + C_S)                       # 667 V/s, inside the table
+    assert model.pin_rate(tr, C_L, 2.0) == pytest.approx(sr)
+    t, x = model.step_response(tr, C_L, 0.0, 1.01, 2.5e-3, dt=0.5e-6)
+    k = int(np.flatnonzero(x >= 1.0)[0])
+    assert t[k] == pytest.approx(1.0 / sr, rel=0.01)
+    ts, final, _ = model.settle_time(t, x, 1e-3)
+    assert final == pytest.approx(1.01, abs=1e-4)
+
+
+def test_against_the_step_the_static_row_holds():
+    tr = backing_off()
+    assert model.pin_rate(tr, C_L, -2.0) == pytest.approx(-I_0 / C_L)
+    assert model.pin_rate(tr, C_L, 2.0, extra=-I_0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_no_root_in_the_table_raises():
+    tr = backing_off(c_s=0.0, rates=RATES[:3])   # C_L r stays below I_0 up to 500 V/s
+    with pytest.raises(ModelError):
+        model.pin_rate(tr, C_L, 2.0)
+    with pytest.raises(ModelError):
+        model.step_response(tr, C_L, 0.0, 1.01, 1.5e-3, dt=0.5e-6)
+
+
+def test_a_current_that_rises_with_rate_past_c_l_raises():
+    e, i = clipped()
+    rising = RateTransfer(e, RATES, i[None, :] + 2 * C_L * RATES[:, None])
+    with pytest.raises(ModelError):
+        model.pin_rate(rising, C_L, 2.0)
+
+
+@pytest.mark.parametrize("rates, shape", [
+    ([0.0, 2e3, 1e3], (3, 4)),                    # rates not rising
+    ([1e3, 2e3], (2, 4)),                         # no static row
+    ([0.0, 1e3], (3, 4)),                         # rows and rates of two lengths
+])
+def test_rate_transfer_refuses_a_bad_table(rates, shape):
+    e, i = clipped()
+    with pytest.raises(ModelError):
+        RateTransfer(e, np.array(rates), np.resize(i, shape))
 
 
 # ---- noise ---------------------------------------------------------------------------------------

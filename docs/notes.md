@@ -367,6 +367,34 @@ not find a valid modelname") and the run gave no figure, which a [[fault]] does 
 catch. Fix: the units at L 10 (inside the bins), which doubles the step; caught by
 trim_step_model (3.61 mV against 2.5).
 
+## Design failures of the model (issue 13)
+
+The circuit is branch boost's (the tail boost from replicas of MOP1 and MON1, less C_s dV/dt of
+the pin). The model is now C_L r = G_m z + I(e, r) - G_m u, r = dx/dt, with I(e, r) tabulated at
+pin rates 0 to 8 V/us from held-pin ramps (benches/model.py). "The model run" is `signoff sim
+signoff/sapdrive.toml model --corner X --samples 0 --schematic -j 2` on the schematic core (the
+drawn core is being redrawn; its extraction fails LVS on branch boost), 2026-12-24 23:59 to
+2026-12-25 00:05 UTC.
+
+### 44. The model bench ran only on the extracted core
+With `--schematic` the bench gave no figures: ngspice found no device
+m.xcore.xn_ibn_inp_trima_20_2p5 (the block runs read the input pairs' currents by the names that
+layout/merge_units.py gives the extracted units). Fix: the pair devices by the schematic's names
+(xin.xmn1, xin.xmn2, xin.xmp1, xin.xmp2) where the netlist holds sapdrive_input, by the
+extraction's otherwise.
+
+### 45. The current along a held-pin ramp pulses: read at one error it is no function of e and r
+The first ramps (by hand on the tt run's netlist, 23:55 UTC) read the pin's current at each error
+of the table. At 0.1 V/us it swings between about 150 uA and over 1 mA with a period of about
+0.5 us (the boost's positive loop, replica, copy, tails, gp, relaxes against the slew sense); at
+1 V/us two pulses of about 1 mA span 1.7 V of the ramp; at 8 V/us the slew sense holds the boost
+off and the current is smooth (50-90 uA). Read at one error, a row was the pulses' phase there
+(319, 146 and 269 uA at 1.2, 1.6 and 2.0 V of error, 0.1 V/us, rising). The transistors' own steps
+pulse the same way (tt: seven bursts on the 1 nF rise, three on the 150 pF rise). Fix: each row is
+the ramp's mean current over the errors e +- max(10 mV, 0.35 e) (charge over time on the ramp),
+and each ramp starts 0.2 V beyond the largest error, so that the start from the held pin's
+operating point (boost fully on) stays off the table.
+
 ## Figures still missed (in `signoff/pending`)
 
 "The release sign-off" below is `signoff run signoff/sapdrive.toml --release` on this commit (note
