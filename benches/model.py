@@ -42,11 +42,15 @@ MIN_VBN_SHIFT   = 1e-3                  # V, the bias diode must move between te
 # errors of the transfer (mV): dense about rest, out to the full step
 ERRORS_MV = (-20, -10, -6, -4, -3, -2, -1, 0, 1, 2, 3, 4, 6, 8, 10, 13, 16, 20, 25, 30, 40, 50,
              65, 80, 100, 130, 160, 200, 300, 500, 800, 1200, 1600, 2000, 2400)
-# the transfer at pin rates (issue 13): ramps at these rates, each from E_LEAD beyond the largest
-# error (its start from the held pin's operating point kept off the table); the boost pulses along
-# a ramp, so the current at an error is its mean over e +- max(AVG_MIN, AVG_FRAC e)
-RATES_V_PER_US  = (0.1, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)  # V/us; r = 0 is the held pin
+# the transfer at pin rates (issue 13): ramps at these rates, each from the held pin's operating
+# point E_LEAD (at most T_LEAD of ramp) beyond the errors it gives, so that its start stays off the
+# table; a ramp lasts at most T_RAMP, so the slow ones give the errors near rest only and their
+# rows are linear in r from their neighbours above that. The boost pulses along a ramp, so the
+# current at an error is its mean over e +- max(AVG_MIN, AVG_FRAC e)
+RATES_V_PER_US  = (0.01, 0.03, 0.1, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)  # V/us; r = 0: the held pin
 E_LEAD          = 0.2                   # V
+T_LEAD          = 2e-6                  # s
+T_RAMP          = 30e-6                 # s
 AVG_FRAC        = 0.35                  # of the error
 AVG_MIN         = 10e-3                 # V
 RAMP_POINTS     = 2000                  # time steps along a ramp
@@ -176,21 +180,29 @@ def step_deck(header, netlist, macro, c_load: float, name: str) -> str:
         ".end"])
 
 
+def ramp_span(rate: float) -> tuple[float, float]:
+    """(e_start, e_top) of the ramp at rate (V/s): it starts at e_start and gives the table's
+    errors up to e_top."""
+    e_min, e_max = 1e-3 * min(ERRORS_MV), 1e-3 * max(ERRORS_MV)
+    e_start = min(e_max + E_LEAD, e_min + rate * T_RAMP)
+    return e_start, e_start - min(E_LEAD, rate * T_LEAD)
+
+
 def ramp_deck(header, netlist, macro, edge: str) -> str:
     """The transfer at each pin rate along one edge: the input held at the edge's end, the pin
-    driven through Rpin (1 mOhm) from E_LEAD beyond the largest error to the least, at rate r."""
+    driven through Rpin (1 mOhm) from its ramp_span start to the least error, at rate r."""
     v_in, sign = (V_HI, 1) if edge == "r" else (V_LO, -1)
-    v0 = v_in - sign * (1e-3 * max(ERRORS_MV) + E_LEAD)
     v1 = v_in - sign * 1e-3 * min(ERRORS_MV)
     body = [f"Vin    inp   0      DC {v_in}",
-            ".param tramp=1u",
-            f"Vpin   hold  0      PWL(0 {v0:.6f} {{tramp}} {v1:.6f})",
+            ".param tramp=1u v0=0",
+            f"Vpin   hold  0      PWL(0 {{v0}} {{tramp}} {v1:.6f})",
             "Rpin   out   hold   1m",
             ".control", "save v(hold) i(vpin)"]
     for k, rate in enumerate(RATES_V_PER_US):
+        v0 = v_in - sign * ramp_span(rate * 1e6)[0]
         t_ramp = abs(v1 - v0) / (rate * 1e6)
         step = t_ramp / RAMP_POINTS
-        body += [f"alterparam tramp = {t_ramp:.6g}", "reset",
+        body += [f"alterparam v0 = {v0:.6f}", f"alterparam tramp = {t_ramp:.6g}", "reset",
                  f"tran {step:.6g} {t_ramp:.6g} 0 {step:.6g}",
                  f"wrdata ramp_{edge}{k} v(hold) i(vpin)"]
     body += [".endc", ".end"]
@@ -219,29 +231,45 @@ def transfers(log: str) -> dict:
     return out
 
 
+def ramp_row(folder: Path, edge: str, k: int, rate: float, errors: np.ndarray) -> np.ndarray:
+    """One ramp's row: the mean current over e +- max(AVG_MIN, AVG_FRAC e) (charge over time
+    on the ramp) at each of the errors up to the ramp's e_top, NaN above it."""
+    sign, v_in = (1, V_HI) if edge == "r" else (-1, V_LO)
+    e_top = ramp_span(rate)[1]
+    t, w = measure.load_wrdata(folder / f"ramp_{edge}{k}", ["v(hold)", "i(vpin)"])
+    e, i = sign * (v_in - w["v(hold)"]), sign * w["i(vpin)"]
+    if np.any(np.diff(e) > 0) or np.any(np.diff(t) <= 0):
+        raise MeasureError(f"ramp_{edge}{k}: the pin's error does not fall along the ramp")
+    if not (e[0] > e_top and e[-1] <= errors[0] + 1e-6):
+        raise MeasureError(f"ramp_{edge}{k}: the ramp does not span its errors")
+    q = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
+    half = np.maximum(AVG_MIN, AVG_FRAC * np.abs(errors))
+
+    def at(err):                            # time on the ramp (e falls linearly), clipped to it
+        return t[0] + (e[0] - np.clip(err, e[-1], e[0])) / (e[0] - e[-1]) * (t[-1] - t[0])
+
+    row = np.full(errors.size, np.nan)
+    ok = errors <= e_top
+    t_lo, t_hi = at(errors[ok] + half[ok]), at(errors[ok] - half[ok])
+    row[ok] = (np.interp(t_hi, t, q) - np.interp(t_lo, t, q)) / (t_hi - t_lo)
+    return row
+
+
 def rate_transfers(folder: Path, tr: dict) -> dict:
     """{'r': RateTransfer, 'f': RateTransfer}: row 0 the held pin's transfer, then one row for
-    each ramp, the mean current over a window of errors about each of the table's errors."""
+    each ramp; above a ramp's e_top, linear in r between the rows that reach there."""
     out = {}
     errors = np.array(ERRORS_MV) * 1e-3
-    for edge, sign, v_in in (("r", 1, V_HI), ("f", -1, V_LO)):
-        rows = [tr[edge][0].i]
-        for k in range(len(RATES_V_PER_US)):
-            t, w = measure.load_wrdata(folder / f"ramp_{edge}{k}", ["v(hold)", "i(vpin)"])
-            e, i = sign * (v_in - w["v(hold)"]), sign * w["i(vpin)"]
-            if np.any(np.diff(e) > 0) or np.any(np.diff(t) <= 0):
-                raise MeasureError(f"ramp_{edge}{k}: the pin's error does not fall along the ramp")
-            if not (e[0] > errors[-1] and e[-1] <= errors[0] + 1e-6):
-                raise MeasureError(f"ramp_{edge}{k}: the ramp does not span the table's errors")
-            q = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
-            half = np.maximum(AVG_MIN, AVG_FRAC * np.abs(errors))
-            # the window's ends as times on the ramp (e falls linearly with t), clipped to it
-            def at(err):
-                return t[0] + (e[0] - np.clip(err, e[-1], e[0])) / (e[0] - e[-1]) * (t[-1] - t[0])
-            t_lo, t_hi = at(errors + half), at(errors - half)
-            rows.append((np.interp(t_hi, t, q) - np.interp(t_lo, t, q)) / (t_hi - t_lo))
-        out[edge] = model.RateTransfer(errors, np.array((0.0,) + RATES_V_PER_US) * 1e6,
-                                       np.array(rows))
+    rates = np.array((0.0,) + RATES_V_PER_US) * 1e6
+    if ramp_span(rates[-1])[1] < errors[-1]:
+        raise MeasureError("the fastest ramp does not reach the table's largest error")
+    for edge in ("r", "f"):
+        table = np.array([tr[edge][0].i] + [ramp_row(folder, edge, k, rate, errors)
+                                            for k, rate in enumerate(rates[1:])])
+        for column in table.T:              # views: filled in place
+            ok = np.isfinite(column)
+            column[~ok] = np.interp(rates[~ok], rates[ok], column[ok])
+        out[edge] = model.RateTransfer(errors, rates, table)
     return out
 
 

@@ -371,10 +371,9 @@ trim_step_model (3.61 mV against 2.5).
 
 The circuit is branch boost's (the tail boost from replicas of MOP1 and MON1, less C_s dV/dt of
 the pin). The model is now C_L r = G_m z + I(e, r) - G_m u, r = dx/dt, with I(e, r) tabulated at
-pin rates 0 to 8 V/us from held-pin ramps (benches/model.py). "The model run" is `signoff sim
-signoff/sapdrive.toml model --corner X --samples 0 --schematic -j 2` on the schematic core (the
-drawn core is being redrawn; its extraction fails LVS on branch boost), 2026-12-24 23:59 to
-2026-12-25 00:05 UTC.
+pin rates 0 and 0.01 to 8 V/us from held-pin ramps (benches/model.py). "The model run" is `signoff
+sim signoff/sapdrive.toml model --corner X --samples 0 --schematic -j 2` on the schematic core (the
+drawn core is being redrawn; `make extract` fails LVS on branch boost).
 
 ### 44. The model bench ran only on the extracted core
 With `--schematic` the bench gave no figures: ngspice found no device
@@ -384,16 +383,50 @@ layout/merge_units.py gives the extracted units). Fix: the pair devices by the s
 extraction's otherwise.
 
 ### 45. The current along a held-pin ramp pulses: read at one error it is no function of e and r
-The first ramps (by hand on the tt run's netlist, 23:55 UTC) read the pin's current at each error
-of the table. At 0.1 V/us it swings between about 150 uA and over 1 mA with a period of about
-0.5 us (the boost's positive loop, replica, copy, tails, gp, relaxes against the slew sense); at
-1 V/us two pulses of about 1 mA span 1.7 V of the ramp; at 8 V/us the slew sense holds the boost
-off and the current is smooth (50-90 uA). Read at one error, a row was the pulses' phase there
-(319, 146 and 269 uA at 1.2, 1.6 and 2.0 V of error, 0.1 V/us, rising). The transistors' own steps
-pulse the same way (tt: seven bursts on the 1 nF rise, three on the 150 pF rise). Fix: each row is
-the ramp's mean current over the errors e +- max(10 mV, 0.35 e) (charge over time on the ramp),
-and each ramp starts 0.2 V beyond the largest error, so that the start from the held pin's
-operating point (boost fully on) stays off the table.
+The first ramps (by hand on the tt run's netlist, 2026-12-24 23:55 UTC) read the pin's current at
+each error of the table. At 0.1 V/us it swings between about 150 uA and over 1 mA with a period of
+about 0.5 us (a relaxation of the boost's positive loop, replica, copy, tails, gp; not traced device
+by device); at 1 V/us two pulses of about 1 mA span 1.7 V of the ramp; at 8 V/us the slew sense
+holds the boost off and the current is smooth (50-90 uA). Read at one error, a row was the pulses'
+phase there (319, 146 and 269 uA at 1.2, 1.6 and 2.0 V of error, 0.1 V/us, rising). The transistors'
+own steps pulse the same way (tt: seven bursts on the 1 nF rise, three on the 150 pF rise). Fix:
+each row is the ramp's mean current over the errors e +- max(10 mV, 0.35 e) (charge over time on the
+ramp), and each ramp starts 0.2 V (at most 2 us) beyond the errors it gives, so that its start from
+the held pin's operating point (boost fully on) stays off the table.
+
+### 46. Rates from 0.1 V/us only: the model's 1 nF approach slow (model_settle 25 % at ff_hot)
+The first table had rows at 0, 0.1, 0.25, 0.5, 1, 2, 4 and 8 V/us. The model runs of 2026-12-24
+23:59 to 2026-12-25 00:05 UTC gave error_pct 15.40 % at tt, 6.36 ss_cold, 21.37 ss_hot, 8.96
+ff_cold and 25.17 ff_hot (three corners missed), 150 pF 2.28 us against 3.57 at tt. The table's
+current matched the transistors' along their 1 nF steps (C_L dV/dt) within 7 % from 100 mV to
+25 mV of error, but at 8 mV and below the transistors carried 2-3.5 times as much (tt, falling:
+4.3 uA at 8 mV against 1.7). Cause: the approach runs at 0.001-0.02 V/us, below the first rate, and
+there the current is not linear in r between 0 and 0.1 V/us: the nodes lag (about tau_n, 0.37 us
+at tt, inferred from the shift), which moves the steep part of the transfer (8-13 mV) by r tau_n,
+a few mV. Fix: rows at 0.01 and 0.03
+V/us; a ramp lasts at most 30 us, so these two give errors up to 0.26 and 0.82 V, and above that
+their rows are linear in r between the rows that reach there. The table then follows the
+transistors' current down to 3 mV (tt, falling: 3.0 against 4.3 uA at 8 mV, 0.6 against 0.9 at 3
+mV). The old law, C_L dx/dt = I(e) on the held pin's transfer, gave 1.0-21.3 % on the same block
+runs (21.3 at ff_hot; a scratch script, not the bench).
+
+Model runs with both fixes (tt 2026-12-25 00:05-00:06 UTC, the other corners 00:06-00:11 UTC):
+
+| Corner | ts 1 nF, transistors | model | error_pct | ts 150 pF, transistors | model | error |
+|---|---|---|---|---|---|---|
+| tt      | 11.85 us | 12.00 us | 1.22 % | 3.57 us | 3.03 us | 14.9 % |
+| ss_cold | 13.23 us | 12.57 us | 4.98 % | 4.63 us | 3.23 us | 30.3 % |
+| ss_hot  | 13.42 us | 14.19 us | 5.72 % | 3.93 us | 3.72 us |  5.4 % |
+| ff_cold | 10.13 us |  9.81 us | 3.18 % | 3.21 us | 2.29 us | 28.5 % |
+| ff_hot  | 10.71 us | 11.58 us | 8.09 % | 3.58 us | 2.97 us | 17.0 % |
+
+Still open (a figure, not a row): the model's 150 pF settling is 5-30 % fast. The transistors take
+0.7-0.9 us to reach 10 % of the step at tt and ff_hot (150 pF; 1.1-1.6 us at 1 nF): the boost
+starts from rest and turns on through the copy's threshold and the 0.2 pF on its node, while a
+held-pin ramp starts with the boost on; the law, quasi-static in e and r, has no such delay. Mid
+step the model slews as the transistors do (tt, 10-90 %: 1.40-1.42 us against 1.49-1.99 at 150
+pF, 4.32-4.53 against 4.39-4.66 at 1 nF). The model's 150 pF overshoot is 3.6-4.6 mV against the
+transistors' 1.3-3.2 mV.
 
 ## Figures still missed (in `signoff/pending`)
 
