@@ -375,14 +375,14 @@ pin rates 0 and 0.01 to 8 V/us from held-pin ramps (benches/model.py). "The mode
 sim signoff/sapdrive.toml model --corner X --samples 0 --schematic -j 2` on the schematic core (the
 drawn core is being redrawn; `make extract` fails LVS on branch boost).
 
-### 44. The model bench ran only on the extracted core
+### 46. The model bench ran only on the extracted core
 With `--schematic` the bench gave no figures: ngspice found no device
 m.xcore.xn_ibn_inp_trima_20_2p5 (the block runs read the input pairs' currents by the names that
 layout/merge_units.py gives the extracted units). Fix: the pair devices by the schematic's names
 (xin.xmn1, xin.xmn2, xin.xmp1, xin.xmp2) where the netlist holds sapdrive_input, by the
 extraction's otherwise.
 
-### 45. The current along a held-pin ramp pulses: read at one error it is no function of e and r
+### 47. The current along a held-pin ramp pulses: read at one error it is no function of e and r
 The first ramps (by hand on the tt run's netlist, 2026-12-24 23:55 UTC) read the pin's current at
 each error of the table. At 0.1 V/us it swings between about 150 uA and over 1 mA with a period of
 about 0.5 us (a relaxation of the boost's positive loop, replica, copy, tails, gp; not traced device
@@ -394,7 +394,7 @@ each row is the ramp's mean current over the errors e +- max(10 mV, 0.35 e) (cha
 ramp), and each ramp starts 0.2 V (at most 2 us) beyond the errors it gives, so that its start from
 the held pin's operating point (boost fully on) stays off the table.
 
-### 46. Rates from 0.1 V/us only: the model's 1 nF approach slow (model_settle 25 % at ff_hot)
+### 48. Rates from 0.1 V/us only: the model's 1 nF approach slow (model_settle 25 % at ff_hot)
 The first table had rows at 0, 0.1, 0.25, 0.5, 1, 2, 4 and 8 V/us. The model runs of 2026-12-24
 23:59 to 2026-12-25 00:05 UTC gave error_pct 15.40 % at tt, 6.36 ss_cold, 21.37 ss_hot, 8.96
 ff_cold and 25.17 ff_hot (three corners missed), 150 pF 2.28 us against 3.57 at tt. The table's
