@@ -18,7 +18,7 @@ XMBSU   mu   mu   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=1     L=4     ad=0.2
 XMBTU   mu   vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=20    ad=0.1218  as=0.1218  pd=1.42   ps=1.42                   $ threshold: 42 nA, 3 x the rest replica
 XMBCU   bu   mu   lu   vss  sky130_fd_pr__nfet_g5v0d10v5  W=1     L=4     ad=0.29    as=0.29    pd=2.58   ps=2.58                   $ sense copy, 1:1
 XMBLU   lu   vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=1     L=4     ad=0.29    as=0.29    pd=2.58   ps=2.58                   $ its cap: 0.45 uA
-XCSU    lu   out  sky130_fd_pr__cap_mim_m3_1  W=10  L=10                                                                  $ slew sense 0.2 pF: C dV/dt off the copy
+XCSU    lu   out  sky130_fd_pr__cap_mim_m3_1  W=12.25  L=12.25                                                            $ slew sense 0.3 pF: the copy off at 1.5 V/us
 XMBXD   bd   mu   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=1     L=4     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=2  mult=2      $ holds bd off while up is on
 
 *--- boost up: into both tails ---------------------------------------------------------------------

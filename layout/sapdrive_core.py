@@ -189,10 +189,10 @@ ROWS = [
     [Group("p", pb2, "vdd", "long P")],
 ]
 
-# ---- MIM capacitors, 10 x 10 um (0.2 pF): a row of their own over the top row --------------------
+# ---- MIM capacitors, 10 x 10 um (0.2 pF; XCSU 12.25 x 12.25, 0.3 pF): a row over the top row -----
 # (tag, top plate c0, bottom plate c1, W, L), as cells/sapdrive_output.spice writes them
 CAPS = [
-    ("XCSU", "lu", "out", 10.0, 10.0),
+    ("XCSU", "lu", "out", 12.25, 12.25),
     ("XCBU", "bu", "vdd", 10.0, 10.0),
     ("XCSD", "ld", "out", 10.0, 10.0),
     ("XCBD", "bd", "vss", 10.0, 10.0),
