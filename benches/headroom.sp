@@ -47,7 +47,8 @@ while k < 5
   print @m.xcore.xn_gpw_na_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_gpw_na_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_gpw_na_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[id]
   print @m.xcore.xn_gnw_na_vss_14p5_2p5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_gnw_na_vss_14p5_2p5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_gnw_na_vss_14p5_2p5.msky130_fd_pr__nfet_g5v0d10v5[id]
   print @m.xcore.xn_ibn_vbn_vss_1p5_4.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_ibn_vbn_vss_1p5_4.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_ibn_vbn_vss_1p5_4.msky130_fd_pr__nfet_g5v0d10v5[id]
-  print @m.xcore.xn_ibn_xout_fbn_vss_20_1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_ibn_xout_fbn_vss_20_1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_ibn_xout_fbn_vss_20_1.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xn_ibn_xout_fu_vss_4_1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_ibn_xout_fu_vss_4_1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_ibn_xout_fu_vss_4_1.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xn_ibn_xout_bd_vss_0p42_1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_ibn_xout_bd_vss_0p42_1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_ibn_xout_bd_vss_0p42_1.msky130_fd_pr__nfet_g5v0d10v5[id]
   print @m.xcore.xp_ibp_inp_nb_7p5_5.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xp_ibp_inp_nb_7p5_5.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xp_ibp_inp_nb_7p5_5.msky130_fd_pr__pfet_g5v0d10v5[id]
   print @m.xcore.xp_ibp_fb_na_7p5_5.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xp_ibp_fb_na_7p5_5.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xp_ibp_fb_na_7p5_5.msky130_fd_pr__pfet_g5v0d10v5[id]
   print @m.xcore.xp_trima_trima_vdd_10_2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xp_trima_trima_vdd_10_2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xp_trima_trima_vdd_10_2.msky130_fd_pr__pfet_g5v0d10v5[id]
@@ -59,7 +60,8 @@ while k < 5
   print @m.xcore.xp_gpw_pb_vdd_7_3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xp_gpw_pb_vdd_7_3.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xp_gpw_pb_vdd_7_3.msky130_fd_pr__pfet_g5v0d10v5[id]
   print @m.xcore.xp_gnw_pb_vdd_5_3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xp_gnw_pb_vdd_5_3.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xp_gnw_pb_vdd_5_3.msky130_fd_pr__pfet_g5v0d10v5[id]
   print @m.xcore.xp_ibp_vbp_vdd_4_4.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xp_ibp_vbp_vdd_4_4.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xp_ibp_vbp_vdd_4_4.msky130_fd_pr__pfet_g5v0d10v5[id]
-  print @m.xcore.xp_ibp_xout_fbp_vdd_20_1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xp_ibp_xout_fbp_vdd_20_1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xp_ibp_xout_fbp_vdd_20_1.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xp_ibp_xout_fd_vdd_4_1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xp_ibp_xout_fd_vdd_4_1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xp_ibp_xout_fd_vdd_4_1.msky130_fd_pr__pfet_g5v0d10v5[id]
+  print @m.xcore.xp_ibp_xout_bu_vdd_0p42_1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xcore.xp_ibp_xout_bu_vdd_0p42_1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xcore.xp_ibp_xout_bu_vdd_0p42_1.msky130_fd_pr__pfet_g5v0d10v5[id]
   let k = k + 1
 end
 .endc
