@@ -9,14 +9,19 @@ dynamic-current feedback: during a step, replicas of the output drive raise the 
 Every block is hand-written SPICE and every row of the specification is measured by a bench. The
 core (bias, input, select, output) is drawn by a klayout.db script, clean in the kit's KLayout DRC
 deck, in Magic's rules and in netgen's LVS, and every transistor figure below comes from Magic's
-extraction of it (capacitance) with the trim DAC as a schematic. A Python model of offset against
-trim code, slewing with the tail boost, small-signal settling and noise takes its parameters from
-block runs at each corner; its 1 nF settling time agrees with the transistors' within 3.4 % at tt
-and 4.2 % at every corner. Every locked row of the specification is met at every corner, and so
-are the 150 pF overshoot rows of the project (9.2 mV at most). Still open, in the project's own
-rows: the phase margin on mismatch samples (40.6 deg on 4 of 120 against 45), 1 nF settling on
-mismatch samples, the error with 20 uA drawn, and the area target (16,917 um2 against 8,000);
-signoff/pending and docs/notes.md give each with its attempts. The datasheet is docs/datasheet.md.
+extraction of it (capacitance) with the trim DAC as a schematic. The tail boost (issue 13) senses
+the floor devices' current through small replicas, less a threshold, and feeds a capped copy of it,
+less C dV/dt of the pin, 40:1 into both input tails: its slewing level is set by sizes, so it holds
+on every mismatch sample. A Python model of offset against trim code, slewing with the tail boost,
+small-signal settling and noise takes its parameters from block runs at each corner; its 1 nF
+settling time agrees with the transistors' within 0.10 % at tt and 9.2 % at every corner. Every
+locked row of the specification is met at every corner, 1 nF settles in 11.8 us at tt (the
+stretch row's 12 us), and every mismatch row of the project is met on its 30 samples (phase margin
+51.8 deg least, 1 nF settling 18.1 us at most at ss_hot, overshoot 8.3 mV at most at ff_cold, 150
+pF). Still open: the error with 20 uA drawn (26.9 mV against 5, out of reach with this stage by
+analysis), the loaded-loop design checks, the area target (22,073 um2 against 8,000) and the items
+of the review of the new boost; signoff/pending and docs/notes.md give each with its attempts. The
+datasheet is docs/datasheet.md.
 
 ## Block diagram
 
@@ -28,10 +33,11 @@ signoff/pending and docs/notes.md give each with its attempts. The datasheet is 
  inp ------->+-------------------+ na (A')   +-------------------+ gp, gn   |   +------------------+
  fb  --+---->| sapdrive_input    |---------->| sapdrive_select   |--------------->| sapdrive_output  |--> out
        |     | N + P pairs,      | pb (B'/4) | floor: class-AB   |  gpw, gnw    | MOP1/MON1 (floor)|
-       |     | stacked mirrors,  |---------->| splitter, 1:13 and|------------->| MOP2/MON2 (wide) |
-       |     | tail switches     |           | 1:15 replicas;    |              | boost replicas   |
-       |     +--^-----------^----+           | wide: 1.4 offset  |              +---+---------+----+
-       |        |xa, xb     |ibn, ibp        +-------------------+                  |         |
+       |     | stacked mirrors,  |---------->| splitter, 1:11 and|------------->| MOP2/MON2 (wide) |
+       |     | tail switches     |           | 1:12.5 replicas;  |              | boost: replicas, |
+       |     +--^-----------^----+           | wide: 1.4 offset  |              | capped copy, 40:1|
+       |        |           |                +-------------------+              +---+---------+----+
+       |        |xa, xb     |ibn, ibp                                               |         |
        |        |           +<------------- boost currents (tails) -----------------+---------+
        |     +--+---------------+
        |     | sapdrive_trim    |<-- t4..t0 (pins), vbt
@@ -46,103 +52,116 @@ in docs/notes.md, the review table in docs/review.md.
 
 ## Results
 
-The table below is the `spec/table.md` of the release sign-off, `signoff run signoff/sapdrive.toml
---release`, on this commit's circuits, layout and benches, 2026-12-24 18:26-18:51 UTC (about 25
-minutes on 8 cores, shared with the block runs of other work): every corner of the specification (tt 3.3 V 27 C; ss 3.0 V -40 and 85 C; ff
-3.6 V -40 and 85 C), 30 fixed-seed mismatch samples for the project's rows and 100 for the trim
-rows, each sample's shifts drawn in the fixed device order of `layout/merge_units.py` (docs/notes.md
-41). The transistor figures are from the extracted core (Magic's extraction of the drawn
-sapdrive_core, parallel units merged, `make extract`) with the trim DAC as a schematic, as the
-column "From" says (signoff's status column reads "on the schematic" because the trim DAC is one;
-"From" is the netlist). The model's rows are the model bench's (`benches/model.py`). The rows after
-"Trim range of the model" are the project's own (design checks of findings R4, R8, R9, R11, R12 and
-review case 1).
+The table below is the `spec/table.md` of issue 13's sign-off run, `signoff run
+signoff/sapdrive.toml -j 7`, on this commit's circuits, layout and benches, 2026-12-25 00:49-01:06
+UTC (17 minutes on 8 cores): every corner of the specification (tt 3.3 V 27 C; ss 3.0 V -40 and 85
+C; ff 3.6 V -40 and 85 C), 30 fixed-seed mismatch samples for the project's rows and 100 for the
+trim rows, each sample's shifts drawn in the fixed device order of `layout/merge_units.py`
+(docs/notes.md 41). The transistor figures are from the extracted core (Magic's extraction of the
+drawn sapdrive_core, parallel units merged, `make extract`) with the trim DAC as a schematic, as
+the column "From" says (signoff's status column reads "on the schematic" because the trim DAC is
+one; "From" is the netlist). The model's rows are the model bench's (`benches/model.py`). The rows
+after "Trim range of the model" are the project's own (design checks of findings R4, R8, R9, R11,
+R12, R14, R16, R17 and review case 1).
 
-The release verdict is **SIGNOFF FAIL**: every locked row is met, the three planted faults are
-caught, and three of the project's own rows are missed (pm_mm, settle_mm_1n, load_error), which at
-a release may stand only with the lead's `out_of_reach`; without --release the same run is SIGNOFF
-OPEN, since each is listed in signoff/pending with its attempts. `.ci/run` runs the sign-off
-without --release: on a clean clone of commit c24be26 (the circuits, layout and benches of this
-table), with ../shared beside it and an empty environment, 2026-12-24 19:06-19:18 UTC, it gave
-SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn core, exit 0, in 11 min 18 s. An earlier release sign-off of this issue (16:35-16:48 UTC, before the output
-stage's wide devices were resized, docs/notes.md 40, and before the fixed draw order) missed
-overshoot_full, overshoot_mid, settle_mm_1n and load_error instead.
+The run's verdict is **SIGNOFF FAIL** for one project row, load_error (listed in signoff/pending as
+out of reach by analysis; the lead is asked for its out_of_reach); every locked row is met, every
+mismatch row is met and the four planted faults are caught. The run also asked for the pending
+rows pm_mm and settle_mm_1n to be removed, as nothing fails under them now; they are removed, so
+the same run on this commit reads SIGNOFF OPEN. `.ci/run` runs the sign-off without --release; its
+result on a clean clone is in docs/review.md (CI).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
-| Settling to 3 mV of final value, 0.3-2.7 V step, 150 pF | at most 8 | 3.0324 | us | ss_cold cload=150p | 1.4452 | 3.0324 | met on the schematic | extracted core, schematic DAC |
-| Settling to 3 mV of final value, 0.3-2.7 V step, 1 nF | at most 25 | 23.444 | us | ss_hot cload=1n | 13.999 | 23.444 | met on the schematic | extracted core, schematic DAC |
-| Settling to 3 mV, 1 nF, typical (stretch) | at most 12 | 18.542 | us | tt cload=1n | 18.542 | 18.542 | missed on the schematic (stretch) | extracted core, schematic DAC |
-| Quiescent supply current, bench bias excluded | at most 8 | 7.7329 | uA | tt | 7.7329 | 7.7329 | met on the schematic | extracted core, schematic DAC |
-| Loop phase margin, output at 0.3, 1.65 and 2.7 V, 150 pF and 1 nF | at least 45 | 50.359 | deg | ff_hot cload=150p vout=1.65 | 50.359 | 85.965 | met on the schematic | extracted core, schematic DAC |
-| Offset at 1.65 V after trim at 27 C, worst from -40 to 85 C | at most 3.5 | 2.6822 | mV | tt sample 39 | 0.10462 | 2.6822 | met on the schematic | extracted core, schematic DAC |
-| Pre-trim offset sigma at 1.65 V (stretch) | at most 3 | 5.0354 | mV | tt, sigma of 100 samples | 5.0354 | 5.0354 | missed on the schematic (stretch) | extracted core, schematic DAC |
-| Pre-trim offset at 1.65 V, reported | no limit | 7.8682 | mV | tt sample 1 | -18.224 | 13.662 | measured on the schematic (stretch) | extracted core, schematic DAC |
-| Post-trim offset at a 0.3 V input, 27 C, reported | no limit | 0.55203 | mV | tt sample 1 | -5.2008 | 6.0069 | measured on the schematic (stretch) | extracted core, schematic DAC |
-| Post-trim offset at a 2.7 V input, 27 C, reported | no limit | -2.8477 | mV | tt sample 1 | -4.4296 | 3.4441 | measured on the schematic (stretch) | extracted core, schematic DAC |
-| From enable rising, pin at 0 V, to within 3 mV of a 1.65 V input, 1 nF | at most 30 | 16.919 | us | ss_hot | 8.5489 | 16.919 | met on the schematic | extracted core, schematic DAC |
-| Power-down current | at most 100 | 15.262 | nA | ff_hot | 15.262 | 15.262 | met on the schematic | extracted core, schematic DAC |
-| Model against transistors, 1 nF settling time | at most 15 | 3.4077 | % | tt | 3.4077 | 3.4077 | met on the schematic | model and extracted core |
-| Trim step of the model, from its block runs (issue 8) | at most 2.5 | 1.7967 | mV | tt | 1.7967 | 1.7967 | met on the schematic | model (block runs on the extracted core, schematic DAC) |
-| Trim range of the model, from its block runs (issue 8) | at least 44 | 55.698 | mV | tt | 55.698 | 55.698 | met on the schematic | model (block runs on the extracted core, schematic DAC) |
-| Phase margin with +-2 I_floor (2 uA) drawn at the pin, design check | at least 45 | 62.372 | deg | ff_cold cload=150p iload=-2u vout=2.7 | 62.372 | 88.007 | met on the schematic (stretch) | extracted core, schematic DAC |
-| Phase margin with 20 uA drawn at the pin, design check | at least 45 |  | deg |  |  |  | not measured (stretch) | not measured |
-| Rest current of MOP1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.8313 | uA | tt sample 17 | 0.8313 | 1.1548 | met on the schematic | extracted core, schematic DAC |
-| Rest current of MON1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.8313 | uA | tt sample 17 | 0.8313 | 1.1548 | met on the schematic | extracted core, schematic DAC |
-| Overshoot beyond the final value, 0.3-2.7 V step (R12) | at most 10 | 7.773 | mV | ff_cold cload=150p | 0 | 7.773 | met on the schematic | extracted core, schematic DAC |
-| Overshoot beyond the final value, 1.55-1.75 V step (R12) | at most 10 | 9.166 | mV | ff_hot cload=150p vhi=1.75 vlo=1.55 | 0 | 9.166 | met on the schematic | extracted core, schematic DAC |
-| Settling to 3 mV, 1 nF, mismatch samples, own offset (R9) | at most 25 | 36.215 | us | ss_hot cload=1n ownoff=1 sample 24 | 18.741 | 36.215 | missed on the schematic | extracted core, schematic DAC |
-| Settling to 3 mV, 150 pF, mismatch samples, own offset (R9) | at most 8 | 3.7133 | us | ff_cold cload=150p ownoff=1 sample 24 | 0.6635 | 3.7133 | met on the schematic | extracted core, schematic DAC |
-| Phase margin, 150 pF, mismatch samples (R8) | at least 45 | 40.606 | deg | ff_cold cload=150p vout=1.65 sample 16 | 40.606 | 64.354 | missed on the schematic | extracted core, schematic DAC |
+| Settling to 3 mV of final value, 0.3-2.7 V step, 150 pF | at most 8 | 5.3694 | us | ss_hot cload=150p | 3.5561 | 5.3694 | met on the schematic | extracted core, schematic DAC |
+| Settling to 3 mV of final value, 0.3-2.7 V step, 1 nF | at most 25 | 13.28 | us | ss_hot cload=1n | 10.175 | 13.28 | met on the schematic | extracted core, schematic DAC |
+| Settling to 3 mV, 1 nF, typical (stretch) | at most 12 | 11.802 | us | tt cload=1n | 11.802 | 11.802 | met on the schematic (stretch) | extracted core, schematic DAC |
+| Quiescent supply current, bench bias excluded | at most 8 | 7.7606 | uA | tt | 7.7606 | 7.7606 | met on the schematic | extracted core, schematic DAC |
+| Loop phase margin, output at 0.3, 1.65 and 2.7 V, 150 pF and 1 nF | at least 45 | 54.774 | deg | ff_hot cload=150p vout=1.65 | 54.774 | 86.51 | met on the schematic | extracted core, schematic DAC |
+| Offset at 1.65 V after trim at 27 C, worst from -40 to 85 C | at most 3.5 | 2.4304 | mV | tt sample 78 | 0.097954 | 2.4304 | met on the schematic | extracted core, schematic DAC |
+| Pre-trim offset sigma at 1.65 V (stretch) | at most 3 | 5.2102 | mV | tt, sigma of 100 samples | 5.2102 | 5.2102 | missed on the schematic (stretch) | extracted core, schematic DAC |
+| Pre-trim offset at 1.65 V, reported | no limit | -5.9126 | mV | tt sample 1 | -14.555 | 8.7886 | measured on the schematic (stretch) | extracted core, schematic DAC |
+| Post-trim offset at a 0.3 V input, 27 C, reported | no limit | 0.65009 | mV | tt sample 1 | -3.3922 | 6.418 | measured on the schematic (stretch) | extracted core, schematic DAC |
+| Post-trim offset at a 2.7 V input, 27 C, reported | no limit | -0.30606 | mV | tt sample 1 | -3.9489 | 2.6287 | measured on the schematic (stretch) | extracted core, schematic DAC |
+| From enable rising, pin at 0 V, to within 3 mV of a 1.65 V input, 1 nF | at most 30 | 11.055 | us | ss_cold | 8.3343 | 11.055 | met on the schematic | extracted core, schematic DAC |
+| Power-down current | at most 100 | 14.239 | nA | ff_hot | 14.239 | 14.239 | met on the schematic | extracted core, schematic DAC |
+| Model against transistors, 1 nF settling time | at most 15 | 0.098678 | % | tt | 0.098678 | 0.098678 | met on the schematic | model and extracted core |
+| Trim step of the model, from its block runs (issue 8) | at most 2.5 | 1.7958 | mV | tt | 1.7958 | 1.7958 | met on the schematic | model (block runs on the extracted core, schematic DAC) |
+| Trim range of the model, from its block runs (issue 8) | at least 44 | 55.67 | mV | tt | 55.67 | 55.67 | met on the schematic | model (block runs on the extracted core, schematic DAC) |
+| Phase margin with +-2 I_floor (2 uA) drawn at the pin, design check | at least 45 |  | deg |  |  |  | not measured (stretch) | extracted core, schematic DAC (partly measured: signoff/pending) |
+| Phase margin with 20 uA drawn at the pin, design check | at least 45 |  | deg |  |  |  | not measured (stretch) | extracted core, schematic DAC (partly measured: signoff/pending) |
+| Rest current of MOP1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.7331 | uA | tt sample 27 | 0.7331 | 1.0665 | met on the schematic | extracted core, schematic DAC |
+| Rest current of MON1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.7331 | uA | tt sample 27 | 0.7331 | 1.0665 | met on the schematic | extracted core, schematic DAC |
+| Overshoot beyond the final value, 0.3-2.7 V step (R12) | at most 10 | 4.043 | mV | ff_hot cload=150p | 0.103 | 4.043 | met on the schematic | extracted core, schematic DAC |
+| Overshoot beyond the final value, 1.55-1.75 V step (R12) | at most 10 | 1.326 | mV | ff_cold cload=150p vhi=1.75 vlo=1.55 | 0.031 | 1.326 | met on the schematic | extracted core, schematic DAC |
+| Settling to 3 mV, 1 nF, mismatch samples, own offset (R9) | at most 25 | 18.145 | us | ss_hot cload=1n ownoff=1 sample 26 | 11.807 | 18.145 | met on the schematic | extracted core, schematic DAC |
+| Settling to 3 mV, 150 pF, mismatch samples, own offset (R9) | at most 8 | 5.2203 | us | ff_cold cload=150p ownoff=1 sample 18 | 3.2798 | 5.2203 | met on the schematic | extracted core, schematic DAC |
+| Phase margin, 150 pF, mismatch samples (R8) | at least 45 | 51.804 | deg | tt cload=150p vout=1.65 sample 17 | 51.804 | 66.916 | met on the schematic | extracted core, schematic DAC |
 | Pin ripple, +-20 uA drawn at the pin (R11) | at most 3 | 0 | mV | tt cload=150p iload=-20u vin=0.3 | 0 | 0 | met on the schematic | extracted core, schematic DAC |
-| Mean pin error, +-20 uA drawn at the pin (R11) | at most 5 | 61.145 | mV | tt cload=150p iload=-20u vin=0.3 | 29.371 | 61.145 | missed on the schematic | extracted core, schematic DAC |
+| Mean pin error, +-20 uA drawn at the pin (R11) | at most 5 | 26.917 | mV | tt cload=150p iload=-20u vin=0.3 | 9.7583 | 26.917 | missed on the schematic | extracted core, schematic DAC |
+| Overshoot beyond the final value, 0.3-2.7 V step, 150 pF, mismatch samples (R16) | at most 10 | 8.341 | mV | ff_cold cload=150p ownoff=1 sample 15 | 1.284 | 8.341 | met on the schematic | extracted core, schematic DAC |
+| Overshoot beyond the final value, 1.55-1.75 V step, 150 pF, mismatch samples (R16) | at most 10 | 5.595 | mV | ff_cold cload=150p ownoff=1 vhi=1.75 vlo=1.55 sample 13 | 0.439 | 5.595 | met on the schematic | extracted core, schematic DAC |
+| From enable rising, pin at 0 V, to within 3 mV of a 0.3 and a 2.7 V input, 1 nF (R17) | at most 30 | 16.049 | us | ss_hot vin=2.7 | 8.7107 | 16.049 | met on the schematic | extracted core, schematic DAC |
+| Wake to 0.3, 1.65 and 2.7 V, 1 nF, mismatch samples, own offset (R17) | at most 30 | 21.335 | us | ss_hot ownoff=1 vin=2.7 sample 26 | 8.781 | 21.335 | met on the schematic | extracted core, schematic DAC |
+| Slewing level, pin current at mid-step, 1 nF, mismatch samples, reported (R14) | no limit | 327.89 | uA | ss_hot cload=1n ownoff=1 sample 1 | 228.65 | 376.28 | measured on the schematic (stretch) | extracted core, schematic DAC |
+| Boosted pin current at a 1.2 V error, rising, pin held (R14) | at least 312, at most 1248 | 449.7 | uA | ss_cold | 449.7 | 727.47 | met on the schematic | extracted core, schematic DAC |
+| Boosted pin current at a 1.2 V error, falling, pin held (R14) | at least 352, at most 1408 | 611.23 | uA | ss_cold | 611.23 | 793.73 | met on the schematic | extracted core, schematic DAC |
+| Boosted pin current at a 1.2 V error, rising, mismatch samples (R14) | at least 312, at most 1248 | 449.46 | uA | tt sample 24 | 449.46 | 833.16 | met on the schematic | extracted core, schematic DAC |
+| Boosted pin current at a 1.2 V error, falling, mismatch samples (R14) | at least 352, at most 1408 | 529.66 | uA | tt sample 30 | 529.66 | 933.26 | met on the schematic | extracted core, schematic DAC |
 
-The drawn core alone (`signoff run signoff/core.toml`, 2026-12-24 18:24 UTC): DRC clean (the
-kit's KLayout deck and Magic), LVS matched, area 16,917 um2 (signoff's figure
+The drawn core alone (`signoff run signoff/core.toml`, 2026-12-25 00:48 UTC): DRC clean (the
+kit's KLayout deck and Magic), LVS matched, area 22,073 um2 (signoff's figure
 sapdrive_core.area_um2; target 8,000, missed), and its one row, the core's supply current at rest
-in unity gain at 1.65 V without the DAC: 6.08-6.69 uA at tt, ss_hot and ff_hot (at most 8), and its
+in unity gain at 1.65 V without the DAC: 5.96-6.53 uA at tt, ss_hot and ff_hot (at most 8), and its
 planted layout fault caught: SIGNOFF PASS.
 
 ## Model and datasheet
 
 `sapdrive/model.py` reads as its equations: the offset against trim code (V_os0 + S (c - 16), S =
-I_u (dV/dI_a - dV/dI_b)), slewing (the boosted plateau of the output stage's static transfer over
-C_L), the rest loop L(s) = G_m / (s C_L (1 + s tau_n)) with its phase margin, the step as C_L dx/dt
-= I(e) with the rest loop's part lagging by tau_n, and the output noise as the open loop's input
-noise through L / (1 + L). `benches/model.py` takes every parameter from block runs at the corner
-(the transfer with the pin held, G_m(f), the DAC's unit current and the offset moved by a test
+I_u (dV/dI_a - dV/dI_b)), the rest loop L(s) = G_m / (s C_L (1 + s tau_n)) with its phase margin,
+the step as C_L r = G_m z + I(e, r) - G_m u with the pin's rate r = dx/dt the root (I(e, r), the
+output stage's current at an error e and a pin rate r, follows the tail boost, which the pin's
+rate cuts back), and the output noise as the open loop's input noise through L / (1 + L).
+`benches/model.py` takes every parameter from block runs at the corner (held-pin ramps of the
+output stage at 0 and 0.01-8 V/us, G_m(f), the DAC's unit current and the offset moved by a test
 current at -40, 27 and 85 C, `.noise`), runs the transistors' 1 nF and 150 pF steps and noise
-beside it, and prints error_pct for the row model_settle (3.41 % at tt; 0.35-4.15 % at every
-corner, `signoff sim ... model --corner` all five, 18:54-18:56 UTC). The model's 150 pF settling is
-21-117 % slow and its noise 10-13 % low (docs/datasheet.md, section 8; docs/notes.md 37, 38).
-`tests/test_model.py` checks each equation on a case with a known answer.
+beside it, and prints error_pct for the row model_settle (0.10 % at tt; 0.30-9.17 % at every
+corner, `signoff sim ... model --corner` all five, 2026-12-25 01:15-01:17 UTC). The model's 150 pF
+settling is 1.1-20.7 % fast (the boost's turn-on from rest is not in the law) and its noise 8-10 %
+low (docs/datasheet.md, section 8; docs/notes.md 46-48). `tests/test_model.py` checks each
+equation on a case with a known answer.
 
 `make trim-yield` trims 100,000 dice of the model (the step and range of the model bench, the
-transistors' pre-trim sigma of 5.04 mV, the DAC's unit mismatch) with the production search:
-99.985 % within 3.5 mV at -40, 27 and 85 C, 15 failures, all beyond 14.9 mV of pre-trim offset
-(docs/trim-yield.md, 2026-12-24 19:00-19:01 UTC). The planted fault
+transistors' pre-trim sigma of 5.21 mV, the DAC's unit mismatch) with the production search:
+99.968 % within 3.5 mV at -40, 27 and 85 C, 32 failures, all beyond 13.6 mV of pre-trim offset
+(docs/trim-yield.md, 2026-12-25 01:27-01:28 UTC). The planted fault
 tests/faults/trim_unit_short.patch (every DAC unit at half its length) doubles the model's trim
-step to 3.61 mV and is caught by the project's row trim_step_model (at most 2.5 mV).
+step and is caught by the project's row trim_step_model (at most 2.5 mV); the planted fault
+tests/faults/boost_ratio.patch (the up boost's diode at 20 units) is caught by boost_up.
 
 docs/datasheet.md gives the pins, operating conditions, electrical characteristics over the
 corners, the mismatch figures with their sample counts, the model against the transistors, the
-area (16,917 um2 drawn core; about 19,600 um2 with the trim DAC, an estimate), the minimum load
-(132 pF: the smallest load with 45 deg of phase margin at every corner, `make minload`,
-docs/minload.md), the trim procedure, power-down and wake, and the curves of `make curves`.
+area (22,073 um2 drawn core; about 24,800 um2 with the trim DAC, an estimate), the pin's leakage
+in power-down (R18), the minimum load (112 pF: the smallest load with 45 deg of phase margin at
+every corner, `make minload`, docs/minload.md), the trim procedure, power-down and wake, and the
+curves of `make curves`.
 
 ## Layout
 
 ![the drawn core](docs/layout.png)
 
 `layout/sapdrive_core.py` places the core's devices in rows of groups, each group in its own tap
-ring (its guard ring): the output arrays at the bottom (MOP1 with its floor replica MRP at the
-centre of an 11 x 28 array of 0.42/1 units, MON1 with MRN likewise), then the N pair (A B B A on
-its tail, dummies tied to vss), the boost mirrors, the P pair in a well of its own on ibp (A B B A
-A B B A), the loads and their copies in four common-centroid islands, the summing diodes with the
-selector copies interdigitated, the selector, bias and long-channel devices. `layout/draw.py`
-draws the devices (diffusion, poly, contacts, the 5 V thick-oxide marker) and the wiring: every
-terminal has a metal2 stub to its net's metal3 track in the channel under its row, and metal4
-columns join a net's tracks. `docs/layout.png` is made by `docs/plot_layout.py` from the GDS.
+ring (its guard ring): the output arrays at the bottom (MOP1 with its floor replica MRP and the
+boost's replica MBRP at the centre of 13 strips of 0.42/1 units, MON1 with MRN and MBRN likewise,
+so that each replica sees its output device's gradients), then the N pair (A B B A on its tail,
+dummies tied to vss), the tail boost's sense and copy devices and its 40:1 mirrors, the P pair in a
+well of its own on ibp (A B B A A B B A), the loads and their copies in four common-centroid
+islands, the summing diodes with the selector copies interdigitated, the selector, bias and
+long-channel devices; the boost's four MIM capacitors (0.2 and 0.3 pF) sit in a row of their own
+at the top. `layout/draw.py` draws the devices (diffusion, poly, contacts, the 5 V thick-oxide
+marker) and the wiring: every terminal has a metal2 stub to its net's metal3 track in the channel
+under its row, and metal4 columns join a net's tracks. `docs/layout.png` is made by
+`docs/plot_layout.py` from the GDS (2026-12-25 01:30 UTC).
 
 Rows that are missed or not built yet are listed in `signoff/pending`, which CI prints. Block runs
 outside CI: `make sweep` (added node capacitance, R10) and `make crossings` (crossed and skewed
@@ -162,16 +181,17 @@ On a fresh machine, from the project's root:
 
 and also `make layout` (build/gds/sapdrive_core.gds), `make extract` (Magic's extraction through
 `signoff extract`, then its parallel units merged by `layout/merge_units.py`), `make signoff` (the
-whole sign-off, about 13 minutes on 8 cores, then the drawn core alone), `make model` (the model
+whole sign-off, about 17 minutes on 8 cores, then the drawn core alone), `make model` (the model
 bench at tt), `make minload` (docs/minload.md), `make curves` (the datasheet's PNGs), `make
 trim-yield` (docs/trim-yield.md), `make blocks` (the block runs of docs/notes.md), `make sweep` and
-`make crossings` (docs/sweep-crossings.md), and `bash .ci/run` (what CI runs: installs, tests,
+`make crossings` (docs/sweep-crossings.md), `make leakage` (the powered-down pin's leakage,
+docs/leakage.md), and `bash .ci/run` (what CI runs: installs, tests,
 sign-off, pending list). The release bars: `signoff run signoff/sapdrive.toml --release`.
 
 ![1 nF step at tt](docs/step_1n_tt.png)
 
-`docs/step_1n_tt.png` was made by `docs/plot_step.py` from `make step` (2026-12-24 19:02 UTC,
-18.54 us).
+`docs/step_1n_tt.png` was made by `docs/plot_step.py` from `make step` (2026-12-25 01:25 UTC,
+11.80 us).
 
 ## Layout of the repository
 
@@ -179,9 +199,9 @@ sign-off, pending list). The release bars: `signoff run signoff/sapdrive.toml --
 - `layout/`: `sapdrive_core.py` (the core's floorplan), `draw.py` (devices, rings, wiring) and
   `merge_units.py` (the extraction with parallel units as m=N mult=N).
 - `benches/`: the ngspice decks and their post scripts (settle, loop, quiescent, wake, powerdown,
-  floor, load), the command benches `trim.py` (trim search and residual) and `model.py` (the model's
-  block runs, the model against the transistors), the block runs poles and headroom, and the
-  drivers of `make minload`, `make trim-yield`, `make sweep` and `make crossings`.
+  floor, load, boost), the command benches `trim.py` (trim search and residual) and `model.py`
+  (the model's block runs, the model against the transistors), the block runs poles and headroom, and the
+  drivers of `make minload`, `make trim-yield`, `make sweep`, `make crossings` and `make leakage`.
 - `sapdrive/`: Python: `measure.py` (settling, wake, phase margin, mean current, log checks),
   `trim.py` (the production trim search), `model.py` (the model's equations), `trimyield.py` (the
   trim yield from the model), `ngspice.py` (the command benches' runs and logs), `blockrun.py`.

@@ -1,8 +1,10 @@
 # sapdrive: design notes
 
-Design failures met while building the first cut (issue 2) and reworking its output stage (issue
-6), each with its cause and fix, the figures still missed, and the figures of the block runs. Every figure names the run that made it; runs are `signoff sim` of
-`signoff/sapdrive.toml` on the schematic (no layout exists yet), on 2026-12-24.
+Design failures met while building the first cut (issue 2), reworking its output stage (issue 6),
+drawing the core (issue 7), building the model (issue 8) and reworking the tail boost (issue 13),
+each with its cause and fix, the figures still missed, and the figures of the block runs. Every
+figure names the run that made it: `signoff sim` or `signoff run` of `signoff/sapdrive.toml`, on
+the schematic until issue 7 and on the extracted core from then on, 2026-12-24 and 2026-12-25 UTC.
 
 ## Design failures of the first cut (issue 2)
 
@@ -373,7 +375,7 @@ The circuit is branch boost's (the tail boost from replicas of MOP1 and MON1, le
 the pin). The model is now C_L r = G_m z + I(e, r) - G_m u, r = dx/dt, with I(e, r) tabulated at
 pin rates 0 and 0.01 to 8 V/us from held-pin ramps (benches/model.py). "The model run" is `signoff
 sim signoff/sapdrive.toml model --corner X --samples 0 --schematic -j 2` on the schematic core (the
-drawn core is being redrawn; `make extract` fails LVS on branch boost).
+drawn core was then being redrawn; the runs on the final extraction follow note 48's table).
 
 ### 46. The model bench ran only on the extracted core
 With `--schematic` the bench gave no figures: ngspice found no device
@@ -428,64 +430,138 @@ step the model slews as the transistors do (tt, 10-90 %: 1.40-1.42 us against 1.
 pF, 4.32-4.53 against 4.39-4.66 at 1 nF). The model's 150 pF overshoot is 3.6-4.6 mV against the
 transistors' 1.3-3.2 mV.
 
+On the final extraction (the model bench at every corner, `signoff sim signoff/sapdrive.toml model
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3`, 2026-12-25 01:15-01:17 UTC): model_settle
+0.10 % at tt (11.79 against 11.80 us), 0.30-9.17 % at the other corners (ss_cold the worst: 12.06
+against 13.28 us); 150 pF 1.1 % at tt (3.97 against 3.93 us) and 13.6-20.7 % fast at the other
+corners (listed as model_150p); the model's 150 pF overshoot 4.3-5.6 mV against the transistors'
+1.8-4.0 mV.
+
+## Design failures of the output stage (issue 13)
+
+The tail boost of R14: dynamic-current feedback taken from the floor gates (the block note of
+sapdrive_output gives its form and sizes). Screens were run on a development copy of the release
+extraction (commit a3c0226's `make extract`, the old boost retired with its terminals tied, the new
+devices appended, and a matching schematic copy), then on the drawn core; "issue 13's sign-off run"
+is `signoff run signoff/sapdrive.toml -j 7` on the final extraction, 2026-12-25 00:49-01:06 UTC.
+The screens of attempts 1 to 3 ran in a session whose machine was shut down; their logs went with
+it, so they are told by their cause and fix, without figures.
+
+### 49. The slew-sense capacitors cross-couple: both boosts on (attempt 1 of the new boost)
+The first form had each side's copy sourced on a node (lu, ld) that a capacitor ties to the pin.
+On a falling edge the pin pulls lu below vss through its capacitor; with the copy's gate at mu
+near 0 V its VGS turns positive and the up boost fires on the falling edge, against the down
+boost. Fix: cross clamps. While the down sense is on (md low), XMBXU (2 x PMOS 2/4 on md) holds bu
+at vdd; while the up sense is on, XMBXD (2 x NMOS 1/4 on mu) holds bd at vss. Each sinks about
+twice the other side's sense current, so the clamp wins only where its own side is on.
+
+### 50. A standing keep current on the boost node: 0.8 uA at rest (attempt 2, not kept)
+To start the boost quickly the boost node was held near its diode's knee by a small standing
+current; copied 40 x into both tails it cost about 0.8 uA at rest, against the issue's "no higher
+than the release's 7.73 uA". Fix: no standing current in the boost; the sense diode takes only the
+replica's current above a threshold (XMBTU 42 nA, XMBTD 38 nA, about 3 x the replicas' rest
+current), so the boost is dark at rest and costs only the replicas' 14 and 12 nA.
+
+### 51. The copy's node uncapped: the turn-on rings; boost ratios of 30 and 20 too slow (attempt 3)
+With the slew capacitor on lu alone the boost turned on at the rate of the copy's node and the
+boost diode (a few fF) and rang; 0.2 pF from bu to vdd (XCBU, and XCBD from bd to vss) sets the
+turn-on at the copy's current, 0.45 uA into 0.2 pF. The copy's ratio into the tails: 40:1 (two
+2-unit diodes, 80-unit copies) gives about 18 uA a tail at the cap; ratios of 30 and 20 gave 13.7
+and 17.5 us at 1 nF, tt (screens on the development copy), against the stretch row's 12 us. Kept:
+40:1 with 0.2 pF on bu and bd (commit 81424b9, drawn in 2184c81).
+
+### 52. The drawn form slews 1 nF in bursts; a smooth form overshoots on mismatch (attempt 4, not kept)
+The drawn form (0.2 pF from lu to out) slews 1 nF in bursts: lu's capacitor is a charge reservoir;
+when the pin slows, lu falls and the copy dumps up to 2.5 uA against its 0.45 uA cap; the tails
+pulse between about 3 and 50 uA and the pin current between 0.1 and 2.1 mA, about every 0.7 us
+(a relaxation of the loop replica, copy, bu, tails, gates, pin). The mean slew is as designed.
+Tried: the slew capacitor from out to bu and bd (no capacitor on lu, ld, nor on bu, bd to the
+rails), on the development copy: a smooth plateau (the copy at its cap, tails about 20 uA), 1 nF
+8.18/11.15 us at tt and 9.6/12.5 us at ss_hot (rise/fall), 150 pF 3.7/4.8 us, overshoot at most
+6.6 mV (ff_cold) and 3 mV (mid step); but 30 samples at ff_cold, 150 pF, full step overshot 13.5
+mV at worst (sample 6), 11.1 mV with two replica units in place of four and 12.0 mV with 0.25 pF,
+where the drawn form gave 8.9 mV on the same draws (sample 27). Without the wide devices the
+nominal overshoot fell only from 6.6 to 4.9 mV: the boost's own turn-off sets it. Not kept; the
+bursts are listed (boost_burst in signoff/pending).
+
+### 53. overshoot_mm_full 11.9 mV on the drawn core (sample 25); the up sense at 0.3 pF (attempts 5 and 6)
+The first sign-off run on the drawn form (2026-12-25 00:29-00:46 UTC) met every locked row and
+every mismatch row but overshoot_mm_full: 11.92 mV (ff_cold, 150 pF, sample 25, rising; 1.28-11.92
+mV over 30 samples; the nominal 3.85 mV). Read on sample 25's run with the boost's nodes saved
+(a copy of its deck): the pin rises at 0.23 V/us for 1 us (the P pair alone), then the boost
+bursts at 1.0-2.4 V/us and the pin arrives at 1.6 V/us in a burst. The overshoot follows the
+burst's phase at arrival, not the boost's level (sample 25's slewing level is below nominal).
+Attempt 5, on copies of the run decks: a pull-up of about 25 nA on bu and a pull-down of about
+20 nA on bd (long devices on vbp, vbn), to end the boost's 1/t release: sample 25 8.37 mV, but 1
+nF at tt 11.12/13.01 us and 150 pF at ss_cold 6.34 us (from 8.49/11.80 and 3.85 us): the release
+tail is what holds G_m up near the end. Not kept. Attempt 6: the up side's slew capacitor XCSU
+from 0.2 to 0.3 pF (12.25 x 12.25 um): the up copy is off at 1.5 V/us in place of 2.25. On copies:
+sample 25 7.06 mV, sample 22 2.11 mV (7.97), nominal ff_cold 1.69 mV (3.85), 1 nF at tt 9.44/11.80
+us, ss_hot sample 26 18.09 us (16.85). Kept, redrawn (area 22,073 um2), DRC and LVS clean: issue
+13's sign-off run gives overshoot_mm_full 8.34 mV at worst (sample 15; 1.28-8.34 mV), every other
+row as before (README). The down side is left at 0.2 pF: its falling overshoot on the 30 samples
+was at most 4.7 mV.
+
+The boost's 1/t release also shows in the quiescent row. The bench steps inp to 1.65 and 2.7 V and
+reads the mean supply current over the last 20 us of each level; the up boost diode still carries
+0.60 nA 39 us after the step and 0.38 nA 58 us after (copy of the tt run with device currents,
+01:00 UTC), 20-30 nA a tail copy, so the supply falls from 7.80 to 7.73 uA across the window and
+the row reads 7.76 uA (7.73 at the window's end), against the release's 7.73 uA. Not mended
+(attempt 5 shows what a faster release costs); listed under stretch.quiescent_margin.
+
 ## Figures still missed (in `signoff/pending`)
 
-"The release sign-off" below is `signoff run signoff/sapdrive.toml --release` on this commit (note
-40's output stage, the fixed draw order of note 41), 2026-12-24 18:26-18:51 UTC, on 8 cores: the
-extracted core with the schematic trim DAC, every corner, 30 fixed-seed samples for the project's
-mismatch rows and 100 for the trim rows; the README's table is its table. Its verdict is SIGNOFF
-FAIL: every locked row is met, and three project rows are missed, which at a release stand only
-with the lead's out_of_reach. Issue 7's sign-off run (14:44-14:55 UTC; Magic's draw order and the
-wide devices of 100 units) stands beside the figures in brackets.
+"Issue 13's sign-off run" below is `signoff run signoff/sapdrive.toml -j 7` on the final circuits
+of issue 13 (the boost of notes 49-53, the up sense at 0.3 pF), 2026-12-25 00:49-01:06 UTC, on 8
+cores: the extracted core with the schematic trim DAC, every corner, 30 fixed-seed samples for the
+project's mismatch rows and 100 for the trim rows; the README's table is its table. Its verdict is
+SIGNOFF FAIL, for one project row: every locked row is met, every mismatch row is met, and
+load_error is missed (listed with its reason); signoff also asked for the pending rows pm_mm and
+settle_mm_1n to be removed, as nothing fails under them now. Issue 8's release sign-off
+(2026-12-24 18:26-18:51 UTC) stands beside the figures in brackets.
 
-What the extracted core holds (release sign-off): phase margin 50.4-86.0 deg at every corner, load
-and level (50.6); settle_150p 1.45-3.03 us (1.15-2.85) and settle_1n 14.0-23.4 us at ss_hot (22.2);
-overshoot at most 7.8 mV (full step, ff_cold) and 9.2 mV (mid step, ff_hot) (20.9, 13.4); no
-ripple with 20 uA drawn; the rest floor 0.83-1.15 uA over 30 samples; quiescent 7.73 uA at tt;
-wake 8.5-16.9 us; trim residual at most 2.68 mV (2.27; other draws); power-down 15.3 nA at ff_hot;
-model_settle 3.41 % (0.63 % on issue 7's output stage, the first release sign-off of this issue).
-The core alone (signoff/core.toml): 6.08-6.69 uA at rest.
+What the extracted core holds: phase margin 54.8-86.5 deg at every corner, load and level (50.4);
+settle_150p 3.56-5.37 us (1.45-3.03) and settle_1n 10.2-13.3 us, at ss_hot 13.28 us (23.4), which
+meets the amendment's 15 us margin target; settle_1n_typ 11.80 us at tt (18.5), the stretch row's
+12 us met; overshoot at most 4.0 mV (full step, ff_hot) and 1.3 mV (mid step) (7.8, 9.2); on 30
+samples: settle_mm_1n 11.8-18.1 us at ss_hot (18.7-36.2, 16 of 30 over), pm_mm 51.8-66.9 deg
+(40.6-64.4), overshoot_mm_full 1.3-8.3 mV and overshoot_mm_mid 0.4-5.6 mV at ff_cold, 150 pF
+(20.5 and 25.3 on the release circuit), wake_mm 8.8-21.3 us at ss_hot (37.1), slewing level
+229-376 uA at ss_hot, 1 nF (nominal 245 uA on the lesser edge; 170-801 uA on the release circuit);
+the boost's level at a 1.2 V error 450-727 uA up and 611-794 uA down over the corners and 449-933
+uA on 30 samples at tt (rows boost_*, within half and twice tt's 624 and 704 uA); wake 8.3-11.1 us
+at 1.65 V and 8.7-16.0 us at 0.3 and 2.7 V (28.7 at 2.7 V); quiescent 7.76 uA at tt (7.73); trim
+residual at most 2.43 mV; power-down 14.2 nA at ff_hot; model_settle 0.10 % (3.41). The core
+alone (signoff/core.toml, 2026-12-25 00:48 UTC): SIGNOFF PASS, 22,073 um2.
 
-pm_mm (project row, 45 deg; R8): 40.6 deg at ff_cold, 150 pF, 1.65 V, sample 16, and 4 of 120
-sample-cases below 45 (Magic's draw order had given 47.7 deg). Cause: note 41: the floor loop's
-nominal margin at 150 pF and 1.65 V is 50.9-51.6 deg at tt and ff_cold (the pm_mm corners), and the
-floor replicas' and splitter's mismatch moves it by up to 11 deg; the wide devices do not enter
-(40.9 deg with issue 7's wide devices on the same draws). Attempts on the floor loop's margin:
-notes 13, 14, 23 (the floor ratio against the gate poles), 33 (the drawn wiring on gp and gn).
-Next: gate poles above 4 x f_u (shorter gp and gn wiring, smaller floor devices at a larger
-replica current), paid by quiescent current or 1 nF settling.
+load_error (project row, 5 mV mean error with +-20 uA drawn; R11, R19): 9.8-26.9 mV (29.4-61.1).
+Out of reach with this architecture by analysis: 20 uA at 5 mV needs about 4 mS of DC
+transconductance; the floor path gives (1.25 gm_in) x 11-12.5, about 0.2 mS, and saturates at its
+copies' currents, so 20 uA comes from a wide device beyond its dead zone, or now from the boost,
+which a 20 uA load turns partly on: its tails lift gm_in and took the worst case from 61.1 to 26.9
+mV. Even with every pole scaling with the load current the error would be at least (I_f / G_m0)
+ln(I_L / I_f), about 11 mV (R19). States recorded: the first cut (a 126 mV p-p limit cycle at 12 uA,
+no mean), the first rework (22.9-63.7 mV, no ripple), issue 6's and issue 7's final state
+(26.0-58.0 mV), note 40's (29.4-61.1 mV) and issue 13's (9.8-26.9 mV, no ripple). The row stays
+printed as unmet with its best figure, 26.9 mV at worst (issue 13); the lead is asked for its
+out_of_reach.
 
-settle_mm_1n (project row, 25 us; R9): 16 of 30 samples over at ss_hot, 1 nF, 18.7-36.2 us (10 of
-30, 19.0-40.3 on Magic's draws; on the fixed draws issue 7's stage gives 15 of 30, 17.8-41.3),
-while the nominal settles in 23.4 us. Cause: the wide paths' dead zones are set by 1.4 and 1.45
-ratios between copies whose mismatch is about 12 % (the pb reference and MWUB at 15-21 um2 of
-PMOS); on a sample whose ratio comes out larger the floor path alone closes a wider error at G_m
-about 170 uS (tau about 6 us at 1 nF). Attempts: notes 13, 15, 18, 22, 23, 28, 39 and 40; the
-ratio cannot come down (note 15: the wide devices then conduct at rest on other samples), and a
-larger floor ratio costs the phase margin (note 23). Next: larger PMOS copies of pb, with pb's
-current raised to keep its pole, paid by the quiescent margin; or a middle path.
+Loaded loop (stretch rows pm_loaded_2u and pm_loaded_20u, the project's design check of R4): with
+a DC load the boost is partly on. With 2 uA drawn it sits at its threshold, and in 18 of those 60
+runs the loop bench reads a negative loop gain at 1 Hz: with the outer loop open at fb, the boost's
+own loop (pin current, replica, copy, tails, gates) has a DC gain above 1 there and the open stage
+latches, so no margin is defined. With 20 uA drawn the boost is at its cap and the margin is
+defined wherever the error is within the bench's +-20 mV check (18 of 60 runs at 0.3 V are not).
+Where it reads one: 41.6 deg least with 2 uA drawn (ff_cold, 1 nF, 0.3 V), 30.7 deg with 20 uA
+(ff_cold, 150 pF, 2.7 V). Closed, the load rows show no ripple in any of their 24 cases (tt and
+ff_cold, 150 pF and 1 nF, +-20 uA, three levels). Listed.
 
-load_error (project row, 5 mV mean error with +-20 uA drawn; R11): 29.4-61.1 mV (26.0-58.0). Out
-of reach with this architecture by analysis: 20 uA at 5 mV needs about 4 mS of DC
-transconductance; the floor path gives (1.25 gm_in) x 13-15, about 0.2 mS, and saturates at its
-copies' currents, so 20 uA comes from a wide device, which conducts only beyond its 20-25 mV dead
-zone plus the error that sets its current. States recorded: the first cut (a 126 mV p-p limit
-cycle at 12 uA, no mean), the first rework (22.9-63.7 mV, no ripple), issue 6's and issue 7's
-final state (26.0-58.0 mV, no ripple) and note 40's (29.4-61.1 mV, no ripple); a smaller dead
-zone (note 15) puts the wide devices into the rest loop, which the amendments forbid. The row
-stays printed as unmet with its best figure, 22.9 mV (the first rework).
+Area (issue 7 target, 8,000 um2): 22,073 um2, 114.8 x 192.3 um, with issue 13's boost devices and
+its four MIM capacitors in a row of their own (16,917 before). Issue 14 redraws the core.
 
-overshoot_full and overshoot_mid (project rows, 10 mV; R12): met since note 40 (7.8 and 9.2 mV);
-three layout attempts (notes 33, 36) had not met them.
-
-Area (issue 7 target, 8,000 um2): 16,917 um2, 109 x 155 um. About half of it is the metal3
-channels (one track for each net of a row, up to 20 in a row) and rings as tall as their row.
-Next: rows back to back on shared channels, and rings sized to their own groups.
-
-Stretch rows and design targets: settle_1n_typ 18.5 us at tt (12 us; 17.6); pretrim_sigma 5.04 mV
-(3 mV; 4.85 on Magic's draws); pm_loaded_20u gives no figure (the error with 20 uA drawn is beyond
-the loop bench's +-20 mV check); the amendment's margin target, 1 nF at ss_hot within 15 us, is
-missed (23.4 us); the issue's target of 6.5 uA quiescent is missed (7.73 uA at tt).
+Stretch rows and design targets: pretrim_sigma 5.21 mV (3 mV; 5.04); the issue-6 target of 6.5 uA
+quiescent is missed (7.76 uA at tt), and so, by 0.03 uA on the bench's window, is issue 13's "no
+higher than 7.73 uA" (note 53).
 
 ## Block runs of the first cut
 
@@ -574,6 +650,39 @@ ss_hot (before note 40: +88 and +41 mV), and down to -264 mV with 20 uA extra (s
 as before: -2.2 mV at rest at worst (ss_cold, 1.65 V falling) and -178.9 mV with 20 uA extra
 (ss_hot, 1.65 V falling, the P tail MTP). The settle and wake rows hold at every corner with it
 (listed as headroom).
+
+## Block runs of issue 13's drawn core
+
+On the final extraction of issue 13, 2026-12-25 UTC. `make blocks` (01:15 UTC): node poles at tt,
+1.65 V: G_m 237 uS (f_u 252 kHz at 150 pF, 37.7 kHz at 1 nF; 281 uS before: the floor replicas at
+26 and 12 units, R15); gp 301 fF, 0.71 MHz (2.8 x f_u); gn 242 fF, 0.70 MHz (2.8 x); na 1117 fF,
+2.78 MHz; pb 315 fF, 2.06 MHz (8.2 x). Over tt, ss_cold and ff_cold and 0.3, 1.65, 2.7 V the gate
+nodes sit at 2.8-5.1 x f_u(150 pF). The headroom part of `make blocks` gave no figure at first:
+its deck read the old boost's 40/1 mirrors by their extracted names; it now reads the boost's
+outputs into the tails (MBGU, MBND into ibn; MBGD, MBPU into ibp) and ran (`signoff sim ...
+headroom --corner ss_cold,ss_hot --at vin=0.3,1.65,2.7 --at dir=1,-1 -j 3`, 01:19 UTC). With fb at
+the far rail the boost is on at its cap (about 18 uA a tail) before any extra current: MN1 keeps
++153 mV (ss_cold) and +161 mV (ss_hot) at inp 2.7 V rising with 20 uA extra (-78 and -114 mV on
+issue 8's circuit); at 1.65 V falling the down boost's P mirror output MBGD (4/1) leaves saturation,
+-215 and -259 mV with no extra, -319 and -386 mV with 20 uA extra, so the P tail takes less of the
+down boost there; elsewhere +153 mV or more. Listed as headroom; the settle and wake rows hold.
+
+`make crossings` (01:16-01:17 UTC, docs/sweep-crossings.md): every locked row met at ss_hv_cold,
+ff_lv_hot, sf and fs but the quiescent current, 8.23 uA at ff_lv_hot and 8.46 uA at sf (the row is
+at tt). Quiescent at the five corners (`signoff sim ... quiescent --corner ... --samples 0 -j 5`,
+01:21 UTC), inp 0.3/1.65/2.7 V: tt 7.05/7.42/7.76, ss_cold 6.41/6.94/7.03, ss_hot 6.69/7.26/7.48,
+ff_cold 7.64/8.04/8.45, ff_hot 7.64/8.09/8.54 uA.
+
+Step sizes (review finding F13-1; `signoff sim ... settle --corner tt,ff_cold --at cload=150p,1n
+--at vlo=... --at vhi=... --samples 0 -j 4`, 01:20-01:32 UTC), steps of 10, 20, 50 and 100 mV
+about 1.65 V: overshoot at most 1.0 mV in all 16 cases (no regenerative boost on a mid-size step);
+150 pF settles in 0.62-1.86 us; 1 nF in 3.7-8.1 us, and 10.23 us for the 50 mV fall at tt (7.94 at
+ff_cold): a step that does not fire the boost closes on the floor loop alone (tau about 4.4 us at 1
+nF), while the 100 mV step fires it (pin current 113-217 uA) and settles in 2.8-4.8 us.
+
+Pin leakage (R18), `make leakage` (01:21 UTC, docs/leakage.md): as on the release circuit within
+0.001 nA: the devices' own leakage at most 9.91 nA (ff, 3.6 V, 85 C, pin at 3.3 V), 10.44 nA at
+ngspice's default gmin; the boost adds no device on the pin but the MIM capacitors.
 
 ## Issue 13's rows and the pin leakage, on the release circuit (commit a3c0226)
 
@@ -767,14 +876,15 @@ The cascode MSBC holds MSB's drains near pb's level, so that the B' copy tracks 
 corners (design failure 26); its gate pbc comes from its own stack (MCB1, MCB2 on a 42 nA sink,
 at the current densities of MPDB and MSBC), which costs no room in the B/4 branch.
 
-Floor replicas: MRP, 22 units of 0.42/1 (9.2 um2, sigma(delta VT) 4.0 mV at A_VT 12 mV um), is
-1:13 of MOP1's 286 units; MRN, 10 units (4.2 um2, 4.0 mV at 8.2 mV um), is 1:15 of MON1's 150.
-Each takes a fixed part from a long source (MFP 39 nA, two 0.42/10 in series from vbn; MFN 38 nA,
-0.6/20 from vbp) and the splitter's share: at rest about 70 nA, a floor I_f of about 1.0 uA at tt; under drive
-the idle device holds at least 13 x 39 or 15 x 38 nA, 0.50-0.57 uA, and with 10 uA drawn either way
-0.60 and 0.64 uA (design failure 30). The
-ratios are a compromise: the gate pole falls as the square of the ratio and G_m grows with it
-(design failures 13, 23); at tt gp and gn sit at about 1.0 and 1.2 MHz (block run `poles`).
+Floor replicas: MRP, 26 units of 0.42/1 (10.9 um2, sigma(delta VT) 3.6 mV at A_VT 12 mV um), is
+1:11 of MOP1's 286 units; MRN, 12 units (5.0 um2, 3.7 mV at 8.2 mV um), is 1:12.5 of MON1's 150
+(issue 13, R15: 22 and 10 units, 1:13 and 1:15, before). The lower ratios take the rest G_m from
+281 to 237 uS at tt and the gate poles from 2.5 to 2.8 x f_u(150 pF), which gives pm_mm its margin
+on every sample (51.8 deg least, issue 13's sign-off run; 40.6 before); the 1 nF speed comes from
+the boost. Each takes a fixed part from a long source (MFP 39 nA, two 0.42/10 in series from vbn;
+MFN 38 nA, 0.6/20 from vbp) and the splitter's share: at rest a floor I_f of about 0.7-1.1 uA over
+30 samples (rows rest_floor_p, rest_floor_n); under drive the idle device holds at least 11 x 39
+or 12.5 x 38 nA, about 0.43-0.48 uA (design failure 30).
 
 Wide paths: gpw is the diode of 4 units of 0.42/0.5 (1:8 of MOP2); it takes A'/4 (MWUA, one NMOS
 unit) against 1.4 B'/4 (MWUB, 7/3): no current while A' < 1.4 B' (a dead zone of about +-20 to
@@ -788,15 +898,38 @@ offsets are margins against the copies' mismatch (design failures 15, 23), not p
 ### sapdrive_output
 The output devices in units of 0.42 um, written m=N mult=N: MOP1 286 and MON1 150 units at L 1 (L 1
 for output resistance, design failure 3), held at I_f by the floor replicas; MOP2 32 and MON2 40 units
-at L 0.5 (design failure 40; 100 each before, whose let-go overshot with the drawn wiring), off at
-rest, which slew the pin (5.5 mA peak into 1 nF at ff_cold, settle's `ipeak_ma`). Boost
-(dynamic-current feedback): nine units on gpw feed 2.25 times the wide diode's current straight
-into the P tail and, through the NMOS mirror MFDN/MFCN, into the N tail; eight units on gnw do the
-mirror image at 1.6 times its diode's current (the boost loop, not the wide gain, sets the 1 nF
-slew). The boost mirrors are 40/1 so that they keep their room at 20 uA (block run `headroom`). At
-rest the wide devices are off, and so is the boost. With en low XOFP and XOFPW hold gp and gpw at
-vdd, XOFN and XOFNW hold gn and gnw at vss, so the pin is high-impedance (the planted fault
-tests/faults/off_switch_wrong_rail.patch puts XOFN's source on vdd: powerdown must fail).
+at L 0.5 (design failure 40), off at rest, which slew the pin with the boost (2.2 mA peak into 1 nF
+at tt, settle's `ipeak_ma`).
+
+Boost (dynamic-current feedback, issue 13, R14; notes 49-53): the output drive is taken from the
+floor gates, whose devices carry most of the slewing current, and its level is set by sizes, not
+by a loop gain near 1. Up side: XMBRP, 4 units of MOP1 on gp (4/286), sends the pull-up's current
+into mu; XMBTU (0.42/20 on vbn) takes the first 42 nA, three times the replica's rest current (14
+nA at tt), so the boost is dark at rest and on small steps (a 50 mV step does not fire it: block
+runs of issue 13); the sense diode XMBSU (1/4, 4 um2) takes the rest, and the copy XMBCU (1/4, 1:1)
+sinks it from bu, its source on lu, where XMBLU (1/4 on vbn) caps it at 0.45 uA. XCSU, 0.3 pF
+(12.25 x 12.25 um MIM) from the pin to lu, takes C dV/dt of a rising pin out of that cap: the copy
+is off at 1.5 V/us, so a 150 pF load, which the boost would drive 6.7 times faster than 1 nF, gets
+less of it (note 53; 0.2 pF gave 11.9 mV of overshoot on a sample). The boost diode XMBDU (2 units
+0.42/1) and its two 80-unit copies XMBPU (into the P tail ibp) and XMBQU (through the 4/1 NMOS
+mirror XMBFU/XMBGU into the N tail ibn) give 40 x the copy: about 18 uA a tail at the cap, 624 uA
+at the pin with a 1.2 V error at tt (row boost_up). XCBU, 0.2 pF from bu to vdd, sets the turn-on at
+the copy's current (note 51); the diode alone recharges it after a step, a 1/t release that holds
+G_m up near the end of a step (note 53). The copies are small (0.42/1 units, 34 um2 an 80-unit copy) so
+that the boost is fast; the level is the cap times unit counts, not a loop gain near 1: it holds
+within 449-933 uA on 30 samples. XMBXD (2 x 1/4 on mu) holds bd at vss while
+the up sense is on (note 49). Down side, the mirror image: XMBRN 2 units of MON1 (2/150), XMBTD
+0.6/20 on vbp (38 nA), XMBSD and XMBCD PMOS 2/4 (8 um2), XMBLD 2.25/4.3 on vbp (as MB3, 0.45 uA),
+XCSD 0.2 pF from the pin to ld (its falling overshoot stays at 4.7 mV or less on 30 samples),
+XMBDD 2 units, XMBND into ibn and XMBOD through XMBFD/XMBGD (PMOS 4/1) into ibp, XCBD 0.2 pF,
+XMBXU (2 x PMOS 2/4 on md) holding bu at vdd. Standing current: the replicas' rest current through
+the thresholds, 14 and 12 nA at tt.
+
+Power-down: with en low XOFP and XOFPW hold gp and gpw at vdd, XOFN and XOFNW hold gn and gnw at vss,
+XOFBU holds bu at vdd and XOFBD bd at vss, so the pin is high-impedance and the boost dark (the
+planted fault tests/faults/off_switch_wrong_rail.patch puts XOFN's source on vdd: powerdown must
+fail). The planted fault tests/faults/boost_ratio.patch draws the up boost diode at 20 units (its
+40:1 at 4:1): boost_up must fail.
 
 ### sapdrive_trim
 A 5-bit steered current DAC; it stays a schematic. 31 unit currents I_u, copies of the bias diode

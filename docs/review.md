@@ -106,3 +106,39 @@ runs are the sign-off run unless named.
 | the model's 150 pF settling and noise beside the transistors' | the same bench prints ts_150p_us, ts_150p_model_us, noise_uv, noise_model_uv | printed: 150 pF 21-117 % slow (the wide path's let-go taken as instantaneous; docs/notes.md 38, listed as model_150p), noise 10-13 % low (an estimate) |
 | a planted circuit fault that moves a model figure | tests/faults/trim_unit_short.patch: every DAC unit at L 10 in place of 20; [[fault]] with fails = "spec:trim_step_model" (the model's step, at most 2.5 mV) | caught in the release sign-off (faults: 3 of 3 passed); the model's step goes from 1.80 to 3.61 mV (`signoff sim ... model --corner tt` on a patched copy, before the release sign-off) |
 | the trim's yield and residual beyond 100 samples | `make trim-yield`: 100,000 dice from the model with the model bench's step and range | recorded in docs/trim-yield.md: 99.985 % (15 failures) at the transistors' pre-trim sigma, 98.995 % at 1.5 times it |
+
+## Findings R14-R19 (review of the release) and the rework of issue 13
+
+"Issue 13's sign-off run" is `signoff run signoff/sapdrive.toml -j 7` on this commit's circuits,
+extracted, 2026-12-25 00:49-01:06 UTC (the README's table); the block runs are named in docs/notes.md,
+"Block runs of issue 13's drawn core".
+
+| finding | test or run | status |
+|---|---|---|
+| R14 the tail boost's level is 1/(1-G) of small copies | the boost reworked (docs/notes.md 49-53, block note of sapdrive_output): floor-gate replicas less a threshold, a copy capped at 0.45 uA less C dV/dt of the pin, 40:1 into both tails. Rows settle_mm_1n (ss_hot, 1 nF, 30 samples), slew_mm (the pin current at mid-step on the same runs, reported), boost_up, boost_dn (pin held, 1.2 V error, every corner) and boost_up_mm, boost_dn_mm (30 samples), within half and twice tt's 624 and 704 uA; planted fault tests/faults/boost_ratio.patch (the up diode at 20 units) must fail boost_up | met: settle_mm_1n 11.8-18.1 us (18.7-36.2, 16 over 25 us, on the release); slewing level 229-376 uA (nominal 245 uA, lesser edge; 170-801 uA on the release); boost 450-794 uA over the corners, 449-933 uA on 30 samples; settle_1n_typ 11.80 us at tt (18.5); settle_1n at ss_hot 13.28 us (23.4). Fault caught (faults: 4 of 4 items passed). Open: the boost relaxes in bursts while slewing (boost_burst, listed) |
+| R15 no headroom of the rest G_m against the 150 pF margin | floor replicas 26 and 12 units (1:11, 1:12.5); row pm_mm (loop, 30 samples, tt and ff_cold, 150 pF, 1.65 and 2.7 V) | met: 51.8-66.9 deg (40.6 on the release); rest G_m 237 uS at tt (281), gate poles 2.8-5.1 x f_u(150 pF) (make blocks) |
+| R16 overshoot on mismatch judged by no row | rows overshoot_mm_full and overshoot_mm_mid (ff_cold, 150 pF, 30 samples, own offset) | met: 1.3-8.3 mV and 0.4-5.6 mV (20.5 and 25.3 mV on the release circuit); the up slew sense at 0.3 pF (docs/notes.md 53; 11.9 mV at 0.2 pF) |
+| R17 waking to a high input | rows wake_levels (0.3 and 2.7 V, every corner) and wake_mm (ss_hot, 30 samples, 0.3/1.65/2.7 V, own offset) | met: 8.7-16.0 us (28.7 at 2.7 V, ss_hot, on the release) and 8.8-21.3 us (37.1 on the release, sample 24) |
+| R18 the powered-down pin leaks | `make leakage` (docs/leakage.md, generated; tt, ss, ff at -40, 27, 85 C, pin 0 to 3.3 V or vdd, both gmin values); the datasheet's pin-leakage section | run (01:21 UTC): at most 9.91 nA of the devices' own leakage (ff, 3.6 V, 85 C), a droop of 66 mV/ms on 150 pF and 9.9 mV/ms on 1 nF; in the datasheet |
+| R19 5 mV of error with 20 uA drawn out of reach | row load_error kept and printed as unmet with its records (signoff/pending, docs/notes.md "Figures still missed") | missed: 9.8-26.9 mV (29.4-61.1 on the release; the boost now lifts the tails under the load); out_of_reach asked of the lead; ripple 0 mV in every case |
+
+## Review of issue 13's plan (a fresh reviewer)
+
+One reviewer, with only the specification and a description of the new tail boost (its form,
+sizes and the figures at tt on the drawn form with 0.2 pF on both sides), hunted failing cases by
+analysis and five single-device ngspice decks of its own (2026-12-25 00:30-01:05 UTC); it read none
+of the project's files. Its findings in short, and the answers with the runs that answer them.
+
+| finding | answer |
+|---|---|
+| F13-1 a mid-size step (5-100 mV) turns on a regenerative boost inside the dead zone | run (step sizes of 10, 20, 50 and 100 mV at 1.65 V, tt and ff_cold, 150 pF and 1 nF; block runs of issue 13): overshoot at most 1.0 mV in all 16 cases; steps up to 50 mV do not fire the boost and close on the floor loop (1 nF: up to 10.2 us for 50 mV at tt), 100 mV fires it (2.8-4.8 us). Not run: mid-size steps on mismatch samples |
+| F13-2 a static load of a few uA keeps the boost on at DC (supply, trim, hysteresis) | agreed that it engages: load_error fell from 29.4-61.1 to 9.8-26.9 mV with it; load_ripple 0 mV in all 24 cases (no cycling at +-20 uA). Not run: loads of 0.5-7 uA (load_window, listed), the supply current and the offset under load, a load ramp for hysteresis |
+| F13-3 the loop bench cannot see the boost; margin with the boost on | agreed: with 2 uA drawn the loop bench reads a negative loop gain at 1 Hz in 18 of 60 runs (the boost's own loop above a gain of 1 with the outer loop open); with 20 uA it reads 30.7 deg least (ff_cold, 150 pF, 2.7 V). Listed as stretch.pm_loaded_2u and stretch.pm_loaded_20u; the closed loop shows no ripple (load_ripple) and the mismatch overshoot rows hold |
+| F13-4 the boost lingers after a step (1/t release), diluting the trim | agreed and measured: 0.60 and 0.38 nA in the up diode 39 and 58 us after a step (the quiescent bench's run with device currents), 20-30 nA a tail copy; it holds G_m up near the end (a faster release slowed 1 nF to 13.0 us, docs/notes.md 53) and shows in the quiescent row (7.76 against 7.73 uA at the window's end). The offset creep on large-code samples is not run (boost_after_step, listed); the settle rows on 30 samples judge each against its own offset and hold |
+| F13-5 bursts while slewing 1 nF move the settling time | agreed (boost_burst, listed): settle_1n 10.2-13.3 us at the five corners, settle_1n_typ 11.80 us (0.2 us from 12), settle_mm_1n 11.8-18.1 us; model_settle 0.10 % at tt, at most 9.2 % at the corners. Not run: the end value swept to move the burst's phase |
+| F13-6 the threshold's margin is about 2 x, not 3 x | not run on samples at -40 and 85 C (boost_threshold, listed); the trim rows on 100 samples from -40 to 85 C hold (residual at most 2.43 mV) and the rest floor rows hold on 30 samples |
+| F13-7 cross clamps: both boosts off on a reversal, a slow restart | not run (boost_reversal, listed) |
+| F13-8 the slew-sense capacitor couples pin kicks into the tails once biased | not run (boost_after_step, listed) |
+| F13-9 the replica over-reads near the rails while slewing | not run as a replica-against-device plot (boost_reversal, listed); the 1 nF rise is the faster edge (8.49 against 11.80 us at tt) |
+| F13-10 lu and ld float in power-down; leakage of the copies | powerdown 14.2 nA at ff_hot (row met), pin leakage unchanged (make leakage); a wake after the pin moved while powered down is not run (wake_glitch, listed) |
+| F13-11 figures only at tt; the 13.5 mV sample of the other form not rerun | issue 13's sign-off run has every corner and 30 samples of the chosen form (README); the 13.5 mV form (docs/notes.md 52) is not kept |

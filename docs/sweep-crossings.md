@@ -123,6 +123,25 @@ and 0.7 us. The capacitance sweep is not rerun: it adds capacitance to copies of
 cells, which the extracted core no longer reads; the extracted core carries its drawn capacitance,
 and its figures (the README's table) are the answer to finding R10.
 
+## The crossings on issue 13's extracted core
+
+`make crossings` on issue 13's final circuits (the tail boost from the floor gates), 2026-12-25
+01:16-01:17 UTC, 97 s, the same cases; the quiescent row is printed at the crossings as issue 13
+asks:
+
+| bench | at | figure | locked row: limit | ss_hv_cold | ff_lv_hot | sf | fs |
+|---|---|---|---|---|---|---|---|
+| quiescent | - | iq_ua | quiescent: <= 8 uA | 7.537 (met) | 8.231 (missed) | 8.455 (missed) | 7.128 (met) |
+| loop | cload 150p, vout 1.65 | pm_deg | phase_margin: >= 45 deg | 53.16 (met) | 56.41 (met) | 57.66 (met) | 52.46 (met) |
+| settle | cload 150p | ts_us | settle_150p: <= 8 us | 4.684 (met) | 4.297 (met) | 4.306 (met) | 4.384 (met) |
+| wake | - | twake_us | wake: <= 30 us | 9.629 (met) | 9.633 (met) | 9.629 (met) | 9.699 (met) |
+| powerdown | - | ipd_na | powerdown: <= 100 nA | 5.405 (met) | 12.48 (met) | 5.899 (met) | 4.931 (met) |
+
+The floor replicas at 26 and 12 units (R15) give 4.5-4.6 deg more margin at every crossing (52.5
+deg least, at fs); the 150 pF settling is 4.3-4.7 us, slower than issue 8's 1.8-2.3 us (the boost
+starts from rest and its slew sense cuts it back at 150 pF; docs/notes.md 53), and inside 8 us; the quiescent current at the crossings
+is within 0.04 uA of issue 8's (the row is at tt).
+
 ## The earlier runs
 
 The first rework (commit 5c190a9, 06:38 UTC): phase margin 68-77 deg at +50 %, 150 pF overshoot at
