@@ -68,8 +68,11 @@ The run's verdict is **SIGNOFF FAIL** for one project row, load_error (listed in
 out of reach by analysis; the lead is asked for its out_of_reach); every locked row is met, every
 mismatch row is met and the four planted faults are caught. The run also asked for the pending
 rows pm_mm and settle_mm_1n to be removed, as nothing fails under them now; they are removed, so
-the same run on this commit reads SIGNOFF OPEN. `.ci/run` runs the sign-off without --release; its
-result on a clean clone is in docs/review.md (CI).
+the same run on this commit reads SIGNOFF OPEN. `.ci/run` runs the sign-off without --release: on
+a clean clone of commit 0039e79 (the circuits, layout and benches of this table), with ../shared
+beside it and an empty HOME, 2026-12-25 01:32-01:51 UTC, it gave SIGNOFF OPEN for the macro (every
+figure of this table to the digit; load_error the one open row) and SIGNOFF PASS for the drawn
+core, exit 0, in 18 min 14 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|

@@ -925,6 +925,14 @@ XMBDD 2 units, XMBND into ibn and XMBOD through XMBFD/XMBGD (PMOS 4/1) into ibp,
 XMBXU (2 x PMOS 2/4 on md) holding bu at vdd. Standing current: the replicas' rest current through
 the thresholds, 14 and 12 nA at tt.
 
+Layout (layout/sapdrive_core.py): XMBRP sits on the middle strip of MOP1's array, between the
+two halves of MOP1 and MRP, and XMBRN likewise in MON1's, so that each replica sees its output
+device's gradients; the 80-unit copies are drawn as two halves of A B A B fingers about their
+2-unit diode's strip (MBPU/MBQU about MBDU, MBND/MBOD about MBDD); the cross clamp's two units sit
+at both ends of the sense row. The sense diode and its copy are neighbours in one row (MBSU |
+MBCU, MBSD | MBCD), not common-centroid: their 1:1 is of 4 um2 NMOS and 8 um2 PMOS devices
+(sigma(delta VT) 4.1 and 4.2 mV), inside the boost rows' 30-sample spread (449-933 uA).
+
 Power-down: with en low XOFP and XOFPW hold gp and gpw at vdd, XOFN and XOFNW hold gn and gnw at vss,
 XOFBU holds bu at vdd and XOFBD bd at vss, so the pin is high-impedance and the boost dark (the
 planted fault tests/faults/off_switch_wrong_rail.patch puts XOFN's source on vdd: powerdown must

@@ -111,7 +111,8 @@ runs are the sign-off run unless named.
 
 "Issue 13's sign-off run" is `signoff run signoff/sapdrive.toml -j 7` on this commit's circuits,
 extracted, 2026-12-25 00:49-01:06 UTC (the README's table); the block runs are named in docs/notes.md,
-"Block runs of issue 13's drawn core".
+"Block runs of issue 13's drawn core". CI (`.ci/run` on a clean clone of commit 0039e79, 01:32-01:51
+UTC) gave the same table, SIGNOFF OPEN for the macro (load_error open) and SIGNOFF PASS for the core.
 
 | finding | test or run | status |
 |---|---|---|
