@@ -509,6 +509,28 @@ reads the mean supply current over the last 20 us of each level; the up boost di
 the row reads 7.76 uA (7.73 at the window's end), against the release's 7.73 uA. Not mended
 (attempt 5 shows what a faster release costs); listed under stretch.quiescent_margin.
 
+### 54. The quiescent row reads the boost's release: 7.76 uA against the release's 7.73 (three attempts, none kept)
+Issue 13 asks no more quiescent current at tt than the release's 7.73 uA; the row reads 7.76 uA
+(issue 13's sign-off run). The bench's windows follow its steps to 1.65 and 2.7 V by 39-59 us,
+while the boost's release still decays as 1/t (note 53): a pull-up on bu that ends the release
+takes the windows from 7.42 and 7.76 to 7.27 and 7.61 uA, and leaves the 0.3 V window, which no
+step precedes, at 7.05 uA: at rest the boost is dark, and the 0.15 uA is the release of the last
+step, carried by the tails through the input stage. Attempts, each on copies of issue 13's
+sign-off run decks with the devices added to the extracted core (2026-12-25 01:55-01:58 UTC):
+- pull-ups of about 25 nA on bu and 20 nA on bd (note 53's attempt 5): 7.61 uA, but 1 nF at tt
+  11.12/13.01 us (rise/fall), the stretch row's 12 us missed;
+- the boost nodes' capacitors XCBU and XCBD at 0.1 pF in place of 0.2 (the release's charge
+  halved): 7.72 uA and 1 nF at tt 9.83/11.77 us, but the 150 pF rise at ff_cold overshoots 5.6 mV
+  (1.7) and sample 15 9.9 mV (8.3), at the row's 10 mV;
+- a weak pull-up on bu alone (four or sixteen 0.42/20 PMOS in series on vbp; on both nodes the 1
+  nF fall took 12.02-12.09 us): 7.61 and 7.63 uA, 1 nF at tt 10.67/11.83 and 10.48/11.84 us, but
+  with four, ss_cold 150 pF 6.32 us (5.14), ss_hot sample 26 20.16 us (18.14; the design target
+  20 us) and sample 25 8.7 mV (6.7).
+The release that the bench reads is what holds G_m up near the end of a step (1 nF at tt) and keeps
+the 150 pF overshoot low; each attempt trades 0.03-0.15 uA of the bench's figure for speed or
+overshoot margin. Not kept: the row's 8 uA holds with 0.24 uA to spare; the target is listed
+(stretch.quiescent_margin) and the lead asked how it is read.
+
 ## Figures still missed (in `signoff/pending`)
 
 "Issue 13's sign-off run" below is `signoff run signoff/sapdrive.toml -j 7` on the final circuits
@@ -561,7 +583,7 @@ its four MIM capacitors in a row of their own (16,917 before). Issue 14 redraws 
 
 Stretch rows and design targets: pretrim_sigma 5.21 mV (3 mV; 5.04); the issue-6 target of 6.5 uA
 quiescent is missed (7.76 uA at tt), and so, by 0.03 uA on the bench's window, is issue 13's "no
-higher than 7.73 uA" (note 53).
+higher than 7.73 uA" (notes 53, 54).
 
 ## Block runs of the first cut
 
