@@ -242,10 +242,16 @@ def _last_exit(tw, vw, centre: float, band: float):
     return float(tw[k] + frac * (tw[k + 1] - tw[k]))
 
 
+def _crossings(vw, level: float, direction: float) -> np.ndarray:
+    """Indices k where the waveform passes level between samples k and k + 1 in the given
+    direction (+1 up, -1 down)."""
+    s = direction * (vw - level)
+    return np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0))
+
+
 def _crossed(vw, level: float, direction: float) -> bool:
     """True if the waveform passes level in the given direction (+1 up, -1 down)."""
-    s = direction * (vw - level)
-    return bool(np.any((s[:-1] < 0) & (s[1:] >= 0)))
+    return bool(_crossings(vw, level, direction).size)
 
 
 def _check_fraction(still_frac: float, what: str) -> None:
@@ -419,8 +425,7 @@ def wake_time(
 def _crossing_time(tw, vw, level: float, direction: float, k0: int, first: bool) -> float | None:
     """Time of the first (or last) crossing of level in direction at or after sample k0 (or
     before it), interpolated; None if there is none."""
-    s = direction * (vw - level)
-    ks = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0))
+    ks = _crossings(vw, level, direction)
     ks = ks[ks >= k0] if first else ks[ks < k0]
     if ks.size == 0:
         return None
@@ -459,8 +464,7 @@ def slew_current(
     way = "upwards" if direction > 0 else "downwards"
     tw, vw = _window(t, v, t_step, t_end, what, min_inside=3)
     level = {x: v_from + x * step for x in (low, 0.5, high)}
-    s = direction * (vw - level[0.5])
-    mids = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0))
+    mids = _crossings(vw, level[0.5], direction)
     if mids.size == 0:
         raise MeasureError(
             f"{what}: the output never crossed 50 % of the step ({level[0.5]:.4f} V) {way} "
