@@ -12,7 +12,7 @@ MODEL_DIR := build/model
 MODEL_RUN := $(MODEL_DIR)/spec/model/tt
 CURVES    := build/curves
 
-.PHONY: deps step test signoff layout extract model minload curves trim-yield blocks sweep \
+.PHONY: deps step test signoff layout layout-trim extract model minload curves trim-yield blocks sweep \
         crossings leakage clean
 
 # --- setup ----------------------------------------------------------------------------------------
@@ -34,24 +34,30 @@ step: deps extract
 	@python3 docs/plot_step.py $(STEP_RUN) $(STEP_PNG)
 	@echo "plot: $(STEP_PNG)"
 
-# --- the drawn core -------------------------------------------------------------------------------
-# the GDS from the klayout.db script; Magic's extraction (signoff extract), its units merged
+# --- the drawn core and trim DAC ------------------------------------------------------------------
+# the GDS from the klayout.db scripts; Magic's extraction (signoff extract), their units merged
 layout: deps
 	python3 layout/sapdrive_core.py build/gds/sapdrive_core.gds
 
-extract: layout
+layout-trim: deps
+	python3 layout/sapdrive_trim.py build/gds/sapdrive_trim.gds
+
+extract: layout layout-trim
 	signoff extract signoff/core.toml sapdrive_core
 	python3 layout/merge_units.py build/extracted/sapdrive_core.spice build/extracted/sapdrive_core.units.spice
+	signoff extract signoff/trim.toml sapdrive_trim
+	python3 layout/merge_units.py build/extracted/sapdrive_trim.spice build/extracted/sapdrive_trim.units.spice
 
 # --- tests and sign-off ---------------------------------------------------------------------------
 # unit tests of the measurements, the trim search, the model and the trim yield
 test: deps
 	python3 -m pytest -q tests
 
-# every locked row at every corner, 100 trim samples, on the extracted core; then the core alone
+# every locked row at every corner, 100 trim samples, on the extracted core and DAC; then each alone
 signoff: extract
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
+	signoff run signoff/trim.toml
 
 # --- the model and the datasheet (issue 8) -------------------------------------------------------
 # the model bench at tt: block runs, the model, the transistors' steps and noise beside it

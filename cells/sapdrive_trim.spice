@@ -62,25 +62,4 @@ XU1_2   u1     vbt  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.5   L=20   ad=0.
 XU0_1   u0     vbt  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.5   L=20   ad=0.145   as=0.145   pd=1.58  ps=1.58  $ group 0, unit 1
 XUC     trimb  vbt  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.5   L=20   ad=0.145   as=0.145   pd=1.58  ps=1.58  $ constant unit to trimb: centres code 16
 
-*--- wire loads: minimum-width metal1/metal2 at 0.12 fF/um -----------------------------------------
-* Each net's whole route, loaded in the block that drives it (here also the pins t4..t0);
-* vbt: the route out of the core to the units is loaded here.
-Cw_t4     t4     vss  6f     $ ~50 um: t4 pin to its inverter and switch
-Cw_t3     t3     vss  6f     $ ~50 um: t3 pin to its inverter and switch
-Cw_t2     t2     vss  6f     $ ~50 um: t2 pin to its inverter and switch
-Cw_t1     t1     vss  6f     $ ~50 um: t1 pin to its inverter and switch
-Cw_t0     t0     vss  6f     $ ~50 um: t0 pin to its inverter and switch
-Cw_t4b    t4b    vss  2.4f   $ ~20 um: inverter to switch
-Cw_t3b    t3b    vss  2.4f   $ ~20 um: inverter to switch
-Cw_t2b    t2b    vss  2.4f   $ ~20 um: inverter to switch
-Cw_t1b    t1b    vss  2.4f   $ ~20 um: inverter to switch
-Cw_t0b    t0b    vss  2.4f   $ ~20 um: inverter to switch
-Cw_u4     u4     vss  3.6f   $ ~30 um: group 4, 16 units in two rows
-Cw_u3     u3     vss  2.4f   $ ~20 um: group 3, 8 units
-Cw_u2     u2     vss  1.8f   $ ~15 um: group 2, 4 units
-Cw_u1     u1     vss  1.2f   $ ~10 um: group 1, 2 units
-Cw_u0     u0     vss  1.2f   $ ~10 um: group 0, 1 unit
-Cw_trima  trima  vss  14.4f  $ ~120 um: to the core's summing node na
-Cw_trimb  trimb  vss  14.4f  $ ~120 um: to the core's summing node nb
-Cw_vbt    vbt    vss  18f    $ ~150 um: out of the core to the units
 .ends sapdrive_trim

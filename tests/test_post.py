@@ -197,3 +197,46 @@ def test_load_post_no_data(tmp_path, monkeypatch, capsys):
     _folder(tmp_path, monkeypatch, (CASES / "log_clean.log").read_text())
     post.run("load", _bench("load_post").figures)
     assert capsys.readouterr().out.startswith("load: no figure: ")
+
+
+# ---- trim_dac: the DAC alone over its 32 codes (generated cases) ---------------------------------
+def _trim_dac_run(tmp_path, monkeypatch, to_a, vdd=3.3, b4=None):
+    """trim_dac.dat of a DAC of 10 nA units that steers to_a(code) units to trima, the rest of 32
+    to trimb."""
+    folder = _folder(tmp_path, monkeypatch, (CASES / "log_clean.log").read_text())
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    rows = []
+    for code in range(32):
+        ia, ib = 10e-9 * to_a(code), 10e-9 * (32 - to_a(code))
+        level4 = vdd * ((code >> 4) & 1) if b4 is None else b4
+        cols = [ia, ib, 0.86, level4, vdd * (code & 1)]
+        rows.append("  ".join(f"{code:.6e} {v:.9e}" for v in cols))
+    (folder / "trim_dac.dat").write_text("\n".join(rows) + "\n")
+    return folder
+
+
+def test_trim_dac_post_ideal(tmp_path, monkeypatch, capsys):
+    _trim_dac_run(tmp_path, monkeypatch, lambda code: code)
+    post.run("trim_dac", _bench("trim_dac_post").figures)
+    got = _figures(capsys.readouterr().out)
+    assert got["step_na"] == pytest.approx(20.0, abs=1e-3)
+    assert got["unit_na"] == pytest.approx(10.0, abs=1e-3)
+    assert got["step_units"] == pytest.approx(2.0, abs=1e-4)
+    assert got["dnl_steps"] == pytest.approx(0.0, abs=1e-4)
+    assert got["inl_steps"] == pytest.approx(0.0, abs=1e-4)
+    assert got["mid_steps"] == pytest.approx(0.0, abs=1e-4)
+    assert got["total_pct"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_trim_dac_post_inverted_bit(tmp_path, monkeypatch, capsys):
+    # bit 3's group steered the wrong way: code 7 to 8 falls by 7 steps
+    _trim_dac_run(tmp_path, monkeypatch, lambda code: code ^ 8)
+    post.run("trim_dac", _bench("trim_dac_post").figures)
+    got = _figures(capsys.readouterr().out)
+    assert got["dnl_steps"] > 1.0
+
+
+def test_trim_dac_post_stuck_bit(tmp_path, monkeypatch, capsys):
+    _trim_dac_run(tmp_path, monkeypatch, lambda code: code, b4=0.0)
+    post.run("trim_dac", _bench("trim_dac_post").figures)
+    assert capsys.readouterr().out == "trim_dac: no figure: the level of b4 does not follow the code\n"
