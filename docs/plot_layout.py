@@ -1,5 +1,5 @@
 # ==================================================================================================
-# plot_layout.py: docs/layout.png, a picture of the drawn core from its GDS
+# plot_layout.py: docs/layout.png (docs/layout_trim.png), a picture of a drawn block from its GDS
 # ==================================================================================================
 # Usage: python3 docs/plot_layout.py build/gds/sapdrive_core.gds docs/layout.png
 # Draws nwell, diffusion and taps, poly, metal3 tracks and metal4 columns, with the group names
@@ -48,7 +48,7 @@ def main(gds, png):
     ax.set_ylim(b.bottom, b.top)
     ax.set_aspect("equal")
     ax.set_xlabel("um")
-    ax.set_title(f"sapdrive_core, {b.width():.0f} x {b.height():.0f} um", fontsize=9)
+    ax.set_title(f"{top.name}, {b.width():.0f} x {b.height():.0f} um", fontsize=9)
     ax.tick_params(labelsize=7)
     fig.tight_layout()
     fig.savefig(png)

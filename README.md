@@ -45,8 +45,9 @@ datasheet is docs/datasheet.md.
        +------------------------------ fb: sense, joined to out at the pin --------------------+
 ```
 
-sapdrive_core (bias, input, select, output) is drawn (below); sapdrive_trim stays a schematic;
-sapdrive is wiring only. The cells are in `cells/`, one block a file, with a short
+sapdrive_core (bias, input, select, output) and sapdrive_trim are drawn (below); sapdrive is wiring
+only. Since issue 14 signoff/sapdrive.toml simulates both leaves extracted; the table below is still
+issue 13's run, with the trim DAC as a schematic. The cells are in `cells/`, one block a file, with a short
 label beside each device; the reasons for the sizes, how the design got here and what is open are
 in docs/notes.md, the review table in docs/review.md.
 
@@ -166,6 +167,16 @@ marker) and the wiring: every terminal has a metal2 stub to its net's metal3 tra
 under its row, and metal4 columns join a net's tracks. `docs/layout.png` is made by
 `docs/plot_layout.py` from the GDS (2026-12-25 01:30 UTC).
 
+![the drawn trim DAC](docs/layout_trim.png)
+
+`layout/sapdrive_trim.py` (issue 14, `make layout-trim`) draws the trim DAC in 1,977 um2 (28.1 x
+70.4 um; budget 2,500): its 32 units are one cell placed 2 x 16 in a common-centroid order, each
+row ended by dummy units tied to vss, in a guard ring, with the steering switches and bit
+inverters in a row of their own below; it reuses the devices, rings and rule constants of
+`layout/draw.py`. `signoff run signoff/trim.toml` signs it off alone: DRC, LVS, extraction, its one
+row (dac_dnl, the largest code step against the mean step of 2 I_u) and its planted layout fault
+(docs/notes.md, Block notes, sapdrive_trim). `docs/layout_trim.png` is made by `docs/plot_layout.py`.
+
 Rows that are missed or not built yet are listed in `signoff/pending`, which CI prints. Block runs
 outside CI: `make sweep` (added node capacitance, R10) and `make crossings` (crossed and skewed
 corners), in docs/sweep-crossings.md.
@@ -182,9 +193,10 @@ On a fresh machine, from the project's root:
                   # its settling time, and build/step_1n_tt.png
     make test     # the unit tests of the measurements, the trim search and the model (pytest)
 
-and also `make layout` (build/gds/sapdrive_core.gds), `make extract` (Magic's extraction through
-`signoff extract`, then its parallel units merged by `layout/merge_units.py`), `make signoff` (the
-whole sign-off, about 17 minutes on 8 cores, then the drawn core alone), `make model` (the model
+and also `make layout` (build/gds/sapdrive_core.gds), `make layout-trim`
+(build/gds/sapdrive_trim.gds), `make extract` (Magic's extraction of both through `signoff
+extract`, then their parallel units merged by `layout/merge_units.py`), `make signoff` (the whole
+sign-off, about 17 minutes on 8 cores, then the drawn core alone and the drawn DAC alone), `make model` (the model
 bench at tt), `make minload` (docs/minload.md), `make curves` (the datasheet's PNGs), `make
 trim-yield` (docs/trim-yield.md), `make blocks` (the block runs of docs/notes.md), `make sweep` and
 `make crossings` (docs/sweep-crossings.md), `make leakage` (the powered-down pin's leakage,
@@ -199,10 +211,11 @@ sign-off, pending list). The release bars: `signoff run signoff/sapdrive.toml --
 ## Layout of the repository
 
 - `cells/`: the SPICE blocks.
-- `layout/`: `sapdrive_core.py` (the core's floorplan), `draw.py` (devices, rings, wiring) and
+- `layout/`: `sapdrive_core.py` (the core's floorplan), `sapdrive_trim.py` (the trim DAC: its unit
+  cell, array, switch row and wiring), `draw.py` (devices, rings, wiring) and
   `merge_units.py` (the extraction with parallel units as m=N mult=N).
 - `benches/`: the ngspice decks and their post scripts (settle, loop, quiescent, wake, powerdown,
-  floor, load, boost), the command benches `trim.py` (trim search and residual) and `model.py`
+  floor, load, boost, trim_dac: the DAC alone), the command benches `trim.py` (trim search and residual) and `model.py`
   (the model's block runs, the model against the transistors), the block runs poles and headroom, and the
   drivers of `make minload`, `make trim-yield`, `make sweep`, `make crossings` and `make leakage`.
 - `sapdrive/`: Python: `measure.py` (settling, wake, phase margin, mean current, log checks),
@@ -212,7 +225,8 @@ sign-off, pending list). The release bars: `signoff run signoff/sapdrive.toml --
   `tests/faults/` the planted test bugs that signoff applies to a copy.
 - `signoff/`: `sapdrive.limits.toml` (the locked copy of the specification's limits),
   `sapdrive.toml` (cells, benches, the project's own rows and faults), `core.toml` (the drawn core:
-  DRC, LVS, its one row and the planted layout fault), `sweep.toml` and
+  DRC, LVS, its one row and the planted layout fault), `trim.toml` (the drawn trim DAC, the same),
+  `sweep.toml` and
   `crossings.toml` (the block runs), `pending`.
 - `docs/`: `datasheet.md`, `notes.md` (design failures, figures still missed, block runs, block
   notes), `review.md` (the review table), `minload.md` and `trim-yield.md` (generated by

@@ -1,10 +1,11 @@
 # sapdrive: design notes
 
 Design failures met while building the first cut (issue 2), reworking its output stage (issue 6),
-drawing the core (issue 7), building the model (issue 8) and reworking the tail boost (issue 13),
-each with its cause and fix, the figures still missed, and the figures of the block runs. Every
-figure names the run that made it: `signoff sim` or `signoff run` of `signoff/sapdrive.toml`, on
-the schematic until issue 7 and on the extracted core from then on, 2026-12-24 and 2026-12-25 UTC.
+drawing the core (issue 7), building the model (issue 8), reworking the tail boost (issue 13) and
+drawing the trim DAC (issue 14), each with its cause and fix, the figures still missed, and the
+figures of the block runs. Every figure names the run that made it: `signoff sim` or `signoff run`
+of `signoff/sapdrive.toml`, on the schematic until issue 7 and on the extracted core from then on,
+2026-12-24 and 2026-12-25 UTC.
 
 ## Design failures of the first cut (issue 2)
 
@@ -531,6 +532,20 @@ the 150 pF overshoot low; each attempt trades 0.03-0.15 uA of the bench's figure
 overshoot margin. Not kept: the row's 8 uA holds with 0.24 uA to spare; the target is listed
 (stretch.quiescent_margin) and the lead asked how it is read.
 
+## Design failures of the drawn trim DAC (issue 14)
+
+The DAC drawn by `layout/sapdrive_trim.py` and signed off alone by `signoff run signoff/trim.toml`
+(DRC in the kit's KLayout deck and Magic's rules, LVS, extraction, the row dac_dnl at tt, ss_hot
+and ff_hot, the planted fault trim_switch_swapped), 2026-12-25 UTC. LVS matched at the first
+drawing (52 devices, 10 ports).
+
+### 55. The dummies' li ties ended at their contacts (li.5)
+Run: `signoff run signoff/trim.toml --only drawn`, the first drawing (2026-12-25, 03:06-03:14 UTC):
+DRC failed li.5, 8 places in the KLayout deck and 32 in Magic's rules, all at the dummies' gate and
+drain contacts. Cause: the li that ties each dummy's gate and drain to the ring's li ended flush
+with the contact's inner edge, so no side had the 0.08 um of li past the licon that li.5 asks. Fix:
+each tie runs 0.09 um (LIE) past its contact on the inner side. DRC clean since.
+
 ## Figures still missed (in `signoff/pending`)
 
 "Issue 13's sign-off run" below is `signoff run signoff/sapdrive.toml -j 7` on the final circuits
@@ -797,18 +812,19 @@ given it is at 1.65 V. Every device has ad = as = 0.29 W and pd = ps = 2 (W + 0.
 diffusion on each side of the gate.
 
 Wire loads (the architecture's amendment "Parasitics"): sapdrive_bias, sapdrive_input and
-sapdrive_trim carry a capacitor Cw_<net> to vss on every routed net but the supplies, at 0.12 fF/um
-of minimum-width metal1 or metal2. Each net's whole route is loaded once, in the block that drives
-it (a pin in the block it enters; the trim DAC's route to the summing nodes in sapdrive_trim), with
-lengths from a compact floorplan (a core of about 8,000 um2 and a DAC of about 2,500 um2): 10-30 um
-inside a device group, 50-150 um between blocks. Totals: 80.4 fF in sapdrive_bias, 80.4 fF in
-sapdrive_input, 81 fF in sapdrive_trim. At tt they moved the 1 nF settling from 14.28 to 14.26 us
-(rising edge 11.49 to 11.38 us) and left the quiescent current and the trim figures as they were
-(`signoff sim ... settle --corner tt --at cload=1n`, `quiescent --corner tt`, `trim --corner tt
---samples 0`). The reworked select and output blocks carry theirs too (74.4 fF and 26.4 fF: the gate
-nets gp, gn, gpw and gnw at 120-150 um to their arrays, the splitter's nodes, the boost mirrors and
-the pin); added to the first rework they moved the 150 pF mid step's overshoot at ff_cold from
-14.1/12.6 to 16.0/13.9 mV (rise/fall) and the phase margin at tt from 75.6 to 74.8 deg (eval).
+sapdrive_trim (until issue 14 drew it) carry a capacitor Cw_<net> to vss on every routed net but the
+supplies, at 0.12 fF/um of minimum-width metal1 or metal2. Each net's whole route is loaded once, in
+the block that drives it (a pin in the block it enters; the trim DAC's route to the summing nodes in
+sapdrive_trim), with lengths from a compact floorplan (a core of about 8,000 um2 and a DAC of about
+2,500 um2): 10-30 um inside a device group, 50-150 um between blocks. Totals: 80.4 fF in
+sapdrive_bias, 80.4 fF in sapdrive_input, 81 fF in sapdrive_trim. At tt they moved the 1 nF settling
+from 14.28 to 14.26 us (rising edge 11.49 to 11.38 us) and left the quiescent current and the trim
+figures as they were (`signoff sim ... settle --corner tt --at cload=1n`, `quiescent --corner tt`,
+`trim --corner tt --samples 0`). The reworked select and output blocks carry theirs too (74.4 fF and
+26.4 fF: the gate nets gp, gn, gpw and gnw at 120-150 um to their arrays, the splitter's nodes, the
+boost mirrors and the pin); added to the first rework they moved the 150 pF mid step's overshoot at
+ff_cold from 14.1/12.6 to 16.0/13.9 mV (rise/fall) and the phase margin at tt from 75.6 to 74.8 deg
+(eval).
 
 ### sapdrive_bias
 The bench's 1 uA comes in at ibias through the enable switch XSW into the NMOS diode MB1, which sets
@@ -962,16 +978,61 @@ fail). The planted fault tests/faults/boost_ratio.patch draws the up boost diode
 40:1 at 4:1): boost_up must fail.
 
 ### sapdrive_trim
-A 5-bit steered current DAC; it stays a schematic. 31 unit currents I_u, copies of the bias diode
-MB5 on vbt, come in groups of 1, 2, 4, 8 and 16; each bit steers its group to trima (bit 1) or trimb
-(bit 0). One more unit always goes to trimb, so code 16 gives no differential current: I_ta - I_tb =
-(2 code - 32) I_u, at a constant total of 32 I_u. The steering switches are the units' cascodes, so
-the DAC adds little capacitance to the summing nodes; they are minimum devices with the full supply
-on the gate. Every unit is an instance of its own, so each has its own mismatch draw. The units are
-0.5/20 (10 um2, sigma(delta VT) 2.6 mV against MB5's 3.5 mV, both within the 4 mV of the amendment
-"Matching"): W/L 0.025 against MB5's 0.35, 11.5 nA at tt. No device of the bias, input or trim is
-written `m=N`, so none needs `mult`. The bit inverters are static CMOS of minimum size. t4 is the
-MSB.
+A 5-bit steered current DAC, drawn since issue 14 (its layout below). 31 unit currents I_u, copies
+of the bias diode MB5 on vbt, come in groups of 1, 2, 4, 8 and 16; each bit steers its group to
+trima (bit 1) or trimb (bit 0). One more unit always goes to trimb, so code 16 gives no differential
+current: I_ta - I_tb = (2 code - 32) I_u, at a constant total of 32 I_u. The steering switches are
+the units' cascodes, so the DAC adds little capacitance to the summing nodes; they are minimum
+devices with the full supply on the gate. Every unit is an instance of its own, so each has its own
+mismatch draw. The units are 0.5/20 (10 um2, sigma(delta VT) 2.6 mV against MB5's 3.5 mV, both
+within the 4 mV of the amendment "Matching"): W/L 0.025 against MB5's 0.35, 11.5 nA at tt. No device
+of the bias, input or trim is written `m=N`, so none needs `mult`. The bit inverters are static CMOS
+of minimum size. t4 is the MSB.
+
+Layout (issue 14; `layout/sapdrive_trim.py`, `make layout-trim`; picture `docs/layout_trim.png`).
+- Floorplan, from the bottom: a metal3 channel (19 tracks), the row of the ten steering switches
+  (one island of 10 fingers, each group's u column between its trima and trimb switches) and the
+  N bit inverters in a ptap ring, the P inverters in an ntap ring in their well; a channel of 7
+  tracks; the unit array in its own ptap ring (the guard ring); a channel of 7 tracks over it.
+  Ports are metal4 columns labelled in the top cell (71/5 and 71/16), as the core's.
+- Matching: the 32 units are one cell, `sapdrive_trim_unit` (a 0.5 um strip under 20 um of poly,
+  source contact at one end, drain contact with its metal2 pad at the other), placed 2 x 16 at a
+  1.25 um pitch; the bottom row is the top row mirrored about the shared source line, so every
+  unit has the same surroundings along its length. Each row's poly is one sheet over its 16
+  strips, contacted once in the middle gap. Groups by column, bottom row `4 3 4 2 4 3 4 1 0 4 3 4 2
+  4 3 4`, top row the same mirrored left to right with the constant unit c in place of bit 0: every
+  group of 2 or more has its centroid at the array's centre (checked by the script); bit 0 and c
+  sit beside the centre, half a pitch and half a row off it, one each side. A dummy unit under its
+  own poly ends each row on both sides (the 0.5 um widths see the same strip on each side); its
+  gate, drain and source are tied by li to the ring (vss), so LVS drops it and the merged
+  extraction leaves it out. No dummy row: along the 20 um length every unit faces its drain
+  contact and the channel at one end and the shared source at the other, in both rows alike.
+- Area: 28.1 x 70.4 um = 1,977 um2 (signoff's sapdrive_trim.area_um2; budget 2,500); the array in
+  its ring is 24.8 x 42.9 um, the rest channels and the switch row. Wiring 214.1 fF (pex).
+- Figures of the DAC alone, extracted: `signoff run signoff/trim.toml` (2026-12-25 03:52:58 UTC,
+  SIGNOFF PASS: DRC clean in the KLayout deck and Magic's rules, LVS 52 devices and 10 ports
+  matched, the planted fault trim_switch_swapped caught by LVS). Its bench trim_dac holds trima and
+  trimb at vdd - 1 V (the core holds them at 2.33 V at tt), feeds a copy of MB5 0.15 uA for vbt and
+  sweeps the 32 codes. Step 23.67 / 22.16 / 25.39 nA at tt / ss_hot / ff_hot, 2.000 I_u each
+  (I_u 11.83 / 11.08 / 12.70 nA); largest code step off the mean by 0.0042 / 0.0044 / 0.0037 steps
+  (row dac_dnl, at most 0.5), INL 0.002 steps, code 16 within 0.0024 steps of zero; total current
+  the same at every code (0.0000 %). vbt 863 mV at tt (the core's own: 862 mV). Extracted wiring:
+  6.7 fF on trima, 13.8 fF on trimb (the constant unit's route), 81 fF on vbt (the two poly sheets
+  and the metal4 column over the array).
+- The trim bench on both leaves extracted, `signoff sim signoff/sapdrive.toml trim --corner tt -j
+  2` (100 fixed-seed samples, 2026-12-25 03:16:17-03:31:33 UTC), against the same command on this
+  branch before the change (schematic DAC with its wire loads, extracted core; 03:32:56-03:52:10
+  UTC, the same figures as issue 13's sign-off run): trim_residual worst 2.351 mV against 2.430 mV
+  (both sample 78; at most 3.5), pretrim sigma 5.186 against 5.210 mV (stretch, 3 mV), pretrim
+  -14.34 to 8.97 against -14.56 to 8.79 mV, post-trim at 0.3 V -3.41 to 6.61 against -3.39 to
+  6.42 mV, at 2.7 V -4.34 to 2.28 against -3.95 to 2.63 mV, the measured step (trim_step_mv) 1.570
+  to 2.123 against 1.565 to 2.151 mV, codes 11 to 24 in both. The merged extraction draws one mismatch
+  shift a group (m=N, the mismatch of N units averaged) where the schematic drew one a unit, so the
+  samples differ a little.
+- The wire loads Cw_* are gone from the cell (a drawn block carries its own); the routes between
+  the DAC and the core (trima, trimb to the summing nodes, vbt out of the core, 14.4, 14.4 and 18 fF
+  as estimated) are now loaded nowhere until the macro's top level is drawn (signoff/pending,
+  trim_routes).
 
 ### sapdrive_core
 The four blocks of the core, the part that is drawn. fb is a port of its own so that the loop bench
