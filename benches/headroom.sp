@@ -38,14 +38,14 @@ while k < 5
   op
   echo "point $&k"
   print iextra
-  print @m.xcore.xn_ibn_inp_trima_20_2p5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_ibn_inp_trima_20_2p5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_ibn_inp_trima_20_2p5.msky130_fd_pr__nfet_g5v0d10v5[id]
-  print @m.xcore.xn_ibn_fb_trimb_20_2p5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_ibn_fb_trimb_20_2p5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_ibn_fb_trimb_20_2p5.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xn_ibn_inp_trima_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_ibn_inp_trima_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_ibn_inp_trima_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xn_ibn_fb_trimb_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_ibn_fb_trimb_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_ibn_fb_trimb_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[id]
   print @m.xcore.xn_na_na_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_na_na_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_na_na_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[id]
   print @m.xcore.xn_nb_nb_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_nb_nb_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_nb_nb_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[id]
   print @m.xcore.xn_pb_nb_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_pb_nb_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_pb_nb_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[id]
   print @m.xcore.xn_vss_na_xsel_r_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_vss_na_xsel_r_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_vss_na_xsel_r_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[id]
   print @m.xcore.xn_gpw_na_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_gpw_na_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_gpw_na_vss_10_2p5.msky130_fd_pr__nfet_g5v0d10v5[id]
-  print @m.xcore.xn_gnw_na_vss_14p5_2p5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_gnw_na_vss_14p5_2p5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_gnw_na_vss_14p5_2p5.msky130_fd_pr__nfet_g5v0d10v5[id]
+  print @m.xcore.xn_gnw_na_vss_7p25_2p5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_gnw_na_vss_7p25_2p5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_gnw_na_vss_7p25_2p5.msky130_fd_pr__nfet_g5v0d10v5[id]
   print @m.xcore.xn_ibn_vbn_vss_1p5_4.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_ibn_vbn_vss_1p5_4.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_ibn_vbn_vss_1p5_4.msky130_fd_pr__nfet_g5v0d10v5[id]
   print @m.xcore.xn_ibn_xout_fu_vss_4_1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_ibn_xout_fu_vss_4_1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_ibn_xout_fu_vss_4_1.msky130_fd_pr__nfet_g5v0d10v5[id]
   print @m.xcore.xn_ibn_xout_bd_vss_0p42_1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xcore.xn_ibn_xout_bd_vss_0p42_1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xcore.xn_ibn_xout_bd_vss_0p42_1.msky130_fd_pr__nfet_g5v0d10v5[id]

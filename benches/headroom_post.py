@@ -15,13 +15,13 @@ IDLE_ID  = 0.2e-6       # A, a pair below this is the idle one
 # the extracted core's device names (layout/merge_units.py): MN1, MN2, MTN, MPL1, MPL2, MPC1, MPC2,
 # the boost's outputs MBGU, MBND; MP1, MP2, MTP, MBGD, MBPU; the selector copies MSA, MWUA, MWDA,
 # MSB, MWUB, MWDB are left out
-GROUPS   = {"n": ("xn_ibn_inp_trima_20_2p5", "xn_ibn_fb_trimb_20_2p5", "xn_ibn_vbn_vss_1p5_4",
+GROUPS   = {"n": ("xn_ibn_inp_trima_10_2p5", "xn_ibn_fb_trimb_10_2p5", "xn_ibn_vbn_vss_1p5_4",
                   "xp_trima_trima_vdd_10_2", "xp_trimb_trimb_vdd_10_2", "xp_na_trima_vdd_10_2",
                   "xp_nb_trimb_vdd_10_2", "xn_ibn_xout_fu_vss_4_1",
                   "xn_ibn_xout_bd_vss_0p42_1"),
             "p": ("xp_ibp_inp_nb_7p5_5", "xp_ibp_fb_na_7p5_5", "xp_ibp_vbp_vdd_4_4",
                   "xp_ibp_xout_fd_vdd_4_1", "xp_ibp_xout_bu_vdd_0p42_1")}
-SELECT   = ("xn_vss_na_xsel_r_10_2p5", "xn_gpw_na_vss_10_2p5", "xn_gnw_na_vss_14p5_2p5",
+SELECT   = ("xn_vss_na_xsel_r_10_2p5", "xn_gpw_na_vss_10_2p5", "xn_gnw_na_vss_7p25_2p5",
             "xp_vdd_pb_xsel_c_5_3", "xp_gpw_pb_vdd_7_3", "xp_gnw_pb_vdd_5_3")
 ROW      = re.compile(r"^@m\.xcore\.(\S+)\.msky130_fd_pr__[np]fet_g5v0d10v5\[(vds|vdsat|id)\] = (\S+)$")
 

@@ -57,8 +57,8 @@ RAMP_POINTS     = 2000                  # time steps along a ramp
 E_MID           = 1.2                   # V, the error at mid step: the model's slew rate there
 # the pair devices: by the names that layout/merge_units.py gives the extracted units, or by the
 # schematic's (--schematic: the netlist holds sapdrive_input)
-PAIRS = {"extracted": ("xn_ibn_inp_trima_20_2p5.msky130_fd_pr__nfet_g5v0d10v5",
-                       "xn_ibn_fb_trimb_20_2p5.msky130_fd_pr__nfet_g5v0d10v5",
+PAIRS = {"extracted": ("xn_ibn_inp_trima_10_2p5.msky130_fd_pr__nfet_g5v0d10v5",
+                       "xn_ibn_fb_trimb_10_2p5.msky130_fd_pr__nfet_g5v0d10v5",
                        "xp_ibp_inp_nb_7p5_5.msky130_fd_pr__pfet_g5v0d10v5",
                        "xp_ibp_fb_na_7p5_5.msky130_fd_pr__pfet_g5v0d10v5"),
          "schematic": ("xin.xmn1.msky130_fd_pr__nfet_g5v0d10v5",

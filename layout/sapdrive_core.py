@@ -12,7 +12,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Array, Group, build  # noqa: E402
+from draw import Array, Group  # noqa: E402
+from floorplan import Cap, build  # noqa: E402
 
 PORTS = ["vdd", "vss", "ibias", "inp", "fb", "out", "en", "vbt", "trima", "trimb"]
 
@@ -89,8 +90,9 @@ sep = Array("p", 2.0, 4.0, 1, [
     (["vdd", "bu"], ["md"])], "MBXU MBSD|MBCD|MBXU", dummy="vdd")
 
 # ---- N input pair --------------------------------------------------------------------------------
-# MN1 (inp, xa) and MN2 (fb, xb): 2 fingers of 20/2.5 each, A B B A on the common tail.
-mn = Array("n", 20, 2.5, 1, [(["trima", "ibn", "trimb", "ibn", "trima"], ["inp", "fb", "fb", "inp"])],
+# MN1 (inp, xa) and MN2 (fb, xb): 4 fingers of 10/2.5 each, A B B A A B B A on the common tail.
+mn = Array("n", 10, 2.5, 1, [(["trima", "ibn", "trimb", "ibn", "trima", "ibn", "trimb", "ibn", "trima"],
+                             ["inp", "fb", "fb", "inp", "inp", "fb", "fb", "inp"])],
            "MN1/MN2", dummy="vss")
 
 # ---- P input pair (own well on ibp), MWDA --------------------------------------------------------
@@ -98,7 +100,7 @@ mn = Array("n", 20, 2.5, 1, [(["trima", "ibn", "trimb", "ibn", "trima"], ["inp",
 mp = Array("p", 7.5, 5.0, 1, [(["nb", "ibp", "na", "ibp", "nb", "ibp", "na", "ibp", "nb"],
                                ["inp", "fb", "fb", "inp", "inp", "fb", "fb", "inp"])],
            "MP1/MP2", dummy="ibp")
-mwda = Array("n", 14.5, 2.5, 1, [(["gnw", "vss"], ["na"])], "MWDA", dummy="vss")
+mwda = Array("n", 7.25, 2.5, 1, [(["gnw", "vss", "gnw"], ["na", "na"])], "MWDA", dummy="vss")
 
 # ---- loads and their copies; summing diodes and their copies -------------------------------------
 # MPL1 (xa) / MPC1 (na) and MPL2 (xb) / MPC2 (nb): 4 fingers of 10/2 each, islands
@@ -120,7 +122,7 @@ pbg = Array("p", 5, 3.0, 1, [
     (["pb", "vdd"], ["pb"]),
     (["vdd", "c", "vdd", "c"], ["pb", "pb", "pb"])], "MWDB MSB|MPDB|MSB", dummy="vdd")
 mwub = Array("p", 7, 3.0, 1, [(["gpw", "vdd"], ["pb"])], "MWUB", dummy="vdd")
-msbc = Array("p", 12.5, 0.5, 1, [(["r", "c", "r"], ["pbc", "pbc"])], "MSBC")
+msbc = Array("p", 6.25, 0.5, 1, [(["r", "c", "r", "c", "r"], ["pbc"] * 4)], "MSBC")
 # splitter MKN (gn, r, lb) and its replica MHP (lb, mb, lb): 8/1
 mkn = Array("p", 8, 1.0, 1, [(["gn", "r"], ["lb"]), (["mb", "lb"], ["lb"])], "MKN|MHP", dummy="vdd")
 # N-to-P tail mirror MPSD (sn) and MPSC (ibp), P tail MTP: 4/4
@@ -171,39 +173,44 @@ pb2 = [
     Array("p", 1.2, 8.5, 1, [(["vrn", "vdd", "vbt"], ["vbp", "vbp"])], "RFNB MB4"),
 ]
 
-# ---- rows, bottom to top: groups side by side, each in its own guard ring ------------------------
+# ---- rows, bottom to top: one tap ring (guard ring) a kind a row, each row routed over itself --
+ofn, inv, sw, mb1, mtn, mb2, mb5 = nb1
+rfpb, fp = nb1_extra
+rfn, hl = nb3
+ofp, ip, mb3, cb1, cb2 = pb1
+rfp, fn, rfnb = pb2
 ROWS = [
-    [Group("n", [mon1], "vss", "output N floor"), Group("n", [mon2], "vss", "output N wide")],
-    [Group("p", [mop1], "vdd", "output P floor"), Group("p", [mop2], "vdd", "output P wide"),
-     Group("p", [bup], "vdd", "boost up")],
-    [Group("n", [mn], "vss", "N pair"), Group("n", [bdn], "vss", "boost down"),
-     Group("n", [mwda], "vss", "MWDA"), Group("p", [msbc, mkn], "vdd", "select P2"),
-     Group("n", nb1_extra[:1], "vss", "RFPB")],
-    [Group("p", [mp], "ibp", "P pair"), Group("p", [pbg, mwub], "vdd", "select P")],
-    [Group("p", [loads], "vdd", "loads"), Group("n", [summ], "vss", "summing")],
-    [Group("p", [p44, mswp], "vdd", "tail P"), Group("n", [mkp], "vss", "select N"),
-     Group("n", nb1 + nb1_extra[1:], "vss", "bias N")],
-    [Group("n", [sen], "vss", "boost sense N"), Group("p", [sep], "vdd", "boost sense P")],
+    [Group("n", [mon1, ofn], "vss", "output N")],
+    [Group("n", [bdn, summ], "vss", "boost down, summing")],
+    [Group("p", [mp], "ibp", "P pair"), Group("p", [mwub, mkn, msbc], "vdd", "select P2")],
+    [Group("n", [mn, mwda, mkp, mon2, rfpb], "vss", "N pair, select N")],
+    [Group("p", [loads, pbg, mswp], "vdd", "loads, select P")],
+    [Group("p", [mop1, bup, mop2], "vdd", "output P, boost up")],
+    [Group("p", [rfp, fn], "vdd", "long P")],
+    [Group("p", [sep, rfnb, mb3, p44, ofp, ip, cb1, cb2], "vdd", "bias P, boost sense P")],
     [Group("n", nb2, "vss", "keep-alive")],
-    [Group("n", nb3, "vss", "long N"), Group("p", pb1, "vdd", "bias P")],
-    [Group("p", pb2, "vdd", "long P")],
+    [Group("n", [rfn, hl], "vss", "long N")],
+    [Group("n", [sen], "vss", "boost sense N")],
+    [Group("n", [inv, sw, mb1, mtn, mb2, mb5], "vss", "bias N")],
+    [Group("n", [fp], "vss", "floor shunt FP")],
 ]
 
-# ---- MIM capacitors, 10 x 10 um (0.2 pF; XCSU 12.25 x 12.25, 0.3 pF): a row over the top row -----
-# (tag, top plate c0, bottom plate c1, W, L), as cells/sapdrive_output.spice writes them
+# ---- MIM capacitors (0.2 pF 10 x 10 um; XCSU 0.3 pF 12.25 x 12.25) right of the top rows ------
+# (tag, top plate, bottom plate, W, L, the row of their tracks, column), as
+# cells/sapdrive_output.spice writes them
 CAPS = [
-    ("XCSU", "lu", "out", 12.25, 12.25),
-    ("XCBU", "bu", "vdd", 10.0, 10.0),
-    ("XCSD", "ld", "out", 10.0, 10.0),
-    ("XCBD", "bd", "vss", 10.0, 10.0),
+    Cap("XCSU", "lu", "out", 12.25, 12.25, 9, 0),
+    Cap("XCSD", "ld", "out", 10.0, 10.0, 9, 1),
+    Cap("XCBU", "bu", "vdd", 10.0, 10.0, 9, 2),
+    Cap("XCBD", "bd", "vss", 10.0, 10.0, 9, 3),
 ]
+WIDE = ["vdd", "vss", "out"]          # columns two slots wide; tracks too in the rows of WIDE_ROWS
+WIDE_ROWS = [0, 2, 5]                 # the output devices MON1, MON2, MOP1, MOP2
 
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/sapdrive_core.gds"
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    L, report = build("sapdrive_core", ROWS, PORTS, out, caps=CAPS)
-    b = L.bbox()
+    b, notes = build("sapdrive_core", ROWS, PORTS, out, caps=CAPS, wide=WIDE, wide_rows=WIDE_ROWS)
     print(f"sapdrive_core: {b.width():.1f} x {b.height():.1f} um = {b.width() * b.height():.0f} um2 -> {out}")
     if os.environ.get("FLOORPLAN"):
-        for r in report:
-            print("  %-16s %-30s x %7.2f y %7.2f w %6.2f h %6.2f" % r)
+        print("\n".join("  " + n for n in notes))

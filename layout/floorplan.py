@@ -1,0 +1,351 @@
+# ==================================================================================================
+# floorplan.py: rows back to back, each routed over itself, for the sapdrive core (issue 14)
+# ==================================================================================================
+# Rows from the bottom, each a line of groups in tap rings sized to the groups (one ring a kind a
+# row where the groups match), rings of neighbouring rows 0.7 um (ptap to ptap), 0.9 um (ptap to
+# nwell) or 0.8 um (nwells of one net, merged) apart. A row's nets have metal3 tracks over the row
+# itself (metal1 and metal2 only below), packed left-edge where their spans do not overlap; each
+# source/drain column and gate reaches its track by a metal2 stub over its own column. A net in
+# more than one row, or a port, has a metal4 column over its rows in the free slot nearest the
+# mean of its stubs; slots are shared by columns whose rows do not overlap. Supply and pin nets
+# (wide) have tracks two slots high and columns two slots wide. The MIM capacitors stand right
+# of the top rows, joined by metal4 stubs to their nets' tracks in the row below them.
+# Drawing primitives and rules: layout/draw.py. All sizes in um.
+
+import os
+
+import klayout.db as db
+
+from draw import (CAPE, CAPT, CAPV, LAYERS, M2PX, M2PY, M2W, M3P, M3W, M4P, M4W, M1X, M1Y, NWE,
+                  TAPW, V1, V2, V3, Layout, draw_ring)
+
+# ---- rules of the floorplan ----------------------------------------------------------------------
+RGAP     = 0.40    # ring tap to device diffusion, gate contact or poly
+NW_GAP   = 2.10    # nwell to nwell of another net (2.0)
+NP_GAP   = 0.50    # ptap ring to the nwell of a p group (tap to nwell, with margin)
+NN_GAP   = 0.70    # ptap ring to ptap ring (psdm 0.38 apart)
+M3_SEP   = 0.30    # metal3 to metal3
+CAP_M3   = 1.40    # capm to metal3 of another net (Magic's capm.11, 1.34)
+CAP_GAP  = 2.00    # capm to capm (0.84)
+
+
+# ---- a cell of the layout, drawn in its own coordinates ------------------------------------------
+class Cell(Layout):
+    """One cell of a shared db.Layout, drawn as draw.Layout draws (boxes in um)."""
+
+    def __init__(self, ly, name, idx):
+        self.ly, self.top, self.idx = ly, ly.create_cell(name), idx
+
+
+class Cap:
+    """A MIM capacitor: top plate c0 (capm, via3, metal4), metal3 bottom plate c1; w x l; both
+    plates joined to their nets' tracks in row `row`, over which the capacitor sits; col: its
+    column right of the rows (0 the nearer)."""
+
+    def __init__(self, tag, c0, c1, w, l, row, col=0):
+        self.tag, self.c0, self.c1, self.w, self.l, self.row, self.col = tag, c0, c1, w, l, row, col
+
+    def outer_w(self):
+        return self.w + 2 * CAPE
+
+
+# ---- groups and rows -----------------------------------------------------------------------------
+def group_size(g):
+    return 2 * (TAPW + RGAP) + g.inner_w(), 2 * (TAPW + RGAP) + g.inner_h()
+
+
+def draw_row(C, row):
+    """Draw one row's groups in cell C with their rings' bottom at y 0 (the channel side).
+    Returns stubs [(net, x, y)], wells [(x1, x2, top, net)], ends [(kind, net, x1, x2, top)]
+    and the row's width."""
+    stubs, wells, ends = [], [], []
+    x, prev = 0.0, None
+    for g in row:
+        gw, gh = group_size(g)
+        if prev is not None:
+            gap = 1.0 + prev.margin() + g.margin()
+            if prev.kind == "p" and g.kind == "p":
+                if prev.ring_net != g.ring_net:
+                    gap = max(gap, NW_GAP + 2 * NWE)
+                else:
+                    ph = group_size(prev)[1]
+                    C.box("nwell", x, -NWE, x + gap, min(ph, gh) + NWE)     # one well under both
+            x += gap
+        xa, ya = x + TAPW + RGAP, TAPW + RGAP
+        for a in g.arrays:
+            a.draw(C, xa, ya, stubs)
+            xa += a.width() + g.gap
+        draw_ring(C, g.kind, x, 0.0, x + gw, gh)
+        rx, ry = x + TAPW / 2, TAPW / 2
+        C.cbox("via1", rx, ry, V1, V1)
+        C.cbox("m2", rx, ry, M1X, M1Y)
+        stubs.append((g.ring_net, rx, ry))
+        if g.kind == "p":
+            C.box("nwell", x - NWE, -NWE, x + gw + NWE, gh + NWE)
+            wells.append((x - NWE, x + gw + NWE, gh + NWE, g.ring_net))
+        ends.append((g.kind, g.ring_net, x, x + gw, gh))
+        x += gw
+        prev = g
+    return stubs, wells, ends, x
+
+
+def back_gap(lower, upper):
+    """Ring-to-ring gap between two rows that meet back to back (ends of each, local tops)."""
+    need = NN_GAP
+    for k1, n1, a1, b1, _ in lower:
+        for k2, n2, a2, b2, _ in upper:
+            if b1 + NW_GAP + 2 * NWE < a2 or b2 + NW_GAP + 2 * NWE < a1:
+                continue
+            if k1 == "p" and k2 == "p":
+                need = max(need, 2 * NWE if n1 == n2 else NW_GAP + 2 * NWE)
+            elif k1 != k2:
+                need = max(need, NP_GAP + NWE)
+    return need
+
+
+# ---- tracks ----------------------------------------------------------------------------------------
+def pack_tracks(spans, wide=()):
+    """Left-edge packing: spans net -> (lo, hi) of its metal3. Wide nets first, two tracks each,
+    then the others. Returns net -> its (lowest) track index, 0 the lowest."""
+    track, t = {}, 0
+    for n in sorted(n for n in spans if n in wide):
+        track[n], t = t, t + 2
+    left = sorted((n for n in spans if n not in wide), key=lambda n: (spans[n][0], n))
+    while any(n not in track for n in left):
+        edge = None
+        for n in left:
+            if n in track:
+                continue
+            lo, hi = spans[n]
+            if edge is None or lo > edge + M3_SEP:
+                track[n], edge = t, hi
+        t += 1
+    return track
+
+
+# ---- the whole floorplan -------------------------------------------------------------------------
+def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), hvi=True):
+    """rows bottom to top, each a list of Groups, each row routed over itself; caps: Caps
+    stacked in a column right of the rows, each joined to its nets' tracks in the row its
+    .row names; wide: nets whose columns, and tracks in wide_rows (the rows of the output
+    devices), take two slots (supply and pin current).
+    Returns the top cell's bounding box (um) and a list of notes."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    idx = {k: ly.layer(*v) for k, v in LAYERS.items()}
+    top = Cell(ly, name, idx)
+    nrows = len(rows)
+    # ---- rows drawn in their own cells -----------------------------------------------------------
+    cells, info = [], []
+    for i, row in enumerate(rows):
+        C = Cell(ly, "%s_row%d" % (name, i), idx)
+        stubs, wells, ends, width = draw_row(C, row)
+        cells.append(C)
+        info.append(dict(stubs=stubs, wells=wells, ends=ends, w=width, h=max(e[4] for e in ends),
+                         m=max(g.margin() for g in row)))
+    # capacitors right of the rows beside them: capm's left edge of each column (local x)
+    cols = sorted(set(c.col for c in caps))
+    xcol = {}
+    for k in cols:
+        mine = [c for c in caps if c.col == k]
+        x = max(info[i]["w"] for i in range(min(c.row for c in mine) + 1, nrows)) + CAP_M3 + CAPE + 0.6
+        if k - 1 in xcol:
+            x = max(x, xcol[k - 1] + max(c.w for c in caps if c.col == k - 1) + CAP_GAP)
+        xcol[k] = x
+    xcap = min(xcol.values()) if caps else max(r["w"] for r in info)
+    # ---- pins of each row: its stubs, and the capacitors' stubs joined in it ----------------------
+    pins = [[(net, sx) for net, sx, _ in r["stubs"]] for r in info]
+    capstub = []                                     # (net, x, row, cap)
+    for c in caps:
+        x = xcol[c.col]
+        capstub.append((c.c1, x + 0.3, c.row, c))
+        capstub.append((c.c0, x + c.w / 2, c.row, c))
+        pins[c.row] += [(c.c1, x + 0.3), (c.c0, x + c.w / 2)]
+    rownets = [set(n for n, _ in p) for p in pins]
+    count = {}
+    for nets in rownets:
+        for n in nets:
+            count[n] = count.get(n, 0) + 1
+    for p in ports:
+        if p not in count:
+            raise SystemExit(f"port {p} is on no device")
+    spined = sorted(n for n in count if count[n] > 1 or n in ports)
+    # ---- metal4 columns: a slot each, shared where the rows spanned do not overlap ---------------
+    xs = {}
+    for p in pins:
+        for net, sx in p:
+            xs.setdefault(net, []).append(sx)
+    span = {n: (min(i for i in range(nrows) if n in rownets[i]), max(i for i in range(nrows) if n in rownets[i]))
+            for n in spined}
+    slots, spx = {}, {}
+    xmax = xcap - CAP_M3 - CAPE - M4W                 # columns reaching the capacitors' rows
+    caprow = min([c.row for c in caps] + [nrows])    # stay left of them
+    for net in sorted(spined, key=lambda n: (-(span[n][1] - span[n][0]), n)):
+        want = sum(xs[net]) / len(xs[net])
+        lo, hi = span[net]
+        k0 = max(0, int(round((min(want, xmax if hi >= caprow else want) - 0.5) / M4P)))
+        ok = None
+        nk = 2 if net in wide else 1                 # slots taken
+        for step in range(400):
+            for k in (k0 + step, k0 - step):
+                x = 0.5 + (k + nk - 1) * M4P + M4W / 2
+                if k < 0 or (x > xmax and hi >= caprow) or any(
+                        not (h < lo or l > hi) for j in range(k, k + nk) for l, h in slots.get(j, [])):
+                    continue
+                ok = k
+                break
+            if ok is not None:
+                break
+        if ok is None:
+            raise SystemExit("no metal4 slot for " + net)
+        for j in range(ok, ok + nk):
+            slots.setdefault(j, []).append((lo, hi))
+        spx[net] = 0.5 + ok * M4P + (nk - 1) * M4P / 2 + M4W / 2
+    # ---- tracks of each row: left-edge packing over the row ---------------------------------------
+    tracks = []
+    for i in range(nrows):
+        pts = {}
+        for net, sx in pins[i]:
+            pts.setdefault(net, []).append(sx)
+        spans = {}
+        for net, p in pts.items():
+            if net in spx:
+                p = p + [spx[net]]
+            elif len(p) < 2 and net not in ports:
+                continue                             # a lone stub: nothing to join
+            lo, hi = min(p), max(p)
+            if hi - lo < 0.4:
+                lo, hi = (lo + hi) / 2 - 0.2, (lo + hi) / 2 + 0.2
+            ext = 0.3 + (M4P if net in wide else 0.0)
+            spans[net] = (lo - ext, hi + ext)
+        tracks.append((spans, pack_tracks(spans, wide if i in wide_rows else ())))
+
+    def wide_at(net, i):
+        return net in wide and i in wide_rows
+
+    def ntracks(i):
+        t = tracks[i][1]
+        return max(t[n] + (2 if wide_at(n, i) else 1) for n in t) if t else 0
+
+    # ---- heights, bottom to top: a row's band holds its ring and its tracks ----------------------
+    yrow, ybase = [], []
+    y = 0.0
+    for i, r in enumerate(info):
+        need = ntracks(i) * M3P + 0.2                # its tracks, from the band's bottom
+        if i == 0:
+            y0 = r["m"]
+        else:
+            prev = info[i - 1]
+            gap = back_gap(prev["ends"], r["ends"])
+            y0 = max(yrow[i - 1] + prev["h"] + gap, ybase[i - 1] + band[i - 1] + r["m"])
+        yrow.append(y0)
+        ybase.append(y0 - r["m"])
+        if i == 0:
+            band = []
+        band.append(max(r["h"] + r["m"], need))
+    # ---- place the rows ----------------------------------------------------------------------------
+    for i, r in enumerate(info):
+        top.top.insert(db.DCellInstArray(cells[i].top.cell_index(), db.DCplxTrans(db.DVector(0.5, yrow[i]))))
+    # nwells of one net in rows that meet: one well across the gap
+    for i in range(1, nrows):
+        for k1, n1, a1, b1, h1 in info[i - 1]["ends"]:
+            for k2, n2, a2, b2, h2 in info[i]["ends"]:
+                x1, x2 = max(a1, a2) - NWE, min(b1, b2) + NWE
+                if k1 == k2 == "p" and n1 == n2 and x2 > x1:
+                    top.box("nwell", x1 + 0.5, yrow[i - 1] + h1, x2 + 0.5, yrow[i])
+    # ---- tracks, stubs, via2 -----------------------------------------------------------------------
+    ty = []
+    for i in range(nrows):
+        spans, t = tracks[i]
+        y0 = yrow[i] + 0.25                           # the lowest track, over the ring's bottom tap
+        ty.append({n: y0 + M3W / 2 + (t[n] + (0.5 if wide_at(n, i) else 0.0)) * M3P for n in t})
+
+    def via3(net, x, y, i):
+        if wide_at(net, i):                           # four a wide crossing
+            for dx in (-0.2, 0.2):
+                for dy in (-0.2, 0.2):
+                    top.cbox("via3", x + dx, y + dy, V3, V3)
+        else:
+            top.cbox("via3", x, y, V3, V3)
+
+    for i, r in enumerate(info):
+        for net, sx, sy in r["stubs"]:
+            if net not in ty[i]:
+                continue
+            x, y0, yt = sx + 0.5, yrow[i] + sy, ty[i][net]
+            w = M2PX if abs(yt - y0) < 1.0 else M2W      # a short stub: one pad from pad to track
+            top.box("m2", x - w / 2, min(y0, yt), x + w / 2, max(y0, yt))
+            top.cbox("m2", x, yt, M2PX, M2PY)
+            top.cbox("via2", x, yt, V2, V2)
+    for i in range(nrows):
+        spans, _ = tracks[i]
+        for net, yt in ty[i].items():
+            lo, hi = spans[net]
+            w = M3P + M3W if wide_at(net, i) else M3W
+            top.box("m3", lo + 0.5, yt - w / 2, hi + 0.5, yt + w / 2)
+            if net in spx:
+                via3(net, spx[net] + 0.5, yt, i)
+    # ---- metal4 columns --------------------------------------------------------------------------
+    def track_ys(net):
+        return [ty[i][net] for i in range(nrows) if net in ty[i]]
+
+    def m4w(net):
+        return M4P + M4W if net in wide else M4W
+
+    for net, x in spx.items():
+        ys = track_ys(net)
+        e = 0.55 if net in wide else 0.3
+        top.box("m4", x + 0.5 - m4w(net) / 2, min(ys) - e, x + 0.5 + m4w(net) / 2, max(ys) + e)
+    for p in ports:
+        ys = sorted(track_ys(p))
+        top.label("m4lbl", spx[p] + 0.5, ys[0], p)
+        top.box("m4pin", spx[p] + 0.5 - m4w(p) / 2, ys[0] - 0.1, spx[p] + 0.5 + m4w(p) / 2, ys[0] + 0.1)
+    # ---- capacitors, stacked up their columns right of the rows ----------------------------------
+    placed = []                                       # (x1, x2, y1, y2) of each capm with its plate
+    for c in caps:
+        x1 = xcol[c.col] + 0.5
+        yt1, yt0 = ty[c.row][c.c1], ty[c.row][c.c0]
+        # over every track of the capacitors joined in its row
+        y1 = max(ty[q.row][n] for q in caps if q.row == c.row for n in (q.c0, q.c1)) + CAP_M3 + CAPE + 0.2
+        for px1, px2, py1, py2 in placed:
+            if px1 < x1 + c.w and x1 < px2:
+                y1 = max(y1, py2 + CAP_GAP)
+            # its tracks run right under the capacitors of the nearer columns
+            if px1 < x1 and not (min(yt1, yt0) > py2 + CAP_M3 or max(yt1, yt0) < py1 - CAP_M3):
+                raise SystemExit("capacitor %s: its tracks run under another capacitor" % c.tag)
+        y2, x2 = y1 + c.l, x1 + c.w
+        placed.append((x1 - CAPE, x2 + CAPE, y1 - CAPE, y2 + CAPE))
+        top.box("capm", x1, y1, x2, y2)
+        top.box("m3", x1 - CAPE, y1 - CAPE, x2 + CAPE, y2 + CAPE)
+        top.box("m4", x1 + CAPT, y1 + CAPT, x2 - CAPT, y2 - CAPT)
+        nx, ny = int((c.w - 2 * CAPT - 0.5) / CAPV) + 1, int((c.l - 2 * CAPT - 0.5) / CAPV) + 1
+        for a in range(nx):
+            for b in range(ny):
+                top.cbox("via3", (x1 + x2) / 2 + (a - (nx - 1) / 2) * CAPV,
+                         (y1 + y2) / 2 + (b - (ny - 1) / 2) * CAPV, V3, V3)
+        # top plate: metal4 down from the plate to its track
+        sx = x1 + c.w / 2
+        top.box("m4", sx - M4W / 2, yt0 - 0.3, sx + M4W / 2, y1 + CAPT + 0.5)
+        top.cbox("via3", sx, yt0, V3, V3)
+        # bottom plate: a metal3 tab under capm, a via3 and metal4 down to its track
+        sx = x1 + 0.3
+        top.box("m3", sx - 0.3, y1 - 1.3, sx + 0.3, y1)
+        top.cbox("via3", sx, y1 - 1.0, V3, V3)
+        top.box("m4", sx - M4W / 2, yt1 - 0.3, sx + M4W / 2, y1 - 0.7)
+        top.cbox("via3", sx, yt1, V3, V3)
+    top.top.flatten(True)
+    if hvi:
+        b = top.top.dbbox()
+        top.box("hvi", b.left - 0.5, b.bottom - 0.5, b.right + 0.5, b.top + 0.5)
+    for c in list(ly.each_cell()):
+        if c.cell_index() != top.top.cell_index():
+            ly.delete_cell(c.cell_index())
+    ly.write(path)
+    notes = ["row %d: %.1f x %.1f um, %d tracks, band %.1f um" % (i, r["w"], r["h"], ntracks(i), band[i])
+             for i, r in enumerate(info)]
+    if os.environ.get("FLOORPLAN") == "2":
+        for i in range(nrows):
+            spans, t = tracks[i]
+            for kk in sorted(t, key=lambda q: (t[q], spans[q][0])):
+                notes.append("  row%d t%d %-14s %7.1f %7.1f" % (i, t[kk], kk, spans[kk][0], spans[kk][1]))
+    return top.top.dbbox(), notes
