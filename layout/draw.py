@@ -210,7 +210,7 @@ class Group:
     """Arrays side by side in one tap ring (their guard ring): kind 'n' is a ptap ring on
     ring_net (vss), kind 'p' an ntap ring in an nwell on ring_net."""
 
-    def __init__(self, kind, arrays, ring_net, name="", gap=1.0):
+    def __init__(self, kind, arrays, ring_net, name="", gap=0.7):
         self.kind, self.arrays, self.ring_net, self.name, self.gap = kind, arrays, ring_net, name, gap
 
     def inner_w(self):

@@ -1,32 +1,36 @@
 # ==================================================================================================
 # floorplan.py: rows back to back, each routed over itself, for the sapdrive core (issue 14)
 # ==================================================================================================
-# Rows from the bottom, each a line of groups in tap rings sized to the groups (one ring a kind a
-# row where the groups match), rings of neighbouring rows 0.7 um (ptap to ptap), 0.9 um (ptap to
-# nwell) or 0.8 um (nwells of one net, merged) apart. A row's nets have metal3 tracks over the row
-# itself (metal1 and metal2 only below), packed left-edge where their spans do not overlap; each
-# source/drain column and gate reaches its track by a metal2 stub over its own column. A net in
-# more than one row, or a port, has a metal4 column over its rows in the free slot nearest the
-# mean of its stubs; slots are shared by columns whose rows do not overlap. Supply and pin nets
-# (wide) have tracks two slots high and columns two slots wide. The MIM capacitors stand right
-# of the top rows, joined by metal4 stubs to their nets' tracks in the row below them.
-# Drawing primitives and rules: layout/draw.py. All sizes in um.
+# Rows from the bottom, each a line of groups in tap rings sized to the groups. Rows of one kind and
+# ring net may share one ring (a stack: arrays of two rows 0.35 um apart); rings of neighbouring
+# rows are 0.7 um (ptap to ptap), 0.9 um (ptap to nwell) or 0.8 um (nwells of one net, merged)
+# apart. A row's nets have metal3 tracks over the row itself (metal1 and metal2 only below), packed
+# left-edge where their spans do not overlap; each source/drain column and gate reaches its track
+# by a metal2 stub over its own column. A net in more than one row, or a port, has a metal4 column
+# over its rows in the free slot nearest the mean of its stubs; slots are shared by columns whose
+# rows do not overlap. Supply and pin nets (wide) have columns two slots wide, and tracks two slots
+# high in the rows of the output devices. The MIM capacitors stand right of the top rows, joined
+# by metal4 stubs to their nets' tracks in the row below them. Drawing primitives and rules:
+# layout/draw.py. All sizes in um.
 
 import os
 
 import klayout.db as db
 
-from draw import (CAPE, CAPT, CAPV, LAYERS, M2PX, M2PY, M2W, M3P, M3W, M4P, M4W, M1X, M1Y, NWE,
+from draw import (CAPE, CAPT, CAPV, LAYERS, M2PX, M2PY, M2W, M4P, M4W, M1X, M1Y, NWE,
                   TAPW, V1, V2, V3, Layout, draw_ring)
 
 # ---- rules of the floorplan ----------------------------------------------------------------------
+M3W      = 0.33    # metal3 track (via2 0.20 + 2 x 0.065)
+M3P      = 0.63    # metal3 track pitch (0.33 + 0.30)
 RGAP     = 0.40    # ring tap to device diffusion, gate contact or poly
 NW_GAP   = 2.10    # nwell to nwell of another net (2.0)
 NP_GAP   = 0.50    # ptap ring to the nwell of a p group (tap to nwell, with margin)
 NN_GAP   = 0.70    # ptap ring to ptap ring (psdm 0.38 apart)
 M3_SEP   = 0.30    # metal3 to metal3
+JOIN_GAP = 0.35    # array to array of two rows in one ring (poly to poly 0.21)
 CAP_M3   = 1.40    # capm to metal3 of another net (Magic's capm.11, 1.34)
-CAP_GAP  = 2.00    # capm to capm (0.84)
+CAP_GAP  = 1.70    # capm to capm: bottom plates 1.2 apart (capm.2b)
 
 
 # ---- a cell of the layout, drawn in its own coordinates ------------------------------------------
@@ -54,10 +58,11 @@ def group_size(g):
     return 2 * (TAPW + RGAP) + g.inner_w(), 2 * (TAPW + RGAP) + g.inner_h()
 
 
-def draw_row(C, row):
+def draw_row(C, row, ring=True):
     """Draw one row's groups in cell C with their rings' bottom at y 0 (the channel side).
     Returns stubs [(net, x, y)], wells [(x1, x2, top, net)], ends [(kind, net, x1, x2, top)]
-    and the row's width."""
+    and the row's width. ring False: the row shares a ring drawn over its stack (its bottom
+    row keeps the ring's stub, at the same place)."""
     stubs, wells, ends = [], [], []
     x, prev = 0.0, None
     for g in row:
@@ -75,7 +80,8 @@ def draw_row(C, row):
         for a in g.arrays:
             a.draw(C, xa, ya, stubs)
             xa += a.width() + g.gap
-        draw_ring(C, g.kind, x, 0.0, x + gw, gh)
+        if ring:
+            draw_ring(C, g.kind, x, 0.0, x + gw, gh)
         rx, ry = x + TAPW / 2, TAPW / 2
         C.cbox("via1", rx, ry, V1, V1)
         C.cbox("m2", rx, ry, M1X, M1Y)
@@ -124,11 +130,12 @@ def pack_tracks(spans, wide=()):
 
 
 # ---- the whole floorplan -------------------------------------------------------------------------
-def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), hvi=True):
+def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), joins=(), hvi=True):
     """rows bottom to top, each a list of Groups, each row routed over itself; caps: Caps
     stacked in a column right of the rows, each joined to its nets' tracks in the row its
     .row names; wide: nets whose columns, and tracks in wide_rows (the rows of the output
-    devices), take two slots (supply and pin current).
+    devices), take two slots (supply and pin current); joins: rows that share the ring of the
+    row below (one group each, of one kind and ring net): a stack in one tap ring.
     Returns the top cell's bounding box (um) and a list of notes."""
     ly = db.Layout()
     ly.dbu = 0.001
@@ -136,13 +143,32 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), hvi=True):
     top = Cell(ly, name, idx)
     nrows = len(rows)
     # ---- rows drawn in their own cells -----------------------------------------------------------
+    stacks, cur = [], [0]
+    for i in range(1, nrows):
+        if i in joins:
+            cur.append(i)
+        else:
+            stacks.append(cur)
+            cur = [i]
+    stacks.append(cur)
     cells, info = [], []
     for i, row in enumerate(rows):
         C = Cell(ly, "%s_row%d" % (name, i), idx)
-        stubs, wells, ends, width = draw_row(C, row)
+        stacked = i in joins or i + 1 in joins
+        if stacked:
+            assert len(row) == 1, "a row in a stack has one group"
+        stubs, wells, ends, width = draw_row(C, row, ring=not stacked)
         cells.append(C)
         info.append(dict(stubs=stubs, wells=wells, ends=ends, w=width, h=max(e[4] for e in ends),
                          m=max(g.margin() for g in row)))
+    for st in stacks:                                 # a stack's rows end where its ring ends
+        if len(st) > 1:
+            g0 = rows[st[0]][0]
+            assert all(rows[i][0].kind == g0.kind and rows[i][0].ring_net == g0.ring_net for i in st)
+            w = max(info[i]["w"] for i in st)
+            for i in st:
+                info[i]["w"] = w
+                info[i]["ends"] = [(g0.kind, g0.ring_net, 0.0, w, info[i]["h"])]
     # capacitors right of the rows beside them: capm's left edge of each column (local x)
     cols = sorted(set(c.col for c in caps))
     xcol = {}
@@ -209,15 +235,15 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), hvi=True):
             pts.setdefault(net, []).append(sx)
         spans = {}
         for net, p in pts.items():
-            if net in spx:
-                p = p + [spx[net]]
-            elif len(p) < 2 and net not in ports:
+            if net not in spx and len(p) < 2 and net not in ports:
                 continue                             # a lone stub: nothing to join
-            lo, hi = min(p), max(p)
-            if hi - lo < 0.4:
-                lo, hi = (lo + hi) / 2 - 0.2, (lo + hi) / 2 + 0.2
-            ext = 0.3 + (M4P if net in wide else 0.0)
-            spans[net] = (lo - ext, hi + ext)
+            lo, hi = min(p) - 0.3, max(p) + 0.3      # metal3 0.3 past a via2
+            if net in spx:                           # and 0.1 past the column's via3s
+                e = (M4P + M4W if net in wide else M4W) / 2 + 0.1
+                lo, hi = min(lo, spx[net] - e), max(hi, spx[net] + e)
+            if hi - lo < 1.0:                        # metal3 area 0.24 um2
+                lo, hi = (lo + hi) / 2 - 0.5, (lo + hi) / 2 + 0.5
+            spans[net] = (lo, hi)
         tracks.append((spans, pack_tracks(spans, wide if i in wide_rows else ())))
 
     def wide_at(net, i):
@@ -234,10 +260,15 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), hvi=True):
         need = ntracks(i) * M3P + 0.2                # its tracks, from the band's bottom
         if i == 0:
             y0 = r["m"]
+        elif i in joins:                              # the arrays JOIN_GAP over those below
+            prev = info[i - 1]
+            y0 = max(yrow[i - 1] + prev["h"] - 2 * (TAPW + RGAP) + JOIN_GAP,
+                     yrow[i - 1] + ntracks(i - 1) * M3P)
         else:
             prev = info[i - 1]
             gap = back_gap(prev["ends"], r["ends"])
-            y0 = max(yrow[i - 1] + prev["h"] + gap, ybase[i - 1] + band[i - 1] + r["m"])
+            y0 = max(yrow[i - 1] + prev["h"] + gap, ybase[i - 1] + band[i - 1] + r["m"],
+                     yrow[i - 1] + ntracks(i - 1) * M3P)
         yrow.append(y0)
         ybase.append(y0 - r["m"])
         if i == 0:
@@ -246,6 +277,15 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), hvi=True):
     # ---- place the rows ----------------------------------------------------------------------------
     for i, r in enumerate(info):
         top.top.insert(db.DCellInstArray(cells[i].top.cell_index(), db.DCplxTrans(db.DVector(0.5, yrow[i]))))
+    # the ring of each stack
+    for st in stacks:
+        if len(st) > 1:
+            g0 = rows[st[0]][0]
+            x2 = info[st[0]]["w"] + 0.5
+            y1, y2 = yrow[st[0]], yrow[st[-1]] + info[st[-1]]["h"]
+            draw_ring(top, g0.kind, 0.5, y1, x2, y2)
+            if g0.kind == "p":
+                top.box("nwell", 0.5 - NWE, y1 - NWE, x2 + NWE, y2 + NWE)
     # nwells of one net in rows that meet: one well across the gap
     for i in range(1, nrows):
         for k1, n1, a1, b1, h1 in info[i - 1]["ends"]:
@@ -261,8 +301,8 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), hvi=True):
         ty.append({n: y0 + M3W / 2 + (t[n] + (0.5 if wide_at(n, i) else 0.0)) * M3P for n in t})
 
     def via3(net, x, y, i):
-        if wide_at(net, i):                           # four a wide crossing
-            for dx in (-0.2, 0.2):
+        if wide_at(net, i):                           # six a wide crossing (2.9 mA average)
+            for dx in (-0.4, 0.0, 0.4):
                 for dy in (-0.2, 0.2):
                     top.cbox("via3", x + dx, y + dy, V3, V3)
         else:
@@ -305,8 +345,8 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), hvi=True):
     for c in caps:
         x1 = xcol[c.col] + 0.5
         yt1, yt0 = ty[c.row][c.c1], ty[c.row][c.c0]
-        # over every track of the capacitors joined in its row
-        y1 = max(ty[q.row][n] for q in caps if q.row == c.row for n in (q.c0, q.c1)) + CAP_M3 + CAPE + 0.2
+        # over every track of its row (wide ones are half a pitch higher)
+        y1 = max(ty[c.row].values()) + M3P / 2 + CAP_M3 + CAPE
         for px1, px2, py1, py2 in placed:
             if px1 < x1 + c.w and x1 < px2:
                 y1 = max(y1, py2 + CAP_GAP)
@@ -336,7 +376,7 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), hvi=True):
     top.top.flatten(True)
     if hvi:
         b = top.top.dbbox()
-        top.box("hvi", b.left - 0.5, b.bottom - 0.5, b.right + 0.5, b.top + 0.5)
+        top.box("hvi", b.left, b.bottom, b.right, b.top)
     for c in list(ly.each_cell()):
         if c.cell_index() != top.top.cell_index():
             ly.delete_cell(c.cell_index())

@@ -1,12 +1,14 @@
 # ==================================================================================================
 # sapdrive_core.py: the drawn core (bias, input, select, output), written to build/gds
 # ==================================================================================================
-# Usage: python3 layout/sapdrive_core.py [OUT.gds]. Rows from the bottom (ROWS below): the output
-# devices and the boost up, the N pair and the boost down, the P pair, the loads and summing
-# mirrors, the selector devices, the boost's sense mirrors, then the bias and long-channel devices,
-# and over them the MIM capacitors. Each group has its own tap ring (guard ring); each matched
-# group has end dummies tied to its rail. Nets are the core's: the trim nodes xa, xb are the ports trima, trimb.
-# Sizes: cells/sapdrive_*.spice; drawing rules and the wiring scheme: layout/draw.py.
+# Usage: python3 layout/sapdrive_core.py [OUT.gds]. Rows from the bottom (ROWS below), in stacks
+# that share one tap ring (guard ring): the output N devices, the N pair and summing mirrors, the
+# boost down and selector N devices; the P pair; the keep-alive and long N devices; the long P and
+# bias P devices; the loads and selector P devices, the output P devices and the boost up; and at
+# the top left the bias N and boost sense N devices, beside the four MIM capacitors. Each matched
+# array has end dummies tied to its rail. Each row is routed over itself (layout/floorplan.py).
+# Nets are the core's: the trim nodes xa, xb are the ports trima, trimb. Sizes:
+# cells/sapdrive_*.spice; drawing rules: layout/draw.py.
 
 import os
 import sys
@@ -173,26 +175,26 @@ pb2 = [
     Array("p", 1.2, 8.5, 1, [(["vrn", "vdd", "vbt"], ["vbp", "vbp"])], "RFNB MB4"),
 ]
 
-# ---- rows, bottom to top: one tap ring (guard ring) a kind a row, each row routed over itself --
+# ---- rows, bottom to top; JOINS below puts rows in stacks of one tap ring --------------------------
 ofn, inv, sw, mb1, mtn, mb2, mb5 = nb1
 rfpb, fp = nb1_extra
 rfn, hl = nb3
 ofp, ip, mb3, cb1, cb2 = pb1
 rfp, fn, rfnb = pb2
 ROWS = [
-    [Group("n", [mon1, ofn], "vss", "output N")],
-    [Group("n", [bdn, summ], "vss", "boost down, summing")],
+    [Group("n", [mon1], "vss", "output N")],
+    [Group("n", [mn, summ], "vss", "N pair, summing")],
+    [Group("n", [bdn, mwda, mkp, mon2, rfpb], "vss", "boost down, select N")],
     [Group("p", [mp], "ibp", "P pair"), Group("p", [mwub, mkn, msbc], "vdd", "select P2")],
-    [Group("n", [mn, mwda, mkp, mon2, rfpb], "vss", "N pair, select N")],
-    [Group("p", [loads, pbg, mswp], "vdd", "loads, select P")],
-    [Group("p", [mop1, bup, mop2], "vdd", "output P, boost up")],
-    [Group("p", [rfp, fn], "vdd", "long P")],
-    [Group("p", [sep, rfnb, mb3, p44, ofp, ip, cb1, cb2], "vdd", "bias P, boost sense P")],
     [Group("n", nb2, "vss", "keep-alive")],
     [Group("n", [rfn, hl], "vss", "long N")],
+    [Group("p", [rfp, fn], "vdd", "long P")],
+    [Group("p", [sep, rfnb, mb3, p44, ofp, ip, cb1, cb2], "vdd", "bias P, boost sense P")],
+    [Group("p", [loads, pbg, mswp], "vdd", "loads, select P")],
+    [Group("p", [mop1, bup, mop2], "vdd", "output P, boost up")],
+    [Group("n", [inv, sw, mtn, fp, ofn], "vss", "bias N, floor shunt FP, off switches")],
     [Group("n", [sen], "vss", "boost sense N")],
-    [Group("n", [inv, sw, mb1, mtn, mb2, mb5], "vss", "bias N")],
-    [Group("n", [fp], "vss", "floor shunt FP")],
+    [Group("n", [mb1, mb2, mb5], "vss", "bias N mirrors")],
 ]
 
 # ---- MIM capacitors (0.2 pF 10 x 10 um; XCSU 0.3 pF 12.25 x 12.25) right of the top rows ------
@@ -205,12 +207,13 @@ CAPS = [
     Cap("XCBD", "bd", "vss", 10.0, 10.0, 9, 3),
 ]
 WIDE = ["vdd", "vss", "out"]          # columns two slots wide; tracks too in the rows of WIDE_ROWS
-WIDE_ROWS = [0, 2, 5]                 # the output devices MON1, MON2, MOP1, MOP2
+WIDE_ROWS = [0, 2, 9]                 # the output devices MON1, MON2, MOP1 and MOP2
+JOINS = [1, 2, 5, 7, 9, 11, 12]       # rows in the ring of the row below (taps within 15 um)
 
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/sapdrive_core.gds"
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    b, notes = build("sapdrive_core", ROWS, PORTS, out, caps=CAPS, wide=WIDE, wide_rows=WIDE_ROWS)
+    b, notes = build("sapdrive_core", ROWS, PORTS, out, caps=CAPS, wide=WIDE, wide_rows=WIDE_ROWS, joins=JOINS)
     print(f"sapdrive_core: {b.width():.1f} x {b.height():.1f} um = {b.width() * b.height():.0f} um2 -> {out}")
     if os.environ.get("FLOORPLAN"):
         print("\n".join("  " + n for n in notes))
