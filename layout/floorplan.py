@@ -8,8 +8,9 @@
 # left-edge where their spans do not overlap; each source/drain column and gate reaches its track
 # by a metal2 stub over its own column. A net in more than one row, or a port, has a metal4 column
 # over its rows in the free slot nearest the mean of its stubs; slots are shared by columns whose
-# rows do not overlap. Supply and pin nets (wide) have columns two slots wide, and tracks two slots
-# high in the rows of the output devices. The MIM capacitors stand right of the top rows, joined
+# rows do not overlap; a port's column runs down to the bottom edge, where it is labelled. Supply
+# and pin nets (wide) have columns two slots wide, and tracks two slots high in the rows of the
+# output devices. The MIM capacitors stand right of the top rows, joined
 # by metal4 stubs to their nets' tracks in the row below them. Drawing primitives and rules:
 # layout/draw.py. All sizes in um.
 
@@ -201,8 +202,9 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), joins=(), hvi
     for p in pins:
         for net, sx in p:
             xs.setdefault(net, []).append(sx)
-    span = {n: (min(i for i in range(nrows) if n in rownets[i]), max(i for i in range(nrows) if n in rownets[i]))
-            for n in spined}
+    # a port's column runs down to the core's bottom edge, where the level above meets it
+    span = {n: (0 if n in ports else min(i for i in range(nrows) if n in rownets[i]),
+                max(i for i in range(nrows) if n in rownets[i])) for n in spined}
     slots, spx = {}, {}
     xmax = xcap - CAP_M3 - CAPE - M4W                 # columns reaching the capacitors' rows
     caprow = min([c.row for c in caps] + [nrows])    # stay left of them
@@ -335,11 +337,11 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), joins=(), hvi
     for net, x in spx.items():
         ys = track_ys(net)
         e = 0.55 if net in wide else 0.3
-        top.box("m4", x + 0.5 - m4w(net) / 2, min(ys) - e, x + 0.5 + m4w(net) / 2, max(ys) + e)
-    for p in ports:
-        ys = sorted(track_ys(p))
-        top.label("m4lbl", spx[p] + 0.5, ys[0], p)
-        top.box("m4pin", spx[p] + 0.5 - m4w(p) / 2, ys[0] - 0.1, spx[p] + 0.5 + m4w(p) / 2, ys[0] + 0.1)
+        y0 = 0.0 if net in ports else min(ys) - e
+        top.box("m4", x + 0.5 - m4w(net) / 2, y0, x + 0.5 + m4w(net) / 2, max(ys) + e)
+    for p in ports:                                   # labelled at the bottom edge
+        top.label("m4lbl", spx[p] + 0.5, 0.3, p)
+        top.box("m4pin", spx[p] + 0.5 - m4w(p) / 2, 0.0, spx[p] + 0.5 + m4w(p) / 2, 0.6)
     # ---- capacitors, stacked up their columns right of the rows ----------------------------------
     placed = []                                       # (x1, x2, y1, y2) of each capm with its plate
     for c in caps:

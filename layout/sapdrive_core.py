@@ -192,9 +192,9 @@ ROWS = [
     [Group("p", [sep, rfnb, mb3, p44, ofp, ip, cb1, cb2], "vdd", "bias P, boost sense P")],
     [Group("p", [loads, pbg, mswp], "vdd", "loads, select P")],
     [Group("p", [mop1, bup, mop2], "vdd", "output P, boost up")],
-    [Group("n", [inv, sw, mtn, fp, ofn], "vss", "bias N, floor shunt FP, off switches")],
+    [Group("n", [sw, mb1, mb2, mb5], "vss", "bias N mirrors")],
     [Group("n", [sen], "vss", "boost sense N")],
-    [Group("n", [mb1, mb2, mb5], "vss", "bias N mirrors")],
+    [Group("n", [inv, mtn, fp, ofn], "vss", "enable inverter, N tail, floor shunt FP, off switches")],
 ]
 
 # ---- MIM capacitors (0.2 pF 10 x 10 um; XCSU 0.3 pF 12.25 x 12.25) right of the top rows ------
