@@ -4,9 +4,9 @@
 # A device array is N strips of diffusion under shared vertical poly gates: each crossing is one
 # device of the strip's width, so an array of 0.42 um strips is N x M units of the schematic's
 # m=N mult=N. Every source/drain column, and every gate (or one poly bar for an island whose gates
-# are one net), has its own metal2 stub down to the channel under its row, where each net has one
-# metal3 track; a metal4 column near the mean of a net's stubs joins its tracks in several
-# channels. Each group of arrays is closed by a tap ring (its guard ring). All sizes in um.
+# are one net), has its own via1 and metal2 pad, from which a stub reaches the net's metal3 track
+# (layout/floorplan.py). Each group of arrays is closed by a tap ring (its guard ring). All sizes
+# in um.
 
 import klayout.db as db
 
@@ -210,7 +210,7 @@ class Group:
     """Arrays side by side in one tap ring (their guard ring): kind 'n' is a ptap ring on
     ring_net (vss), kind 'p' an ntap ring in an nwell on ring_net."""
 
-    def __init__(self, kind, arrays, ring_net, name="", gap=1.0):
+    def __init__(self, kind, arrays, ring_net, name="", gap=0.7):
         self.kind, self.arrays, self.ring_net, self.name, self.gap = kind, arrays, ring_net, name, gap
 
     def inner_w(self):
@@ -256,181 +256,6 @@ def draw_ring(L, kind, x1, y1, x2, y2):
         L.box(lay, x2 - c - w / 2, y1 + c - w / 2, x2 - c + w / 2, y2 - c + w / 2)
 
 
-# ---- the whole floorplan -------------------------------------------------------------------------
+# ---- spacings of a floorplan (layout/floorplan.py keeps its own) ---------------------------------
 CH_GAP  = 0.35    # channel's outer track edge to a ring
 NW_GAP  = 2.10    # nwell to nwell (2.0)
-
-
-def build(name, rows, ports, path, caps=(), hvi=True):
-    """rows bottom to top, each a list of Groups over one channel; ports labelled on metal4.
-    caps: MIM capacitors (tag, c0, c1, w, l) in a row of their own at the top, over a channel of
-    their nets: c0 the top plate (capm, via3, metal4), c1 the metal3 bottom plate.
-
-    Returns the Layout and a list of (group, array, x, y, w, h) for the floorplan notes."""
-    L = Layout(name)
-    rowinfo = []
-    for row in rows:
-        nets = []
-        for g in row:
-            for a in g.arrays:
-                for n in a.nets():
-                    if n not in nets:
-                        nets.append(n)
-            if g.ring_net not in nets:
-                nets.append(g.ring_net)
-        rowinfo.append(nets)
-    capnets = []
-    for _, c0, c1, _, _ in caps:
-        capnets += [n for n in (c0, c1) if n not in capnets]
-    count = {}
-    for nets in rowinfo + ([capnets] if caps else []):
-        for n in nets:
-            count[n] = count.get(n, 0) + 1
-    for p in ports:
-        if p not in count:
-            raise SystemExit(f"port {p} is on no device")
-    spined = [n for n in sorted(count) if count[n] > 1 or n in ports]
-    xstart = 0.5
-    tracks = {}
-    report = []
-    y = 0.0
-    wells_prev = []                     # (x1, x2, top, net) of the row below's nwells
-    for row, nets in zip(rows, rowinfo):
-        order = sorted(nets, key=lambda n: (n not in spined, n))
-        ych1 = y + 2 * CH_GAP + (len(order) - 1) * M3P + M3W
-        yr0 = ych1 + max(g.margin() for g in row)
-        # keep nwells of this row 2 um from those of the row below
-        if wells_prev and any(g.kind == "p" for g in row):
-            need = max(top for (_, _, top, _) in wells_prev) + NW_GAP + NWE
-            if yr0 < need:
-                yr0 = need
-        shift = (yr0 - max(g.margin() for g in row) - ych1) / 2
-        ty = {n: y + shift + CH_GAP + M3W / 2 + i * M3P for i, n in enumerate(order)}
-        stubs = []
-        x = xstart
-        hrow = max(g.inner_h() for g in row)
-        wells = []
-        prev = None
-        for g in row:
-            bridge = False
-            if prev is not None:
-                gap = 1.0 + prev.margin() + g.margin()
-                if prev.kind == "p" and g.kind == "p":
-                    if prev.ring_net != g.ring_net:
-                        gap = max(gap, NW_GAP + 2 * NWE)
-                    else:
-                        bridge = True           # one well under both rings
-                if bridge:
-                    L.box("nwell", x, yr0 - NWE, x + gap, yr0 + 2 * (TAPW + RGAP) + hrow + NWE)
-                x += gap
-            x1 = x
-            xa = x1 + TAPW + RGAP
-            ya = yr0 + TAPW + RGAP
-            for a in g.arrays:
-                a.draw(L, xa, ya, stubs)
-                report.append((g.name, a.tag, round(xa, 2), round(ya, 2), round(a.width(), 2), round(a.height(), 2)))
-                xa += a.width() + g.gap
-            x2 = x1 + 2 * (TAPW + RGAP) + g.inner_w()
-            yr1 = yr0 + 2 * (TAPW + RGAP) + hrow
-            draw_ring(L, g.kind, x1, yr0, x2, yr1)
-            rx, ry = x1 + TAPW / 2, yr0 + TAPW / 2
-            L.cbox("via1", rx, ry, V1, V1)
-            L.cbox("m2", rx, ry, M1X, M1Y)
-            stubs.append((g.ring_net, rx, ry))
-            if g.kind == "p":
-                L.box("nwell", x1 - NWE, yr0 - NWE, x2 + NWE, yr1 + NWE)
-                wells.append((x1 - NWE, x2 + NWE, yr1 + NWE, g.ring_net))
-            x = x2
-            prev = g
-        for net, sx, sy in stubs:
-            yt = ty[net]
-            L.box("m2", sx - M2W / 2, yt, sx + M2W / 2, sy)
-            L.cbox("m2", sx, yt, M2PX, M2PY)
-            L.cbox("via2", sx, yt, V2, V2)
-            tracks.setdefault(net, []).append((yt, sx))
-        y = yr0 + 2 * (TAPW + RGAP) + hrow + max(g.margin() for g in row)
-        wells_prev = wells
-    # the capacitors' channel over the top row: one metal3 track a net
-    capty = {n: y + CH_GAP + M3W / 2 + i * M3P for i, n in enumerate(sorted(capnets))}
-    # metal4 columns over the rows, each in the free slot nearest its net's mean stub x
-    spx, used = {}, set()
-    for net in sorted(spined, key=lambda n: sum(p[1] for p in tracks[n]) / len(tracks[n])):
-        want = sum(p[1] for p in tracks[net]) / len(tracks[net])
-        k = max(0, int(round((want - 1.0) / M4P)))
-        step = 0
-        while True:
-            cands = [k + step, k - step]
-            free = [c for c in cands if c >= 0 and c not in used]
-            if free:
-                k = free[0]
-                break
-            step += 1
-        used.add(k)
-        spx[net] = 1.0 + k * M4P + M4W / 2
-    # capacitors: each plate joined by a metal4 stub up from its net's track, placed clear of
-    # the metal4 columns that end in the capacitors' channel
-    cols_up = [(spx[n], capty[n]) for n in capnets]
-    capstubs = []
-    if caps:
-        yc0 = max(capty.values()) + M3W / 2 + CAPG          # capm bottom
-        xc = xstart + CAPE
-
-        def clear(x, y0):
-            return all(abs(x - cx) >= M4W + 0.35 for cx, cy in cols_up if cy > y0 - 1.0)
-
-        def place(lo, hi, y0):
-            x = lo
-            while x <= hi:
-                if clear(x, y0) and all(abs(x - sx) >= M4W + 0.35 for _, sx, _, _ in capstubs):
-                    return x
-                x += 0.05
-            raise SystemExit("no clear place for a capacitor's stub")
-
-        for tag, c0, c1, w, l in caps:
-            x1, y1, x2, y2 = xc, yc0, xc + w, yc0 + l
-            L.box("capm", x1, y1, x2, y2)
-            L.box("m3", x1 - CAPE, y1 - CAPE, x2 + CAPE, y2 + CAPE)
-            # top plate: metal4 over capm, via3 on a grid inside it
-            L.box("m4", x1 + CAPT, y1 + CAPT, x2 - CAPT, y2 - CAPT)
-            nx, ny = int((w - 2 * CAPT - 0.5) / CAPV) + 1, int((l - 2 * CAPT - 0.5) / CAPV) + 1
-            for i in range(nx):
-                for j in range(ny):
-                    L.cbox("via3", (x1 + x2) / 2 + (i - (nx - 1) / 2) * CAPV,
-                           (y1 + y2) / 2 + (j - (ny - 1) / 2) * CAPV, V3, V3)
-            # bottom plate: a metal3 tab below capm with a via3 for the stub of c1
-            sx1 = place(x1 + 0.3, x2 - 0.3, capty[c1])
-            capstubs.append((c1, sx1, capty[c1], y1 - 1.0))
-            L.box("m3", sx1 - 0.3, y1 - 1.3, sx1 + 0.3, y1)
-            L.cbox("via3", sx1, y1 - 1.0, V3, V3)
-            sx0 = place(x1 + CAPT + M4W / 2, x2 - CAPT - M4W / 2, capty[c0])
-            capstubs.append((c0, sx0, capty[c0], y1 + CAPT + 0.5))
-            xc = x2 + 2 * CAPE + CAPG
-        for net, sx, yt, ytop in capstubs:
-            L.box("m4", sx - M4W / 2, yt - 0.3, sx + M4W / 2, ytop + 0.3)
-            L.cbox("via3", sx, yt, V3, V3)
-            tracks.setdefault(net, []).append((yt, sx))
-        for net in capnets:
-            tracks[net].append((capty[net], spx[net]))
-    spans = {}
-    for net, pts in tracks.items():
-        for yt in sorted(set(p[0] for p in pts)):
-            xs = [p[1] for p in pts if p[0] == yt]
-            lo, hi = min(xs), max(xs)
-            if net in spx:
-                lo, hi = min(lo, spx[net]), max(hi, spx[net])
-                L.cbox("via3", spx[net], yt, V3, V3)
-                spans.setdefault(net, []).append(yt)
-            if hi - lo < 0.4:                   # metal3 area 0.24 um2
-                lo, hi = (lo + hi) / 2 - 0.2, (lo + hi) / 2 + 0.2
-            L.box("m3", lo - 0.3, yt - M3W / 2, hi + 0.3, yt + M3W / 2)
-    for net, ys in spans.items():
-        L.box("m4", spx[net] - M4W / 2, min(ys) - 0.3, spx[net] + M4W / 2, max(ys) + 0.3)
-    for p in ports:
-        yp = spans[p][0]
-        L.label("m4lbl", spx[p], yp, p)
-        L.box("m4pin", spx[p] - M4W / 2, yp - 0.1, spx[p] + M4W / 2, yp + 0.1)
-    if hvi:
-        b = L.bbox()
-        L.box("hvi", b.left - 0.5, b.bottom - 0.5, b.right + 0.5, b.top + 0.5)
-    L.write(path)
-    return L, report
