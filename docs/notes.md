@@ -531,6 +531,28 @@ the 150 pF overshoot low; each attempt trades 0.03-0.15 uA of the bench's figure
 overshoot margin. Not kept: the row's 8 uA holds with 0.24 uA to spare; the target is listed
 (stretch.quiescent_margin) and the lead asked how it is read.
 
+## Design failures of the macro drawn (issue 14)
+
+### 55. The core's port columns carry 2.72 mA, the pin 3.92 mA (open, for the redrawn core)
+Run: `make macro` (layout/sapdrive_macro.py on issue 13's core GDS, 2026-12-25 03:19 UTC). The
+core's out, vdd and vss ports are metal4 columns 0.40 um wide, 2.72 mA at the kit's 6.8 mA/um
+(technology LEF sky130_fd_sc_hd, nominal: met4 DCCURRENTDENSITY AVERAGE), and each joins its metal3
+tracks by one via3 (0.48 mA) a track; the settle bench's peak pin current is 3.92 mA (1 nF,
+ff_cold). Cause: draw.py gives every net the same 0.40 um column and one via3 a track.
+Fix in the macro: from each column's end to the pin, metal4 2.0 um wide with no via (13.6 mA).
+Open for the core: out, vdd and vss columns of 0.6 um or more (two columns, or wider ones) and 9
+via3 or more where the output rows' tracks join them; the script prints a note while they are
+narrower.
+
+### 56. The DAC's own vdd and vss taken to the edge as pins (stand-in DAC; mended)
+Run: `make macro` with a throwaway stand-in DAC (draw.py arrays; not committed) and `signoff run`
+of a copy of signoff/macro.toml on it (2026-12-25 03:15 UTC): drc failed (m4.3_a, via3 without
+metal4 on the vdd and vss tracks) and lvs found the DAC's inverters' well apart from vdd.
+Cause: the script took every column of a pin's net to the bottom edge, so the DAC's vdd and vss
+columns went down instead of up to their tracks. Fix: each pin comes from one named column
+(PIN_OF: vdd, vss and out from the core's, t4..t0 from the DAC's); the DAC's vdd and vss rise to
+the tracks. Then drc, lvs (150 devices, 11 ports), pex and lef passed on the stand-in (03:21 UTC).
+
 ## Figures still missed (in `signoff/pending`)
 
 "Issue 13's sign-off run" below is `signoff run signoff/sapdrive.toml -j 7` on the final circuits
