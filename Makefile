@@ -12,8 +12,8 @@ MODEL_DIR := build/model
 MODEL_RUN := $(MODEL_DIR)/spec/model/tt
 CURVES    := build/curves
 
-.PHONY: deps step test signoff layout extract macro macro-views model minload curves trim-yield \
-        blocks sweep crossings leakage clean
+.PHONY: deps step test signoff layout extract model minload curves trim-yield blocks sweep \
+        crossings leakage clean
 
 # --- setup ----------------------------------------------------------------------------------------
 # the Python packages the project imports, where missing
@@ -42,23 +42,6 @@ layout: deps
 extract: layout
 	signoff extract signoff/core.toml sapdrive_core
 	python3 layout/merge_units.py build/extracted/sapdrive_core.spice build/extracted/sapdrive_core.units.spice
-
-# --- the macro (issue 14): the core and the trim DAC wired, pins on metal4, its LEF ---------------
-# layout/sapdrive_macro.py reads the subcells' GDS (the DAC's where layout/sapdrive_trim.py has
-# drawn it; else its place is kept) and prints the area, pins and widths; layout/gds2lef.py writes
-# the LEF from the GDS. Judged by signoff/macro.toml. macro-views renews the committed views:
-# lef/sapdrive.lef (its [[rebuilt]] entry fails on a stale copy) and docs/macro.png.
-MACRO_GDS := build/gds/sapdrive.gds
-MACRO_LEF := build/lef/sapdrive.lef
-
-macro: layout
-	@if [ -f layout/sapdrive_trim.py ]; then python3 layout/sapdrive_trim.py build/gds/sapdrive_trim.gds; fi
-	python3 layout/sapdrive_macro.py --core build/gds/sapdrive_core.gds --trim build/gds/sapdrive_trim.gds --out $(MACRO_GDS)
-	python3 layout/gds2lef.py $(MACRO_GDS) $(MACRO_LEF) --spice cells/sapdrive.spice
-
-macro-views: macro
-	mkdir -p lef && cp $(MACRO_LEF) lef/sapdrive.lef
-	python3 docs/plot_macro.py $(MACRO_GDS) docs/macro.png
 
 # --- tests and sign-off ---------------------------------------------------------------------------
 # unit tests of the measurements, the trim search, the model and the trim yield
@@ -119,6 +102,24 @@ crossings: deps
 # docs/leakage.md (signoff/leakage.toml; exit 1 if a run gave no figure)
 leakage: deps extract
 	python3 benches/leakage.py
+
+# --- the macro (issue 14): the core and the trim DAC wired, pins on metal4, its LEF ---------------
+# layout/sapdrive_macro.py reads the subcells' GDS (the DAC's where layout/sapdrive_trim.py has
+# drawn it; else its place is kept) and prints the area, pins and widths; layout/gds2lef.py writes
+# the LEF from the GDS. Judged by signoff/macro.toml. macro-views renews the committed views:
+# lef/sapdrive.lef (its [[rebuilt]] entry fails on a stale copy) and docs/macro.png.
+MACRO_GDS := build/gds/sapdrive.gds
+MACRO_LEF := build/lef/sapdrive.lef
+.PHONY: macro macro-views
+
+macro: layout
+	@if [ -f layout/sapdrive_trim.py ]; then python3 layout/sapdrive_trim.py build/gds/sapdrive_trim.gds; fi
+	python3 layout/sapdrive_macro.py --core build/gds/sapdrive_core.gds --trim build/gds/sapdrive_trim.gds --out $(MACRO_GDS)
+	python3 layout/gds2lef.py $(MACRO_GDS) $(MACRO_LEF) --spice cells/sapdrive.spice
+
+macro-views: macro
+	mkdir -p lef && cp $(MACRO_LEF) lef/sapdrive.lef
+	python3 docs/plot_macro.py $(MACRO_GDS) docs/macro.png
 
 # --- housekeeping ---------------------------------------------------------------------------------
 clean:

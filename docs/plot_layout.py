@@ -33,7 +33,16 @@ def main(gds, png):
     ly.read(gds)
     top = ly.top_cell()
     fig, ax = plt.subplots(figsize=(6.0, 6.0 * top.dbbox().height() / top.dbbox().width()), dpi=110)
-    draw_layers(ax, ly, top, DRAW)
+    for (layer, dt), colour, alpha in DRAW:
+        idx = ly.find_layer(layer, dt)
+        if idx is None:
+            continue
+        region = db.Region(top.begin_shapes_rec(idx)).merged()
+        polys = []
+        for p in region.each():
+            pts = [(pt.x * ly.dbu, pt.y * ly.dbu) for pt in p.to_simple_polygon().each_point()]
+            polys.append(pts)
+        ax.add_collection(PolyCollection(polys, facecolors=colour, edgecolors="none", alpha=alpha))
     b = top.dbbox()
     ax.set_xlim(b.left, b.right)
     ax.set_ylim(b.bottom, b.top)
@@ -41,33 +50,12 @@ def main(gds, png):
     ax.set_xlabel("um")
     ax.set_title(f"sapdrive_core, {b.width():.0f} x {b.height():.0f} um", fontsize=9)
     ax.tick_params(labelsize=7)
-    save(fig, png, "plot_layout")
-
-
-# ---- shared with docs/plot_macro.py --------------------------------------------------------------
-def draw_layers(ax, ly, top, draw):
-    """Each (layer, colour, alpha) of draw: the top cell's flattened, merged shapes."""
-    for (layer, dt), colour, alpha in draw:
-        idx = ly.find_layer(layer, dt)
-        if idx is None:
-            continue
-        region = db.Region(top.begin_shapes_rec(idx)).merged()
-        polys = [[(pt.x * ly.dbu, pt.y * ly.dbu) for pt in p.to_simple_polygon().each_point()]
-                 for p in region.each()]
-        ax.add_collection(PolyCollection(polys, facecolors=colour, edgecolors="none", alpha=alpha))
-
-
-def save(fig, png, tool):
     fig.tight_layout()
     fig.savefig(png)
-    print(f"{tool}: {png} ({os.path.getsize(png) // 1024} kB)")
-
-
-def cli(main, tool):
-    if len(sys.argv) != 3:
-        raise SystemExit(f"usage: {tool}.py IN.gds OUT.png")
-    main(sys.argv[1], sys.argv[2])
+    print(f"plot_layout: {png}")
 
 
 if __name__ == "__main__":
-    cli(main, "plot_layout")
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: plot_layout.py IN.gds OUT.png")
+    main(sys.argv[1], sys.argv[2])

@@ -7,9 +7,9 @@
 # layout/sapdrive_macro.py writes) and the pins at the bottom edge. Generated picture; this script
 # is its generator.
 
+import argparse
 import json
 import os
-import sys
 
 import klayout.db as db
 import matplotlib
@@ -18,8 +18,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.patches import Rectangle  # noqa: E402
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from plot_layout import cli, draw_layers, save  # noqa: E402
+from matplotlib.collections import PolyCollection  # noqa: E402
 
 # ---- layers: (GDS layer, datatype), colour, alpha ------------------------------------------------
 DRAW = [
@@ -40,7 +39,9 @@ def main(gds, png):
     plan = json.load(open(plan_path)) if os.path.exists(plan_path) else None
     b = top.dbbox()
     fig, ax = plt.subplots(figsize=(5.0, 5.0 * b.height() / b.width() * 0.92), dpi=100)
-    draw_layers(ax, ly, top, DRAW)
+    for (layer, dt), colour, alpha in DRAW:
+        ax.add_collection(PolyCollection(polygons(ly, top, layer, dt), facecolors=colour,
+                                         edgecolors="none", alpha=alpha))
     for inst in top.each_inst():
         ib = inst.dbbox()
         ax.add_patch(Rectangle((ib.left, ib.bottom), ib.width(), ib.height(), fill=False, lw=0.8, ec="k"))
@@ -53,10 +54,9 @@ def main(gds, png):
                 ha="center", va="center")
     ax.add_patch(Rectangle((b.left, b.bottom), b.width(), b.height(), fill=False, lw=1.0, ec="#555555"))
     if plan:
-        for i, (name, (x1, x2)) in enumerate(sorted(plan["pins"].items(), key=lambda kv: kv[1][0])):
-            ax.annotate(name, ((x1 + x2) / 2, 0), xytext=((x1 + x2) / 2, -4 - 5 * (i % 2)),
-                        fontsize=6, ha="center", va="top", color="k",
-                        fontweight="bold" if name in WIDE else "normal",
+        for i, (names, x) in enumerate(pin_groups(plan["pins"])):
+            ax.annotate("/".join(names), (x, 0), xytext=(x, -4 - 5 * (i % 2)), fontsize=6, ha="center",
+                        va="top", fontweight="bold" if set(names) & set(WIDE) else "normal",
                         arrowprops=dict(arrowstyle="-", lw=0.4))
     ax.set_xlim(b.left - 2, b.right + 2)
     ax.set_ylim(b.bottom - 14, b.top + 2)
@@ -65,8 +65,34 @@ def main(gds, png):
     ax.set_title(f"sapdrive, {b.width():.1f} x {b.height():.1f} um = {b.width() * b.height():,.0f} um2"
                  "  (pins on met4 at the bottom edge)", fontsize=7)
     ax.tick_params(labelsize=6)
-    save(fig, png, "plot_macro")
+    fig.tight_layout()
+    fig.savefig(png)
+    print(f"plot_macro: {png} ({os.path.getsize(png) // 1024} kB)")
+
+
+def pin_groups(pins, near=4.0):
+    """Pins in x order, those closer than near um to the last one named together: (names, x)."""
+    groups = []
+    for name, (x1, x2) in sorted(pins.items(), key=lambda kv: kv[1][0]):
+        if groups and x1 - groups[-1][2] < near:
+            groups[-1][0].append(name)
+            groups[-1][2] = x2
+        else:
+            groups.append([[name], x1, x2])
+    return [(names, (x1 + x2) / 2) for names, x1, x2 in groups]
+
+
+def polygons(ly, top, layer, datatype):
+    """The flattened, merged shapes of one layer, as point lists in um."""
+    idx = ly.find_layer(layer, datatype)
+    region = db.Region(top.begin_shapes_rec(idx)).merged() if idx is not None else db.Region()
+    return [[(pt.x * ly.dbu, pt.y * ly.dbu) for pt in p.to_simple_polygon().each_point()]
+            for p in region.each()]
 
 
 if __name__ == "__main__":
-    cli(main, "plot_macro")
+    ap = argparse.ArgumentParser(description="docs/macro.png from the macro's GDS")
+    ap.add_argument("gds")
+    ap.add_argument("png")
+    args = ap.parse_args()
+    main(args.gds, args.png)

@@ -9,13 +9,17 @@
 # here, so the script serves a redrawn core unchanged. Without the DAC's GDS its place is kept
 # (RESERVE) and its nets stay open.
 #
-# Floorplan, bottom to top: the pins' edge (y = 0), the DAC, a channel of metal3 tracks, the core.
+# Floorplan (--floorplan auto takes the smaller that fits), bottom to top:
+#   below:  the pins' edge (y = 0), the DAC clear of every pin column, a channel of metal3 tracks,
+#           the core; the DAC's t4..t0 drop to the edge, its vdd vss vbt trima trimb rise;
+#   beside: the pins' edge, the channel, the core and the DAC side by side over it; every DAC
+#           column drops (t4..t0 to the edge, the others to their tracks).
 #   - a core port that is a pin (PIN_OF) drops on its own metal4 column straight to the bottom
-#     edge; out, vdd and vss widen to WIDE below the core, into the room their neighbours leave;
+#     edge; out, vdd and vss widen to WIDE, inside the core's outline as far as its metal4 leaves
+#     room, below it into the room their neighbours leave;
 #   - a core port that is not a pin (fb, vbt, trima, trimb) drops to its net's track;
-#   - the DAC's t4..t0 drop to the bottom edge; its vdd, vss, vbt, trima, trimb rise to the tracks;
 #   - each track joins its net's columns with via3 arrays (fb to out, the DAC to the core).
-# The DAC sits under the core where no pin column passes. All sizes in um.
+# All sizes in um.
 
 import argparse
 import json
@@ -45,6 +49,9 @@ TRACK_P  = 1.30    # track pitch (0.50 apart)
 KEEP     = 1.00    # a pin column to the DAC's outline
 PIN_H    = 1.00    # pin shape: from the edge up
 RESERVE  = (40.0, 30.0)  # the DAC's place while its GDS is missing (width, height)
+SIDE_GAP = 2.50    # core to DAC side by side (nwells of both 2.0 apart at least)
+CH_Y     = 1.50    # the channel's lowest track over the pins' edge, with the DAC beside the core
+FLOORPLANS = ("auto", "below", "beside")   # auto: the smaller of the two that fit
 
 # ---- currents (the kit's technology LEF: sky130_fd_sc_hd, nominal; DCCURRENTDENSITY AVERAGE at
 # Tj = 90 C: met3 and met4 6.8 mA/um, via3 0.48 mA a via) -----------------------------------------
@@ -125,7 +132,7 @@ def read_sub(ly, path, want):
 
 
 # ---- the build -----------------------------------------------------------------------------------
-def build(core_gds, trim_gds, out_gds):
+def build(core_gds, trim_gds, out_gds, floorplan="auto"):
     ly = db.Layout()
     ly.dbu = 0.001
     core = Sub(ly, read_sub(ly, core_gds, "sapdrive_core"))
@@ -149,13 +156,6 @@ def build(core_gds, trim_gds, out_gds):
             raise SystemExit(f"sapdrive_core: port {p}'s metal4 column is blocked below; "
                              "the macro needs every port column free down to the core's bottom")
     dac_w, dac_h = (trim.box.width(), trim.box.height()) if trim else RESERVE
-    if trim:
-        for p, net in TRIM_NET.items():
-            down = PIN_OF.get(net) == ("trim", p)
-            if not trim.exit_clear(p, down=down):
-                raise SystemExit(f"sapdrive_trim: port {p}'s metal4 column is blocked "
-                                 f"{'below' if down else 'above'}; the macro takes t4..t0 down, "
-                                 "the others up")
 
     # -- tracks: nets with more than one column; order top to bottom --------------------------
     cols = {}          # net -> list of (source, port)
@@ -165,35 +165,45 @@ def build(core_gds, trim_gds, out_gds):
         for p, net in TRIM_NET.items():
             cols.setdefault(net, []).append(("trim", p))
     tracked = [n for n in TRACK_ORDER if len(cols.get(n, [])) > 1]
+    ch_h = max(0, len(tracked) - 1) * TRACK_P + TRACK_W
 
-    # -- x: the core from MARGIN; the DAC under it, clear of every pin column ----------------------
+    # -- x: the core from MARGIN --------------------------------------------------------------
     cx = MARGIN - core.box.left
 
     def core_x(p):
         b = core.ports[p][1]
         return b.left + cx, b.right + cx
 
-    pin_cols = [(n, core_x(PIN_OF[n][1])) for n in PINS if PIN_OF[n][0] == "core"]
-    banned = sorted((x1 - KEEP - (WIDE if n in WIDE_NETS else 0), x2 + KEEP + (WIDE if n in WIDE_NETS else 0))
-                    for n, (x1, x2) in pin_cols)
-    core_right = core.box.width() + MARGIN
-    best = None
-    for x in [MARGIN] + [b[1] for b in banned]:
-        if x < MARGIN or any(x < b2 and x + dac_w > b1 for b1, b2 in banned):
-            continue
-        width = max(core_right, x + dac_w) + MARGIN
-        if best is None or width < best[0] - 1e-6:
-            best = (width, x)
-    dac_x = snap(best[1])
-    macro_w = snap(best[0])
+    # -- the DAC's place: under the core clear of every pin column, or beside it (FLOORPLANS) ------
+    plans = {}
+    if floorplan in ("auto", "below") and (not trim or all(
+            trim.exit_clear(p, down=PIN_OF.get(net) == ("trim", p)) for p, net in TRIM_NET.items())):
+        pin_cols = [(n, core_x(PIN_OF[n][1])) for n in PINS if PIN_OF[n][0] == "core"]
+        grow = {n: KEEP + (WIDE if n in WIDE_NETS else 0) for n, _ in pin_cols}
+        banned = sorted((x1 - grow[n], x2 + grow[n]) for n, (x1, x2) in pin_cols)
+        best = None
+        for x in [MARGIN] + [b2 for _, b2 in banned]:
+            if x < MARGIN or any(x < b2 and x + dac_w > b1 for b1, b2 in banned):
+                continue
+            width = max(core.box.width() + MARGIN, x + dac_w) + MARGIN
+            if best is None or width < best[0] - 1e-6:
+                best = (width, x)
+        h = DAC_Y + dac_h + 2 * CH_GAP + ch_h + core.box.height() + MARGIN
+        plans["below"] = (snap(best[0]), snap(h), snap(best[1]), DAC_Y, DAC_Y + dac_h + CH_GAP)
+    if floorplan in ("auto", "beside") and (not trim or all(
+            trim.exit_clear(p, down=True) for p in TRIM_NET)):
+        x = snap(MARGIN + core.box.width() + SIDE_GAP)
+        h = CH_Y + ch_h + CH_GAP + max(core.box.height(), dac_h) + MARGIN
+        plans["beside"] = (snap(x + dac_w + MARGIN), snap(h), x, CH_Y + ch_h + CH_GAP, CH_Y)
+    if not plans:
+        raise SystemExit(f"sapdrive_trim: no floorplan ({floorplan}) fits its port columns: "
+                         "under the core t4..t0 must run down and the others up; beside it, all down")
+    mode = min(plans, key=lambda m: plans[m][0] * plans[m][1])
+    macro_w, macro_h, dac_x, dac_y, ch0 = plans[mode]
 
-    # -- y: DAC, channel, core ----------------------------------------------------------------
-    dac_y = DAC_Y
-    ch0 = dac_y + dac_h + CH_GAP
+    # -- y: the channel's tracks, the core over them ------------------------------------------------
     track_y = {n: ch0 + (len(tracked) - 1 - i) * TRACK_P for i, n in enumerate(tracked)}  # bottoms
-    ch_top = ch0 + max(0, len(tracked) - 1) * TRACK_P + TRACK_W
-    cy = ch_top + CH_GAP - core.box.bottom
-    macro_h = snap(cy + core.box.top + MARGIN)
+    cy = ch0 + ch_h + CH_GAP - core.box.bottom
     core_m4_bottom = core.m4.bbox().to_dtype(ly.dbu).bottom + cy
 
     top.insert(db.DCellInstArray(core.cell.cell_index(), db.DTrans(db.DVector(snap(cx), snap(cy)))))
@@ -221,8 +231,10 @@ def build(core_gds, trim_gds, out_gds):
             x1, y1, x2, y2 = trim_col(p)
             if PIN_OF.get(net) == ("trim", p):
                 verts.append((net, x1, x2, 0.0, y1))
-            elif net in track_y:
+            elif net in track_y and mode == "below":
                 verts.append((net, x1, x2, y2, track_y[net] + TRACK_W))
+            elif net in track_y:
+                verts.append((net, x1, x2, track_y[net], y1))
 
     # a DAC column rising to its track must not cross a core column dropping to a lower track
     for n1, a1, a2, lo1, hi1 in verts:
@@ -321,7 +333,7 @@ def build(core_gds, trim_gds, out_gds):
     ly.write(out_gds)
     narrow = {n: min(widened[n][1] - widened[n][0], inner[n].width()) for n in inner}
     return dict(w=macro_w, h=macro_h, pins=pins, vias=vias, dac=(dac_x, dac_y, dac_w, dac_h), narrow=narrow,
-                trim=trim is not None,
+                trim=trim is not None, mode=mode, areas={m: v[0] * v[1] for m, v in plans.items()},
                 core=(cx + core.box.left, cy + core.box.bottom, core.box.width(), core.box.height()),
                 core_cols={p: core.ports[p][1].width() for p in CORE_NET}, tracks=track_y)
 
@@ -356,13 +368,16 @@ def main():
     ap.add_argument("--core", default="build/gds/sapdrive_core.gds")
     ap.add_argument("--trim", default="build/gds/sapdrive_trim.gds")
     ap.add_argument("--out", default="build/gds/sapdrive.gds")
+    ap.add_argument("--floorplan", choices=FLOORPLANS, default="auto")
     a = ap.parse_args()
     trim = a.trim if a.trim and os.path.exists(a.trim) else None
-    r = build(a.core, trim, a.out)
+    r = build(a.core, trim, a.out, a.floorplan)
     with open(os.path.splitext(a.out)[0] + ".floorplan.json", "w") as f:   # for docs/plot_macro.py
-        json.dump({k: r[k] for k in ("w", "h", "pins", "dac", "trim", "core", "tracks")}, f, indent=1)
+        json.dump({k: r[k] for k in ("w", "h", "pins", "dac", "trim", "core", "tracks", "mode")}, f, indent=1)
     area = r["w"] * r["h"]
     print(f"sapdrive: {r['w']:.2f} x {r['h']:.2f} um = {area:.0f} um2 (target 10,000 um2) -> {a.out}")
+    print("  floorplan: the DAC " + r["mode"] + " the core ("
+          + ", ".join(f"{m} {v:.0f} um2" for m, v in sorted(r["areas"].items())) + ")")
     cx, cy, cw, ch = r["core"]
     print(f"  core sapdrive_core {cw:.2f} x {ch:.2f} um at ({cx:.2f}, {cy:.2f})")
     dx, dy, dw, dh = r["dac"]

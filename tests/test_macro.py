@@ -114,3 +114,25 @@ def test_lef_pins_size_and_obstructions(built):
         for m in re.finditer(r"RECT (\S+) (\S+) (\S+) (\S+) ;", obs.split("LAYER met4 ;")[1]):
             a, b, c, d = map(float, m.groups())
             assert not (a < x2 and c > x1 and b < macro.PIN_H and d > 0)
+
+
+def test_both_floorplans(tmp_path):
+    _cell(tmp_path / "core.gds", "sapdrive_core", 60, 55, CORE_COLS)
+    _cell(tmp_path / "trim.gds", "sapdrive_trim", 14, 19, TRIM_COLS)
+    found = {}
+    for mode in ("below", "beside"):
+        r = macro.build(str(tmp_path / "core.gds"), str(tmp_path / "trim.gds"), str(tmp_path / f"{mode}.gds"), mode)
+        assert r["mode"] == mode and sorted(r["pins"]) == sorted(macro.PINS)
+        found[mode] = r["w"] * r["h"]
+    auto = macro.build(str(tmp_path / "core.gds"), str(tmp_path / "trim.gds"), str(tmp_path / "auto.gds"))
+    assert auto["w"] * auto["h"] == pytest.approx(min(found.values()))
+
+
+def test_beside_needs_every_dac_column_down(tmp_path):
+    cols = TRIM_COLS + [("x", 10.7, 5.0, 6.0)]                      # metal4 under the DAC's vdd
+    _cell(tmp_path / "core.gds", "sapdrive_core", 60, 55, CORE_COLS)
+    _cell(tmp_path / "trim.gds", "sapdrive_trim", 14, 19, cols)
+    with pytest.raises(SystemExit, match="no floorplan"):
+        macro.build(str(tmp_path / "core.gds"), str(tmp_path / "trim.gds"), str(tmp_path / "o.gds"), "beside")
+    r = macro.build(str(tmp_path / "core.gds"), str(tmp_path / "trim.gds"), str(tmp_path / "o.gds"))
+    assert r["mode"] == "below"

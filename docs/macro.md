@@ -11,19 +11,32 @@ kept, 2026-12-25 03:19 UTC, unless named otherwise.
 
 ## Floorplan
 
+Two floorplans; `make macro` (`--floorplan auto`) takes the smaller of those the DAC's port
+columns allow, and prints both areas:
+
+- **below**: bottom to top, the pins' edge (y = 0), the DAC where no pin column passes, the
+  channel, the core. The DAC's t4..t0 run down to the edge, its vdd vss vbt trima trimb up to the
+  tracks. Suits a short DAC.
+- **beside**: the pins' edge, the channel, then the core and the DAC side by side (2.5 um apart)
+  over it; every DAC column runs down. Suits a tall DAC.
+
 | part | place | size | how |
 |---|---|---|---|
 | pins | bottom edge, y = 0 | 1.0 um tall pin shapes | each a core or DAC port's metal4 column run straight down |
-| trim DAC | under the core, clear of every pin column | 40 x 30 um kept (DAC not drawn yet) | its t4..t0 run down to the edge, vdd vss vbt trima trimb up to the tracks |
-| channel | between DAC and core | one metal3 track a joined net, 0.8 um, 1.3 um pitch | out (fb), vbt, trima, trimb, vdd, vss; two rows of via3 at each column |
-| core | on top | 114.8 x 192.3 um | every port column runs down out of the core on metal4 |
-| macro | outline 235/4 | 118.6 x 227.6 um = 26,992 um2 | target 10,000 um2 (a figure, no bound) |
+| channel | over the pins (beside) or over the DAC (below) | one metal3 track a joined net, 0.8 um, 1.3 um pitch | out (fb), vbt, trima, trimb, vdd, vss; two rows of via3 at each column |
+| core | over the channel | 114.8 x 192.3 um (issue 13's) | every port column runs down out of the core on metal4 |
+| trim DAC | below or beside | 40 x 30 um kept while not drawn | its ports read from its labels like the core's |
+| macro | outline 235/4 | 118.6 x 227.6 um = 26,992 um2 (below; DAC's place kept) | target 10,000 um2 (a figure, no bound) |
 
 The script finds every port from the subcells' labels (metal4 text 71/5 on a metal4 shape) and
 runs each column out of the subcell where no other metal4 lies within 0.4 um, so it serves the
-redrawn core unchanged; a column that can't leave is refused by name. With a core of 8,000 um2
-(about 90 x 89 um) and a 40 x 30 um DAC this floorplan gives about 92 x 131 um = 12,000 um2;
-10,000 um2 needs the DAC in a notch of the core, or a flatter channel.
+redrawn core unchanged; a column that can't leave is refused by name.
+
+Areas (`make macro`, 2026-12-25 03:25 UTC): with the DAC's place kept (40 x 30 um), below 26,992
+and beside 31,315 um2; with the DAC helper's draft GDS (28.1 x 70.4 um, not yet committed), below
+32,053 and beside 29,933 um2. With a core of 8,000 um2 (about 90 x 89 um) either DAC gives about
+12,000-12,200 um2 (the channel alone about 1,200); 10,000 um2 needs the DAC in a notch of the core's
+outline, or a core of about 6,300 um2.
 
 ## Pin map
 
@@ -66,13 +79,17 @@ metal's spacing). The [[rebuilt]] entry of signoff/macro.toml fails on a stale c
 
 ## Checks
 
-`signoff run signoff/macro.toml -j 2` (2026-12-25 03:22 UTC, issue 13's core, DAC's place kept):
+`signoff run signoff/macro.toml -j 2` (2026-12-25 03:27 UTC, issue 13's core, DAC's place kept):
 SIGNOFF OPEN. drc, lef (size, 6 pins, cover), rebuilt, lock and faults (a stale LEF caught by
 rebuilt, a LEF without met3 OBS caught by lef) pass; lvs, pex and the row macro_quiescent are
-open until the DAC is drawn (signoff/pending): cells/sapdrive_trim.spice still holds ideal wire
-loads (Cw_*), which LVS refuses, and t4..t0 have no label yet.
+open until the DAC is drawn (signoff/pending): t4..t0 have no label yet, and the committed
+cells/sapdrive_trim.spice still holds ideal wire loads (Cw_*), which LVS refuses (the DAC helper's
+draft drops them).
 
-With a throwaway stand-in DAC (draw.py arrays, the trim schematic less Cw_*; not committed) the
-same checks passed (2026-12-25 03:21 UTC): drc, lvs (150 devices, 11 ports), pex (2,321 fF of
-wiring), lef (11 pins),
-and macro_quiescent 7.27 uA at tt (at most 8).
+Against DACs that are not committed here, with copies of signoff/macro.toml pointing at them
+(drc, lvs, lef, pex; spec where named), every check passed:
+- the DAC helper's draft GDS and schematic (2026-12-25 03:23-03:25 UTC): below and beside, lvs 150
+  devices and 11 ports, pex 2,147 fF of wiring (below), macro_quiescent 7.27 uA at tt (at most 8)
+  both ways (beside: 03:27 UTC);
+- a throwaway stand-in (draw.py arrays, the schematic less Cw_*; 03:21-03:25 UTC): below and
+  beside, lvs 150 devices and 11 ports; macro_quiescent 7.27 uA at tt (below).
