@@ -102,7 +102,7 @@ class Sub:
             s = it.shape()
             if s.is_text():
                 t = s.text.transformed(it.trans())
-                hit = [p for p in self.m4.each() if p.inside(t.position()) or p.bbox().contains(t.position())]
+                hit = [p for p in self.m4.each() if p.inside(t.position())]
                 if not hit:
                     raise SystemExit(f"{cell.name}: label {t.string} is on no metal4")
                 self.ports.setdefault(t.string, (hit[0], hit[0].bbox().to_dtype(self.dbu)))
