@@ -109,6 +109,23 @@ crossings: deps
 leakage: deps extract
 	python3 benches/leakage.py
 
+# --- the macro (issue 14): the core and the trim DAC wired, pins on metal4, its LEF ---------------
+# layout/sapdrive_macro.py reads the subcells' GDS (the DAC's where layout/sapdrive_trim.py has
+# drawn it; else its place is kept) and prints the area, pins and widths; layout/gds2lef.py writes
+# the LEF from the GDS. Judged by signoff/macro.toml. macro-views renews the committed views:
+# lef/sapdrive.lef (its [[rebuilt]] entry fails on a stale copy) and docs/macro.png.
+MACRO_GDS := build/gds/sapdrive.gds
+MACRO_LEF := build/lef/sapdrive.lef
+.PHONY: macro macro-views
+
+macro: layout layout-trim
+	python3 layout/sapdrive_macro.py --core build/gds/sapdrive_core.gds --trim build/gds/sapdrive_trim.gds --out $(MACRO_GDS)
+	python3 layout/gds2lef.py $(MACRO_GDS) $(MACRO_LEF) --spice cells/sapdrive.spice
+
+macro-views: macro
+	mkdir -p lef && cp $(MACRO_LEF) lef/sapdrive.lef
+	python3 docs/plot_macro.py $(MACRO_GDS) docs/macro.png
+
 # --- housekeeping ---------------------------------------------------------------------------------
 clean:
 	rm -rf build
