@@ -9,7 +9,7 @@
 # by a metal2 stub over its own column. A net in more than one row, or a port, has a metal4 column
 # over its rows in the free slot nearest the mean of its stubs; slots are shared by columns whose
 # rows do not overlap; a port's column runs down to the bottom edge, where it is labelled. Supply
-# and pin nets (wide) have columns two slots wide, and tracks two slots high in the rows of the
+# and pin nets (wide) have columns three slots wide, and tracks two slots high in the rows of the
 # output devices. The MIM capacitors stand right of the top rows, joined
 # by metal4 stubs to their nets' tracks in the row below them. Drawing primitives and rules:
 # layout/draw.py. All sizes in um.
@@ -23,6 +23,7 @@ from draw import (CAPE, CAPT, CAPV, LAYERS, M2PX, M2PY, M2W, M4P, M4W, M1X, M1Y,
 
 # ---- rules of the floorplan ----------------------------------------------------------------------
 M3W      = 0.33    # metal3 track (via2 0.20 + 2 x 0.065)
+WIDE_K   = 3       # metal4 slots of a wide net's column (2.2 um, 15 mA; ten via3 a crossing)
 M3P      = 0.63    # metal3 track pitch (0.33 + 0.30)
 RGAP     = 0.40    # ring tap to device diffusion, gate contact or poly
 NW_GAP   = 2.10    # nwell to nwell of another net (2.0)
@@ -135,7 +136,7 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), joins=(), hvi
     """rows bottom to top, each a list of Groups, each row routed over itself; caps: Caps
     stacked in a column right of the rows, each joined to its nets' tracks in the row its
     .row names; wide: nets whose columns, and tracks in wide_rows (the rows of the output
-    devices), take two slots (supply and pin current); joins: rows that share the ring of the
+    devices), take three and two slots (supply and pin current); joins: rows that share the ring of the
     row below (one group each, of one kind and ring net): a stack in one tap ring.
     Returns the top cell's bounding box (um) and a list of notes."""
     ly = db.Layout()
@@ -205,6 +206,9 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), joins=(), hvi
     # a port's column runs down to the core's bottom edge, where the level above meets it
     span = {n: (0 if n in ports else min(i for i in range(nrows) if n in rownets[i]),
                 max(i for i in range(nrows) if n in rownets[i])) for n in spined}
+    def m4w(net):
+        return (WIDE_K - 1) * M4P + M4W if net in wide else M4W
+
     slots, spx = {}, {}
     xmax = xcap - CAP_M3 - CAPE - M4W                 # columns reaching the capacitors' rows
     caprow = min([c.row for c in caps] + [nrows])    # stay left of them
@@ -213,7 +217,7 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), joins=(), hvi
         lo, hi = span[net]
         k0 = max(0, int(round((min(want, xmax if hi >= caprow else want) - 0.5) / M4P)))
         ok = None
-        nk = 2 if net in wide else 1                 # slots taken
+        nk = WIDE_K if net in wide else 1            # slots taken
         for step in range(400):
             for k in (k0 + step, k0 - step):
                 x = 0.5 + (k + nk - 1) * M4P + M4W / 2
@@ -241,7 +245,7 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), joins=(), hvi
                 continue                             # a lone stub: nothing to join
             lo, hi = min(p) - 0.3, max(p) + 0.3      # metal3 0.3 past a via2
             if net in spx:                           # and 0.1 past the column's via3s
-                e = (M4P + M4W if net in wide else M4W) / 2 + 0.1
+                e = m4w(net) / 2 + 0.1
                 lo, hi = min(lo, spx[net] - e), max(hi, spx[net] + e)
             if hi - lo < 1.0:                        # metal3 area 0.24 um2
                 lo, hi = (lo + hi) / 2 - 0.5, (lo + hi) / 2 + 0.5
@@ -303,8 +307,8 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), joins=(), hvi
         ty.append({n: y0 + M3W / 2 + (t[n] + (0.5 if wide_at(n, i) else 0.0)) * M3P for n in t})
 
     def via3(net, x, y, i):
-        if wide_at(net, i):                           # six a wide crossing (2.9 mA average)
-            for dx in (-0.4, 0.0, 0.4):
+        if wide_at(net, i):                           # ten a wide crossing (4.8 mA average)
+            for dx in (-0.8, -0.4, 0.0, 0.4, 0.8):
                 for dy in (-0.2, 0.2):
                     top.cbox("via3", x + dx, y + dy, V3, V3)
         else:
@@ -331,8 +335,6 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), joins=(), hvi
     def track_ys(net):
         return [ty[i][net] for i in range(nrows) if net in ty[i]]
 
-    def m4w(net):
-        return M4P + M4W if net in wide else M4W
 
     for net, x in spx.items():
         ys = track_ys(net)
