@@ -121,6 +121,8 @@ MACRO_LEF := build/lef/sapdrive.lef
 macro: layout layout-trim
 	python3 layout/sapdrive_macro.py --core build/gds/sapdrive_core.gds --trim build/gds/sapdrive_trim.gds --out $(MACRO_GDS)
 	python3 layout/gds2lef.py $(MACRO_GDS) $(MACRO_LEF) --spice cells/sapdrive.spice
+	signoff extract -D units= signoff/macro.toml sapdrive
+	python3 layout/merge_units.py build/extracted/sapdrive.spice build/extracted/sapdrive.units.spice
 
 macro-views: macro
 	mkdir -p lef && cp $(MACRO_LEF) lef/sapdrive.lef
