@@ -548,16 +548,16 @@ each tie runs 0.09 um (LIE) past its contact on the inner side. DRC clean since.
 
 ## Design failures of the macro drawn (issue 14)
 
-### 56. The core's port columns carry 2.72 mA, the pin 3.92 mA (open, for the redrawn core)
+### 56. The core's port columns carry 2.72 mA, the pin 3.92 mA (mended in the redrawn core, note 60)
 Run: `make macro` (layout/sapdrive_macro.py on issue 13's core GDS, 2026-12-25 03:19 UTC). The
 core's out, vdd and vss ports are metal4 columns 0.40 um wide, 2.72 mA at the kit's 6.8 mA/um
 (technology LEF sky130_fd_sc_hd, nominal: met4 DCCURRENTDENSITY AVERAGE), and each joins its metal3
 tracks by one via3 (0.48 mA) a track; the settle bench's peak pin current is 3.92 mA (1 nF,
 ff_cold). Cause: draw.py gives every net the same 0.40 um column and one via3 a track.
 Fix in the macro: from each column's end to the pin, metal4 2.0 um wide with no via (13.6 mA).
-Open for the core: out, vdd and vss columns of 0.6 um or more (two columns, or wider ones) and 9
-via3 or more where the output rows' tracks join them; the script prints a note while they are
-narrower.
+For the core: out, vdd and vss columns of 0.6 um or more and 9 via3 or more where the output
+rows' tracks join them; the redrawn core has 2.2 um columns and ten via3 at each such crossing
+(note 60).
 
 ### 57. The DAC's own vdd and vss taken to the edge as pins (stand-in DAC; mended)
 Run: `make macro` with a throwaway stand-in DAC (draw.py arrays; not committed) and `signoff run`
@@ -567,6 +567,52 @@ Cause: the script took every column of a pin's net to the bottom edge, so the DA
 columns went down instead of up to their tracks. Fix: each pin comes from one named column
 (PIN_OF: vdd, vss and out from the core's, t4..t0 from the DAC's); the DAC's vdd and vss rise to
 the tracks. Then drc, lvs (150 devices, 11 ports), pex and lef passed on the stand-in (03:21 UTC).
+
+## Design failures of the redrawn core (issue 14)
+
+Issue 14 asks the core within 8,000 um2 (issue 13's drawn core: 22,073 um2, 114.8 x 192.3 um, half
+of it metal3 channels, one track a net a row, and rings of a row's full height). Each attempt was
+drawn by `layout/sapdrive_core.py` on `layout/floorplan.py` and checked by `signoff run
+signoff/core.toml --only drc,lvs` (clean at each step below), 2026-12-25 03:05-03:40 UTC; the areas
+are the script's bounding box, equal to signoff's sapdrive_core.area_um2.
+
+### 58. Rows back to back on shared channels: 19,017 um2 (attempt 1)
+Rows in pairs, the upper one mirrored, so that each channel between two pairs serves the pair
+under it and the pair over it; tracks packed left-edge, with a vertical constraint where stubs from
+under and over a channel meet in x (a net split into two tracks, joined at its metal4 column, where
+the constraints made a cycle). 132.8 x 143.2 um: the channels still held 71 tracks in all, as the
+nets of a row span most of its width (channel 2: 15 tracks for 25 nets, 13-14 overlapping at its
+middle), and the capacitors beside the pairs set the width. Kept: the packing.
+
+### 59. Each row routed over itself: 11,391 um2 (attempt 2)
+Every column's and gate's metal2 stub reaches its track over its own column (the arrays use
+metal1 and metal2 only, and no other stub crosses a column), so a row's tracks lie over the row
+and the channels go. 113.8 x 100.1 um: a row of issue 13's long devices (97.8 um) and the
+capacitors in a column right of the rows set the width; thin rows of many nets grew to hold their
+tracks.
+
+### 60. Rows rebalanced, stacks of rows in one ring: 7,907 um2 (attempt 3, kept)
+Rows of one kind and ring net share one tap ring (arrays of two rows 0.35 um apart; a tap within
+15 um of every device); the N pair re-fingered to eight fingers of 10/2.5 (A B B A A B B A, its
+area unchanged) to match the summing mirrors' height, MWDA to two of 7.25/2.5 and MSBC to four of
+6.25/0.5; rings 0.4 um from devices (MV diffusion to tap 0.37), arrays in a group 0.7 um apart
+(implants 0.38), tracks 0.63 um apart; the P pair's well (on ibp) between N rows (0.9 um to a ptap
+ring, not 2.9 um to an nwell of vdd); the four capacitors in a line right of three short N rows
+at the top, whose split was chosen among 400 random draws of their nine arrays (the least area);
+each port's metal4 column run down to the bottom edge for the macro. 88.9 x 89.0 um, signoff/core.toml
+SIGNOFF PASS. Supply and pin nets have metal4 columns 2.2 um wide (15 mA average at 90 C) and, in
+the rows of the output devices, metal3 tracks 0.96 um wide with ten via3 at each crossing (4.8 mA,
+above the 3.92 mA peak pin current): this mends note 56 inside the core.
+
+### 61. A longer wire on gpw: the 150 pF fall at tt from 4.04 to 4.83 us
+On the stacked floorplan the wide pull-up's gate gpw carries 58 fF of wiring against 29 fF on
+attempt 2's layout (its devices lie in four rows: MWUA with the summing mirrors, MWUB with the P
+pair, OFPW with the bias P devices, MOP2 with the output P devices; its tracks total about 160 um
+over devices). The 150 pF fall at tt (settle bench at tt, 2026-12-25 03:36 UTC) then overshoots
+3.35 mV against 2.88 mV, past the 3 mV band less the 1.9 mV of systematic error, and settles once
+the overshoot has decayed: 4.83 us against 4.04 us. The row's 8 us holds (5.44 us at worst,
+ss_hot). A slot for gpw's column chosen for least metal3 (in place of the nearest to the mean of
+its stubs) moved its tracks' left ends from 26.5 to 32.8 um and took the core to 7,960 um2: not kept.
 
 ## Figures still missed (in `signoff/pending`)
 
