@@ -32,7 +32,12 @@ def main(gds, png):
     ly = db.Layout()
     ly.read(gds)
     top = ly.top_cell()
-    fig, ax = plt.subplots(figsize=(6.0, 6.0 * top.dbbox().height() / top.dbbox().width()), dpi=110)
+    b = top.dbbox()
+    if b.width() > 3 * b.height():                 # a flat block (the DAC under the core): wider,
+        size = (12.0, 12.0 * b.height() / b.width() + 0.9)   # room for the title and the axis
+    else:
+        size = (6.0, 6.0 * b.height() / b.width())
+    fig, ax = plt.subplots(figsize=size, dpi=110)
     for (layer, dt), colour, alpha in DRAW:
         idx = ly.find_layer(layer, dt)
         if idx is None:
@@ -43,7 +48,6 @@ def main(gds, png):
             pts = [(pt.x * ly.dbu, pt.y * ly.dbu) for pt in p.to_simple_polygon().each_point()]
             polys.append(pts)
         ax.add_collection(PolyCollection(polys, facecolors=colour, edgecolors="none", alpha=alpha))
-    b = top.dbbox()
     ax.set_xlim(b.left, b.right)
     ax.set_ylim(b.bottom, b.top)
     ax.set_aspect("equal")

@@ -169,13 +169,16 @@ under its row, and metal4 columns join a net's tracks. `docs/layout.png` is made
 
 ![the drawn trim DAC](docs/layout_trim.png)
 
-`layout/sapdrive_trim.py` (issue 14, `make layout-trim`) draws the trim DAC in 1,977 um2 (28.1 x
-70.4 um; budget 2,500): its 32 units are one cell placed 2 x 16 in a common-centroid order, each
-row ended by dummy units tied to vss, in a guard ring, with the steering switches and bit
-inverters in a row of their own below; it reuses the devices, rings and rule constants of
-`layout/draw.py`. `signoff run signoff/trim.toml` signs it off alone: DRC, LVS, extraction, its one
-row (dac_dnl, the largest code step against the mean step of 2 I_u) and its planted layout fault
-(docs/notes.md, Block notes, sapdrive_trim). `docs/layout_trim.png` is made by `docs/plot_layout.py`.
+`layout/sapdrive_trim.py` (issue 14, `make layout-trim`) draws the trim DAC flat, to lie under the
+core, in 1,264.5 um2 (84.3 x 15.0 um; budget 2,500): its 32 units are one cell, poly running in x,
+placed 4 x 8 in a common-centroid order with a dummy row at the top and the bottom tied to vss,
+in a guard ring, with the steering switches and bit inverters in a row below the array's right
+half; metal3 tracks run over the devices, and its ports are metal4 columns right of the core's pin
+columns, which cross it in the macro. It reuses the devices, rings and rule constants of
+`layout/draw.py` and `layout/floorplan.py`. `signoff run signoff/trim.toml` signs it off alone:
+DRC, LVS, extraction, its one row (dac_dnl, the largest code step against the mean step of 2 I_u)
+and its planted layout fault (docs/notes.md, Block notes, sapdrive_trim). `docs/layout_trim.png`
+is made by `docs/plot_layout.py`.
 
 Rows that are missed or not built yet are listed in `signoff/pending`, which CI prints. Block runs
 outside CI: `make sweep` (added node capacitance, R10) and `make crossings` (crossed and skewed
