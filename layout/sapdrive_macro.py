@@ -10,8 +10,10 @@
 # (RESERVE) and its nets stay open.
 #
 # Floorplan (--floorplan auto takes the smaller that fits), bottom to top:
-#   below:  the pins' edge (y = 0), the DAC clear of every pin column, a channel of metal3 tracks,
-#           the core; the DAC's t4..t0 drop to the edge, its vdd vss vbt trima trimb rise;
+#   below:  the pins' edge (y = 0), the DAC, a channel of metal3 tracks, the core; the core's pin
+#           columns run down over the DAC, whose metal4 (its port columns) must keep KEEP clear
+#           of them: the DAC takes the least x that does (MARGIN if it can); the DAC's t4..t0
+#           drop to the edge, its vdd vss vbt trima trimb rise to their tracks;
 #   beside: the pins' edge, the channel, the core and the DAC side by side over it; every DAC
 #           column drops (t4..t0 to the edge, the others to their tracks).
 #   - a core port that is a pin (PIN_OF) drops on its own metal4 column straight to the bottom
@@ -41,12 +43,13 @@ V3P      = 0.40    # via3 pitch (0.20 apart)
 V3IN     = 0.10    # via3 inside metal3 and metal4 (0.065, 0.06 / 0.09 one way)
 
 # ---- floorplan -----------------------------------------------------------------------------------
-MARGIN   = 1.00    # subcell to the macro's edge, left, right and top
-DAC_Y    = 1.50    # the DAC's bottom over the pins' edge
-CH_GAP   = 1.00    # a subcell's outline to the nearest track
-TRACK_W  = 0.80    # metal3 track: two rows of via3
-TRACK_P  = 1.30    # track pitch (0.50 apart)
-KEEP     = 1.00    # a pin column to the DAC's outline
+MARGIN   = 0.70    # subcell to the macro's edge, left, right and top: the subcells' hvi 0.7
+                   # from any neighbour's hvi or nwell (hvi.2a, hvi.5) at the edge
+DAC_Y    = 0.70    # the DAC's bottom over the pins' edge (as MARGIN)
+CH_GAP   = 0.40    # a subcell's outline to the nearest track (hvi to hvi 0.7 across the channel)
+TRACK_W  = 0.40    # metal3 track: one row of via3 (no track carries more than the DAC's uA)
+TRACK_P  = 0.70    # track pitch (0.30 apart)
+KEEP     = 1.00    # a pin column to the DAC's metal4 (below) or outline (beside)
 PIN_H    = 1.00    # pin shape: from the edge up
 RESERVE  = (40.0, 30.0)  # the DAC's place while its GDS is missing (width, height)
 SIDE_GAP = 2.50    # core to DAC side by side (nwells of both 2.0 apart at least)
@@ -178,12 +181,18 @@ def build(core_gds, trim_gds, out_gds, floorplan="auto"):
     plans = {}
     if floorplan in ("auto", "below") and (not trim or all(
             trim.exit_clear(p, down=PIN_OF.get(net) == ("trim", p)) for p, net in TRIM_NET.items())):
+        # the core's pin columns run down over the DAC: only the DAC's own metal4 (its port
+        # columns, x from its outline's left) must clear them; the DAC's x is the least that does
         pin_cols = [(n, core_x(PIN_OF[n][1])) for n in PINS if PIN_OF[n][0] == "core"]
         grow = {n: KEEP + (WIDE if n in WIDE_NETS else 0) for n, _ in pin_cols}
         banned = sorted((x1 - grow[n], x2 + grow[n]) for n, (x1, x2) in pin_cols)
+        dac_m4 = [(0.0, dac_w)]
+        if trim:
+            dac_m4 = merged((p.bbox().to_dtype(ly.dbu).left - trim.box.left,
+                             p.bbox().to_dtype(ly.dbu).right - trim.box.left) for p in trim.m4.each())
         best = None
-        for x in [MARGIN] + [b2 for _, b2 in banned]:
-            if x < MARGIN or any(x < b2 and x + dac_w > b1 for b1, b2 in banned):
+        for x in [MARGIN] + [b2 - a1 for _, b2 in banned for a1, _ in dac_m4]:
+            if x < MARGIN - 1e-6 or any(x + a1 < b2 and x + a2 > b1 for b1, b2 in banned for a1, a2 in dac_m4):
                 continue
             width = max(core.box.width() + MARGIN, x + dac_w) + MARGIN
             if best is None or width < best[0] - 1e-6:
@@ -280,7 +289,12 @@ def build(core_gds, trim_gds, out_gds, floorplan="auto"):
 
     # -- widen out, vdd and vss below the core, into the room between their neighbours ---------
     obst = [(x1, x2, n) for n, x1, x2, lo, hi in verts if lo < wide_top]
-    obst.append((dac_x, dac_x + dac_w, "dac"))
+    if mode == "below" and trim:                       # the DAC's own metal4 columns
+        for p in trim.m4.each():
+            b = p.bbox().to_dtype(ly.dbu)
+            obst.append((b.left + tx, b.right + tx, "dac"))
+    else:
+        obst.append((dac_x, dac_x + dac_w, "dac"))
     obst.sort()
     widened = {}
     for net in WIDE_NETS:

@@ -136,3 +136,29 @@ def test_beside_needs_every_dac_column_down(tmp_path):
         macro.build(str(tmp_path / "core.gds"), str(tmp_path / "trim.gds"), str(tmp_path / "o.gds"), "beside")
     r = macro.build(str(tmp_path / "core.gds"), str(tmp_path / "trim.gds"), str(tmp_path / "o.gds"))
     assert r["mode"] == "below"
+
+
+def test_dac_under_the_pin_columns(tmp_path):
+    """A DAC nearly as wide as the core lies under it at MARGIN: the pin columns run down over it,
+    its own metal4 (right of every pin column) clear of them."""
+    _cell(tmp_path / "core.gds", "sapdrive_core", 60, 55, CORE_COLS)
+    right = [(p, x + 44.0, y1, y2) for p, x, y1, y2 in TRIM_COLS]
+    _cell(tmp_path / "trim.gds", "sapdrive_trim", 58, 19, right)
+    r = macro.build(str(tmp_path / "core.gds"), str(tmp_path / "trim.gds"), str(tmp_path / "o.gds"), "below")
+    assert r["dac"][0] == pytest.approx(macro.MARGIN)
+    assert r["w"] == pytest.approx(60 + 2 * macro.MARGIN)
+    assert sorted(r["pins"]) == sorted(macro.PINS)
+
+
+def test_dac_metal4_kept_off_the_pin_columns(tmp_path):
+    """A DAC whose metal4 would lie under a pin column moves right until it keeps KEEP clear."""
+    _cell(tmp_path / "core.gds", "sapdrive_core", 60, 55, CORE_COLS)
+    _cell(tmp_path / "trim.gds", "sapdrive_trim", 58, 19, TRIM_COLS)
+    r = macro.build(str(tmp_path / "core.gds"), str(tmp_path / "trim.gds"), str(tmp_path / "o.gds"), "below")
+    dx = r["dac"][0]
+    assert dx > macro.MARGIN
+    pins = {n: r["pins"][n] for n, (sub, _) in macro.PIN_OF.items() if sub == "core"}
+    for _, x, _, _ in TRIM_COLS:
+        a, b = x + dx, x + 0.4 + dx
+        for n, (p1, p2) in pins.items():
+            assert b + macro.KEEP <= p1 + 1e-6 or a - macro.KEEP >= p2 - 1e-6, n

@@ -4,54 +4,68 @@ The hard macro `sapdrive`: the drawn core `sapdrive_core` and the trim DAC `sapd
 as instances in one top cell, wired, with every pin on metal4 at the bottom edge. Built by
 `make macro` (layout/sapdrive_macro.py, then layout/gds2lef.py), judged by
 `signoff run signoff/macro.toml`; `make macro-views` renews the committed lef/sapdrive.lef and
-docs/macro.png. Figures below: `make macro` on issue 13's core (22,073 um2) with the DAC's place
-kept, 2026-12-25 03:19 UTC, unless named otherwise.
+docs/macro.png. Figures below: `make macro-views` on the core of merge area14b (88.9 x 89.0 um)
+and the flat DAC (84.3 x 15.0 um), 2026-12-25 04:11 UTC, unless named otherwise.
 
 ![sapdrive, whole macro](macro.png)
 
 ## Floorplan
 
-Two floorplans; `make macro` (`--floorplan auto`) takes the smaller of those the DAC's port
-columns allow, and prints both areas:
+**90.26 x 110.09 um = 9,936 um2** (signoff's sapdrive.area_um2; target 10,000 um2). Two
+floorplans; `make macro` (`--floorplan auto`) takes the smaller of those the DAC's port columns
+allow, and prints both areas (below 9,936, beside 16,907 um2):
 
-- **below**: bottom to top, the pins' edge (y = 0), the DAC where no pin column passes, the
-  channel, the core. The DAC's t4..t0 run down to the edge, its vdd vss vbt trima trimb up to the
-  tracks. Suits a short DAC.
+- **below** (taken): bottom to top, the pins' edge (y = 0), the DAC, the channel, the core. The
+  core's pin columns run straight down over the DAC to the edge; only the DAC's own metal4 (its
+  port columns, all right of its x 53.8) must keep 1.0 um (KEEP, plus 2.0 um for out, vdd and
+  vss) clear of them, and the script takes the least x that does: the DAC sits at MARGIN, its
+  left edge under the core's. The DAC's t4..t0 run down to the edge, its vdd vss vbt trima trimb
+  up to the tracks.
 - **beside**: the pins' edge, the channel, then the core and the DAC side by side (2.5 um apart)
   over it; every DAC column runs down. Suits a tall DAC.
 
-| part | place | size | how |
+| part | place (lower left) | size | how |
 |---|---|---|---|
 | pins | bottom edge, y = 0 | 1.0 um tall pin shapes | each a core or DAC port's metal4 column run straight down |
-| channel | over the pins (beside) or over the DAC (below) | one metal3 track a joined net, 0.8 um, 1.3 um pitch | out (fb), vbt, trima, trimb, vdd, vss; two rows of via3 at each column |
-| core | over the channel | 114.8 x 192.3 um (issue 13's) | every port column runs down out of the core on metal4 |
-| trim DAC | below or beside | 40 x 30 um kept while not drawn | its ports read from its labels like the core's |
-| macro | outline 235/4 | 118.6 x 227.6 um = 26,992 um2 (below; DAC's place kept) | target 10,000 um2 (a figure, no bound) |
+| trim DAC | (0.70, 0.70) | 84.30 x 15.00 um | under the core's left edge; the core's pin columns cross its left half (docs/notes.md, Block notes, sapdrive_trim) |
+| channel | tracks y 16.10-20.00 | one metal3 track a joined net, 0.4 um, 0.7 um pitch | from the top: out (fb), vbt, trima, trimb, vdd, vss; a row of via3 at each column (6, 2, 2, 2, 6, 6) |
+| core | (0.70, 20.40) | 88.86 x 88.99 um | every port column runs down out of the core on metal4 |
+| macro | outline 235/4 | 90.26 x 110.09 um = 9,936 um2 | margins 0.7 um (MARGIN, DAC_Y), 0.4 um from each subcell to the channel (CH_GAP) |
+
+The margins: each subcell's 5 V marker (hvi) reaches its outline, and hvi must be 0.7 um from
+another hvi or a low-voltage nwell (hvi.2a, hvi.5), so a neighbour drawn up to the macro's edge
+keeps clear; across the channel the two markers are 4.7 um apart. The channel's tracks carry no
+pin current (fb is the sense; the DAC draws under 1 uA), so one row of via3 and 0.4 um of metal3
+do. The room left of the switch row under the DAC (about 50 x 4 um) is empty: the DAC's height is
+set by its array (10.8 um) over the switch row (3.7 um with its well).
 
 The script finds every port from the subcells' labels (metal4 text 71/5 on a metal4 shape) and
-runs each column out of the subcell where no other metal4 lies within 0.4 um, so it serves the
+runs each column out of the subcell where no other metal4 lies within 0.4 um, so it serves a
 redrawn core unchanged; a column that can't leave is refused by name.
 
-Areas (`make macro`, 2026-12-25 03:25 UTC): with the DAC's place kept (40 x 30 um), below 26,992
-and beside 31,315 um2; with the DAC helper's draft GDS (28.1 x 70.4 um, not yet committed), below
-32,053 and beside 29,933 um2. With a core of 8,000 um2 (about 90 x 89 um) either DAC gives about
-12,000-12,200 um2 (the channel alone about 1,200); 10,000 um2 needs the DAC in a notch of the core's
-outline, or a core of about 6,300 um2.
+Areas: the first cut (DAC beside, 27.8 x 70.4 um) was 121.2 x 99.8 um = 12,090 um2; the flat DAC
+under the core with the first cut's margins (1.0 um), channel (0.8 um tracks, 1.3 um pitch) and
+DAC gap (1.5 um) would be 90.86 x 115.79 um = 10,520 um2; with the margins and channel above,
+9,936 um2.
 
 ## Pin map
 
 Order: the `.subckt` line of cells/sapdrive.spice. All pins are on met4 at the bottom edge; x is
-the pin shape's span from the macro's lower left corner (issue 13's core; it moves with the core).
+the pin shape's span from the macro's lower left corner.
 
 | pin | side | layer | width (um) | x (um) | carries |
 |---|---|---|---|---|---|
-| vdd | bottom | met4 | 2.0 | 53.9-55.9 | supply 3.0-3.6 V; up to 3.92 mA peak (1 nF, ff_cold) |
-| vss | bottom | met4 | 2.0 | 48.5-50.5 | ground; up to 3.92 mA peak |
-| ibias | bottom | met4 | 0.4 | 51.0-51.4 | 1 uA bias current in |
-| inp | bottom | met4 | 0.4 | 24.9-25.3 | input 0.3-2.7 V (gates only) |
-| out | bottom | met4 | 2.0 | 42.2-44.2 | the buffered pin, 150 pF-1 nF; 3.92 mA peak; fb is joined to it inside |
-| en | bottom | met4 | 0.4 | 76.2-76.6 | enable, CMOS level, high = on |
-| t4..t0 | bottom | met4 | DAC's column | under the DAC | trim code, CMOS levels, t4 the MSB |
+| vdd | bottom | met4 | 2.2 | 18.70-20.90 | supply 3.0-3.6 V; up to 3.92 mA peak (1 nF, ff_cold) |
+| vss | bottom | met4 | 2.2 | 30.40-32.60 | ground; up to 3.92 mA peak |
+| ibias | bottom | met4 | 0.4 | 2.50-2.90 | 1 uA bias current in |
+| inp | bottom | met4 | 0.4 | 16.00-16.40 | input 0.3-2.7 V (gates only) |
+| out | bottom | met4 | 2.2 | 24.10-26.30 | the buffered pin, 150 pF-1 nF; 3.92 mA peak; fb is joined to it inside |
+| en | bottom | met4 | 0.4 | 36.70-37.10 | enable, CMOS level, high = on |
+| t4 | bottom | met4 | 0.4 | 61.70-62.10 | trim code, CMOS level, the MSB |
+| t3 | bottom | met4 | 0.4 | 63.50-63.90 | trim code |
+| t2 | bottom | met4 | 0.4 | 64.40-64.80 | trim code |
+| t1 | bottom | met4 | 0.4 | 65.30-65.70 | trim code |
+| t0 | bottom | met4 | 0.4 | 67.10-67.50 | trim code, the LSB |
 
 ## Current
 
@@ -61,14 +75,13 @@ settle bench's ipeak, 1 nF, ff_cold), taken here as if it were the average.
 
 | net | narrowest metal of the macro's wiring | vias on the way | capacity | peak |
 |---|---|---|---|---|
-| out | met4 2.0 um, pin to the core's column end | none | 13.6 mA | 3.92 mA |
-| vdd | met4 2.0 um | none | 13.6 mA | 3.92 mA |
-| vss | met4 2.0 um | none | 13.6 mA | 3.92 mA |
-| fb to out | met3 track 0.8 um (the sense, no load current) | 2 via3 at fb, 10 at out | - | ~0 |
+| out | met4 2.2 um: the core's own column, run straight down to the pin | none | 14.96 mA | 3.92 mA |
+| vdd | met4 2.2 um | none | 14.96 mA | 3.92 mA |
+| vss | met4 2.2 um | none | 14.96 mA | 3.92 mA |
+| fb to out | met3 track 0.4 um (the sense, no load current) | 1 via3 at fb, 5 at out | - | ~0 |
 
-Open (pending `core_current`, docs/notes.md 55): inside the core the out, vdd and vss columns are
-0.40 um of met4 (2.72 mA) and join each track by one via3; the redrawn core needs 0.6 um or more and
-9 via3 where the output rows join.
+Inside the core the out, vdd and vss columns are 2.2 um (three slots) with ten via3 at each
+crossing of their wide tracks, 4.8 mA (merge area14b).
 
 ## LEF
 
@@ -79,17 +92,21 @@ metal's spacing). The [[rebuilt]] entry of signoff/macro.toml fails on a stale c
 
 ## Checks
 
-`signoff run signoff/macro.toml -j 2` (2026-12-25 03:27 UTC, issue 13's core, DAC's place kept):
-SIGNOFF OPEN. drc, lef (size, 6 pins, cover), rebuilt, lock and faults (a stale LEF caught by
-rebuilt, a LEF without met3 OBS caught by lef) pass; lvs, pex and the row macro_quiescent are
-open until the DAC is drawn (signoff/pending): t4..t0 have no label yet, and the committed
-cells/sapdrive_trim.spice still holds ideal wire loads (Cw_*), which LVS refuses (the DAC helper's
-draft drops them).
+`signoff run signoff/macro.toml -j 2` (2026-12-25 04:12:40-04:13:49 UTC, the core of merge
+area14b and the flat DAC): **SIGNOFF PASS**. drc clean (the kit's KLayout deck and Magic's
+rules), lvs 150 devices and 11 ports matched, pex 1,855 fF of wiring, lef (size 90.26 by 110.085
+um, 11 pins, no metal under no PIN or OBS), rebuilt (the committed LEF equals the built one), lock,
+the row macro_quiescent 7.269 uA at tt (at most 8; unity gain at 1.65 V, code 16, 150 pF) and both
+planted faults: macro_stale_lef (every pin shape 0.8 um tall, the LEF not renewed) caught by
+rebuilt, macro_lef_no_obs (no met3 OBS) caught by lef. The run before it (04:11:22-04:12:12 UTC)
+failed only the fault macro_stale_lef, whose old form no longer changed anything (docs/notes.md
+59).
 
-Against DACs that are not committed here, with copies of signoff/macro.toml pointing at them
-(drc, lvs, lef, pex; spec where named), every check passed:
-- the DAC helper's draft GDS and schematic (2026-12-25 03:23-03:25 UTC): below and beside, lvs 150
-  devices and 11 ports, pex 2,147 fF of wiring (below), macro_quiescent 7.27 uA at tt (at most 8)
-  both ways (beside: 03:27 UTC);
-- a throwaway stand-in (draw.py arrays, the schematic less Cw_*; 03:21-03:25 UTC): below and
-  beside, lvs 150 devices and 11 ports; macro_quiescent 7.27 uA at tt (below).
+The routes between the DAC and the core in the macro's extraction, against the two leaves
+extracted alone (build/extracted): trima 74.0 fF (core 58.8, DAC 7.2), trimb 72.1 fF (55.6, 9.3),
+vbt 104.0 fF (28.1, 66.8), so the channel and its columns add about 8.0, 7.2 and 9.1 fF (the
+first cut's estimate: 14.4, 14.4 and 18 fF). Coupling from out, whose pin column crosses the
+channel, grows by 1.5 fF to trima (to 4.2 fF), 4.2 fF to trimb (to 7.3 fF) and 2.1 fF to vbt (to
+2.5 fF); to the DAC's unit nets, under the core's pin columns, 0.2 fF each. The sign-off benches
+(signoff/sapdrive.toml) simulate the two leaves extracted alone, so none of this is in their
+rows; macro_quiescent simulates it (signoff/pending, trim_routes).
