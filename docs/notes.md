@@ -546,6 +546,20 @@ drain contacts. Cause: the li that ties each dummy's gate and drain to the ring'
 with the contact's inner edge, so no side had the 0.08 um of li past the licon that li.5 asks. Fix:
 each tie runs 0.09 um (LIE) past its contact on the inner side. DRC clean since.
 
+### 58. The flat DAC's first drawings: vbt's line short of its stub; two spacings to the ring
+Runs: `signoff run signoff/trim.toml --only drc,lvs -j 2` on the flat redraw (issue 14, the DAC
+under the core; 2026-12-25 04:04-04:09 UTC). First drawing: lvs found six merged unit devices'
+gates (two columns' sheets) on a net apart from the port vbt, and drc via.4a_a, met1.6 and
+via.5a-via.4a at one via1. Cause: the metal1 line that joins the four sheets' contacts in the
+middle gap ended at the last contact, 3 um short of the via1 of vbt's stub. Fix: the line runs on
+to the stub (VBT_DX). Then drc and lvs passed (52 devices, 10 ports). Tightened (licon on poly
+0.25 from the strips, the dummies' tabs 0.10 from the ring's tap, the P inverters' nwell 0.30
+from the array's ring), Magic's rules failed licon.14 and licon.9 + psdm.5a (12 each: the
+dummies' tab contacts 0.18 um from the ring's p-tap, which counts as p-diffusion, 0.235) and
+diff/tap.20 + 17,19 (2: the P group's n-tap 0.70 um from the array's p-tap, 0.76). Fix: the tabs
+0.16 um from the tap (PTAP), the nwell 0.40 um from the ring (NP_GAP). DRC and LVS clean since;
+84.3 x 15.0 um.
+
 ## Design failures of the macro drawn (issue 14)
 
 ### 56. The core's port columns carry 2.72 mA, the pin 3.92 mA (open, for the redrawn core)
@@ -567,6 +581,16 @@ Cause: the script took every column of a pin's net to the bottom edge, so the DA
 columns went down instead of up to their tracks. Fix: each pin comes from one named column
 (PIN_OF: vdd, vss and out from the core's, t4..t0 from the DAC's); the DAC's vdd and vss rise to
 the tracks. Then drc, lvs (150 devices, 11 ports), pex and lef passed on the stand-in (03:21 UTC).
+
+### 59. The planted fault macro_stale_lef changed nothing: the core's columns are 2.2 um wide
+Run: `signoff run signoff/macro.toml -j 2` with the flat DAC under the core (2026-12-25
+04:11-04:12 UTC): every check passed but faults, where macro_stale_lef was not caught ("no item of
+rebuilt went from pass to fail"). Cause: the patch narrowed the widening of out, vdd and vss from
+2.0 to 1.5 um, but since the core's own columns are 2.2 um wide (merge area14b) the script never
+narrows a pin below its column, so the patched macro and its LEF were the same as the committed
+ones: the fault had stopped planting anything. Fix: the patch now draws every pin shape 0.8 um
+tall in place of 1.0 um (PIN_H), which every core leaves visible in the LEF; caught by rebuilt
+(04:13 UTC run, SIGNOFF PASS).
 
 ## Figures still missed (in `signoff/pending`)
 
@@ -1011,50 +1035,69 @@ within the 4 mV of the amendment "Matching"): W/L 0.025 against MB5's 0.35, 11.5
 of the bias, input or trim is written `m=N`, so none needs `mult`. The bit inverters are static CMOS
 of minimum size. t4 is the MSB.
 
-Layout (issue 14; `layout/sapdrive_trim.py`, `make layout-trim`; picture `docs/layout_trim.png`).
-- Floorplan, from the bottom: a metal3 channel (19 tracks), the row of the ten steering switches
-  (one island of 10 fingers, each group's u column between its trima and trimb switches) and the
-  N bit inverters in a ptap ring, the P inverters in an ntap ring in their well; a channel of 7
-  tracks; the unit array in its own ptap ring (the guard ring); a channel of 7 tracks over it.
-  Ports are metal4 columns labelled in the top cell (71/5 and 71/16), as the core's.
+Layout (issue 14, redrawn flat to lie under the core; `layout/sapdrive_trim.py`, `make
+layout-trim`; picture `docs/layout_trim.png`).
+- Floorplan, from the bottom: the row of the ten steering switches (one island of 10 fingers,
+  each group's u column between its trima and trimb switches) and the N bit inverters in a ptap
+  ring, the P inverters in an ntap ring in their well, under the array's right half (x 50.5-76.2);
+  then the unit array in its own ptap ring (the guard ring), 84.0 x 10.8 um, as wide as the block.
+  No channels: 17 metal3 tracks over the devices, packed left-edge over the block's whole height
+  (the u and vbt tracks over the array; the switch row's nets over the row and, where that is
+  full, over the array's right half), each source, drain and gate joined to its track by a metal2
+  stub over its own column, as layout/floorplan.py routes the core.
+- Ports: metal4 columns only, all right of x 53.8 (KEEP_X 44): vdd, vss, vbt, trima and trimb run
+  from their tracks to the top edge, t4..t0 to the bottom edge, each labelled there (71/5, 71/16).
+  Port x (centres): trimb 54.0, trima 54.9, vss 58.5, t4 61.2, t3 63.0, t2 63.9, t1 64.8, t0 66.6,
+  vdd 72.0, vbt 75.6. In the macro the DAC sits under the core's left edge, and the core's pin
+  columns (ibias, inp, vdd, out, vss, en, macro x 2.5-37.1) cross its left half on metal4, where
+  the DAC has only metal3 and below; the macro script checks that the DAC's metal4 keeps 1 um
+  (3 um from out, vdd and vss) clear of them and moves the DAC right where it would not.
 - Matching: the 32 units are one cell, `sapdrive_trim_unit` (a 0.5 um strip under 20 um of poly,
-  source contact at one end, drain contact with its metal2 pad at the other), placed 2 x 16 at a
-  1.25 um pitch; the bottom row is the top row mirrored about the shared source line, so every
-  unit has the same surroundings along its length. Each row's poly is one sheet over its 16
-  strips, contacted once in the middle gap. Groups by column, bottom row `4 3 4 2 4 3 4 1 0 4 3 4 2
-  4 3 4`, top row the same mirrored left to right with the constant unit c in place of bit 0: every
-  group of 2 or more has its centroid at the array's centre (checked by the script); bit 0 and c
-  sit beside the centre, half a pitch and half a row off it, one each side. A dummy unit under its
-  own poly ends each row on both sides (the 0.5 um widths see the same strip on each side); its
-  gate, drain and source are tied by li to the ring (vss), so LVS drops it and the merged
-  extraction leaves it out. No dummy row: along the 20 um length every unit faces its drain
-  contact and the channel at one end and the shared source at the other, in both rows alike.
-- Area: 28.1 x 70.4 um = 1,977 um2 (signoff's sapdrive_trim.area_um2; budget 2,500); the array in
-  its ring is 24.8 x 42.9 um, the rest channels and the switch row. Wiring 214.1 fF (pex).
-- Figures of the DAC alone, extracted: `signoff run signoff/trim.toml` (2026-12-25 03:52:58 UTC,
-  SIGNOFF PASS: DRC clean in the KLayout deck and Magic's rules, LVS 52 devices and 10 ports
-  matched, the planted fault trim_switch_swapped caught by LVS). Its bench trim_dac holds trima and
-  trimb at vdd - 1 V (the core holds them at 2.33 V at tt), feeds a copy of MB5 0.15 uA for vbt and
-  sweeps the 32 codes. Step 23.67 / 22.16 / 25.39 nA at tt / ss_hot / ff_hot, 2.000 I_u each
-  (I_u 11.83 / 11.08 / 12.70 nA); largest code step off the mean by 0.0042 / 0.0044 / 0.0037 steps
-  (row dac_dnl, at most 0.5), INL 0.002 steps, code 16 within 0.0024 steps of zero; total current
-  the same at every code (0.0000 %). vbt 863 mV at tt (the core's own: 862 mV). Extracted wiring:
-  6.7 fF on trima, 13.8 fF on trimb (the constant unit's route), 81 fF on vbt (the two poly sheets
-  and the metal4 column over the array).
+  the poly running in x; source contact at one end, drain contact with its li pad at the other),
+  placed 4 columns x 8 rows at a row pitch of 0.82 um (strips 0.32 um apart under the sheet).
+  Columns 0 and 1, and 2 and 3, are pairs mirrored about a shared source contact; every unit ends
+  at its own drain contact, 0.32 um of diffusion past its gate, so all 32 see the same diffusion;
+  the two pairs are 0.4 um apart. Each column's poly is one sheet over its 8 strips, filled across
+  the middle gap (0.68 um, between rows 3 and 4) and contacted there once; one metal1 line joins
+  the four contacts (vbt). Each source column is one li line from the ring's bottom to its top
+  (vss). Each drain reaches its metal2 stub by a metal1 bar into its own gate, 0.45 + 0.6 r um
+  long for row r, so the eight stubs of a drain column never meet.
+- Common centroid, rows from the top, columns left to right: `4 3 3 4 / 4 4 4 4 / 3 4 4 3 /
+  2 1 c 2 / 2 0 1 2 / 3 4 4 3 / 4 4 4 4 / 4 3 3 4`. Every group of 2 or more is made of unit pairs
+  placed point-symmetric about the array's centre, so its centroid is the centre (the script
+  checks it, `FLOORPLAN=1`); groups 4, 3 and 2 are also symmetric about both axes; bit 0 and the
+  constant unit c are the two middle units of the middle rows, half a column and half a row off
+  the centre, one each side. Each point-symmetric pair has one unit of each orientation.
+- Dummies: a dummy row of four units ends the array at the top and the bottom (the outer strips
+  see a strip on both sides, 0.52 um off instead of 0.32, under a poly of their own); the dummy's
+  gate is contacted on a tab outwards, and its gate and drain are tied by li to the ring's li
+  (vss), its source is on the source column (vss), so LVS drops it and the merged extraction
+  leaves it out. The ends of each row need no dummy: every unit ends at its own drain contact.
+- Area: 84.3 x 15.0 um = 1,264.5 um2 (signoff's sapdrive_trim.area_um2; was 1,977 um2 as 27.8 x
+  70.4 um in channels): from the bottom, the P group's well margin 0.4, the switch row 2.87, the
+  well and its gap to the array's ring 0.8, the array in its ring 10.78, its implant 0.15 um.
+  Wiring 167.0 fF (pex): vbt 66.8 fF (the sheets and the metal1 line), trima 7.2 fF, trimb 9.3 fF.
+- Figures of the DAC alone, extracted: `signoff run signoff/trim.toml -j 2` (2026-12-25
+  04:09:48-04:09:56 UTC, SIGNOFF PASS: DRC clean in the KLayout deck and Magic's rules, LVS 52
+  devices and 10 ports matched, pex, the planted fault trim_switch_swapped caught by LVS). Its
+  bench trim_dac holds trima and trimb at vdd - 1 V, feeds a copy of MB5 0.15 uA for vbt and
+  sweeps the 32 codes. Step 23.666 / 22.164 / 25.392 nA at tt / ss_hot / ff_hot, 1.9999 I_u each
+  (I_u 11.834 / 11.083 / 12.697 nA); largest code step off the mean by 0.00417 / 0.00439 /
+  0.00365 steps (row dac_dnl, at most 0.5), INL 0.0021 steps, code 16 within 0.0024 steps of
+  zero; total current the same at every code (0.0000 %). vbt 863 mV at tt. The drawing before it
+  (27.8 x 70.4 um): 0.0042 / 0.0044 / 0.0037 steps, the same within the print.
 - The trim bench on both leaves extracted, `signoff sim signoff/sapdrive.toml trim --corner tt -j
-  2` (100 fixed-seed samples, 2026-12-25 03:16:17-03:31:33 UTC), against the same command on this
-  branch before the change (schematic DAC with its wire loads, extracted core; 03:32:56-03:52:10
-  UTC, the same figures as issue 13's sign-off run): trim_residual worst 2.351 mV against 2.430 mV
-  (both sample 78; at most 3.5), pretrim sigma 5.186 against 5.210 mV (stretch, 3 mV), pretrim
-  -14.34 to 8.97 against -14.56 to 8.79 mV, post-trim at 0.3 V -3.41 to 6.61 against -3.39 to
-  6.42 mV, at 2.7 V -4.34 to 2.28 against -3.95 to 2.63 mV, the measured step (trim_step_mv) 1.570
-  to 2.123 against 1.565 to 2.151 mV, codes 11 to 24 in both. The merged extraction draws one mismatch
-  shift a group (m=N, the mismatch of N units averaged) where the schematic drew one a unit, so the
-  samples differ a little.
-- The wire loads Cw_* are gone from the cell (a drawn block carries its own); the routes between
-  the DAC and the core (trima, trimb to the summing nodes, vbt out of the core, 14.4, 14.4 and 18 fF
-  as estimated) are now loaded nowhere until the macro's top level is drawn (signoff/pending,
-  trim_routes).
+  2` (100 fixed-seed samples, after `make extract`, 2026-12-25 04:14:00-04:30:41 UTC), against the
+  same command at 03:16-03:31 UTC (the DAC drawn in channels, and issue 13's drawn core, since
+  redrawn by merges area14 and area14b): trim_residual worst 2.307 mV
+  against 2.351 mV (both sample 78; at most 3.5), pretrim sigma 5.186 mV against 5.186 mV
+  (stretch, 3 mV: missed, as before), pretrim -14.38 to 8.93 mV, post-trim at 0.3 V -3.45 to 6.56
+  mV, at 2.7 V -4.38 to 2.24 mV, the measured step (trim_step_mv) 1.570 to 2.123 mV, codes 11 to
+  24 (all as before within 0.1 mV, the residual 0.04 mV lower).
+- The routes between the DAC and the core are drawn in the macro (docs/macro.md, Checks): its
+  extraction adds about 8.0, 7.2 and 9.1 fF to trima, trimb and vbt over the two leaves, and 1.5
+  and 4.2 fF of coupling from out to trima and trimb; the sign-off benches simulate the leaves
+  alone, so these are in no row but macro_quiescent (signoff/pending, trim_routes).
 
 ### sapdrive_core
 The four blocks of the core, the part that is drawn. fb is a port of its own so that the loop bench
