@@ -154,18 +154,23 @@ curves of `make curves`.
 
 ![the drawn core](docs/layout.png)
 
-`layout/sapdrive_core.py` places the core's devices in rows of groups, each group in its own tap
-ring (its guard ring): the output arrays at the bottom (MOP1 with its floor replica MRP and the
-boost's replica MBRP at the centre of 13 strips of 0.42/1 units, MON1 with MRN and MBRN likewise,
-so that each replica sees its output device's gradients), then the N pair (A B B A on its tail,
-dummies tied to vss), the tail boost's sense and copy devices and its 40:1 mirrors, the P pair in a
-well of its own on ibp (A B B A A B B A), the loads and their copies in four common-centroid
-islands, the summing diodes with the selector copies interdigitated, the selector, bias and
-long-channel devices; the boost's four MIM capacitors (0.2 and 0.3 pF) sit in a row of their own
-at the top. `layout/draw.py` draws the devices (diffusion, poly, contacts, the 5 V thick-oxide
-marker) and the wiring: every terminal has a metal2 stub to its net's metal3 track in the channel
-under its row, and metal4 columns join a net's tracks. `docs/layout.png` is made by
-`docs/plot_layout.py` from the GDS (2026-12-25 01:30 UTC).
+`layout/sapdrive_core.py` places the core's devices in thirteen rows, routed over themselves by
+`layout/floorplan.py` (issue 14): each source/drain column and gate reaches its net's metal3 track
+over its own column, tracks share a line where their spans do not overlap, and metal4 columns join
+a net's tracks in several rows; rows of one kind and ring net share one tap ring (a stack), so
+that two rows' arrays lie 0.35 um apart. From the bottom: the N stack (MON1 with its floor replica
+MRN and the boost's replica MBRN at the centre; the N pair, eight fingers A B B A A B B A on its
+tail, beside the summing mirrors; the boost down and the selector's N devices), the P pair in a
+well of its own on ibp (A B B A A B B A) beside the selector's P devices, the keep-alive and long N
+devices, the long and bias P devices, the P stack (the loads and their copies in four
+common-centroid islands, MOP1 with MRP and MBRP at the centre of 13 strips of 0.42/1 units, the
+boost's 40:1 copies), and at the top left three short rows of bias and boost-sense devices beside
+the boost's four MIM capacitors. Every matched array has end dummies tied to its rail. The
+supply and pin nets (vdd, vss, out) have metal4 columns 2.2 um wide and, in the output rows,
+metal3 tracks 0.96 um wide with ten via3 at each crossing; every port's column runs to the core's
+bottom edge, where the macro meets it. 88.9 x 89.0 um = 7,907 um2 (target 8,000). `layout/draw.py`
+draws the devices (diffusion, poly, contacts, the 5 V thick-oxide marker) and the rings.
+`docs/layout.png` is made by `docs/plot_layout.py` from the GDS (2026-12-25 04:36 UTC).
 
 ![the drawn trim DAC](docs/layout_trim.png)
 
@@ -179,6 +184,19 @@ columns, which cross it in the macro. It reuses the devices, rings and rule cons
 DRC, LVS, extraction, its one row (dac_dnl, the largest code step against the mean step of 2 I_u)
 and its planted layout fault (docs/notes.md, Block notes, sapdrive_trim). `docs/layout_trim.png`
 is made by `docs/plot_layout.py`.
+
+![the macro](docs/macro.png)
+
+`layout/sapdrive_macro.py` (`make macro`) draws the macro `sapdrive` as one cell: the flat DAC
+under the core, a metal3 channel between them joining vbt, trima, trimb, vdd, vss and fb to out,
+and every pin on metal4 at the bottom edge (the core's pin columns run straight down over the DAC;
+vdd, vss and out 2.2 um wide, 15 mA at the kit's 6.8 mA/um against the 3.92 mA peak pin current):
+90.3 x 110.1 um = 9,936 um2 (target 10,000). `layout/gds2lef.py` writes its LEF (CLASS BLOCK, each
+pin on its own metal, OBS over the rest), committed as lef/sapdrive.lef. `signoff run
+signoff/macro.toml` signs it off: DRC, LVS against cells/sapdrive.spice, extraction, the LEF
+check, the committed LEF equal to a fresh one, its rows on the whole macro extracted (the supply
+current at rest, the specification's settling rows at tt, ss_hot and ff_hot) and two planted LEF
+faults. docs/macro.md gives the floorplan, the pin map and the currents.
 
 Rows that are missed or not built yet are listed in `signoff/pending`, which CI prints. Block runs
 outside CI: `make sweep` (added node capacitance, R10) and `make crossings` (crossed and skewed
