@@ -9,7 +9,7 @@
 # by a metal2 stub over its own column. A net in more than one row, or a port, has a metal4 column
 # over its rows in the free slot nearest the mean of its stubs; slots are shared by columns whose
 # rows do not overlap; a port's column runs down to the bottom edge, where it is labelled. Supply
-# and pin nets (wide) have columns three slots wide, and tracks two slots high in the rows of the
+# and pin nets (wide) have columns two slots wide, and tracks two slots high in the rows of the
 # output devices. The MIM capacitors stand right of the top rows, joined
 # by metal4 stubs to their nets' tracks in the row below them. Drawing primitives and rules:
 # layout/draw.py. All sizes in um.
@@ -23,7 +23,7 @@ from draw import (CAPE, CAPT, CAPV, LAYERS, M2PX, M2PY, M2W, M4P, M4W, M1X, M1Y,
 
 # ---- rules of the floorplan ----------------------------------------------------------------------
 M3W      = 0.33    # metal3 track (via2 0.20 + 2 x 0.065)
-WIDE_K   = 3       # metal4 slots of a wide net's column (2.2 um, 15 mA; ten via3 a crossing)
+WIDE_K   = 2       # metal4 slots of a wide net's column (1.3 um, 8.8 mA; six via3 a crossing)
 M3P      = 0.63    # metal3 track pitch (0.33 + 0.30)
 RGAP     = 0.40    # ring tap to device diffusion, gate contact or poly
 NW_GAP   = 2.10    # nwell to nwell of another net (2.0)
@@ -136,7 +136,7 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), joins=(), hvi
     """rows bottom to top, each a list of Groups, each row routed over itself; caps: Caps
     stacked in a column right of the rows, each joined to its nets' tracks in the row its
     .row names; wide: nets whose columns, and tracks in wide_rows (the rows of the output
-    devices), take three and two slots (supply and pin current); joins: rows that share the ring of the
+    devices), take two slots (supply and pin current); joins: rows that share the ring of the
     row below (one group each, of one kind and ring net): a stack in one tap ring.
     Returns the top cell's bounding box (um) and a list of notes."""
     ly = db.Layout()
@@ -307,8 +307,9 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), joins=(), hvi
         ty.append({n: y0 + M3W / 2 + (t[n] + (0.5 if wide_at(n, i) else 0.0)) * M3P for n in t})
 
     def via3(net, x, y, i):
-        if wide_at(net, i):                           # ten a wide crossing (4.8 mA average)
-            for dx in (-0.8, -0.4, 0.0, 0.4, 0.8):
+        if wide_at(net, i):                           # a 2-row array at a wide crossing
+            n = int((m4w(net) - 2 * 0.065 + 0.2) / 0.4)  # via3 0.2, 0.2 apart, 0.065 inside
+            for dx in [(k - (n - 1) / 2) * 0.4 for k in range(n)]:
                 for dy in (-0.2, 0.2):
                     top.cbox("via3", x + dx, y + dy, V3, V3)
         else:

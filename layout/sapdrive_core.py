@@ -206,7 +206,7 @@ CAPS = [
     Cap("XCBU", "bu", "vdd", 10.0, 10.0, 9, 2),
     Cap("XCBD", "bd", "vss", 10.0, 10.0, 9, 3),
 ]
-WIDE = ["vdd", "vss", "out"]          # columns 2.2 um wide; tracks 0.96 um in the rows of WIDE_ROWS
+WIDE = ["vdd", "vss", "out"]          # columns 1.3 um wide; tracks 0.96 um in the rows of WIDE_ROWS
 WIDE_ROWS = [0, 2, 9]                 # the output devices MON1, MON2, MOP1 and MOP2
 JOINS = [1, 2, 5, 7, 9, 11, 12]       # rows in the ring of the row below (taps within 15 um)
 
