@@ -87,10 +87,10 @@ def notes_of(out, corner, load, vout):
 def netlist_of(out):
     """What the runs simulated, from a run folder's cells.spice: the core extracted or not."""
     for path in sorted((ROOT / out / "spec" / BENCH).glob("*/cells.spice")):
-        head = path.read_text(errors="replace")[:400]
-        core = ("extracted core" if re.search(r"sapdrive_core, extracted", head)
+        text = path.read_text(errors="replace")           # each cell's header names its netlist
+        core = ("extracted core" if re.search(r"sapdrive_core, extracted", text)
                 else "schematic core")
-        dac = ("extracted DAC" if re.search(r"sapdrive_trim, extracted", head)
+        dac = ("extracted DAC" if re.search(r"sapdrive_trim, extracted", text)
                else "schematic DAC")
         return f"{core}, {dac}"
     return "netlist not found"

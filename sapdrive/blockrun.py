@@ -63,9 +63,9 @@ def netlist_of(folder):
     path = Path(folder) / "cells.spice"
     if not path.is_file():
         return "netlist not found"
-    head = path.read_text(errors="replace")[:400]
-    core = "extracted core" if "sapdrive_core, extracted" in head else "schematic core"
-    dac = "extracted DAC" if "sapdrive_trim, extracted" in head else "schematic DAC"
+    text = path.read_text(errors="replace")               # each cell's header names its netlist
+    core = "extracted core" if "sapdrive_core, extracted" in text else "schematic core"
+    dac = "extracted DAC" if "sapdrive_trim, extracted" in text else "schematic DAC"
     return f"{core}, {dac}"
 
 

@@ -7,21 +7,23 @@ high-impedance pin and wakes within 30 us. A 5-bit current DAC trims its offset.
 dynamic-current feedback: during a step, replicas of the output drive raise the input tails.
 
 Every block is hand-written SPICE and every row of the specification is measured by a bench. The
-core (bias, input, select, output) is drawn by a klayout.db script, clean in the kit's KLayout DRC
-deck, in Magic's rules and in netgen's LVS, and every transistor figure below comes from Magic's
-extraction of it (capacitance) with the trim DAC as a schematic. The tail boost (issue 13) senses
-the floor devices' current through small replicas, less a threshold, and feeds a capped copy of it,
-less C dV/dt of the pin, 40:1 into both input tails: its slewing level is set by sizes, so it holds
-on every mismatch sample. A Python model of offset against trim code, slewing with the tail boost,
-small-signal settling and noise takes its parameters from block runs at each corner; its 1 nF
-settling time agrees with the transistors' within 0.10 % at tt and 9.2 % at every corner. Every
-locked row of the specification is met at every corner, 1 nF settles in 11.8 us at tt (the
-stretch row's 12 us), and every mismatch row of the project is met on its 30 samples (phase margin
-51.8 deg least, 1 nF settling 18.1 us at most at ss_hot, overshoot 8.3 mV at most at ff_cold, 150
-pF). Still open: the error with 20 uA drawn (26.9 mV against 5, out of reach with this stage by
-analysis), the loaded-loop design checks, the area target (22,073 um2 against 8,000) and the items
-of the review of the new boost; signoff/pending and docs/notes.md give each with its attempts. The
-datasheet is docs/datasheet.md.
+whole macro is drawn by klayout.db scripts (issue 14): the core (bias, input, select, output) in
+7,907 um2, the 5-bit trim DAC flat under it in 1,265 um2, and the macro `sapdrive` as one cell of
+9,936 um2 with its pins on metal4 at the bottom edge and a LEF, each clean in the kit's KLayout DRC
+deck, in Magic's rules and in netgen's LVS; every transistor figure below comes from Magic's
+extraction of both leaves (capacitance), and the macro's own rows from the extraction of the whole
+macro. The tail boost (issue 13) senses the floor devices' current through small replicas, less a
+threshold, and feeds a capped copy of it, less C dV/dt of the pin, 40:1 into both input tails: its
+slewing level is set by sizes, so it holds on every mismatch sample. A Python model of offset
+against trim code, slewing with the tail boost, small-signal settling and noise takes its
+parameters from block runs at each corner; its 1 nF settling time agrees with the transistors'
+within 1.06 % at tt. Every locked row of the specification is met at every corner, 1 nF settles in
+11.95 us at tt (the stretch row's 12 us), and every mismatch row of the project is met on its 30
+samples (phase margin 52.8 deg least, 1 nF settling 18.0 us at most at ss_hot, overshoot 9.0 mV at
+most at ff_cold, 150 pF). Still open: the error with 20 uA drawn (26.9 mV against 5, out of reach
+with this stage by analysis), the loaded-loop design checks, the via3 count inside the core against
+the peak pin current, and the items of the review of the boost; signoff/pending and docs/notes.md
+give each with its attempts. The datasheet is docs/datasheet.md.
 
 ## Block diagram
 
@@ -45,79 +47,79 @@ datasheet is docs/datasheet.md.
        +------------------------------ fb: sense, joined to out at the pin --------------------+
 ```
 
-sapdrive_core (bias, input, select, output) and sapdrive_trim are drawn (below); sapdrive is wiring
-only. Since issue 14 signoff/sapdrive.toml simulates both leaves extracted; the table below is still
-issue 13's run, with the trim DAC as a schematic. The cells are in `cells/`, one block a file, with a short
-label beside each device; the reasons for the sizes, how the design got here and what is open are
-in docs/notes.md, the review table in docs/review.md.
+sapdrive_core (bias, input, select, output) and sapdrive_trim are drawn, and the macro sapdrive
+places and wires them (below). signoff/sapdrive.toml simulates both leaves extracted, the macro's
+wires between them ideal; signoff/macro.toml simulates the whole macro extracted. The cells are in
+`cells/`, one block a file, with a short label beside each device; the reasons for the sizes, how
+the design got here and what is open are in docs/notes.md, the review table in docs/review.md.
 
 ## Results
 
-The table below is the `spec/table.md` of issue 13's sign-off run, `signoff run
-signoff/sapdrive.toml -j 7`, on this commit's circuits, layout and benches, 2026-12-25 00:49-01:06
-UTC (17 minutes on 8 cores): every corner of the specification (tt 3.3 V 27 C; ss 3.0 V -40 and 85
+The table below is the `spec/table.md` of issue 14's sign-off run, `signoff run
+signoff/sapdrive.toml -j 7`, on this commit's circuits, layout and benches, 2026-12-25 04:53-05:06
+UTC (12 minutes on 8 cores): every corner of the specification (tt 3.3 V 27 C; ss 3.0 V -40 and 85
 C; ff 3.6 V -40 and 85 C), 30 fixed-seed mismatch samples for the project's rows and 100 for the
 trim rows, each sample's shifts drawn in the fixed device order of `layout/merge_units.py`
-(docs/notes.md 41). The transistor figures are from the extracted core (Magic's extraction of the
-drawn sapdrive_core, parallel units merged, `make extract`) with the trim DAC as a schematic, as
-the column "From" says (signoff's status column reads "on the schematic" because the trim DAC is
-one; "From" is the netlist). The model's rows are the model bench's (`benches/model.py`). The rows
-after "Trim range of the model" are the project's own (design checks of findings R4, R8, R9, R11,
-R12, R14, R16, R17 and review case 1).
+(docs/notes.md 41). The transistor figures are from both leaves drawn and extracted (Magic's
+extraction of sapdrive_core and sapdrive_trim, parallel units merged, `make extract`), as the column
+"From" says. The model's rows are the model bench's (`benches/model.py`). The rows after "Trim
+range of the model" are the project's own (design checks of findings R4, R8, R9, R11, R12, R14,
+R16, R17 and review case 1).
 
-The run's verdict is **SIGNOFF FAIL** for one project row, load_error (listed in signoff/pending as
-out of reach by analysis; the lead is asked for its out_of_reach); every locked row is met, every
-mismatch row is met and the four planted faults are caught. The run also asked for the pending
-rows pm_mm and settle_mm_1n to be removed, as nothing fails under them now; they are removed, so
-the same run on this commit reads SIGNOFF OPEN. `.ci/run` runs the sign-off without --release: on
-a clean clone of commit 0039e79 (the circuits, layout and benches of this table), with ../shared
-beside it and an empty HOME, 2026-12-25 01:32-01:51 UTC, it gave SIGNOFF OPEN for the macro (every
-figure of this table to the digit; load_error the one open row) and SIGNOFF PASS for the drawn
-core, exit 0, in 18 min 14 s.
+The run's spec group is OPEN: every row but load_error is met, and load_error (the project's row,
+listed in signoff/pending as out of reach by analysis; the lead is asked for its out_of_reach) is
+missed. One of its four planted faults, trim_unit_short, planted nothing any more: it halved the
+DAC's units in the schematic only, which the extracted DAC no longer follows; it now halves them in
+the layout script too and is rebuilt by `make extract` (docs/notes.md 64).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
-| Settling to 3 mV of final value, 0.3-2.7 V step, 150 pF | at most 8 | 5.3694 | us | ss_hot cload=150p | 3.5561 | 5.3694 | met on the schematic | extracted core, schematic DAC |
-| Settling to 3 mV of final value, 0.3-2.7 V step, 1 nF | at most 25 | 13.28 | us | ss_hot cload=1n | 10.175 | 13.28 | met on the schematic | extracted core, schematic DAC |
-| Settling to 3 mV, 1 nF, typical (stretch) | at most 12 | 11.802 | us | tt cload=1n | 11.802 | 11.802 | met on the schematic (stretch) | extracted core, schematic DAC |
-| Quiescent supply current, bench bias excluded | at most 8 | 7.7606 | uA | tt | 7.7606 | 7.7606 | met on the schematic | extracted core, schematic DAC |
-| Loop phase margin, output at 0.3, 1.65 and 2.7 V, 150 pF and 1 nF | at least 45 | 54.774 | deg | ff_hot cload=150p vout=1.65 | 54.774 | 86.51 | met on the schematic | extracted core, schematic DAC |
-| Offset at 1.65 V after trim at 27 C, worst from -40 to 85 C | at most 3.5 | 2.4304 | mV | tt sample 78 | 0.097954 | 2.4304 | met on the schematic | extracted core, schematic DAC |
-| Pre-trim offset sigma at 1.65 V (stretch) | at most 3 | 5.2102 | mV | tt, sigma of 100 samples | 5.2102 | 5.2102 | missed on the schematic (stretch) | extracted core, schematic DAC |
-| Pre-trim offset at 1.65 V, reported | no limit | -5.9126 | mV | tt sample 1 | -14.555 | 8.7886 | measured on the schematic (stretch) | extracted core, schematic DAC |
-| Post-trim offset at a 0.3 V input, 27 C, reported | no limit | 0.65009 | mV | tt sample 1 | -3.3922 | 6.418 | measured on the schematic (stretch) | extracted core, schematic DAC |
-| Post-trim offset at a 2.7 V input, 27 C, reported | no limit | -0.30606 | mV | tt sample 1 | -3.9489 | 2.6287 | measured on the schematic (stretch) | extracted core, schematic DAC |
-| From enable rising, pin at 0 V, to within 3 mV of a 1.65 V input, 1 nF | at most 30 | 11.055 | us | ss_cold | 8.3343 | 11.055 | met on the schematic | extracted core, schematic DAC |
-| Power-down current | at most 100 | 14.239 | nA | ff_hot | 14.239 | 14.239 | met on the schematic | extracted core, schematic DAC |
-| Model against transistors, 1 nF settling time | at most 15 | 0.098678 | % | tt | 0.098678 | 0.098678 | met on the schematic | model and extracted core |
-| Trim step of the model, from its block runs (issue 8) | at most 2.5 | 1.7958 | mV | tt | 1.7958 | 1.7958 | met on the schematic | model (block runs on the extracted core, schematic DAC) |
-| Trim range of the model, from its block runs (issue 8) | at least 44 | 55.67 | mV | tt | 55.67 | 55.67 | met on the schematic | model (block runs on the extracted core, schematic DAC) |
-| Phase margin with +-2 I_floor (2 uA) drawn at the pin, design check | at least 45 |  | deg |  |  |  | not measured (stretch) | extracted core, schematic DAC (partly measured: signoff/pending) |
-| Phase margin with 20 uA drawn at the pin, design check | at least 45 |  | deg |  |  |  | not measured (stretch) | extracted core, schematic DAC (partly measured: signoff/pending) |
-| Rest current of MOP1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.7331 | uA | tt sample 27 | 0.7331 | 1.0665 | met on the schematic | extracted core, schematic DAC |
-| Rest current of MON1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.7331 | uA | tt sample 27 | 0.7331 | 1.0665 | met on the schematic | extracted core, schematic DAC |
-| Overshoot beyond the final value, 0.3-2.7 V step (R12) | at most 10 | 4.043 | mV | ff_hot cload=150p | 0.103 | 4.043 | met on the schematic | extracted core, schematic DAC |
-| Overshoot beyond the final value, 1.55-1.75 V step (R12) | at most 10 | 1.326 | mV | ff_cold cload=150p vhi=1.75 vlo=1.55 | 0.031 | 1.326 | met on the schematic | extracted core, schematic DAC |
-| Settling to 3 mV, 1 nF, mismatch samples, own offset (R9) | at most 25 | 18.145 | us | ss_hot cload=1n ownoff=1 sample 26 | 11.807 | 18.145 | met on the schematic | extracted core, schematic DAC |
-| Settling to 3 mV, 150 pF, mismatch samples, own offset (R9) | at most 8 | 5.2203 | us | ff_cold cload=150p ownoff=1 sample 18 | 3.2798 | 5.2203 | met on the schematic | extracted core, schematic DAC |
-| Phase margin, 150 pF, mismatch samples (R8) | at least 45 | 51.804 | deg | tt cload=150p vout=1.65 sample 17 | 51.804 | 66.916 | met on the schematic | extracted core, schematic DAC |
-| Pin ripple, +-20 uA drawn at the pin (R11) | at most 3 | 0 | mV | tt cload=150p iload=-20u vin=0.3 | 0 | 0 | met on the schematic | extracted core, schematic DAC |
-| Mean pin error, +-20 uA drawn at the pin (R11) | at most 5 | 26.917 | mV | tt cload=150p iload=-20u vin=0.3 | 9.7583 | 26.917 | missed on the schematic | extracted core, schematic DAC |
-| Overshoot beyond the final value, 0.3-2.7 V step, 150 pF, mismatch samples (R16) | at most 10 | 8.341 | mV | ff_cold cload=150p ownoff=1 sample 15 | 1.284 | 8.341 | met on the schematic | extracted core, schematic DAC |
-| Overshoot beyond the final value, 1.55-1.75 V step, 150 pF, mismatch samples (R16) | at most 10 | 5.595 | mV | ff_cold cload=150p ownoff=1 vhi=1.75 vlo=1.55 sample 13 | 0.439 | 5.595 | met on the schematic | extracted core, schematic DAC |
-| From enable rising, pin at 0 V, to within 3 mV of a 0.3 and a 2.7 V input, 1 nF (R17) | at most 30 | 16.049 | us | ss_hot vin=2.7 | 8.7107 | 16.049 | met on the schematic | extracted core, schematic DAC |
-| Wake to 0.3, 1.65 and 2.7 V, 1 nF, mismatch samples, own offset (R17) | at most 30 | 21.335 | us | ss_hot ownoff=1 vin=2.7 sample 26 | 8.781 | 21.335 | met on the schematic | extracted core, schematic DAC |
-| Slewing level, pin current at mid-step, 1 nF, mismatch samples, reported (R14) | no limit | 327.89 | uA | ss_hot cload=1n ownoff=1 sample 1 | 228.65 | 376.28 | measured on the schematic (stretch) | extracted core, schematic DAC |
-| Boosted pin current at a 1.2 V error, rising, pin held (R14) | at least 312, at most 1248 | 449.7 | uA | ss_cold | 449.7 | 727.47 | met on the schematic | extracted core, schematic DAC |
-| Boosted pin current at a 1.2 V error, falling, pin held (R14) | at least 352, at most 1408 | 611.23 | uA | ss_cold | 611.23 | 793.73 | met on the schematic | extracted core, schematic DAC |
-| Boosted pin current at a 1.2 V error, rising, mismatch samples (R14) | at least 312, at most 1248 | 449.46 | uA | tt sample 24 | 449.46 | 833.16 | met on the schematic | extracted core, schematic DAC |
-| Boosted pin current at a 1.2 V error, falling, mismatch samples (R14) | at least 352, at most 1408 | 529.66 | uA | tt sample 30 | 529.66 | 933.26 | met on the schematic | extracted core, schematic DAC |
+| Settling to 3 mV of final value, 0.3-2.7 V step, 150 pF | at most 8 | 5.4429 | us | ss_hot cload=150p | 3.5755 | 5.4429 | met | extracted core and DAC |
+| Settling to 3 mV of final value, 0.3-2.7 V step, 1 nF | at most 25 | 13.414 | us | ss_cold cload=1n | 10.346 | 13.414 | met | extracted core and DAC |
+| Settling to 3 mV, 1 nF, typical (stretch) | at most 12 | 11.947 | us | tt cload=1n | 11.947 | 11.947 | met (stretch) | extracted core and DAC |
+| Quiescent supply current, bench bias excluded | at most 8 | 7.7536 | uA | tt | 7.7536 | 7.7536 | met | extracted core and DAC |
+| Loop phase margin, output at 0.3, 1.65 and 2.7 V, 150 pF and 1 nF | at least 45 | 55.608 | deg | ff_hot cload=150p vout=1.65 | 55.608 | 86.609 | met | extracted core and DAC |
+| Offset at 1.65 V after trim at 27 C, worst from -40 to 85 C | at most 3.5 | 2.3073 | mV | tt sample 78 | 0.1542 | 2.3073 | met | extracted core and DAC |
+| Pre-trim offset sigma at 1.65 V (stretch) | at most 3 | 5.1858 | mV | tt, sigma of 100 samples | 5.1858 | 5.1858 | missed (stretch) | extracted core and DAC |
+| Pre-trim offset at 1.65 V, reported | no limit | -6.2908 | mV | tt sample 1 | -14.379 | 8.9325 | measured (stretch) | extracted core and DAC |
+| Post-trim offset at a 0.3 V input, 27 C, reported | no limit | 2.3433 | mV | tt sample 1 | -3.4524 | 6.5625 | measured (stretch) | extracted core and DAC |
+| Post-trim offset at a 2.7 V input, 27 C, reported | no limit | 1.1674 | mV | tt sample 1 | -4.3786 | 2.2443 | measured (stretch) | extracted core and DAC |
+| From enable rising, pin at 0 V, to within 3 mV of a 1.65 V input, 1 nF | at most 30 | 10.787 | us | ss_cold | 8.2456 | 10.787 | met | extracted core and DAC |
+| Power-down current | at most 100 | 14.297 | nA | ff_hot | 14.297 | 14.297 | met | extracted core and DAC |
+| Model against transistors, 1 nF settling time | at most 15 | 1.0594 | % | tt | 1.0594 | 1.0594 | met | model and extracted core and DAC |
+| Trim step of the model, from its block runs (issue 8) | at most 2.5 | 1.7957 | mV | tt | 1.7957 | 1.7957 | met | model (block runs on the extracted core and DAC) |
+| Trim range of the model, from its block runs (issue 8) | at least 44 | 55.667 | mV | tt | 55.667 | 55.667 | met | model (block runs on the extracted core and DAC) |
+| Phase margin with +-2 I_floor (2 uA) drawn at the pin, design check | at least 45 |  | deg |  |  |  | not measured (stretch) | extracted core and DAC (partly measured: signoff/pending) |
+| Phase margin with 20 uA drawn at the pin, design check | at least 45 |  | deg |  |  |  | not measured (stretch) | extracted core and DAC (partly measured: signoff/pending) |
+| Rest current of MOP1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.7331 | uA | tt sample 27 | 0.7331 | 1.0665 | met | extracted core and DAC |
+| Rest current of MON1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.7331 | uA | tt sample 27 | 0.7331 | 1.0665 | met | extracted core and DAC |
+| Overshoot beyond the final value, 0.3-2.7 V step (R12) | at most 10 | 4.201 | mV | ff_hot cload=150p | 0.096 | 4.201 | met | extracted core and DAC |
+| Overshoot beyond the final value, 1.55-1.75 V step (R12) | at most 10 | 1.533 | mV | ff_cold cload=150p vhi=1.75 vlo=1.55 | 0.03 | 1.533 | met | extracted core and DAC |
+| Settling to 3 mV, 1 nF, mismatch samples, own offset (R9) | at most 25 | 18.033 | us | ss_hot cload=1n ownoff=1 sample 26 | 11.964 | 18.033 | met | extracted core and DAC |
+| Settling to 3 mV, 150 pF, mismatch samples, own offset (R9) | at most 8 | 5.2823 | us | ff_cold cload=150p ownoff=1 sample 18 | 3.2895 | 5.2823 | met | extracted core and DAC |
+| Phase margin, 150 pF, mismatch samples (R8) | at least 45 | 52.839 | deg | tt cload=150p vout=1.65 sample 17 | 52.839 | 67.421 | met | extracted core and DAC |
+| Pin ripple, +-20 uA drawn at the pin (R11) | at most 3 | 0 | mV | tt cload=150p iload=-20u vin=0.3 | 0 | 0 | met | extracted core and DAC |
+| Mean pin error, +-20 uA drawn at the pin (R11) | at most 5 | 26.867 | mV | tt cload=150p iload=-20u vin=0.3 | 9.7329 | 26.867 | missed | extracted core and DAC |
+| Overshoot beyond the final value, 0.3-2.7 V step, 150 pF, mismatch samples (R16) | at most 10 | 8.991 | mV | ff_cold cload=150p ownoff=1 sample 15 | 1.027 | 8.991 | met | extracted core and DAC |
+| Overshoot beyond the final value, 1.55-1.75 V step, 150 pF, mismatch samples (R16) | at most 10 | 6.099 | mV | ff_cold cload=150p ownoff=1 vhi=1.75 vlo=1.55 sample 13 | 0.37 | 6.099 | met | extracted core and DAC |
+| From enable rising, pin at 0 V, to within 3 mV of a 0.3 and a 2.7 V input, 1 nF (R17) | at most 30 | 16.047 | us | ss_hot vin=2.7 | 8.6809 | 16.047 | met | extracted core and DAC |
+| Wake to 0.3, 1.65 and 2.7 V, 1 nF, mismatch samples, own offset (R17) | at most 30 | 21.097 | us | ss_hot ownoff=1 vin=2.7 sample 26 | 8.5824 | 21.097 | met | extracted core and DAC |
+| Slewing level, pin current at mid-step, 1 nF, mismatch samples, reported (R14) | no limit | 329.48 | uA | ss_hot cload=1n ownoff=1 sample 1 | 231.41 | 378.69 | measured (stretch) | extracted core and DAC |
+| Boosted pin current at a 1.2 V error, rising, pin held (R14) | at least 312, at most 1248 | 449.69 | uA | ss_cold | 449.69 | 727.47 | met | extracted core and DAC |
+| Boosted pin current at a 1.2 V error, falling, pin held (R14) | at least 352, at most 1408 | 611.3 | uA | ss_cold | 611.3 | 794.5 | met | extracted core and DAC |
+| Boosted pin current at a 1.2 V error, rising, mismatch samples (R14) | at least 312, at most 1248 | 449.4 | uA | tt sample 24 | 449.4 | 833.08 | met | extracted core and DAC |
+| Boosted pin current at a 1.2 V error, falling, mismatch samples (R14) | at least 352, at most 1408 | 529.84 | uA | tt sample 30 | 529.84 | 933.57 | met | extracted core and DAC |
 
-The drawn core alone (`signoff run signoff/core.toml`, 2026-12-25 00:48 UTC): DRC clean (the
-kit's KLayout deck and Magic), LVS matched, area 22,073 um2 (signoff's figure
-sapdrive_core.area_um2; target 8,000, missed), and its one row, the core's supply current at rest
-in unity gain at 1.65 V without the DAC: 5.96-6.53 uA at tt, ss_hot and ff_hot (at most 8), and its
-planted layout fault caught: SIGNOFF PASS.
+The drawn parts alone, each `signoff run` on this commit's layout, 2026-12-25 05:25-05:26 UTC, all
+SIGNOFF PASS: the core (`signoff/core.toml`): DRC clean (the kit's KLayout deck and Magic), LVS
+matched, 7,907 um2 (sapdrive_core.area_um2; target 8,000), its supply current at rest in unity gain
+at 1.65 V without the DAC 6.04 uA at tt (5.96-6.53 uA at tt, ss_hot and ff_hot; at most 8) and its
+planted layout fault caught; the trim DAC (`signoff/trim.toml`): DRC, LVS, 1,265 um2, the row
+dac_dnl 0.0037-0.0044 steps (at most 0.5; step 23.7 nA at tt) and its planted layout fault caught;
+the macro (`signoff/macro.toml`): DRC, LVS against cells/sapdrive.spice, extraction, the LEF check,
+the committed LEF equal to a fresh one, 9,936 um2 (sapdrive.area_um2; target 10,000), its rows on
+the whole macro extracted (supply current at rest 7.27 uA at tt; settling 150 pF 4.18-5.44 us and
+1 nF 10.74-13.40 us at tt, ss_hot and ff_hot, 11.95 us at tt) and its two planted LEF faults caught.
 
 ## Model and datasheet
 
@@ -129,24 +131,25 @@ rate cuts back), and the output noise as the open loop's input noise through L /
 `benches/model.py` takes every parameter from block runs at the corner (held-pin ramps of the
 output stage at 0 and 0.01-8 V/us, G_m(f), the DAC's unit current and the offset moved by a test
 current at -40, 27 and 85 C, `.noise`), runs the transistors' 1 nF and 150 pF steps and noise
-beside it, and prints error_pct for the row model_settle (0.10 % at tt; 0.30-9.17 % at every
-corner, `signoff sim ... model --corner` all five, 2026-12-25 01:15-01:17 UTC). The model's 150 pF
-settling is 1.1-20.7 % fast (the boost's turn-on from rest is not in the law) and its noise 8-10 %
+beside it, and prints error_pct for the row model_settle (1.06 % at tt; 0.12-7.86 % at every
+corner, `signoff sim ... model --corner` all five, 2026-12-25 05:18-05:20 UTC). The model's 150 pF
+settling is 15.7-20.7 % fast (the boost's turn-on from rest is not in the law) and its noise 8-10 %
 low (docs/datasheet.md, section 8; docs/notes.md 46-48). `tests/test_model.py` checks each
 equation on a case with a known answer.
 
 `make trim-yield` trims 100,000 dice of the model (the step and range of the model bench, the
-transistors' pre-trim sigma of 5.21 mV, the DAC's unit mismatch) with the production search:
-99.968 % within 3.5 mV at -40, 27 and 85 C, 32 failures, all beyond 13.6 mV of pre-trim offset
-(docs/trim-yield.md, 2026-12-25 01:27-01:28 UTC). The planted fault
-tests/faults/trim_unit_short.patch (every DAC unit at half its length) doubles the model's trim
+transistors' pre-trim sigma of 5.19 mV, the DAC's unit mismatch) with the production search:
+99.973 % within 3.5 mV at -40, 27 and 85 C, 27 failures, all beyond 14.3 mV of pre-trim offset
+(docs/trim-yield.md, 2026-12-25 05:23 UTC). The planted fault
+tests/faults/trim_unit_short.patch (every DAC unit at half its length, in the schematic and the
+layout) doubles the model's trim
 step and is caught by the project's row trim_step_model (at most 2.5 mV); the planted fault
 tests/faults/boost_ratio.patch (the up boost's diode at 20 units) is caught by boost_up.
 
 docs/datasheet.md gives the pins, operating conditions, electrical characteristics over the
 corners, the mismatch figures with their sample counts, the model against the transistors, the
-area (22,073 um2 drawn core; about 24,800 um2 with the trim DAC, an estimate), the pin's leakage
-in power-down (R18), the minimum load (112 pF: the smallest load with 45 deg of phase margin at
+areas (core 7,907 um2, DAC 1,265 um2, macro 9,936 um2), the pin map, the pin's leakage in
+power-down (R18), the minimum load (109 pF: the smallest load with 45 deg of phase margin at
 every corner, `make minload`, docs/minload.md), the trim procedure, power-down and wake, and the
 curves of `make curves`.
 
@@ -170,7 +173,7 @@ supply and pin nets (vdd, vss, out) have metal4 columns 2.2 um wide and, in the 
 metal3 tracks 0.96 um wide with ten via3 at each crossing; every port's column runs to the core's
 bottom edge, where the macro meets it. 88.9 x 89.0 um = 7,907 um2 (target 8,000). `layout/draw.py`
 draws the devices (diffusion, poly, contacts, the 5 V thick-oxide marker) and the rings.
-`docs/layout.png` is made by `docs/plot_layout.py` from the GDS (2026-12-25 04:36 UTC).
+`docs/layout.png` is made by `docs/plot_layout.py` from the GDS (2026-12-25 05:29 UTC).
 
 ![the drawn trim DAC](docs/layout_trim.png)
 
@@ -210,7 +213,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the pe
 
 On a fresh machine, from the project's root:
 
-    make step     # the main job: draws and extracts the core, then a 1 nF step at typical on it,
+    make step     # the main job: draws and extracts the core and the DAC, then a 1 nF step at typical on them,
                   # its settling time, and build/step_1n_tt.png
     make test     # the unit tests of the measurements, the trim search and the model (pytest)
 
@@ -228,8 +231,8 @@ sign-off, pending list). The release bars: `signoff run signoff/sapdrive.toml --
 
 ![1 nF step at tt](docs/step_1n_tt.png)
 
-`docs/step_1n_tt.png` was made by `docs/plot_step.py` from `make step` (2026-12-25 01:25 UTC,
-11.80 us).
+`docs/step_1n_tt.png` was made by `docs/plot_step.py` from `make step` (2026-12-25 05:21-05:22
+UTC, 11.95 us).
 
 ## Layout of the repository
 

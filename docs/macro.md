@@ -4,8 +4,9 @@ The hard macro `sapdrive`: the drawn core `sapdrive_core` and the trim DAC `sapd
 as instances in one top cell, wired, with every pin on metal4 at the bottom edge. Built by
 `make macro` (layout/sapdrive_macro.py, then layout/gds2lef.py), judged by
 `signoff run signoff/macro.toml`; `make macro-views` renews the committed lef/sapdrive.lef and
-docs/macro.png. Figures below: `make macro-views` on the core of merge area14b (88.9 x 89.0 um)
-and the flat DAC (84.3 x 15.0 um), 2026-12-25 04:11 UTC, unless named otherwise.
+docs/macro.png. Figures below: `make macro-views` on the final core (88.9 x 89.0 um, its out, vdd
+and vss columns 1.3 um wide) and the flat DAC (84.3 x 15.0 um), 2026-12-25 04:52 UTC, unless named
+otherwise.
 
 ![sapdrive, whole macro](macro.png)
 
@@ -55,11 +56,11 @@ the pin shape's span from the macro's lower left corner.
 
 | pin | side | layer | width (um) | x (um) | carries |
 |---|---|---|---|---|---|
-| vdd | bottom | met4 | 2.2 | 18.70-20.90 | supply 3.0-3.6 V; up to 3.92 mA peak (1 nF, ff_cold) |
-| vss | bottom | met4 | 2.2 | 30.40-32.60 | ground; up to 3.92 mA peak |
+| vdd | bottom | met4 | 2.1 | 24.80-26.90 | supply 3.0-3.6 V; up to 3.92 mA peak (1 nF, ff_cold) |
+| vss | bottom | met4 | 2.1 | 33.80-35.90 | ground; up to 3.92 mA peak |
 | ibias | bottom | met4 | 0.4 | 2.50-2.90 | 1 uA bias current in |
-| inp | bottom | met4 | 0.4 | 16.00-16.40 | input 0.3-2.7 V (gates only) |
-| out | bottom | met4 | 2.2 | 24.10-26.30 | the buffered pin, 150 pF-1 nF; 3.92 mA peak; fb is joined to it inside |
+| inp | bottom | met4 | 0.4 | 18.70-19.10 | input 0.3-2.7 V (gates only) |
+| out | bottom | met4 | 2.0 | 27.90-29.90 | the buffered pin, 150 pF-1 nF; 3.92 mA peak; fb is joined to it inside |
 | en | bottom | met4 | 0.4 | 36.70-37.10 | enable, CMOS level, high = on |
 | t4 | bottom | met4 | 0.4 | 61.70-62.10 | trim code, CMOS level, the MSB |
 | t3 | bottom | met4 | 0.4 | 63.50-63.90 | trim code |
@@ -75,13 +76,16 @@ settle bench's ipeak, 1 nF, ff_cold), taken here as if it were the average.
 
 | net | narrowest metal of the macro's wiring | vias on the way | capacity | peak |
 |---|---|---|---|---|
-| out | met4 2.2 um: the core's own column, run straight down to the pin | none | 14.96 mA | 3.92 mA |
-| vdd | met4 2.2 um | none | 14.96 mA | 3.92 mA |
-| vss | met4 2.2 um | none | 14.96 mA | 3.92 mA |
+| out | met4 2.0 um from the pin to the core's column | none | 13.6 mA | 3.92 mA |
+| vdd | met4 2.0 um | none | 13.6 mA | 3.92 mA |
+| vss | met4 2.0 um | none | 13.6 mA | 3.92 mA |
 | fb to out | met3 track 0.4 um (the sense, no load current) | 1 via3 at fb, 5 at out | - | ~0 |
 
-Inside the core the out, vdd and vss columns are 2.2 um (three slots) with ten via3 at each
-crossing of their wide tracks, 4.8 mA (merge area14b).
+Inside the core the out, vdd and vss columns are 1.3 um (two slots, 8.8 mA), with six via3 at each
+crossing of their wide tracks in the output rows (2.9 mA at 0.48 mA a via): under the 3.92 mA peak,
+which a 1 nF step at ff_cold draws for about 2 us; the DC average of a buffer that steps 1 nF by
+2.4 V every 100 us is 24 uA. Ten via3 on 2.2 um columns cost the 1 nF stretch row (docs/notes.md
+62; signoff/pending, core_current).
 
 ## LEF
 
@@ -92,21 +96,24 @@ metal's spacing). The [[rebuilt]] entry of signoff/macro.toml fails on a stale c
 
 ## Checks
 
-`signoff run signoff/macro.toml -j 2` (2026-12-25 04:12:40-04:13:49 UTC, the core of merge
-area14b and the flat DAC): **SIGNOFF PASS**. drc clean (the kit's KLayout deck and Magic's
-rules), lvs 150 devices and 11 ports matched, pex 1,855 fF of wiring, lef (size 90.26 by 110.085
-um, 11 pins, no metal under no PIN or OBS), rebuilt (the committed LEF equals the built one), lock,
-the row macro_quiescent 7.269 uA at tt (at most 8; unity gain at 1.65 V, code 16, 150 pF) and both
-planted faults: macro_stale_lef (every pin shape 0.8 um tall, the LEF not renewed) caught by
-rebuilt, macro_lef_no_obs (no met3 OBS) caught by lef. The run before it (04:11:22-04:12:12 UTC)
-failed only the fault macro_stale_lef, whose old form no longer changed anything (docs/notes.md
-59).
+`signoff run signoff/macro.toml -j 4` (2026-12-25 05:25:54-05:26:27 UTC, the final core and the
+flat DAC; `make macro` before it): **SIGNOFF PASS**. drc clean (the kit's KLayout deck and Magic's
+rules), lvs 150 devices and 11 ports matched, pex, lef (size 90.26 by 110.085 um, 11 pins, no metal
+under no PIN or OBS), rebuilt (the committed LEF equals the built one), lock, and the rows on the
+whole macro extracted (Magic's extraction, parallel units merged by layout/merge_units.py):
+macro_quiescent 7.27 uA at tt (at most 8; unity gain at 1.65 V, code 16, 150 pF), macro_settle_150p
+4.83, 5.44 and 4.18 us and macro_settle_1n 11.95, 13.40 and 10.74 us at tt, ss_hot and ff_hot (at
+most 8 and 25 us; the leaves alone in issue 14's sign-off run: 4.83, 5.44, 4.18 and 11.95, 13.40,
+10.73 us), and both planted faults: macro_stale_lef (every pin shape 0.8 um tall, the LEF not
+renewed) caught by rebuilt, macro_lef_no_obs (no met3 OBS) caught by lef. An earlier run
+(04:11:22-04:12:12 UTC) failed only the fault macro_stale_lef, whose old form no longer changed
+anything (docs/notes.md 59).
 
-The routes between the DAC and the core in the macro's extraction, against the two leaves
-extracted alone (build/extracted): trima 74.0 fF (core 58.8, DAC 7.2), trimb 72.1 fF (55.6, 9.3),
-vbt 104.0 fF (28.1, 66.8), so the channel and its columns add about 8.0, 7.2 and 9.1 fF (the
-first cut's estimate: 14.4, 14.4 and 18 fF). Coupling from out, whose pin column crosses the
-channel, grows by 1.5 fF to trima (to 4.2 fF), 4.2 fF to trimb (to 7.3 fF) and 2.1 fF to vbt (to
-2.5 fF); to the DAC's unit nets, under the core's pin columns, 0.2 fF each. The sign-off benches
-(signoff/sapdrive.toml) simulate the two leaves extracted alone, so none of this is in their
-rows; macro_quiescent simulates it (signoff/pending, trim_routes).
+The routes between the DAC and the core in the macro's extraction (`make macro`, 2026-12-25 04:52
+UTC), against the two leaves extracted alone (build/extracted): trima 73.1 fF (core 57.4, DAC 7.2),
+trimb 72.6 fF (54.9, 9.3), vbt 104.5 fF (28.6, 66.8), so the channel and its columns add about 8.5,
+8.4 and 9.0 fF (the first cut's estimate: 14.4, 14.4 and 18 fF). Coupling from out, whose pin
+column crosses the channel, grows by 4.1 fF to trima (to 5.6 fF), 4.5 fF to trimb (to 6.1 fF) and
+2.1 fF to vbt (to 3.0 fF). The sign-off benches (signoff/sapdrive.toml) simulate the two leaves
+extracted alone, so none of this is in their rows; the macro's own rows simulate it
+(signoff/pending, trim_routes).

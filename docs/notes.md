@@ -562,7 +562,7 @@ diff/tap.20 + 17,19 (2: the P group's n-tap 0.70 um from the array's p-tap, 0.76
 
 ## Design failures of the macro drawn (issue 14)
 
-### 57. The core's port columns carry 2.72 mA, the pin 3.92 mA (mended in the redrawn core, note 62)
+### 57. The core's port columns carry 2.72 mA, the pin 3.92 mA (columns mended in the redrawn core, note 62)
 Run: `make macro` (layout/sapdrive_macro.py on issue 13's core GDS, 2026-12-25 03:19 UTC). The
 core's out, vdd and vss ports are metal4 columns 0.40 um wide, 2.72 mA at the kit's 6.8 mA/um
 (technology LEF sky130_fd_sc_hd, nominal: met4 DCCURRENTDENSITY AVERAGE), and each joins its metal3
@@ -570,8 +570,9 @@ tracks by one via3 (0.48 mA) a track; the settle bench's peak pin current is 3.9
 ff_cold). Cause: draw.py gives every net the same 0.40 um column and one via3 a track.
 Fix in the macro: from each column's end to the pin, metal4 2.0 um wide with no via (13.6 mA).
 For the core: out, vdd and vss columns of 0.6 um or more and 9 via3 or more where the output
-rows' tracks join them; the redrawn core has 2.2 um columns and ten via3 at each such crossing
-(note 62).
+rows' tracks join them; the redrawn core has 1.3 um columns (8.8 mA) and six via3 (2.9 mA) at
+each such crossing (note 62: ten via3 on 2.2 um columns cost the 1 nF stretch row; signoff/pending,
+core_current).
 
 ### 58. The DAC's own vdd and vss taken to the edge as pins (stand-in DAC; mended)
 Run: `make macro` with a throwaway stand-in DAC (draw.py arrays; not committed) and `signoff run`
@@ -624,9 +625,13 @@ area unchanged) to match the summing mirrors' height, MWDA to two of 7.25/2.5 an
 ring, not 2.9 um to an nwell of vdd); the four capacitors in a line right of three short N rows
 at the top, whose split was chosen among 400 random draws of their nine arrays (the least area);
 each port's metal4 column run down to the bottom edge for the macro. 88.9 x 89.0 um, signoff/core.toml
-SIGNOFF PASS. Supply and pin nets have metal4 columns 2.2 um wide (15 mA average at 90 C) and, in
-the rows of the output devices, metal3 tracks 0.96 um wide with ten via3 at each crossing (4.8 mA,
-above the 3.92 mA peak pin current): this mends note 57 inside the core.
+SIGNOFF PASS. Supply and pin nets have metal4 columns 1.3 um wide (8.8 mA average at 90 C) and, in
+the rows of the output devices, metal3 tracks 0.96 um wide with six via3 at each crossing (2.9 mA
+average, against the 3.92 mA peak pin current of a 1 nF step at ff_cold). Columns 2.2 um wide with
+ten via3 a crossing (4.8 mA) were drawn too (commit d70bcc0, same area), but their coupling took
+the 1 nF fall at tt from 11.947 to 12.007 us (settle bench at tt on the extracted core and DAC,
+2026-12-25 04:45-04:50 UTC; 11.967 and 11.976 us with only out, or only vdd and vss, at 2.2 um),
+past the stretch row's 12 us: not kept (signoff/pending, core_current).
 
 ### 63. A longer wire on gpw: the 150 pF fall at tt from 4.04 to 4.83 us
 On the stacked floorplan the wide pull-up's gate gpw carries 58 fF of wiring against 29 fF on
@@ -638,32 +643,44 @@ the overshoot has decayed: 4.83 us against 4.04 us. The row's 8 us holds (5.44 u
 ss_hot). A slot for gpw's column chosen for least metal3 (in place of the nearest to the mean of
 its stubs) moved its tracks' left ends from 26.5 to 32.8 um and took the core to 7,960 um2: not kept.
 
+### 64. The planted fault trim_unit_short planted nothing on the extracted DAC
+Run: issue 14's sign-off run (`signoff run signoff/sapdrive.toml -j 7`, 2026-12-25 04:53-05:06
+UTC): faults 3 of 4, trim_unit_short not caught ("no item of spec:trim_step_model went from pass
+to fail": in the copy the model bench gave no value, as build/extracted/sapdrive_trim.units.spice
+was no extraction of the patched schematic). Cause: the patch halved the DAC's units in
+cells/sapdrive_trim.spice only; since the DAC is drawn, the benches read its extraction, which the
+patch left as it was. Fix: the patch halves the units in the layout script too (UL 10 in
+layout/sapdrive_trim.py) and the fault is rebuilt by `make extract`: in the patched copy the model
+bench's trim step reads 3.61 mV against the row's 2.5 (`signoff run signoff/sapdrive.toml --only
+faults -j 4`, the fault's run at 05:08-05:09 UTC; that job was stopped before its clean copy had run
+every row, and the verdict on all four faults is CI's, README).
+
 ## Figures still missed (in `signoff/pending`)
 
-"Issue 13's sign-off run" below is `signoff run signoff/sapdrive.toml -j 7` on the final circuits
-of issue 13 (the boost of notes 49-53, the up sense at 0.3 pF), 2026-12-25 00:49-01:06 UTC, on 8
-cores: the extracted core with the schematic trim DAC, every corner, 30 fixed-seed samples for the
-project's mismatch rows and 100 for the trim rows; the README's table is its table. Its verdict is
-SIGNOFF FAIL, for one project row: every locked row is met, every mismatch row is met, and
-load_error is missed (listed with its reason); signoff also asked for the pending rows pm_mm and
-settle_mm_1n to be removed, as nothing fails under them now. Issue 8's release sign-off
-(2026-12-24 18:26-18:51 UTC) stands beside the figures in brackets.
+"Issue 14's sign-off run" below is `signoff run signoff/sapdrive.toml -j 7` on issue 14's layout
+(the core redrawn in 7,907 um2, the trim DAC drawn; both leaves extracted), 2026-12-25 04:53-05:06
+UTC, on 8 cores: every corner, 30 fixed-seed samples for the project's mismatch rows and 100 for
+the trim rows; the README's table is its table. Its spec group is OPEN: every locked row is met,
+every mismatch row is met, and load_error is missed (listed with its reason); its faults group
+missed trim_unit_short, which planted nothing on the extracted DAC (note 64, mended). Issue 13's
+sign-off run (the same circuits on issue 13's layout with the schematic DAC, 2026-12-25
+00:49-01:06 UTC) stands beside the figures in brackets.
 
-What the extracted core holds: phase margin 54.8-86.5 deg at every corner, load and level (50.4);
-settle_150p 3.56-5.37 us (1.45-3.03) and settle_1n 10.2-13.3 us, at ss_hot 13.28 us (23.4), which
-meets the amendment's 15 us margin target; settle_1n_typ 11.80 us at tt (18.5), the stretch row's
-12 us met; overshoot at most 4.0 mV (full step, ff_hot) and 1.3 mV (mid step) (7.8, 9.2); on 30
-samples: settle_mm_1n 11.8-18.1 us at ss_hot (18.7-36.2, 16 of 30 over), pm_mm 51.8-66.9 deg
-(40.6-64.4), overshoot_mm_full 1.3-8.3 mV and overshoot_mm_mid 0.4-5.6 mV at ff_cold, 150 pF
-(20.5 and 25.3 on the release circuit), wake_mm 8.8-21.3 us at ss_hot (37.1), slewing level
-229-376 uA at ss_hot, 1 nF (nominal 245 uA on the lesser edge; 170-801 uA on the release circuit);
-the boost's level at a 1.2 V error 450-727 uA up and 611-794 uA down over the corners and 449-933
-uA on 30 samples at tt (rows boost_*, within half and twice tt's 624 and 704 uA); wake 8.3-11.1 us
-at 1.65 V and 8.7-16.0 us at 0.3 and 2.7 V (28.7 at 2.7 V); quiescent 7.76 uA at tt (7.73); trim
-residual at most 2.43 mV; power-down 14.2 nA at ff_hot; model_settle 0.10 % (3.41). The core
-alone (signoff/core.toml, 2026-12-25 00:48 UTC): SIGNOFF PASS, 22,073 um2.
+What the extracted core and DAC hold: phase margin 55.6-86.6 deg at every corner, load and level
+(54.8); settle_150p 3.58-5.44 us (3.56-5.37) and settle_1n 10.3-13.4 us (10.2-13.3); settle_1n_typ
+11.95 us at tt (11.80), the stretch row's 12 us met; overshoot at most 4.2 mV (full step, ff_hot)
+and 1.5 mV (mid step) (4.0, 1.3); on 30 samples: settle_mm_1n 12.0-18.0 us at ss_hot (11.8-18.1),
+pm_mm 52.8-67.4 deg (51.8-66.9), overshoot_mm_full 1.0-9.0 mV and overshoot_mm_mid 0.4-6.1 mV at
+ff_cold, 150 pF (1.3-8.3, 0.4-5.6), wake_mm 8.6-21.1 us at ss_hot (8.8-21.3), slewing level 231-379
+uA at ss_hot, 1 nF (229-376); the boost's level at a 1.2 V error 450-727 uA up and 611-794 uA down
+over the corners and 449-934 uA on 30 samples at tt (unchanged); wake 8.2-10.8 us at 1.65 V and
+8.7-16.0 us at 0.3 and 2.7 V; quiescent 7.75 uA at tt (7.76); trim residual at most 2.31 mV
+(2.43); power-down 14.3 nA at ff_hot (14.2); model_settle 1.06 % (0.10). The parts alone
+(2026-12-25 05:25-05:26 UTC): the core SIGNOFF PASS, 7,907 um2 (22,073); the DAC SIGNOFF PASS,
+1,265 um2; the macro SIGNOFF PASS, 9,936 um2, its settling rows on the whole macro extracted within
+0.5 ns of the leaves' at tt (11.947 us).
 
-load_error (project row, 5 mV mean error with +-20 uA drawn; R11, R19): 9.8-26.9 mV (29.4-61.1).
+load_error (project row, 5 mV mean error with +-20 uA drawn; R11, R19): 9.7-26.9 mV (9.8-26.9).
 Out of reach with this architecture by analysis: 20 uA at 5 mV needs about 4 mS of DC
 transconductance; the floor path gives (1.25 gm_in) x 11-12.5, about 0.2 mS, and saturates at its
 copies' currents, so 20 uA comes from a wide device beyond its dead zone, or now from the boost,
@@ -671,25 +688,29 @@ which a 20 uA load turns partly on: its tails lift gm_in and took the worst case
 mV. Even with every pole scaling with the load current the error would be at least (I_f / G_m0)
 ln(I_L / I_f), about 11 mV (R19). States recorded: the first cut (a 126 mV p-p limit cycle at 12 uA,
 no mean), the first rework (22.9-63.7 mV, no ripple), issue 6's and issue 7's final state
-(26.0-58.0 mV), note 40's (29.4-61.1 mV) and issue 13's (9.8-26.9 mV, no ripple). The row stays
-printed as unmet with its best figure, 26.9 mV at worst (issue 13); the lead is asked for its
-out_of_reach.
+(26.0-58.0 mV), note 40's (29.4-61.1 mV), issue 13's (9.8-26.9 mV, no ripple) and issue 14's
+layout (9.7-26.9 mV). The row stays printed as unmet with its best figure, 26.9 mV at worst; the
+lead is asked for its out_of_reach.
 
 Loaded loop (stretch rows pm_loaded_2u and pm_loaded_20u, the project's design check of R4): with
 a DC load the boost is partly on. With 2 uA drawn it sits at its threshold, and in 18 of those 60
 runs the loop bench reads a negative loop gain at 1 Hz: with the outer loop open at fb, the boost's
 own loop (pin current, replica, copy, tails, gates) has a DC gain above 1 there and the open stage
 latches, so no margin is defined. With 20 uA drawn the boost is at its cap and the margin is
-defined wherever the error is within the bench's +-20 mV check (18 of 60 runs at 0.3 V are not).
-Where it reads one: 41.6 deg least with 2 uA drawn (ff_cold, 1 nF, 0.3 V), 30.7 deg with 20 uA
-(ff_cold, 150 pF, 2.7 V). Closed, the load rows show no ripple in any of their 24 cases (tt and
+defined wherever the error is within the bench's +-20 mV check (20 of 60 runs are not). Where it
+reads one: 41.6 deg least with 2 uA drawn (ff_cold, 1 nF, 0.3 V), 36.6 deg with 20 uA (ff_cold,
+150 pF, 1.65 V). Closed, the load rows show no ripple in any of their 24 cases (tt and
 ff_cold, 150 pF and 1 nF, +-20 uA, three levels). Listed.
 
-Area (issue 7 target, 8,000 um2): 22,073 um2, 114.8 x 192.3 um, with issue 13's boost devices and
-its four MIM capacitors in a row of their own (16,917 before). Issue 14 redraws the core.
+Area (issue 7 target, 8,000 um2): met in issue 14, 7,907 um2, 88.9 x 89.0 um (22,073 um2 before;
+notes 60-62). The macro: 9,936 um2 (target 10,000).
 
-Stretch rows and design targets: pretrim_sigma 5.21 mV (3 mV; 5.04); the issue-6 target of 6.5 uA
-quiescent is missed (7.76 uA at tt), and so, by 0.03 uA on the bench's window, is issue 13's "no
+Via3 inside the core (core_current): six via3 (2.9 mA average) join each of the out, vdd and vss
+columns to its wide track in the output rows, against the 3.92 mA peak pin current; ten via3 on
+2.2 um columns took the 1 nF stretch row past 12 us (note 62). Listed.
+
+Stretch rows and design targets: pretrim_sigma 5.19 mV (3 mV; 5.21); the issue-6 target of 6.5 uA
+quiescent is missed (7.75 uA at tt), and so, by 0.02 uA on the bench's window, is issue 13's "no
 higher than 7.73 uA" (notes 53, 54).
 
 ## Block runs of the first cut
@@ -812,6 +833,21 @@ nF), while the 100 mV step fires it (pin current 113-217 uA) and settles in 2.8-
 Pin leakage (R18), `make leakage` (01:21 UTC, docs/leakage.md): as on the release circuit within
 0.001 nA: the devices' own leakage at most 9.91 nA (ff, 3.6 V, 85 C, pin at 3.3 V), 10.44 nA at
 ngspice's default gmin; the boost adds no device on the pin but the MIM capacitors.
+
+## Block runs of issue 14's drawn core and DAC
+
+On issue 14's final extraction (the core of note 62, the flat DAC), 2026-12-25 UTC. `make blocks`
+(05:23 UTC): node poles at tt, 1.65 V: G_m 237 uS (f_u 252 kHz at 150 pF, 37.7 kHz at 1 nF, as in
+issue 13); gp 293 fF, 0.73 MHz (2.9 x f_u); gn 249 fF, 0.68 MHz (2.7 x); over tt, ss_cold and
+ff_cold and 0.3, 1.65, 2.7 V the gate nodes sit at 2.7-5.0 x f_u(150 pF). Headroom (ss_cold,
+ss_hot, 3.0 V): MN1 keeps +153 mV (ss_cold) and +161 mV (ss_hot) at inp 2.7 V rising with 20 uA
+extra; at 1.65 V falling MBGD leaves saturation, -215 and -259 mV with no extra, -319 and -386 mV
+with 20 uA extra, to the mV as on issue 13's layout (listed as headroom). `make crossings`
+(05:20-05:21 UTC, docs/sweep-crossings.md): every locked row met at the four crossings but the
+quiescent current, 8.22 uA at ff_lv_hot and 8.45 uA at sf. Quiescent at the five corners
+(05:19 UTC), inp 0.3/1.65/2.7 V: tt 7.05/7.41/7.75, ss_cold 6.41/6.94/7.02, ss_hot 6.69/7.25/7.47,
+ff_cold 7.65/8.04/8.45, ff_hot 7.64/8.08/8.54 uA. Pin leakage (`make leakage`, 05:24 UTC): at most
+9.91 nA (ff, 3.6 V, 85 C, pin at 3.3 V), as before.
 
 ## Issue 13's rows and the pin leakage, on the release circuit (commit a3c0226)
 
@@ -1146,10 +1182,20 @@ layout-trim`; picture `docs/layout_trim.png`).
   alone, so these are in no row but macro_quiescent (signoff/pending, trim_routes).
 
 ### sapdrive_core
-The four blocks of the core, the part that is drawn. fb is a port of its own so that the loop bench
-can open the loop; in the macro it is joined to out at the pin. trima and trimb are the input
-stage's load nodes xa and xb, where the trim DAC sinks its currents.
+The four blocks of the core. fb is a port of its own so that the loop bench can open the loop; in
+the macro it is joined to out at the pin. trima and trimb are the input stage's load nodes xa and
+xb, where the trim DAC sinks its currents.
+
+Layout (issue 14, layout/sapdrive_core.py on layout/floorplan.py; notes 60-63): thirteen rows, each
+routed over itself, in stacks of one tap ring where rows share a kind and a ring net, 88.9 x 89.0
+um = 7,907 um2. Matching kept from issue 13's drawing: the N pair A B B A A B B A (now eight fingers
+of 10/2.5) on its tail with end dummies; the P pair A B B A A B B A in its own well on ibp; the loads
+and copies in four common-centroid islands; the summing diodes and the selector copies
+interdigitated; MRP/MBRP and MRN/MBRN at the centres of MOP1's and MON1's arrays; the boost's 40:1
+copies in halves about their diodes. Every port's metal4 column runs to the bottom edge.
 
 ### sapdrive
-The macro, wiring only: the core with fb joined to out at the pin, and the trim DAC, whose currents
-go to the core's load nodes xa and xb.
+The macro: the core with fb joined to out at the pin, and the trim DAC, whose currents go to the
+core's load nodes xa and xb. Drawn by layout/sapdrive_macro.py (issue 14): the DAC under the core,
+a metal3 channel between them, every pin on metal4 at the bottom edge; 90.26 x 110.09 um = 9,936
+um2; its LEF lef/sapdrive.lef (docs/macro.md).

@@ -6,7 +6,8 @@ project that covers it and its status. "Run" names a bench or block run of `sign
 "the sign-off run" is `signoff run signoff/sapdrive.toml` by `.ci/run` in a clean clone of commit
 54af407, 2026-12-24, and "the block runs" are `make blocks` on the same circuits (figures in
 docs/notes.md). These runs were on the schematic; from issue 7 on, the sign-off runs on the
-extracted core (case 2 below).
+extracted core (case 2 below), and from issue 14 on both leaves, the core and the trim DAC, drawn
+and extracted.
 
 ## Findings R1-R7
 
@@ -39,7 +40,7 @@ crossings` on the same circuits (docs/sweep-crossings.md). All on the schematic.
 |---|---|---|
 | R8 phase margin on mismatch (26.0 deg on the first cut) | row pm_mm: loop bench, 30 fixed-seed samples, tt and ff_cold, 150 pF, 1.65 and 2.7 V | met: 48.9-70.2 deg over 120 sample-cases; ss corners on mismatch not run (review G3, listed as pm_mismatch_ss). Extracted core (issue 7 sign-off run): met, 47.7-67.3 deg; a moved layout (note 36) gave 38.0 deg on one sample (listed as mm_draw_order). Issue 8 (release sign-off, fixed draw order of docs/notes.md 41): missed, 40.6-64.4 deg, 4 of 120 below 45; listed as pm_mm |
 | R9 1 nF settling on mismatch, voided samples | rows settle_mm_1n (ss_hot, 1 nF) and settle_mm_150p (ff_cold, 150 pF): 30 samples, each judged against its own offset (ownoff = 1), none voided | 150 pF met: 0.93-3.35 us; 1 nF open: 19.5-35.4 us, 11 of 30 over 25 us, with the nominal at 22.4 us; listed in signoff/pending. Extracted core (issue 7): 150 pF met, 0.76-4.20 us; 1 nF 19.0-40.3 us, 10 of 30 over, listed. Issue 8 (release sign-off, fixed draw order, note 40's output stage): 150 pF met, 0.66-3.71 us; 1 nF 18.7-36.2 us, 16 of 30 over, listed |
-| R10 parasitics: limit cycle with 20-50 fF added | `make sweep`: 0, 25, 50 % of each high-impedance node's own capacitance on 14 nodes, ff_cold and ss_cold, 150 pF and 1 nF, settle and loop; wire loads Cw_* on every routed net of the core and the DAC | run: no limit cycle in any case; phase margin 48.6 deg least and 1 nF settling 13.2-21.4 us at +50 %; open: the 150 pF overshoot at ff_cold, 14.2 and 22.4 mV at +25 and +50 % (listed as sweep_overshoot). Issue 7, extracted core (the drawn wiring in place of the Cw_ estimates): no limit cycle, phase margin met, overshoot 20.9 mV at ff_hot, 150 pF (listed as overshoot_full). Issue 8: the sweep is not rerun (it edits schematic copies the extracted core does not read); the extracted core's own runs answer it: no limit cycle, overshoot met after docs/notes.md 40 (release sign-off); make crossings on the extracted core in docs/sweep-crossings.md |
+| R10 parasitics: limit cycle with 20-50 fF added | `make sweep`: 0, 25, 50 % of each high-impedance node's own capacitance on 14 nodes, ff_cold and ss_cold, 150 pF and 1 nF, settle and loop; wire loads Cw_* on every routed net of the core and the DAC | run: no limit cycle in any case; phase margin 48.6 deg least and 1 nF settling 13.2-21.4 us at +50 %; open: the 150 pF overshoot at ff_cold, 14.2 and 22.4 mV at +25 and +50 % (listed as sweep_overshoot). Issue 7, extracted core (the drawn wiring in place of the Cw_ estimates): no limit cycle, phase margin met, overshoot 20.9 mV at ff_hot, 150 pF (listed as overshoot_full). Issue 8: the sweep is not rerun (it edits schematic copies the extracted core does not read); the extracted core's own runs answer it: no limit cycle, overshoot met after docs/notes.md 40 (release sign-off); make crossings on the extracted core in docs/sweep-crossings.md Issue 14 (the core redrawn in 7,907 um2 with its tracks over the devices, the DAC drawn; both extracted; issue 14's sign-off run, 2026-12-25 04:53-05:06 UTC): no ripple in any load case, phase margin 55.6 deg least, overshoot 4.2 mV (full step, ff_hot); the whole macro extracted (signoff/macro.toml, 05:26 UTC) settles within 0.5 ns of the leaves at tt |
 | R11 DC load at the pin | rows load_ripple and load_error: +-20 uA drawn, 150 pF and 1 nF, tt and ff_cold, inp 0.3/1.65/2.7 V | ripple met: 0 mV in all 24 cases (no limit cycle); mean error 26.0-58.0 mV against 5 mV: out of reach with this stage by analysis (docs/notes.md), listed; loads of 0.5-7 uA not swept (review F6, G7; listed as load_window). Extracted core (issue 7): the same, 0 mV ripple, 26.0-58.0 mV error. Issue 8 (release sign-off): ripple 0 mV, mean error 29.4-61.1 mV, listed |
 | R12 overshoot when a wide device fires | rows overshoot_full and overshoot_mid (1.55-1.75 V): 150 pF and 1 nF, every corner | met: at most 7.8 mV (full) and 9.3 mV (mid), ff_hot, 150 pF; 0 mV at 1 nF (first cut: 75-105 mV). Extracted core (issue 7): missed, 20.9 and 13.4 mV at ff_hot, 150 pF (the drawn wiring on the gate nodes, notes 33 and 36), listed. Issue 8: met again with the wide devices sized for the drawn nodes (MOP2 32, MON2 40 units, up boost 9; docs/notes.md 39, 40): at most 7.8 mV (full, ff_cold) and 9.2 mV (mid, ff_hot) in the release sign-off |
 | R13 matching of replicas | floor replicas with area (MRP 9.2 um2, MRN 4.2 um2, sigma(delta VT) 4.0 mV); every ratio device N units `m=N mult=N`; rows rest_floor_p and rest_floor_n on 30 samples | floor met: 0.87-1.33 uA (first cut 0.59-3.08 uA); open: the wide diodes, boost replicas and the splitter pair set large-signal ratios with more than 4 mV (review F7, G5; listed as matching_wide); pre-trim sigma 5.96 mV (stretch) |

@@ -142,6 +142,23 @@ deg least, at fs); the 150 pF settling is 4.3-4.7 us, slower than issue 8's 1.8-
 starts from rest and its slew sense cuts it back at 150 pF; docs/notes.md 53), and inside 8 us; the quiescent current at the crossings
 is within 0.04 uA of issue 8's (the row is at tt).
 
+## The crossings on issue 14's drawn core and DAC
+
+`make crossings` on issue 14's layout (the core redrawn in 7,907 um2, the trim DAC drawn and
+extracted), 2026-12-25 05:19:53-05:21:20 UTC, 87 s, the same cases:
+
+| bench | at | figure | locked row: limit | ss_hv_cold | ff_lv_hot | sf | fs |
+|---|---|---|---|---|---|---|---|
+| quiescent | - | iq_ua | quiescent: <= 8 uA | 7.531 (met) | 8.222 (missed) | 8.448 (missed) | 7.121 (met) |
+| loop | cload 150p, vout 1.65 | pm_deg | phase_margin: >= 45 deg | 54.08 (met) | 57.21 (met) | 58.38 (met) | 53.37 (met) |
+| settle | cload 150p | ts_us | settle_150p: <= 8 us | 4.7 (met) | 4.34 (met) | 4.413 (met) | 5.176 (met) |
+| wake | - | twake_us | wake: <= 30 us | 9.487 (met) | 9.651 (met) | 9.563 (met) | 9.655 (met) |
+| powerdown | - | ipd_na | powerdown: <= 100 nA | 5.446 (met) | 12.52 (met) | 5.956 (met) | 5.061 (met) |
+
+The margin is 0.7-0.9 deg above issue 13's at every crossing; the 150 pF settling at fs moves from
+4.38 to 5.18 us, the overshoot of the fall waiting past the 3 mV band as at tt (docs/notes.md 63),
+and stays inside 8 us; the quiescent current is within 0.01 uA of issue 13's (the row is at tt).
+
 ## The earlier runs
 
 The first rework (commit 5c190a9, 06:38 UTC): phase margin 68-77 deg at +50 %, 150 pF overshoot at
