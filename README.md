@@ -70,7 +70,12 @@ The run's spec group is OPEN: every row but load_error is met, and load_error (t
 listed in signoff/pending as out of reach by analysis; the lead is asked for its out_of_reach) is
 missed. One of its four planted faults, trim_unit_short, planted nothing any more: it halved the
 DAC's units in the schematic only, which the extracted DAC no longer follows; it now halves them in
-the layout script too and is rebuilt by `make extract` (docs/notes.md 64).
+the layout script too and is rebuilt by `make extract` (docs/notes.md 64). `.ci/run` runs the sign-off without
+--release: on a clean clone of commit c65328f (the circuits, layout and benches of this table),
+with ../shared beside it and an empty HOME, 2026-12-25 05:33-05:46 UTC, it gave SIGNOFF OPEN for
+the macro's rows (every figure of this table to the digit; load_error the one open row; the four
+planted faults caught, trim_unit_short among them) and SIGNOFF PASS for the drawn core, the drawn
+DAC and the drawn macro with its LEF, exit 0, in 12 min 27 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|

@@ -653,7 +653,8 @@ patch left as it was. Fix: the patch halves the units in the layout script too (
 layout/sapdrive_trim.py) and the fault is rebuilt by `make extract`: in the patched copy the model
 bench's trim step reads 3.61 mV against the row's 2.5 (`signoff run signoff/sapdrive.toml --only
 faults -j 4`, the fault's run at 05:08-05:09 UTC; that job was stopped before its clean copy had run
-every row, and the verdict on all four faults is CI's, README).
+every row); caught in CI's run on a clean clone of c65328f (2026-12-25 05:33-05:46 UTC: faults 4 of
+4).
 
 ## Figures still missed (in `signoff/pending`)
 
