@@ -13,7 +13,7 @@ MODEL_RUN := $(MODEL_DIR)/spec/model/tt
 CURVES    := build/curves
 
 .PHONY: deps step test signoff layout layout-trim extract model minload curves trim-yield blocks sweep \
-        crossings leakage clean
+        crossings leakage macro macro-views clean
 
 # --- setup ----------------------------------------------------------------------------------------
 # the Python packages the project imports, where missing
@@ -53,11 +53,13 @@ extract: layout layout-trim
 test: deps
 	python3 -m pytest -q tests
 
-# every locked row at every corner, 100 trim samples, on the extracted core and DAC; then each alone
-signoff: extract
+# every locked row at every corner, 100 trim samples, on the extracted core and DAC; then each alone,
+# and the drawn macro with its LEF (what CI runs)
+signoff: extract macro
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 	signoff run signoff/trim.toml
+	signoff run signoff/macro.toml
 
 # --- the model and the datasheet (issue 8) -------------------------------------------------------
 # the model bench at tt: block runs, the model, the transistors' steps and noise beside it
@@ -110,13 +112,12 @@ leakage: deps extract
 	python3 benches/leakage.py
 
 # --- the macro (issue 14): the core and the trim DAC wired, pins on metal4, its LEF ---------------
-# layout/sapdrive_macro.py reads the subcells' GDS (the DAC's where layout/sapdrive_trim.py has
-# drawn it; else its place is kept) and prints the area, pins and widths; layout/gds2lef.py writes
-# the LEF from the GDS. Judged by signoff/macro.toml. macro-views renews the committed views:
+# layout/sapdrive_macro.py reads the subcells' GDS and prints the area, pins and widths;
+# layout/gds2lef.py writes the LEF from the GDS; Magic's extraction of the whole macro, its units
+# merged, is what signoff/macro.toml's rows simulate. macro-views renews the committed views:
 # lef/sapdrive.lef (its [[rebuilt]] entry fails on a stale copy) and docs/macro.png.
 MACRO_GDS := build/gds/sapdrive.gds
 MACRO_LEF := build/lef/sapdrive.lef
-.PHONY: macro macro-views
 
 macro: layout layout-trim
 	python3 layout/sapdrive_macro.py --core build/gds/sapdrive_core.gds --trim build/gds/sapdrive_trim.gds --out $(MACRO_GDS)

@@ -39,8 +39,6 @@ M2PX    = 0.28    # metal2 pad for via2
 M2PY    = 0.37
 V2      = 0.20    # via2
 V3      = 0.20    # via3
-M3W     = 0.34    # metal3 track
-M3P     = 0.66    # metal3 track pitch
 M4W     = 0.40    # metal4 column
 M4P     = 0.90    # metal4 column pitch
 TAPW    = 0.41    # tap strip of a ring
@@ -205,6 +203,16 @@ class Array:
                   x0 + self.gate_x(len(gates) - 1) + CON / 2 + NPCE, yc + CON / 2 + NPCE)
 
 
+# ---- a stub from a device's metal2 pad to its net's metal3 track -----------------------------------
+def stub(L, x, y, yt):
+    """Metal2 from the pad at (x, y) to the track at yt, a pad and a via2 there; a short stub is
+    one pad wide from pad to track (no notch between the two pads)."""
+    w = M2PX if abs(yt - y) < 1.0 else M2W
+    L.box("m2", x - w / 2, min(y, yt), x + w / 2, max(y, yt))
+    L.cbox("m2", x, yt, M2PX, M2PY)
+    L.cbox("via2", x, yt, V2, V2)
+
+
 # ---- rows, rings and channels --------------------------------------------------------------------
 class Group:
     """Arrays side by side in one tap ring (their guard ring): kind 'n' is a ptap ring on
@@ -254,8 +262,3 @@ def draw_ring(L, kind, x1, y1, x2, y2):
         L.box(lay, x1 + c - w / 2, y2 - c - w / 2, x2 - c + w / 2, y2 - c + w / 2)
         L.box(lay, x1 + c - w / 2, y1 + c - w / 2, x1 + c + w / 2, y2 - c + w / 2)
         L.box(lay, x2 - c - w / 2, y1 + c - w / 2, x2 - c + w / 2, y2 - c + w / 2)
-
-
-# ---- spacings of a floorplan (layout/floorplan.py keeps its own) ---------------------------------
-CH_GAP  = 0.35    # channel's outer track edge to a ring
-NW_GAP  = 2.10    # nwell to nwell (2.0)

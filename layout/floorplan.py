@@ -10,16 +10,15 @@
 # over its rows in the free slot nearest the mean of its stubs; slots are shared by columns whose
 # rows do not overlap; a port's column runs down to the bottom edge, where it is labelled. Supply
 # and pin nets (wide) have columns two slots wide, and tracks two slots high in the rows of the
-# output devices. The MIM capacitors stand right of the top rows, joined
-# by metal4 stubs to their nets' tracks in the row below them. Drawing primitives and rules:
-# layout/draw.py. All sizes in um.
+# output devices. The MIM capacitors stand right of the top rows, joined by metal4 stubs to their
+# nets' tracks in the row below them. Drawing primitives and rules: layout/draw.py. All sizes in um.
 
 import os
 
 import klayout.db as db
 
-from draw import (CAPE, CAPT, CAPV, LAYERS, M2PX, M2PY, M2W, M4P, M4W, M1X, M1Y, NWE,
-                  TAPW, V1, V2, V3, Layout, draw_ring)
+from draw import (CAPE, CAPT, CAPV, LAYERS, M4P, M4W, M1X, M1Y, NWE, TAPW, V1, V3, Layout,
+                  draw_ring, stub)
 
 # ---- rules of the floorplan ----------------------------------------------------------------------
 M3W      = 0.33    # metal3 track (via2 0.20 + 2 x 0.065)
@@ -51,9 +50,6 @@ class Cap:
     def __init__(self, tag, c0, c1, w, l, row, col=0):
         self.tag, self.c0, self.c1, self.w, self.l, self.row, self.col = tag, c0, c1, w, l, row, col
 
-    def outer_w(self):
-        return self.w + 2 * CAPE
-
 
 # ---- groups and rows -----------------------------------------------------------------------------
 def group_size(g):
@@ -61,11 +57,10 @@ def group_size(g):
 
 
 def draw_row(C, row, ring=True):
-    """Draw one row's groups in cell C with their rings' bottom at y 0 (the channel side).
-    Returns stubs [(net, x, y)], wells [(x1, x2, top, net)], ends [(kind, net, x1, x2, top)]
-    and the row's width. ring False: the row shares a ring drawn over its stack (its bottom
+    """Draw one row's groups in cell C with their rings' bottom at y 0.
+    Returns stubs [(net, x, y)], ends [(kind, net, x1, x2, top)] and the row's width. ring False: the row shares a ring drawn over its stack (its bottom
     row keeps the ring's stub, at the same place)."""
-    stubs, wells, ends = [], [], []
+    stubs, ends = [], []
     x, prev = 0.0, None
     for g in row:
         gw, gh = group_size(g)
@@ -90,11 +85,10 @@ def draw_row(C, row, ring=True):
         stubs.append((g.ring_net, rx, ry))
         if g.kind == "p":
             C.box("nwell", x - NWE, -NWE, x + gw + NWE, gh + NWE)
-            wells.append((x - NWE, x + gw + NWE, gh + NWE, g.ring_net))
         ends.append((g.kind, g.ring_net, x, x + gw, gh))
         x += gw
         prev = g
-    return stubs, wells, ends, x
+    return stubs, ends, x
 
 
 def back_gap(lower, upper):
@@ -159,9 +153,9 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), joins=(), hvi
         stacked = i in joins or i + 1 in joins
         if stacked:
             assert len(row) == 1, "a row in a stack has one group"
-        stubs, wells, ends, width = draw_row(C, row, ring=not stacked)
+        stubs, ends, width = draw_row(C, row, ring=not stacked)
         cells.append(C)
-        info.append(dict(stubs=stubs, wells=wells, ends=ends, w=width, h=max(e[4] for e in ends),
+        info.append(dict(stubs=stubs, ends=ends, w=width, h=max(e[4] for e in ends),
                          m=max(g.margin() for g in row)))
     for st in stacks:                                 # a stack's rows end where its ring ends
         if len(st) > 1:
@@ -183,11 +177,8 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), joins=(), hvi
     xcap = min(xcol.values()) if caps else max(r["w"] for r in info)
     # ---- pins of each row: its stubs, and the capacitors' stubs joined in it ----------------------
     pins = [[(net, sx) for net, sx, _ in r["stubs"]] for r in info]
-    capstub = []                                     # (net, x, row, cap)
-    for c in caps:
+    for c in caps:                                   # bottom plate's stub, top plate's stub
         x = xcol[c.col]
-        capstub.append((c.c1, x + 0.3, c.row, c))
-        capstub.append((c.c0, x + c.w / 2, c.row, c))
         pins[c.row] += [(c.c1, x + 0.3), (c.c0, x + c.w / 2)]
     rownets = [set(n for n, _ in p) for p in pins]
     count = {}
@@ -206,6 +197,7 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), joins=(), hvi
     # a port's column runs down to the core's bottom edge, where the level above meets it
     span = {n: (0 if n in ports else min(i for i in range(nrows) if n in rownets[i]),
                 max(i for i in range(nrows) if n in rownets[i])) for n in spined}
+
     def m4w(net):
         return (WIDE_K - 1) * M4P + M4W if net in wide else M4W
 
@@ -260,8 +252,7 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), joins=(), hvi
         return max(t[n] + (2 if wide_at(n, i) else 1) for n in t) if t else 0
 
     # ---- heights, bottom to top: a row's band holds its ring and its tracks ----------------------
-    yrow, ybase = [], []
-    y = 0.0
+    yrow, ybase, band = [], [], []
     for i, r in enumerate(info):
         need = ntracks(i) * M3P + 0.2                # its tracks, from the band's bottom
         if i == 0:
@@ -277,8 +268,6 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), joins=(), hvi
                      yrow[i - 1] + ntracks(i - 1) * M3P)
         yrow.append(y0)
         ybase.append(y0 - r["m"])
-        if i == 0:
-            band = []
         band.append(max(r["h"] + r["m"], need))
     # ---- place the rows ----------------------------------------------------------------------------
     for i, r in enumerate(info):
@@ -319,11 +308,7 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), joins=(), hvi
         for net, sx, sy in r["stubs"]:
             if net not in ty[i]:
                 continue
-            x, y0, yt = sx + 0.5, yrow[i] + sy, ty[i][net]
-            w = M2PX if abs(yt - y0) < 1.0 else M2W      # a short stub: one pad from pad to track
-            top.box("m2", x - w / 2, min(y0, yt), x + w / 2, max(y0, yt))
-            top.cbox("m2", x, yt, M2PX, M2PY)
-            top.cbox("via2", x, yt, V2, V2)
+            stub(top, sx + 0.5, yrow[i] + sy, ty[i][net])
     for i in range(nrows):
         spans, _ = tracks[i]
         for net, yt in ty[i].items():
@@ -335,7 +320,6 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), joins=(), hvi
     # ---- metal4 columns --------------------------------------------------------------------------
     def track_ys(net):
         return [ty[i][net] for i in range(nrows) if net in ty[i]]
-
 
     for net, x in spx.items():
         ys = track_ys(net)

@@ -24,8 +24,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (CON, DENC, LIE, M1X, M1Y, M2PX, M2PY, M2W, M4W, NPCE, PENC, SDE, TAPW, V1,  # noqa: E402
-                  V2, V3, Array, Group, Layout, draw_ring, snap)
+from draw import (CON, DENC, LIE, M1X, M1Y, M4W, NPCE, PENC, SDE, TAPW, V1, V3, Array,  # noqa: E402
+                  Group, Layout, draw_ring, snap, stub)
 import floorplan  # noqa: E402
 
 PORTS = ["vdd", "vss", "vbt", "t4", "t3", "t2", "t1", "t0", "trima", "trimb"]
@@ -304,11 +304,7 @@ def wire(L, stubs, spx, track, spans, ytop):
     for net, x, y in stubs:
         if net not in track:
             continue
-        yt = track[net]
-        w = M2PX if abs(yt - y) < 1.0 else M2W
-        L.box("m2", x - w / 2, min(y, yt), x + w / 2, max(y, yt))
-        L.cbox("m2", x, yt, M2PX, M2PY)
-        L.cbox("via2", x, yt, V2, V2)
+        stub(L, x, y, track[net])
     for net, yt in track.items():
         lo, hi = spans[net]
         L.box("m3", lo, yt - M3W / 2, hi, yt + M3W / 2)
@@ -328,7 +324,7 @@ def build(path):
     stubs = []
     # the switch row, its rings' bottom NWE over the block's bottom (the P group's nwell)
     C = floorplan.Cell(L.ly, "sapdrive_trim_switches", L.idx)
-    row, wells, ends, roww = floorplan.draw_row(C, SWROW)
+    row, ends, roww = floorplan.draw_row(C, SWROW)
     yrow = floorplan.NWE
     L.top.insert(db.DCellInstArray(C.top.cell_index(), db.DTrans(db.DVector(SW_X, yrow))))
     stubs += [(n, x + SW_X, y + yrow) for n, x, y in row]

@@ -225,7 +225,7 @@ On a fresh machine, from the project's root:
 and also `make layout` (build/gds/sapdrive_core.gds), `make layout-trim`
 (build/gds/sapdrive_trim.gds), `make extract` (Magic's extraction of both through `signoff
 extract`, then their parallel units merged by `layout/merge_units.py`), `make signoff` (the whole
-sign-off, about 17 minutes on 8 cores, then the drawn core alone and the drawn DAC alone), `make model` (the model
+sign-off, about 12 minutes on 8 cores, then the drawn core, the drawn DAC and the drawn macro alone), `make model` (the model
 bench at tt), `make minload` (docs/minload.md), `make curves` (the datasheet's PNGs), `make
 trim-yield` (docs/trim-yield.md), `make blocks` (the block runs of docs/notes.md), `make sweep` and
 `make crossings` (docs/sweep-crossings.md), `make leakage` (the powered-down pin's leakage,

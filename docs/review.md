@@ -14,7 +14,7 @@ and extracted.
 | finding | test or run | status |
 |---|---|---|
 | R1 diode-loaded gate nodes too slow | block run `poles`: R_g, C_g of gp and gn and G_m at rest, at tt, ss_cold, ff_cold and 0.3, 1.65, 2.7 V; the settle rows | run: G_m 292-386 uS at tt (f_u 61.5 kHz at 1 nF, 1.65 V); settle_1n met at every corner, worst 18.2 us (ss_hot). R_g 1.0-2.0 MOhm, above the plan's 0.5-1 MOhm |
-| R2 peak current and boost through linear mirrors | settle prints `ipeak_ma` (the peak pin current); block run `headroom` sweeps the tails 0-20 uA extra with fb at the far rail, ss_cold and ss_hot, 3.0 V, inp 0.3/1.65/2.7 V, and prints the least saturation margin | run: the gates swing to their rails and the wide devices give the peak (settle: 1.0-2.4 mA into 1 nF over the corners). Every pair device saturated at 20 uA extra (+121 mV or more); open: the P tail's boost mirror at 1.65 V falling (-250 mV), listed in signoff/pending. Issue 8 (make blocks on the extracted core, 2026-12-24 19:02 UTC): with the up boost of 9 units (docs/notes.md 40) MN1 leaves saturation while slewing up to 2.7 V at 3.0 V, -78 and -114 mV at ss_cold and ss_hot; listed as headroom; peak pin current 2.05-5.46 mA into 1 nF (release sign-off) |
+| R2 peak current and boost through linear mirrors | settle prints `ipeak_ma` (the peak pin current); block run `headroom` sweeps the tails 0-20 uA extra with fb at the far rail, ss_cold and ss_hot, 3.0 V, inp 0.3/1.65/2.7 V, and prints the least saturation margin | run: the gates swing to their rails and the wide devices give the peak (settle: 1.0-2.4 mA into 1 nF over the corners). Every pair device saturated at 20 uA extra (+121 mV or more); open: the P tail's boost mirror at 1.65 V falling (-250 mV), listed in signoff/pending. Issue 8 (make blocks on the extracted core, 2026-12-24 19:02 UTC): with the up boost of 9 units (docs/notes.md 40) MN1 leaves saturation while slewing up to 2.7 V at 3.0 V, -78 and -114 mV at ss_cold and ss_hot; listed as headroom; peak pin current 2.05-5.46 mA into 1 nF (release sign-off). Issue 14 (make blocks on the drawn core and DAC, 2026-12-25 05:23 UTC): MN1 +153 mV or more at 2.7 V rising, MBGD -215 and -259 mV at 1.65 V falling, to the mV as on issue 13's layout (still listed as headroom); peak pin current 1.83-3.85 mA into 1 nF (issue 14's sign-off run) |
 | R3 phase budget | the loop bench at every corner, 150 pF and 1 nF, 0.3/1.65/2.7 V (row phase_margin); the per-node pole list of `poles` in docs/notes.md | run: phase_margin met at every corner, worst 59.5 deg (ff_cold, 150 pF, 2.7 V). Budget: pb at 2.7-4.0 x and gn at 4.4-4.8 x f_u(150 pF), below the plan's 10 x and 8 x: open for the drawn core |
 | R4 stability away from the rest point | the loop bench's design-check rows pm_loaded_2u and pm_loaded_20u (+-2 uA, +-20 uA drawn at the pin, stretch rows of the project); settle and wake print overshoot | run: +-2 uA: 52.9-86.6 deg at every corner; +-20 uA: no figure (the idle gate rails): the selector law's floor on the idle device is not built, listed in signoff/pending. Overshoot at 150 pF up to 78 mV (settle; the plan asks at most 10 mV): open; none at 1 nF and in wake |
 | R5 the loop cannot be opened inside `sapdrive` | the loop bench instantiates sapdrive_core and sapdrive_trim with its own wiring; planted fault tests/faults/fb_joined_to_out.patch must fail spec:phase_margin ([[fault]] in signoff/sapdrive.toml) | the fault is caught in the sign-off run (faults: 1 of 1 passed) |
