@@ -11,7 +11,7 @@
 Vdd    vdd   0      {vdd}
 Vss    vss   0      0
 Ibt    vdd   vbt    0.15u                                         $ MB4's 0.15 uA
-XMB5   vbt   vbt    vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=1.4  L=4  ad=0.406  as=0.406  pd=3.38  ps=3.38
+XMB5   vbt   vbt    vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=2    L=3.8  ad=0.58  as=0.58  pd=4.58  ps=4.58
 Vta    trima 0      {vdd-1}
 Vtb    trimb 0      {vdd-1}
 

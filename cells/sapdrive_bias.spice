@@ -20,7 +20,7 @@ XOFP  vbp    en   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=0.42  L=0.5   ad=0.1
 
 *--- vbt branch: 0.15 uA for the trim DAC ----------------------------------------------------------
 XMB4  vbt    vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=1.2   L=8.5   ad=0.348   as=0.348   pd=2.98  ps=2.98  $ trim bias: 0.15 uA; 10 um2 for matching
-XMB5  vbt    vbt  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=1.4   L=4     ad=0.406   as=0.406   pd=3.38  ps=3.38  $ DAC reference diode; W/L 14 x a unit
+XMB5  vbt    vbt  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=2     L=3.8   ad=0.58    as=0.58    pd=4.58  ps=4.58  $ DAC reference diode; 1:19.5 to a unit, trim step ~1.2 mV
 XOFT  vbt    enb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=0.5   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ vbt to vss when off
 
 .ends sapdrive_bias

@@ -12,10 +12,8 @@ XMPL1   xa   xa   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=10    L=2     ad=2.9
 XMPL2   xb   xb   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=10    L=2     ad=2.9     as=2.9     pd=20.58  ps=20.58  m=4  mult=4  $ matched load
 XMPC1   na   xa   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=10    L=2     ad=2.9     as=2.9     pd=20.58  ps=20.58  m=4  mult=4  $ 1:1 copy of I(MN1) onto na
 XMPC2   nb   xb   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=10    L=2     ad=2.9     as=2.9     pd=20.58  ps=20.58  m=4  mult=4  $ 1:1 copy of I(MN2) onto nb
-XMKA    xa   vbn  ka   vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.5   L=20    ad=0.145   as=0.145   pd=1.58   ps=1.58   $ keep-alive: 25 nA, xa never cuts off
-XMKA2   ka   vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.5   L=20    ad=0.145   as=0.145   pd=1.58   ps=1.58   $ its series half: L 40
-XMKB    xb   vbn  kb   vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.5   L=20    ad=0.145   as=0.145   pd=1.58   ps=1.58   $ keep-alive: 25 nA, xb never cuts off
-XMKB2   kb   vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.5   L=20    ad=0.145   as=0.145   pd=1.58   ps=1.58   $ its series half: L 40
+XMKA    xa   vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=20    ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=2  mult=2  $ keep-alive sink, 84 nA: xa never cuts off; with 16 I_u, MPL1's rest
+XMKB    xb   vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=20    ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=2  mult=2  $ keep-alive sink of xb, matched to XMKA
 
 *--- P pair ----------------------------------------------------------------------------------------
 XMTP    ibp  vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  W=4     L=4     ad=1.16    as=1.16    pd=8.58   ps=8.58   $ P tail, 2:1 of MB3: 0.74 uA

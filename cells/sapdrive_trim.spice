@@ -28,7 +28,7 @@ XSB1    trimb  t1b  u1   vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=0.5  ad=0.
 XSA0    trima  t0   u0   vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=0.5  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ group 0 to trima when t0 is 1
 XSB0    trimb  t0b  u0   vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.42  L=0.5  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ group 0 to trimb when t0 is 0
 
-*--- unit currents: W/L 0.025 against MB5's 0.35, 10 um2 each --------------------------------------
+*--- unit currents: W/L 0.025 against MB5's 0.53, 10 um2 each --------------------------------------
 XU4_1   u4     vbt  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.5   L=20   ad=0.145   as=0.145   pd=1.58  ps=1.58  $ group 4, unit 1
 XU4_2   u4     vbt  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.5   L=20   ad=0.145   as=0.145   pd=1.58  ps=1.58  $ group 4, unit 2
 XU4_3   u4     vbt  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  W=0.5   L=20   ad=0.145   as=0.145   pd=1.58  ps=1.58  $ group 4, unit 3

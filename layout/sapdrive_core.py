@@ -146,15 +146,15 @@ nb1 = [
     Array("n", 2.0, 4.0, 1, [(["vbn", "vss", "sp"], ["vbn", "sp"])], "MB1 NSD"),
     Array("n", 1.5, 4.0, 1, [(["ibn", "vss"], ["vbn"])], "MTN"),
     Array("n", 1.05, 4.25, 1, [(["vbp", "vss", "ibn"], ["vbn", "sp"])], "MB2 NSC"),
-    Array("n", 1.4, 4.0, 1, [(["vbt", "vss"], ["vbt"])], "MB5"),
+    Array("n", 2.0, 3.8, 1, [(["vbt", "vss"], ["vbt"])], "MB5"),
 ]
 nb1_extra = [
     Array("n", 0.5, 10.0, 1, [(["vrp", "vss"], ["vbn"])], "RFPB"),
     Array("n", 0.42, 10.0, 1, [(["gp", "sf", "vss"], ["vbn", "vbn"])], "FP FP2"),
 ]
 nb2 = [
-    Array("n", 0.5, 20.0, 1, [(["trima", "ka", "vss"], ["vbn"] * 2)], "MKA MKA2"),
-    Array("n", 0.5, 20.0, 1, [(["vss", "kb", "trimb"], ["vbn"] * 2)], "MKB2 MKB"),
+    Array("n", 0.42, 20.0, 1, [(["vss", "trima", "vss"], ["vbn"] * 2)], "MKA"),
+    Array("n", 0.42, 20.0, 1, [(["vss", "trimb", "vss"], ["vbn"] * 2)], "MKB"),
 ]
 nb3 = [
     Array("n", 0.42, 20.0, 1, [(["vrn", "vss", "pbc"], ["vrn", "vbn"]), (["mu", "vss"], ["vbn"])],

@@ -44,8 +44,8 @@ TEMPS         = (-40.0, 27.0, 85.0) # C, the residual's temperatures
 U_T           = K_BOLTZMANN * (T_TRIM + 273.15) / Q_ELECTRON                # V, 25.86 mV
 SIGMA_VT_U    = A_VT_N / math.sqrt(UNIT_W * UNIT_L)                         # V, sigma(dVT)
 SIGMA_U       = SIGMA_VT_U / (N_SLOPE * U_T)                                # sigma(dI/I)
-SIGMA_PRE     = 5.1858e-3   # V, pre-trim sigma, 100 samples at tt (issue 14's sign-off run)
-SIGMA_PRE_RUN = ("issue 14's sign-off run, 2026-12-25 04:53-05:06 UTC (README, Results), "
+SIGMA_PRE     = 5.0527e-3   # V, pre-trim sigma, 100 samples at tt (issue 20's sign-off run)
+SIGMA_PRE_RUN = ("issue 20's sign-off run, 2026-12-25 14:54-15:15 UTC (README, Results), "
                  "row pretrim_sigma")
 
 # ---- the DAC and the row -------------------------------------------------------------------------

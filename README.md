@@ -3,8 +3,9 @@
 sapdrive is a trimmed class-AB rail-to-rail output buffer, a hard macro on SKY130's 5 V devices
 (nfet_g5v0d10v5, pfet_g5v0d10v5) for a microcontroller's DAC and reference pin. It drives 150 pF to
 1 nF off-chip from a 3.0-3.6 V supply at -40 to 85 C, draws at most 8 uA at rest, powers down to a
-high-impedance pin and wakes within 30 us. A 5-bit current DAC trims its offset. It rests on
-dynamic-current feedback: during a step, replicas of the output drive raise the input tails.
+high-impedance pin and wakes within 30 us. A 5-bit current DAC trims its offset in steps of 1.18
+mV. It rests on dynamic-current feedback: during a step, replicas of the output drive raise the
+input tails.
 
 Every block is hand-written SPICE and every row of the specification is measured by a bench. The
 whole macro is drawn by klayout.db scripts (issue 14): the core (bias, input, select, output) in
@@ -15,15 +16,16 @@ extraction of both leaves (capacitance), and the macro's own rows from the extra
 macro. The tail boost (issue 13) senses the floor devices' current through small replicas, less a
 threshold, and feeds a capped copy of it, less C dV/dt of the pin, 40:1 into both input tails: its
 slewing level is set by sizes, so it holds on every mismatch sample. A Python model of offset
-against trim code, slewing with the tail boost, small-signal settling and noise takes its
-parameters from block runs at each corner; its 1 nF settling time agrees with the transistors'
-within 1.06 % at tt. Every locked row of the specification is met at every corner, 1 nF settles in
-11.95 us at tt (the stretch row's 12 us), and every mismatch row of the project is met on its 30
-samples (phase margin 52.8 deg least, 1 nF settling 18.0 us at most at ss_hot, overshoot 9.0 mV at
-most at ff_cold, 150 pF). Still open: the error with 20 uA drawn (26.9 mV against 5, out of reach
-with this stage by analysis), the loaded-loop design checks, the via3 count inside the core against
-the peak pin current, and the items of the review of the boost; signoff/pending and docs/notes.md
-give each with its attempts. The datasheet is docs/datasheet.md.
+against trim code, slewing with the tail boost, small-signal settling and noise takes its parameters
+from block runs at each corner; its 1 nF settling time agrees with the transistors' within 1.04 % at
+tt. Every locked row of the specification is met at every corner, 1 nF settles in 11.94 us at tt
+(the stretch row's 12 us), and every mismatch row of the project is met on its 30 samples (phase
+margin 52.9 deg least, 1 nF settling 19.3 us at most at ss_hot, overshoot 8.7 mV at most at ff_cold,
+150 pF). Still open: the error with 20 uA drawn (26.9 mV against 5, out of reach with this stage by
+analysis), the model's trim range (36.3 mV against the project's 44, which a step near 1 mV cannot
+reach in 31 steps), the loaded-loop design checks, the via3 count inside the core against the peak
+pin current, and the items of the review of the boost; signoff/pending and docs/notes.md give each
+with its attempts. The datasheet is docs/datasheet.md.
 
 ## Block diagram
 
@@ -55,76 +57,75 @@ the design got here and what is open are in docs/notes.md, the review table in d
 
 ## Results
 
-The table below is the `spec/table.md` of issue 14's sign-off run, `signoff run
-signoff/sapdrive.toml -j 7`, on this commit's circuits, layout and benches, 2026-12-25 04:53-05:06
-UTC (12 minutes on 8 cores): every corner of the specification (tt 3.3 V 27 C; ss 3.0 V -40 and 85
+The table below is the `spec/table.md` of issue 20's sign-off run, `signoff run
+signoff/sapdrive.toml -j 7`, on this commit's circuits, layout and benches, 2026-12-25 14:54-15:15
+UTC (21 minutes on 8 cores): every corner of the specification (tt 3.3 V 27 C; ss 3.0 V -40 and 85
 C; ff 3.6 V -40 and 85 C), 30 fixed-seed mismatch samples for the project's rows and 100 for the
 trim rows, each sample's shifts drawn in the fixed device order of `layout/merge_units.py`
 (docs/notes.md 41). The transistor figures are from both leaves drawn and extracted (Magic's
 extraction of sapdrive_core and sapdrive_trim, parallel units merged, `make extract`), as the column
-"From" says. The model's rows are the model bench's (`benches/model.py`). The rows after "Trim
-range of the model" are the project's own (design checks of findings R4, R8, R9, R11, R12, R14,
-R16, R17 and review case 1).
+"From" says. The model's rows are the model bench's (`benches/model.py`). The rows from "Trim step
+of the model" on are the project's own (the trim rows of issues 8 and 20, and the design checks of
+findings R4, R8, R9, R11, R12, R14, R16, R17 and review case 1).
 
-The run's spec group is OPEN: every row but load_error is met, and load_error (the project's row,
-listed in signoff/pending as out of reach by analysis; the lead is asked for its out_of_reach) is
-missed. One of its four planted faults, trim_unit_short, planted nothing any more: it halved the
-DAC's units in the schematic only, which the extracted DAC no longer follows; it now halves them in
-the layout script too and is rebuilt by `make extract` (docs/notes.md 64). `.ci/run` runs the sign-off without
---release: on a clean clone of commit c65328f (the circuits, layout and benches of this table),
-with ../shared beside it and an empty HOME, 2026-12-25 05:33-05:46 UTC, it gave SIGNOFF OPEN for
-the macro's rows (every figure of this table to the digit; load_error the one open row; the four
-planted faults caught, trim_unit_short among them) and SIGNOFF PASS for the drawn core, the drawn
-DAC and the drawn macro with its LEF, exit 0, in 12 min 27 s.
+The run's spec group is OPEN: every row but load_error and trim_range_model is met, and both,
+project rows, are missed and listed in signoff/pending (load_error out of reach by analysis;
+trim_range_model in conflict with the specification's step near 1 mV, docs/notes.md 67; the lead is
+asked about both); its four planted faults are caught. Issue 20 took the trim unit from 11.5 to 7.5
+nA (MB5 2/3.8 in place of 1.4/4) and raised the keep-alive sinks on the load nodes from 22 to 84 nA
+so that their rest current stays as it was (docs/notes.md 65, 66); the sinks are one device a side
+now, so the mismatch samples are other dice than issue 14's (docs/notes.md 41, 65).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
-| Settling to 3 mV of final value, 0.3-2.7 V step, 150 pF | at most 8 | 5.4429 | us | ss_hot cload=150p | 3.5755 | 5.4429 | met | extracted core and DAC |
-| Settling to 3 mV of final value, 0.3-2.7 V step, 1 nF | at most 25 | 13.414 | us | ss_cold cload=1n | 10.346 | 13.414 | met | extracted core and DAC |
-| Settling to 3 mV, 1 nF, typical (stretch) | at most 12 | 11.947 | us | tt cload=1n | 11.947 | 11.947 | met (stretch) | extracted core and DAC |
-| Quiescent supply current, bench bias excluded | at most 8 | 7.7536 | uA | tt | 7.7536 | 7.7536 | met | extracted core and DAC |
-| Loop phase margin, output at 0.3, 1.65 and 2.7 V, 150 pF and 1 nF | at least 45 | 55.608 | deg | ff_hot cload=150p vout=1.65 | 55.608 | 86.609 | met | extracted core and DAC |
-| Offset at 1.65 V after trim at 27 C, worst from -40 to 85 C | at most 3.5 | 2.3073 | mV | tt sample 78 | 0.1542 | 2.3073 | met | extracted core and DAC |
-| Pre-trim offset sigma at 1.65 V (stretch) | at most 3 | 5.1858 | mV | tt, sigma of 100 samples | 5.1858 | 5.1858 | missed (stretch) | extracted core and DAC |
-| Pre-trim offset at 1.65 V, reported | no limit | -6.2908 | mV | tt sample 1 | -14.379 | 8.9325 | measured (stretch) | extracted core and DAC |
-| Post-trim offset at a 0.3 V input, 27 C, reported | no limit | 2.3433 | mV | tt sample 1 | -3.4524 | 6.5625 | measured (stretch) | extracted core and DAC |
-| Post-trim offset at a 2.7 V input, 27 C, reported | no limit | 1.1674 | mV | tt sample 1 | -4.3786 | 2.2443 | measured (stretch) | extracted core and DAC |
-| From enable rising, pin at 0 V, to within 3 mV of a 1.65 V input, 1 nF | at most 30 | 10.787 | us | ss_cold | 8.2456 | 10.787 | met | extracted core and DAC |
-| Power-down current | at most 100 | 14.297 | nA | ff_hot | 14.297 | 14.297 | met | extracted core and DAC |
-| Model against transistors, 1 nF settling time | at most 15 | 1.0594 | % | tt | 1.0594 | 1.0594 | met | model and extracted core and DAC |
-| Trim step of the model, from its block runs (issue 8) | at most 2.5 | 1.7957 | mV | tt | 1.7957 | 1.7957 | met | model (block runs on the extracted core and DAC) |
-| Trim range of the model, from its block runs (issue 8) | at least 44 | 55.667 | mV | tt | 55.667 | 55.667 | met | model (block runs on the extracted core and DAC) |
+| Settling to 3 mV of final value, 0.3-2.7 V step, 150 pF | at most 8 | 5.4405 | us | ss_hot cload=150p | 3.572 | 5.4405 | met | extracted core and DAC |
+| Settling to 3 mV of final value, 0.3-2.7 V step, 1 nF | at most 25 | 13.411 | us | ss_cold cload=1n | 10.344 | 13.411 | met | extracted core and DAC |
+| Settling to 3 mV, 1 nF, typical (stretch) | at most 12 | 11.944 | us | tt cload=1n | 11.944 | 11.944 | met (stretch) | extracted core and DAC |
+| Quiescent supply current, bench bias excluded | at most 8 | 7.7376 | uA | tt | 7.7376 | 7.7376 | met | extracted core and DAC |
+| Loop phase margin, output at 0.3, 1.65 and 2.7 V, 150 pF and 1 nF | at least 45 | 55.697 | deg | ff_hot cload=150p vout=1.65 | 55.697 | 86.612 | met | extracted core and DAC |
+| Offset at 1.65 V after trim at 27 C, worst from -40 to 85 C | at most 3.5 | 2.1723 | mV | tt sample 86 | 0.09255 | 2.1723 | met | extracted core and DAC |
+| Pre-trim offset sigma at 1.65 V (stretch) | at most 3 | 5.0527 | mV | tt, sigma of 100 samples | 5.0527 | 5.0527 | missed (stretch) | extracted core and DAC |
+| Pre-trim offset at 1.65 V, reported | no limit | -2.5153 | mV | tt sample 1 | -12.705 | 9.7098 | measured (stretch) | extracted core and DAC |
+| Post-trim offset at a 0.3 V input, 27 C, reported | no limit | -1.2472 | mV | tt sample 1 | -3.6695 | 6.6419 | measured (stretch) | extracted core and DAC |
+| Post-trim offset at a 2.7 V input, 27 C, reported | no limit | 0.97245 | mV | tt sample 1 | -3.551 | 2.8706 | measured (stretch) | extracted core and DAC |
+| From enable rising, pin at 0 V, to within 3 mV of a 1.65 V input, 1 nF | at most 30 | 10.682 | us | ss_cold | 8.1468 | 10.682 | met | extracted core and DAC |
+| Power-down current | at most 100 | 14.322 | nA | ff_hot | 14.322 | 14.322 | met | extracted core and DAC |
+| Model against transistors, 1 nF settling time | at most 15 | 1.038 | % | tt | 1.038 | 1.038 | met | model and extracted core and DAC |
+| Trim step of the model, from its block runs (issue 8) | at most 1.5 | 1.1721 | mV | tt | 1.1721 | 1.1721 | met | model (block runs on the extracted core and DAC) |
+| Trim range of the model, from its block runs (issue 8) | at least 44 | 36.334 | mV | tt | 36.334 | 36.334 | missed | model (block runs on the extracted core and DAC) |
+| Trim step of the transistors, mean of the 31 steps, 1.65 V, 27 C, nominal die (issue 20) | at most 1.5 | 1.184 | mV | tt | 1.184 | 1.184 | met | extracted core and DAC |
 | Phase margin with +-2 I_floor (2 uA) drawn at the pin, design check | at least 45 |  | deg |  |  |  | not measured (stretch) | extracted core and DAC (partly measured: signoff/pending) |
 | Phase margin with 20 uA drawn at the pin, design check | at least 45 |  | deg |  |  |  | not measured (stretch) | extracted core and DAC (partly measured: signoff/pending) |
-| Rest current of MOP1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.7331 | uA | tt sample 27 | 0.7331 | 1.0665 | met | extracted core and DAC |
-| Rest current of MON1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.7331 | uA | tt sample 27 | 0.7331 | 1.0665 | met | extracted core and DAC |
-| Overshoot beyond the final value, 0.3-2.7 V step (R12) | at most 10 | 4.201 | mV | ff_hot cload=150p | 0.096 | 4.201 | met | extracted core and DAC |
-| Overshoot beyond the final value, 1.55-1.75 V step (R12) | at most 10 | 1.533 | mV | ff_cold cload=150p vhi=1.75 vlo=1.55 | 0.03 | 1.533 | met | extracted core and DAC |
-| Settling to 3 mV, 1 nF, mismatch samples, own offset (R9) | at most 25 | 18.033 | us | ss_hot cload=1n ownoff=1 sample 26 | 11.964 | 18.033 | met | extracted core and DAC |
-| Settling to 3 mV, 150 pF, mismatch samples, own offset (R9) | at most 8 | 5.2823 | us | ff_cold cload=150p ownoff=1 sample 18 | 3.2895 | 5.2823 | met | extracted core and DAC |
-| Phase margin, 150 pF, mismatch samples (R8) | at least 45 | 52.839 | deg | tt cload=150p vout=1.65 sample 17 | 52.839 | 67.421 | met | extracted core and DAC |
+| Rest current of MOP1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.7328 | uA | tt sample 26 | 0.7328 | 0.9432 | met | extracted core and DAC |
+| Rest current of MON1 at 1.65 V, mismatch samples (review case 1) | at least 0.5, at most 2 | 0.7327 | uA | tt sample 26 | 0.7327 | 0.9432 | met | extracted core and DAC |
+| Overshoot beyond the final value, 0.3-2.7 V step (R12) | at most 10 | 4.188 | mV | ff_hot cload=150p | 0.097 | 4.188 | met | extracted core and DAC |
+| Overshoot beyond the final value, 1.55-1.75 V step (R12) | at most 10 | 1.52 | mV | ff_cold cload=150p vhi=1.75 vlo=1.55 | 0.03 | 1.52 | met | extracted core and DAC |
+| Settling to 3 mV, 1 nF, mismatch samples, own offset (R9) | at most 25 | 19.308 | us | ss_hot cload=1n ownoff=1 sample 26 | 11.552 | 19.308 | met | extracted core and DAC |
+| Settling to 3 mV, 150 pF, mismatch samples, own offset (R9) | at most 8 | 5.9366 | us | ff_cold cload=150p ownoff=1 sample 22 | 3.3552 | 5.9366 | met | extracted core and DAC |
+| Phase margin, 150 pF, mismatch samples (R8) | at least 45 | 52.855 | deg | tt cload=150p vout=1.65 sample 23 | 52.855 | 69.569 | met | extracted core and DAC |
 | Pin ripple, +-20 uA drawn at the pin (R11) | at most 3 | 0 | mV | tt cload=150p iload=-20u vin=0.3 | 0 | 0 | met | extracted core and DAC |
-| Mean pin error, +-20 uA drawn at the pin (R11) | at most 5 | 26.867 | mV | tt cload=150p iload=-20u vin=0.3 | 9.7329 | 26.867 | missed | extracted core and DAC |
-| Overshoot beyond the final value, 0.3-2.7 V step, 150 pF, mismatch samples (R16) | at most 10 | 8.991 | mV | ff_cold cload=150p ownoff=1 sample 15 | 1.027 | 8.991 | met | extracted core and DAC |
-| Overshoot beyond the final value, 1.55-1.75 V step, 150 pF, mismatch samples (R16) | at most 10 | 6.099 | mV | ff_cold cload=150p ownoff=1 vhi=1.75 vlo=1.55 sample 13 | 0.37 | 6.099 | met | extracted core and DAC |
-| From enable rising, pin at 0 V, to within 3 mV of a 0.3 and a 2.7 V input, 1 nF (R17) | at most 30 | 16.047 | us | ss_hot vin=2.7 | 8.6809 | 16.047 | met | extracted core and DAC |
-| Wake to 0.3, 1.65 and 2.7 V, 1 nF, mismatch samples, own offset (R17) | at most 30 | 21.097 | us | ss_hot ownoff=1 vin=2.7 sample 26 | 8.5824 | 21.097 | met | extracted core and DAC |
-| Slewing level, pin current at mid-step, 1 nF, mismatch samples, reported (R14) | no limit | 329.48 | uA | ss_hot cload=1n ownoff=1 sample 1 | 231.41 | 378.69 | measured (stretch) | extracted core and DAC |
-| Boosted pin current at a 1.2 V error, rising, pin held (R14) | at least 312, at most 1248 | 449.69 | uA | ss_cold | 449.69 | 727.47 | met | extracted core and DAC |
-| Boosted pin current at a 1.2 V error, falling, pin held (R14) | at least 352, at most 1408 | 611.3 | uA | ss_cold | 611.3 | 794.5 | met | extracted core and DAC |
-| Boosted pin current at a 1.2 V error, rising, mismatch samples (R14) | at least 312, at most 1248 | 449.4 | uA | tt sample 24 | 449.4 | 833.08 | met | extracted core and DAC |
-| Boosted pin current at a 1.2 V error, falling, mismatch samples (R14) | at least 352, at most 1408 | 529.84 | uA | tt sample 30 | 529.84 | 933.57 | met | extracted core and DAC |
+| Mean pin error, +-20 uA drawn at the pin (R11) | at most 5 | 26.866 | mV | tt cload=150p iload=-20u vin=0.3 | 9.7327 | 26.866 | missed | extracted core and DAC |
+| Overshoot beyond the final value, 0.3-2.7 V step, 150 pF, mismatch samples (R16) | at most 10 | 8.702 | mV | ff_cold cload=150p ownoff=1 sample 15 | 1.893 | 8.702 | met | extracted core and DAC |
+| Overshoot beyond the final value, 1.55-1.75 V step, 150 pF, mismatch samples (R16) | at most 10 | 6.923 | mV | ff_cold cload=150p ownoff=1 vhi=1.75 vlo=1.55 sample 15 | 0.447 | 6.923 | met | extracted core and DAC |
+| From enable rising, pin at 0 V, to within 3 mV of a 0.3 and a 2.7 V input, 1 nF (R17) | at most 30 | 15.978 | us | ss_hot vin=2.7 | 8.5836 | 15.978 | met | extracted core and DAC |
+| Wake to 0.3, 1.65 and 2.7 V, 1 nF, mismatch samples, own offset (R17) | at most 30 | 22.151 | us | ss_hot ownoff=1 vin=2.7 sample 26 | 8.0859 | 22.151 | met | extracted core and DAC |
+| Slewing level, pin current at mid-step, 1 nF, mismatch samples, reported (R14) | no limit | 233.36 | uA | ss_hot cload=1n ownoff=1 sample 1 | 221.47 | 358.29 | measured (stretch) | extracted core and DAC |
+| Boosted pin current at a 1.2 V error, rising, pin held (R14) | at least 312, at most 1248 | 449.74 | uA | ss_cold | 449.74 | 727.45 | met | extracted core and DAC |
+| Boosted pin current at a 1.2 V error, falling, pin held (R14) | at least 352, at most 1408 | 611.36 | uA | ss_cold | 611.36 | 794.47 | met | extracted core and DAC |
+| Boosted pin current at a 1.2 V error, rising, mismatch samples (R14) | at least 312, at most 1248 | 464.28 | uA | tt sample 6 | 464.28 | 769.22 | met | extracted core and DAC |
+| Boosted pin current at a 1.2 V error, falling, mismatch samples (R14) | at least 352, at most 1408 | 512.33 | uA | tt sample 26 | 512.33 | 902.3 | met | extracted core and DAC |
 
-The drawn parts alone, each `signoff run` on this commit's layout, 2026-12-25 05:25-05:26 UTC, all
-SIGNOFF PASS: the core (`signoff/core.toml`): DRC clean (the kit's KLayout deck and Magic), LVS
-matched, 7,907 um2 (sapdrive_core.area_um2; target 8,000), its supply current at rest in unity gain
-at 1.65 V without the DAC 6.04 uA at tt (5.96-6.53 uA at tt, ss_hot and ff_hot; at most 8) and its
-planted layout fault caught; the trim DAC (`signoff/trim.toml`): DRC, LVS, 1,265 um2, the row
-dac_dnl 0.0037-0.0044 steps (at most 0.5; step 23.7 nA at tt) and its planted layout fault caught;
+The drawn parts alone, each `signoff run` on this commit's layout, 2026-12-25 15:15-15:17 UTC (core
+and DAC) and 15:24-15:25 UTC (macro), all SIGNOFF PASS: the core (`signoff/core.toml`): DRC clean
+(the kit's KLayout deck and Magic), LVS matched, 7,907 um2 (sapdrive_core.area_um2; target 8,000),
+its supply current at rest in unity gain at 1.65 V without the DAC 6.45 uA at tt (6.34-7.02 uA at
+tt, ss_hot and ff_hot; at most 8) and its planted layout fault caught; the trim DAC
+(`signoff/trim.toml`): DRC, LVS, 1,265 um2, the row dac_dnl 0.0043-0.0052 steps (at most 0.5; step
+15.4 nA at tt, vbt from a copy of MB5 fed 0.15 uA) and its planted layout fault caught;
 the macro (`signoff/macro.toml`): DRC, LVS against cells/sapdrive.spice, extraction, the LEF check,
 the committed LEF equal to a fresh one, 9,936 um2 (sapdrive.area_um2; target 10,000), its rows on
-the whole macro extracted (supply current at rest 7.27 uA at tt; settling 150 pF 4.18-5.44 us and
-1 nF 10.74-13.40 us at tt, ss_hot and ff_hot, 11.95 us at tt) and its two planted LEF faults caught.
+the whole macro extracted (supply current at rest 7.25 uA at tt; settling 150 pF 4.18-5.44 us and
+1 nF 10.74-13.39 us at tt, ss_hot and ff_hot, 11.94 us at tt) and its two planted LEF faults caught.
 
 ## Model and datasheet
 
@@ -136,19 +137,19 @@ rate cuts back), and the output noise as the open loop's input noise through L /
 `benches/model.py` takes every parameter from block runs at the corner (held-pin ramps of the
 output stage at 0 and 0.01-8 V/us, G_m(f), the DAC's unit current and the offset moved by a test
 current at -40, 27 and 85 C, `.noise`), runs the transistors' 1 nF and 150 pF steps and noise
-beside it, and prints error_pct for the row model_settle (1.06 % at tt; 0.12-7.86 % at every
-corner, `signoff sim ... model --corner` all five, 2026-12-25 05:18-05:20 UTC). The model's 150 pF
-settling is 15.7-20.7 % fast (the boost's turn-on from rest is not in the law) and its noise 8-10 %
+beside it, and prints error_pct for the row model_settle (1.04 % at tt; 0.10-7.84 % at every
+corner, `signoff sim ... model --corner` all five, 2026-12-25 15:15-15:17 UTC). The model's 150 pF
+settling is 16.8-20.7 % fast (the boost's turn-on from rest is not in the law) and its noise 8-10 %
 low (docs/datasheet.md, section 8; docs/notes.md 46-48). `tests/test_model.py` checks each
 equation on a case with a known answer.
 
 `make trim-yield` trims 100,000 dice of the model (the step and range of the model bench, the
-transistors' pre-trim sigma of 5.19 mV, the DAC's unit mismatch) with the production search:
-99.973 % within 3.5 mV at -40, 27 and 85 C, 27 failures, all beyond 14.3 mV of pre-trim offset
-(docs/trim-yield.md, 2026-12-25 05:23 UTC). The planted fault
+transistors' pre-trim sigma of 5.05 mV, the DAC's unit mismatch) with the production search:
+99.949 % within 3.5 mV at -40, 27 and 85 C, 51 failures, all beyond 17.3 mV of pre-trim offset, 50
+of them beyond the trim's range (docs/trim-yield.md, 2026-12-25 15:18-15:19 UTC). The planted fault
 tests/faults/trim_unit_short.patch (every DAC unit at half its length, in the schematic and the
-layout) doubles the model's trim
-step and is caught by the project's row trim_step_model (at most 2.5 mV); the planted fault
+layout) doubles the model's trim step (2.36 mV in the fault's copy in issue 20's sign-off run) and
+is caught by the project's row trim_step_model (at most 1.5 mV); the planted fault
 tests/faults/boost_ratio.patch (the up boost's diode at 20 units) is caught by boost_up.
 
 docs/datasheet.md gives the pins, operating conditions, electrical characteristics over the
@@ -178,7 +179,7 @@ supply and pin nets (vdd, vss, out) have metal4 columns 2.2 um wide and, in the 
 metal3 tracks 0.96 um wide with ten via3 at each crossing; every port's column runs to the core's
 bottom edge, where the macro meets it. 88.9 x 89.0 um = 7,907 um2 (target 8,000). `layout/draw.py`
 draws the devices (diffusion, poly, contacts, the 5 V thick-oxide marker) and the rings.
-`docs/layout.png` is made by `docs/plot_layout.py` from the GDS (2026-12-25 05:29 UTC).
+`docs/layout.png` is made by `docs/plot_layout.py` from the GDS (2026-12-25 15:25 UTC).
 
 ![the drawn trim DAC](docs/layout_trim.png)
 
@@ -236,8 +237,8 @@ sign-off, pending list). The release bars: `signoff run signoff/sapdrive.toml --
 
 ![1 nF step at tt](docs/step_1n_tt.png)
 
-`docs/step_1n_tt.png` was made by `docs/plot_step.py` from `make step` (2026-12-25 05:21-05:22
-UTC, 11.95 us).
+`docs/step_1n_tt.png` was made by `docs/plot_step.py` from `make step` (2026-12-25 15:23 UTC,
+11.94 us).
 
 ## Layout of the repository
 

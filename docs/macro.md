@@ -5,8 +5,8 @@ as instances in one top cell, wired, with every pin on metal4 at the bottom edge
 `make macro` (layout/sapdrive_macro.py, then layout/gds2lef.py), judged by
 `signoff run signoff/macro.toml`; `make macro-views` renews the committed lef/sapdrive.lef and
 docs/macro.png. Figures below: `make macro-views` on the final core (88.9 x 89.0 um, its out, vdd
-and vss columns 1.3 um wide) and the flat DAC (84.3 x 15.0 um), 2026-12-25 04:52 UTC, unless named
-otherwise.
+and vss columns 1.3 um wide) and the flat DAC (84.3 x 15.0 um), 2026-12-25 15:24 UTC (issue 20's
+circuits), unless named otherwise.
 
 ![sapdrive, whole macro](macro.png)
 
@@ -96,24 +96,24 @@ metal's spacing). The [[rebuilt]] entry of signoff/macro.toml fails on a stale c
 
 ## Checks
 
-`signoff run signoff/macro.toml -j 4` (2026-12-25 05:25:54-05:26:27 UTC, the final core and the
-flat DAC; `make macro` before it): **SIGNOFF PASS**. drc clean (the kit's KLayout deck and Magic's
-rules), lvs 150 devices and 11 ports matched, pex, lef (size 90.26 by 110.085 um, 11 pins, no metal
-under no PIN or OBS), rebuilt (the committed LEF equals the built one), lock, and the rows on the
-whole macro extracted (Magic's extraction, parallel units merged by layout/merge_units.py):
-macro_quiescent 7.27 uA at tt (at most 8; unity gain at 1.65 V, code 16, 150 pF), macro_settle_150p
-4.83, 5.44 and 4.18 us and macro_settle_1n 11.95, 13.40 and 10.74 us at tt, ss_hot and ff_hot (at
-most 8 and 25 us; the leaves alone in issue 14's sign-off run: 4.83, 5.44, 4.18 and 11.95, 13.40,
-10.73 us), and both planted faults: macro_stale_lef (every pin shape 0.8 um tall, the LEF not
-renewed) caught by rebuilt, macro_lef_no_obs (no met3 OBS) caught by lef. An earlier run
-(04:11:22-04:12:12 UTC) failed only the fault macro_stale_lef, whose old form no longer changed
-anything (docs/notes.md 59).
+`signoff run signoff/macro.toml` (2026-12-25 15:24:27-15:25:05 UTC, issue 20's circuits on the final
+core and the flat DAC; `make macro` before it): **SIGNOFF PASS**. drc clean (the kit's KLayout deck
+and Magic's rules), lvs 148 devices and 11 ports matched, pex, lef (size 90.26 by 110.085 um, 11
+pins, no metal under no PIN or OBS), rebuilt (the committed LEF equals the built one), lock, and the
+rows on the whole macro extracted (Magic's extraction, parallel units merged by
+layout/merge_units.py): macro_quiescent 7.25 uA at tt (at most 8; unity gain at 1.65 V, code 16, 150
+pF), macro_settle_150p 4.83, 5.44 and 4.18 us and macro_settle_1n 11.94, 13.39 and 10.74 us at tt,
+ss_hot and ff_hot (at most 8 and 25 us; the leaves alone in issue 20's sign-off run: 4.82, 5.44,
+4.18 and 11.94, 13.39, 10.74 us), and both planted faults: macro_stale_lef (every pin shape 0.8 um
+tall, the LEF not renewed) caught by rebuilt, macro_lef_no_obs (no met3 OBS) caught by lef. An
+earlier run (04:11:22-04:12:12 UTC) failed only the fault macro_stale_lef, whose old form no longer
+changed anything (docs/notes.md 59).
 
-The routes between the DAC and the core in the macro's extraction (`make macro`, 2026-12-25 04:52
-UTC), against the two leaves extracted alone (build/extracted): trima 73.1 fF (core 57.4, DAC 7.2),
-trimb 72.6 fF (54.9, 9.3), vbt 104.5 fF (28.6, 66.8), so the channel and its columns add about 8.5,
-8.4 and 9.0 fF (the first cut's estimate: 14.4, 14.4 and 18 fF). Coupling from out, whose pin
-column crosses the channel, grows by 4.1 fF to trima (to 5.6 fF), 4.5 fF to trimb (to 6.1 fF) and
-2.1 fF to vbt (to 3.0 fF). The sign-off benches (signoff/sapdrive.toml) simulate the two leaves
-extracted alone, so none of this is in their rows; the macro's own rows simulate it
-(signoff/pending, trim_routes).
+The routes between the DAC and the core in the macro's extraction (`make macro`, 2026-12-25 15:24
+UTC), against the two leaves extracted alone (build/extracted), each net's capacitors summed: trima
+69.4 fF (core 54.0, DAC 7.2), trimb 70.8 fF (53.0, 9.3), vbt 104.7 fF (28.8, 66.8), so the channel
+and its columns add about 8.2, 8.5 and 9.1 fF (the first cut's estimate: 14.4, 14.4 and 18 fF).
+Coupling from out, whose pin column crosses the channel, grows by 1.7 fF to trima (to 3.2 fF), 4.4
+fF to trimb (to 6.0 fF) and 2.1 fF to vbt (to 3.0 fF). The sign-off benches (signoff/sapdrive.toml)
+simulate the two leaves extracted alone, so none of this is in their rows; the macro's own rows
+simulate it (signoff/pending, trim_routes).

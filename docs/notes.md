@@ -1,11 +1,11 @@
 # sapdrive: design notes
 
 Design failures met while building the first cut (issue 2), reworking its output stage (issue 6),
-drawing the core (issue 7), building the model (issue 8), reworking the tail boost (issue 13) and
-drawing the trim DAC (issue 14), each with its cause and fix, the figures still missed, and the
-figures of the block runs. Every figure names the run that made it: `signoff sim` or `signoff run`
-of `signoff/sapdrive.toml`, on the schematic until issue 7 and on the extracted core from then on,
-2026-12-24 and 2026-12-25 UTC.
+drawing the core (issue 7), building the model (issue 8), reworking the tail boost (issue 13),
+drawing the trim DAC (issue 14) and bringing the trim step near 1 mV (issue 20), each with its cause
+and fix, the figures still missed, and the figures of the block runs. Every figure names the run
+that made it: `signoff sim` or `signoff run` of `signoff/sapdrive.toml`, on the schematic until
+issue 7 and on the extracted core from then on, 2026-12-24 and 2026-12-25 UTC.
 
 ## Design failures of the first cut (issue 2)
 
@@ -656,42 +656,92 @@ faults -j 4`, the fault's run at 05:08-05:09 UTC; that job was stopped before it
 every row); caught in CI's run on a clean clone of c65328f (2026-12-25 05:33-05:46 UTC: faults 4 of
 4).
 
+## Design failures of the trim step (issue 20)
+
+Issue 20 asks the transistors' trim step near the specification's 1 mV. Each attempt is one
+`signoff run signoff/sapdrive.toml -j 7` on both leaves extracted (`make extract` first).
+
+### 65. A trim step of 1.84 mV against the specification's "step near 1 mV"
+Run: row trim_step (the trim bench's mean of the 31 steps, nominal die, tt, 27 C, 1.65 V; at most
+1.5 mV), `signoff sim signoff/sapdrive.toml trim --corner tt --samples 0`, 2026-12-25 14:17 UTC:
+1.839 mV, missed (commit cde3aa2). Cause: the step is 2 I_u / gm_in, and gm_in at 1.65 V is about
+12.6 uS, not the plan's 21 uS; the unit had gone to 7 nA for range (note 9) and to 11.5 nA when MB4
+was resized for matching, and no row held the transistors' step (trim_step_model, then at most 2.5
+mV, was set to catch a planted fault). Fix (attempt 2, kept; attempt 1 in note 66): MB5 from 1.4/4
+to 2/3.8, 1:19.5 to a unit in place of 1:12.7 (MB4 unchanged, 0.147 uA): I_u 7.5 nA, step 1.184 mV;
+the keep-alive sinks XMKA and XMKB from 22 nA (two 0.5/20 in series) to 84 nA (two 0.42/20 in
+parallel, `m=2 mult=2`), so that xa and xb carry about 0.2 uA at rest as before (16 I_u and the
+sink, from single-device operating points at tt: 207 nA before, 204 nA now). Issue 20's sign-off run
+(2026-12-25 14:54-15:15 UTC): trim_step 1.184 mV; on 100 samples codes 8 to 27 (the range reaches 15
+steps up and 16 down from code 16), residual at most 2.17 mV (2.31), pre-trim sigma 5.05 mV (5.19);
+quiescent 7.74 uA at tt (7.75); every row held where it held, but trim_range_model (note 67).
+trim_step_model is held to 1.5 mV as trim_step: at 2.5 mV the planted fault trim_unit_short (the
+model's step 2.36 mV in its copy) would pass. The sinks are now one device a side, so the merged
+netlist has two devices fewer and the draws of every device after them in name order moved (note
+41): issue 20's mismatch samples are other dice than issue 14's, and their spreads compare as
+distributions, not die by die.
+
+### 66. A smaller unit alone: overshoot_mm_full 11.1 mV (attempt 1, not kept)
+Run: MB5 at 2/3.8 and the sinks as they were, 2026-12-25 14:30-14:48 UTC: trim_step 1.187 mV,
+residual at most 2.00 mV, pre-trim sigma 4.84 mV, quiescent 7.33 uA at tt, every locked row met,
+but overshoot_mm_full 11.09 mV at ff_cold, 150 pF, sample 15 (8.99 mV before; at most 10). Cause:
+the DAC's 16 I_u a side are part of the loads' rest current, which the copies carry on to na, nb
+and the selectors; the smaller unit took 64 nA a side out of it. Sample 15's deck rerun by hand
+follows the standing current: 11.09 mV as run, 8.99 mV with MB5 at 1.4/4, 10.08, 9.27 and 8.51 mV
+with ideal sinks of 32, 64 and 100 nA added on xa and xb, 8.84 mV with the sinks as two 0.5/20 in
+parallel (99 nA). Fix: the sinks of note 65, sized to restore the rest current (8.70 mV at worst
+on 30 samples in issue 20's sign-off run).
+
+### 67. The model's trim range against a step near 1 mV
+A 5-bit binary DAC's range is 31 steps, so trim_range_model (at least 44 mV, 4.5 sigma of issue 8's
+pre-trim spread) needs a step of 1.42 mV or more, and issue 20 asks a step near 1 mV (1.0-1.3 mV,
+row trim_step at most 1.5 mV): only 1.42-1.5 mV meets both rows, which is not near 1 mV. The step
+asked is kept: the model's range is 36.3 mV at tt (step 1.172 mV; issue 20's sign-off run), missed
+and listed; the range covers every sample of the 100-sample run (codes 8 to 27), which is what the
+specification asks of it; the model's trim yield at the transistors' pre-trim sigma is in
+docs/trim-yield.md. The lead is asked whether the row stands.
+
 ## Figures still missed (in `signoff/pending`)
 
-"Issue 14's sign-off run" below is `signoff run signoff/sapdrive.toml -j 7` on issue 14's layout
-(the core redrawn in 7,907 um2, the trim DAC drawn; both leaves extracted), 2026-12-25 04:53-05:06
-UTC, on 8 cores: every corner, 30 fixed-seed samples for the project's mismatch rows and 100 for
-the trim rows; the README's table is its table. Its spec group is OPEN: every locked row is met,
-every mismatch row is met, and load_error is missed (listed with its reason); its faults group
-missed trim_unit_short, which planted nothing on the extracted DAC (note 64, mended). Issue 13's
-sign-off run (the same circuits on issue 13's layout with the schematic DAC, 2026-12-25
-00:49-01:06 UTC) stands beside the figures in brackets.
+"Issue 20's sign-off run" below is `signoff run signoff/sapdrive.toml -j 7` on issue 20's circuits
+(the trim unit at 7.5 nA, the keep-alive sinks at 84 nA, issue 14's layout otherwise; both leaves
+extracted), 2026-12-25 14:54-15:15 UTC, on 8 cores: every corner, 30 fixed-seed samples for the
+project's mismatch rows and 100 for the trim rows; the README's table is its table. Its spec group
+is OPEN: every locked row is met, every mismatch row is met, and load_error and trim_range_model
+are missed (listed with their reasons); its faults group caught all four. Issue 14's sign-off run
+(04:53-05:06 UTC, the unit at 11.5 nA) stands beside the figures in brackets; its mismatch samples
+are other dice (note 65).
 
-What the extracted core and DAC hold: phase margin 55.6-86.6 deg at every corner, load and level
-(54.8); settle_150p 3.58-5.44 us (3.56-5.37) and settle_1n 10.3-13.4 us (10.2-13.3); settle_1n_typ
-11.95 us at tt (11.80), the stretch row's 12 us met; overshoot at most 4.2 mV (full step, ff_hot)
-and 1.5 mV (mid step) (4.0, 1.3); on 30 samples: settle_mm_1n 12.0-18.0 us at ss_hot (11.8-18.1),
-pm_mm 52.8-67.4 deg (51.8-66.9), overshoot_mm_full 1.0-9.0 mV and overshoot_mm_mid 0.4-6.1 mV at
-ff_cold, 150 pF (1.3-8.3, 0.4-5.6), wake_mm 8.6-21.1 us at ss_hot (8.8-21.3), slewing level 231-379
-uA at ss_hot, 1 nF (229-376); the boost's level at a 1.2 V error 450-727 uA up and 611-794 uA down
-over the corners and 449-934 uA on 30 samples at tt (unchanged); wake 8.2-10.8 us at 1.65 V and
-8.7-16.0 us at 0.3 and 2.7 V; quiescent 7.75 uA at tt (7.76); trim residual at most 2.31 mV
-(2.43); power-down 14.3 nA at ff_hot (14.2); model_settle 1.06 % (0.10). The parts alone
-(2026-12-25 05:25-05:26 UTC): the core SIGNOFF PASS, 7,907 um2 (22,073); the DAC SIGNOFF PASS,
-1,265 um2; the macro SIGNOFF PASS, 9,936 um2, its settling rows on the whole macro extracted within
-0.5 ns of the leaves' at tt (11.947 us).
+What the extracted core and DAC hold: phase margin 55.7-86.6 deg at every corner, load and level
+(55.6); settle_150p 3.57-5.44 us (3.58-5.44) and settle_1n 10.3-13.4 us (10.3-13.4); settle_1n_typ
+11.94 us at tt (11.95), the stretch row's 12 us met; overshoot at most 4.2 mV (full step, ff_hot)
+and 1.5 mV (mid step) (4.2, 1.5); on 30 samples: settle_mm_1n 11.6-19.3 us at ss_hot (12.0-18.0),
+pm_mm 52.9-69.6 deg (52.8-67.4), overshoot_mm_full 1.9-8.7 mV and overshoot_mm_mid 0.4-6.9 mV at
+ff_cold, 150 pF (1.0-9.0, 0.4-6.1), wake_mm 8.1-22.2 us at ss_hot (8.6-21.1), slewing level 221-358
+uA at ss_hot, 1 nF (231-379); the boost's level at a 1.2 V error 450-727 uA up and 611-794 uA down
+over the corners (the same) and 464-902 uA on 30 samples at tt (449-934); wake 8.1-10.7 us at 1.65
+V and 8.6-16.0 us at 0.3 and 2.7 V (8.2-10.8, 8.7-16.0); quiescent 7.74 uA at tt (7.75); trim step
+1.18 mV on the nominal die (1.84); trim residual at most 2.17 mV (2.31); power-down 14.3 nA at
+ff_hot (14.3); model_settle 1.04 % (1.06). The parts alone (2026-12-25 15:15-15:17 and 15:24-15:25
+UTC): the core SIGNOFF PASS, 7,907 um2; the DAC SIGNOFF PASS, 1,265 um2; the macro SIGNOFF PASS,
+9,936 um2, its settling rows on the whole macro extracted within 0.5 ns of the leaves' at tt
+(11.944 us).
 
-load_error (project row, 5 mV mean error with +-20 uA drawn; R11, R19): 9.7-26.9 mV (9.8-26.9).
-Out of reach with this architecture by analysis: 20 uA at 5 mV needs about 4 mS of DC
-transconductance; the floor path gives (1.25 gm_in) x 11-12.5, about 0.2 mS, and saturates at its
-copies' currents, so 20 uA comes from a wide device beyond its dead zone, or now from the boost,
-which a 20 uA load turns partly on: its tails lift gm_in and took the worst case from 61.1 to 26.9
-mV. Even with every pole scaling with the load current the error would be at least (I_f / G_m0)
-ln(I_L / I_f), about 11 mV (R19). States recorded: the first cut (a 126 mV p-p limit cycle at 12 uA,
-no mean), the first rework (22.9-63.7 mV, no ripple), issue 6's and issue 7's final state
-(26.0-58.0 mV), note 40's (29.4-61.1 mV), issue 13's (9.8-26.9 mV, no ripple) and issue 14's
-layout (9.7-26.9 mV). The row stays printed as unmet with its best figure, 26.9 mV at worst; the
-lead is asked for its out_of_reach.
+trim_range_model (project row of issue 8, the model's range at least 44 mV): 36.3 mV at tt (55.7).
+A step near 1 mV gives at most about 40 mV in 31 steps (note 67); the range covers every sample of
+the 100-sample run, codes 8 to 27. Listed; the lead is asked whether the row stands.
+
+load_error (project row, 5 mV mean error with +-20 uA drawn; R11, R19): 9.7-26.9 mV (9.7-26.9). Out
+of reach with this architecture by analysis: 20 uA at 5 mV needs about 4 mS of DC transconductance;
+the floor path gives (1.25 gm_in) x 11-12.5, about 0.2 mS, and saturates at its copies' currents, so
+20 uA comes from a wide device beyond its dead zone, or now from the boost, which a 20 uA load turns
+partly on: its tails lift gm_in and took the worst case from 61.1 to 26.9 mV. Even with every pole
+scaling with the load current the error would be at least (I_f / G_m0) ln(I_L / I_f), about 11 mV
+(R19). States recorded: the first cut (a 126 mV p-p limit cycle at 12 uA, no mean), the first rework
+(22.9-63.7 mV, no ripple), issue 6's and issue 7's final state (26.0-58.0 mV), note 40's (29.4-61.1
+mV), issue 13's (9.8-26.9 mV, no ripple), issue 14's layout (9.7-26.9 mV) and issue 20's trim
+(9.7-26.9 mV). The row stays printed as unmet with its best figure, 26.9 mV at worst; the lead is
+asked for its out_of_reach.
 
 Loaded loop (stretch rows pm_loaded_2u and pm_loaded_20u, the project's design check of R4): with
 a DC load the boost is partly on. With 2 uA drawn it sits at its threshold, and in 18 of those 60
@@ -699,8 +749,8 @@ runs the loop bench reads a negative loop gain at 1 Hz: with the outer loop open
 own loop (pin current, replica, copy, tails, gates) has a DC gain above 1 there and the open stage
 latches, so no margin is defined. With 20 uA drawn the boost is at its cap and the margin is
 defined wherever the error is within the bench's +-20 mV check (20 of 60 runs are not). Where it
-reads one: 41.6 deg least with 2 uA drawn (ff_cold, 1 nF, 0.3 V), 36.6 deg with 20 uA (ff_cold,
-150 pF, 1.65 V). Closed, the load rows show no ripple in any of their 24 cases (tt and
+reads one: 41.6 deg least with 2 uA drawn (ff_cold, 1 nF, 0.3 V), 36.5 deg with 20 uA (ff_cold,
+150 pF, 1.65 V; 36.6). Closed, the load rows show no ripple in any of their 24 cases (tt and
 ff_cold, 150 pF and 1 nF, +-20 uA, three levels). Listed.
 
 Area (issue 7 target, 8,000 um2): met in issue 14, 7,907 um2, 88.9 x 89.0 um (22,073 um2 before;
@@ -710,8 +760,8 @@ Via3 inside the core (core_current): six via3 (2.9 mA average) join each of the 
 columns to its wide track in the output rows, against the 3.92 mA peak pin current; ten via3 on
 2.2 um columns took the 1 nF stretch row past 12 us (note 62). Listed.
 
-Stretch rows and design targets: pretrim_sigma 5.19 mV (3 mV; 5.21); the issue-6 target of 6.5 uA
-quiescent is missed (7.75 uA at tt), and so, by 0.02 uA on the bench's window, is issue 13's "no
+Stretch rows and design targets: pretrim_sigma 5.05 mV (3 mV; 5.19); the issue-6 target of 6.5 uA
+quiescent is missed (7.74 uA at tt), and so, by 0.01 uA on the bench's window, is issue 13's "no
 higher than 7.73 uA" (notes 53, 54).
 
 ## Block runs of the first cut
@@ -850,6 +900,22 @@ quiescent current, 8.22 uA at ff_lv_hot and 8.45 uA at sf. Quiescent at the five
 ff_cold 7.65/8.04/8.45, ff_hot 7.64/8.08/8.54 uA. Pin leakage (`make leakage`, 05:24 UTC): at most
 9.91 nA (ff, 3.6 V, 85 C, pin at 3.3 V), as before.
 
+## Block runs of issue 20's circuits
+
+On issue 20's circuits (the trim unit at 7.5 nA, the keep-alive sinks at 84 nA; issue 14's layout
+otherwise), both leaves extracted, 2026-12-25 UTC. `make blocks` (15:18-15:19 UTC): node poles at
+tt, 1.65 V: G_m 237 uS (f_u 252 kHz at 150 pF, 37.7 kHz at 1 nF); gp 292 fF, 0.73 MHz (2.9 x f_u);
+gn 249 fF, 0.68 MHz (2.7 x); over tt, ss_cold and ff_cold and 0.3, 1.65, 2.7 V the gate nodes sit
+at 2.7-5.0 x f_u(150 pF). Headroom (ss_cold, ss_hot, 3.0 V): MN1 keeps +153 mV (ss_cold) and +161
+mV (ss_hot) at inp 2.7 V rising with 20 uA extra; at 1.65 V falling MBGD leaves saturation, -215
+and -259 mV with no extra, -319 and -386 mV with 20 uA extra, to the mV as in issue 14 (listed as
+headroom). `make crossings` (15:20-15:22 UTC, docs/sweep-crossings.md): every locked row met at the
+four crossings but the quiescent current, 8.27 uA at ff_lv_hot and 8.46 uA at sf. Quiescent at the
+five corners (15:18 UTC), inp 0.3/1.65/2.7 V: tt 7.03/7.39/7.74, ss_cold 6.33/6.86/6.95, ss_hot
+6.67/7.23/7.45, ff_cold 7.63/8.02/8.43, ff_hot 7.68/8.12/8.57 uA. `make minload` (15:18-15:20 UTC):
+109 pF, as before. Pin leakage (`make leakage`, 15:19 UTC): at most 9.91 nA (ff, 3.6 V, 85 C, pin
+at 3.3 V), as before.
+
 ## Issue 13's rows and the pin leakage, on the release circuit (commit a3c0226)
 
 These figures are of the release circuit, commit a3c0226's cells and layout (the extracted core
@@ -960,19 +1026,21 @@ The bench's 1 uA comes in at ibias through the enable switch XSW into the NMOS d
 vbn. MB1 (2/4, W/L 0.5) is in weak inversion at 1 uA and is the unit of every NMOS mirror; the
 switch is W/L 4, so it drops only a few mV. MB2, half of MB1, feeds the PMOS diode MB3 (W/L 0.5),
 which sets vbp: 0.46 uA at tt. MB4 from vbp into the NMOS diode MB5 sets vbt, whose copies are the
-trim DAC's unit currents (MB5 W/L 0.35 against 0.025 a unit, 1:14). MB4 carries 0.147 uA at tt and a
-unit 11.5 nA, rather than the 0.1 uA and 7 nA of the first cut's ratios (MB4 was a 0.42 um wide
-fifth of MB3, and the kit's narrow-width terms gave it more); the trim bench's step (1.30 mV at tt,
-`signoff sim ... trim --corner tt --samples 0`) is the figure that counts. The unit sets a step of
-about 1.2 mV and a range of about +-19 mV, which the 100-sample spread needs (design failure 9).
+trim DAC's unit currents. MB4 carries 0.147 uA at tt (it was a 0.42 um wide fifth of MB3 for 0.1
+uA, and the kit's narrow-width terms gave the matched size more). MB5 is 2/3.8, W/L 0.53 against
+0.025 a unit, 1:19.5 at tt with the kit's width and length terms (single-device operating points),
+so a unit carries 7.5 nA and the trim bench's step on the nominal die is 1.18 mV (row trim_step,
+issue 20's sign-off run), the figure that counts. The range, 15 steps up and 16 down from code 16,
+covers the 100-sample spread with codes 8 to 27 (design failures 9, 65, 67). MB5 is as wide as MB1,
+the widest device of its row, so the row keeps its height.
 Mirror lengths are 4 um and more so that the ratios hold in weak inversion. The en inverter is of
 minimum 5 V devices and static. With en low the switch opens, XOFN and XOFT hold vbn and vbt at vss
 and XOFP holds vbp at vdd, so the bias draws nothing.
 
 Matching (design review R13, the architecture's amendment "Matching"): each device that sets a ratio
 has area for sigma(delta VT) <= 4 mV, W L >= 4.2 um2 for an NMOS and 9 um2 for a PMOS (A_VT 8.2 and
-12 mV um). MB1 (8 um2, 2.9 mV) and MB5 (5.6 um2, 3.5 mV) had it. MB4 was 0.42/4.2 (1.76 um2, 9.0 mV,
-so the trim unit moved by about 25 % a sigma) and is now 1.2/8.5 (10.2 um2, 3.8 mV); MB3 was 2/4
+12 mV um). MB1 (8 um2, 2.9 mV) and MB5 (7.6 um2, 3.0 mV) have it. MB4 was 0.42/4.2 (1.76 um2, 9.0
+mV, so the trim unit moved by about 25 % a sigma) and is now 1.2/8.5 (10.2 um2, 3.8 mV); MB3 was 2/4
 (4.2 mV) and is 2.25/4.3 (9.7 um2, 3.9 mV); MB2 was 1/4 (4.1 mV) and is 1.05/4.25 (4.5 um2, 3.9 mV).
 Each new size gives its old current at the old bias within 0.7 % (single devices at the macro's
 operating point, tt), for the kit's narrow-width and length-bin terms make W/L a poor guide: at W/L
@@ -988,12 +1056,13 @@ its body at its source, for headroom at inp 1.65 V and 3.0 V. The N pair's load 
 (MPC1, MPC2) and stacked onto the P pair's drains, so that two NMOS diodes carry the summed
 currents: on na, A = I(MP2) + I(MN1), which grows when inp > fb; on nb, B = I(MP1) + I(MN2). MNCB
 copies B/4 into the PMOS diode pb, the reference of the selectors' pull-up copies. The trim DAC
-sinks its two currents from xa and xb, the N pair's loads (design failure 10): the copies carry
-them on to na and nb, so its differential current adds an input offset of (I_ta - I_tb) / gm_in,
-and no sink can pull a summing diode to the rail. The keep-alive sinks XMKA and XMKB (25 nA, two
-0.5/20 in series, as L 40 is beyond the model's bins) keep xa and xb conducting at trim codes that
-give one side nothing. ibn and ibp are the tail nodes, where the output stage's boost currents
-add.
+sinks its two currents from xa and xb, the N pair's loads (design failure 10): the copies carry them
+on to na and nb, so its differential current adds an input offset of (I_ta - I_tb) / gm_in, and no
+sink can pull a summing diode to the rail. The keep-alive sinks XMKA and XMKB (84 nA each, two
+0.42/20 units in parallel) keep xa and xb conducting at trim codes that give one side nothing, and
+with the DAC's 16 I_u a side hold the loads' rest current about 0.2 uA above the pair's own, which
+the 150 pF overshoot on mismatch follows (design failure 66). ibn and ibp are the tail nodes, where
+the output stage's boost currents add.
 
 Sizes: the pairs have area for matching, 100 um2 a device (N, sigma about 1.2 mV a pair) and 150 um2
 (P). The N pair's W/L 16 keeps its VGS low under a 20 uA boost, for headroom at inp 2.7 V and 3.0 V;
@@ -1022,9 +1091,9 @@ the P switch's threshold, not a ratio, and 4 mV moves that threshold by 4 mV aga
 of room; at L 20 (the model's longest is 20.2 um) it can grow only in width, and W 0.46 moved vrp by
 20 mV through the narrow-width terms, more than the mismatch it would remove. MSWN (4/1, 4.1 mV) and
 MSWP (4/1, 6.0 mV) are switches whose VGS sets the switch point in the same way. The other ratio
-devices have the area: MTN 6 um2 (3.3 mV), MNSD 8 um2 (2.9 mV), MRFN 8.4 um2 (2.8 mV), MRFPB 5 um2 (3.7 mV),
-MTP, MPSD and MPSC 16 um2 (3.0 mV), MNCB 25 um2 (1.6 mV), MPDB 15 um2 (3.1 mV), and the pairs, loads and
-summing diodes 80-150 um2.
+devices have the area: MTN 6 um2 (3.3 mV), MNSD 8 um2 (2.9 mV), MRFN 8.4 um2 (2.8 mV), MRFPB 5 um2
+(3.7 mV), MTP, MPSD and MPSC 16 um2 (3.0 mV), MNCB 25 um2 (1.6 mV), MPDB 15 um2 (3.1 mV), the
+keep-alive sinks 16.8 um2 a side (2.0 mV), and the pairs, loads and summing diodes 80-150 um2.
 
 ### sapdrive_select
 The gate drives of the output stage (design failures 10-30 tell how they came to be). A' and B' are
@@ -1114,7 +1183,7 @@ current: I_ta - I_tb = (2 code - 32) I_u, at a constant total of 32 I_u. The ste
 the units' cascodes, so the DAC adds little capacitance to the summing nodes; they are minimum
 devices with the full supply on the gate. Every unit is an instance of its own, so each has its own
 mismatch draw. The units are 0.5/20 (10 um2, sigma(delta VT) 2.6 mV against MB5's 3.5 mV, both
-within the 4 mV of the amendment "Matching"): W/L 0.025 against MB5's 0.35, 11.5 nA at tt. No device
+within the 4 mV of the amendment "Matching"): W/L 0.025 against MB5's 0.53, 7.5 nA at tt. No device
 of the bias, input or trim is written `m=N`, so none needs `mult`. The bit inverters are static CMOS
 of minimum size. t4 is the MSB.
 
@@ -1160,27 +1229,26 @@ layout-trim`; picture `docs/layout_trim.png`).
   70.4 um in channels): from the bottom, the P group's well margin 0.4, the switch row 2.87, the
   well and its gap to the array's ring 0.8, the array in its ring 10.78, its implant 0.15 um.
   Wiring 167.0 fF (pex): vbt 66.8 fF (the sheets and the metal1 line), trima 7.2 fF, trimb 9.3 fF.
-- Figures of the DAC alone, extracted: `signoff run signoff/trim.toml -j 2` (2026-12-25
-  04:09:48-04:09:56 UTC, SIGNOFF PASS: DRC clean in the KLayout deck and Magic's rules, LVS 52
-  devices and 10 ports matched, pex, the planted fault trim_switch_swapped caught by LVS). Its
-  bench trim_dac holds trima and trimb at vdd - 1 V, feeds a copy of MB5 0.15 uA for vbt and
-  sweeps the 32 codes. Step 23.666 / 22.164 / 25.392 nA at tt / ss_hot / ff_hot, 1.9999 I_u each
-  (I_u 11.834 / 11.083 / 12.697 nA); largest code step off the mean by 0.00417 / 0.00439 /
-  0.00365 steps (row dac_dnl, at most 0.5), INL 0.0021 steps, code 16 within 0.0024 steps of
-  zero; total current the same at every code (0.0000 %). vbt 863 mV at tt. The drawing before it
-  (27.8 x 70.4 um): 0.0042 / 0.0044 / 0.0037 steps, the same within the print.
-- The trim bench on both leaves extracted, `signoff sim signoff/sapdrive.toml trim --corner tt -j
-  2` (100 fixed-seed samples, after `make extract`, 2026-12-25 04:14:00-04:30:41 UTC), against the
-  same command at 03:16-03:31 UTC (the DAC drawn in channels, and issue 13's drawn core, since
-  redrawn by merges area14 and area14b): trim_residual worst 2.307 mV
-  against 2.351 mV (both sample 78; at most 3.5), pretrim sigma 5.186 mV against 5.186 mV
-  (stretch, 3 mV: missed, as before), pretrim -14.38 to 8.93 mV, post-trim at 0.3 V -3.45 to 6.56
-  mV, at 2.7 V -4.38 to 2.24 mV, the measured step (trim_step_mv) 1.570 to 2.123 mV, codes 11 to
-  24 (all as before within 0.1 mV, the residual 0.04 mV lower).
+- Figures of the DAC alone, extracted: `signoff run signoff/trim.toml` (2026-12-25 15:15-15:17
+  UTC, SIGNOFF PASS: DRC clean in the KLayout deck and Magic's rules, LVS, pex, the planted fault
+  trim_switch_swapped caught by LVS). Its bench trim_dac holds trima and trimb at vdd - 1 V, feeds
+  a copy of MB5 (2/3.8) 0.15 uA for vbt and sweeps the 32 codes. Step 15.435 / 14.187 / 17.075 nA
+  at tt / ss_hot / ff_hot, 1.9998 I_u each (I_u 7.718 / 7.094 / 8.539 nA); largest code step off
+  the mean by 0.00512 / 0.00522 / 0.00425 steps (row dac_dnl, at most 0.5), INL 0.0026 steps, code
+  16 within 0.0028 steps of zero; total current the same at every code (0.0000 %); vbt 834 mV at
+  tt. With MB5 at 1.4/4 (issue 14): step 23.666 nA at tt, 0.0042 / 0.0044 / 0.0037 steps.
+- The trim bench on both leaves extracted, 100 fixed-seed samples, in issue 20's sign-off run
+  (2026-12-25 14:54-15:15 UTC): trim_residual worst 2.172 mV (sample 86; at most 3.5), pretrim
+  sigma 5.053 mV (stretch, 3 mV: missed), pretrim -12.70 to 9.71 mV, post-trim at 0.3 V -3.67 to
+  6.64 mV, at 2.7 V -3.55 to 2.87 mV, each sample's step (trim_step_mv) 1.052 to 1.430 mV, codes 8
+  to 27; on the nominal die the step is 1.184 mV (row trim_step). Issue 14's unit (11.5 nA), the
+  same bench at 04:14-04:30 UTC: worst 2.307 mV, sigma 5.186 mV, steps 1.570 to 2.123 mV, codes 11
+  to 24.
 - The routes between the DAC and the core are drawn in the macro (docs/macro.md, Checks): its
-  extraction adds about 8.0, 7.2 and 9.1 fF to trima, trimb and vbt over the two leaves, and 1.5
-  and 4.2 fF of coupling from out to trima and trimb; the sign-off benches simulate the leaves
-  alone, so these are in no row but macro_quiescent (signoff/pending, trim_routes).
+  extraction adds about 8.2, 8.5 and 9.1 fF to trima, trimb and vbt over the two leaves, and 1.7 and
+  4.4 fF of coupling from out to trima and trimb (issue 20's `make macro`); the sign-off benches
+  simulate the leaves alone, so these are in no row but macro_quiescent (signoff/pending,
+  trim_routes).
 
 ### sapdrive_core
 The four blocks of the core. fb is a port of its own so that the loop bench can open the loop; in

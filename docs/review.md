@@ -105,8 +105,9 @@ runs are the sign-off run unless named.
 |---|---|---|
 | the model's 1 nF settling against the transistors (row model_settle) | `benches/model.py`: the model's parameters from block runs at the corner, the transistors' 1 nF step in the same bench; `tests/test_model.py` checks each equation on a known case | met: 3.41 % at tt (limit 15); 0.35-4.15 % at every corner (model bench, 18:54-18:56 UTC) |
 | the model's 150 pF settling and noise beside the transistors' | the same bench prints ts_150p_us, ts_150p_model_us, noise_uv, noise_model_uv | printed: 150 pF 21-117 % slow (the wide path's let-go taken as instantaneous; docs/notes.md 38, listed as model_150p), noise 10-13 % low (an estimate) |
-| a planted circuit fault that moves a model figure | tests/faults/trim_unit_short.patch: every DAC unit at L 10 in place of 20; [[fault]] with fails = "spec:trim_step_model" (the model's step, at most 2.5 mV) | caught in the release sign-off (faults: 3 of 3 passed); the model's step goes from 1.80 to 3.61 mV (`signoff sim ... model --corner tt` on a patched copy, before the release sign-off) |
+| a planted circuit fault that moves a model figure | tests/faults/trim_unit_short.patch: every DAC unit at L 10 in place of 20; [[fault]] with fails = "spec:trim_step_model" (the model's step, at most 1.5 mV since issue 20) | caught in the release sign-off (faults: 3 of 3 passed); the model's step goes from 1.80 to 3.61 mV (`signoff sim ... model --corner tt` on a patched copy, before the release sign-off) |
 | the trim's yield and residual beyond 100 samples | `make trim-yield`: 100,000 dice from the model with the model bench's step and range | recorded in docs/trim-yield.md: 99.985 % (15 failures) at the transistors' pre-trim sigma, 98.995 % at 1.5 times it |
+| issue 20: the transistors' trim step against the specification's "step near 1 mV" | row trim_step (nominal die, tt, at most 1.5 mV) | met: 1.18 mV (1.84 before; MB5 2/3.8, sinks 84 nA); trim_range_model missed (36.3 mV, 31 steps), listed |
 
 ## Findings R14-R19 (review of the release) and the rework of issue 13
 

@@ -159,6 +159,23 @@ The margin is 0.7-0.9 deg above issue 13's at every crossing; the 150 pF settlin
 4.38 to 5.18 us, the overshoot of the fall waiting past the 3 mV band as at tt (docs/notes.md 63),
 and stays inside 8 us; the quiescent current is within 0.01 uA of issue 13's (the row is at tt).
 
+## The crossings on issue 20's circuits
+
+`make crossings` on issue 20's circuits (the trim unit at 7.5 nA, the keep-alive sinks on the load
+nodes at 84 nA), 2026-12-25 15:20-15:22 UTC, 153 s, the same cases:
+
+| bench | at | figure | locked row: limit | ss_hv_cold | ff_lv_hot | sf | fs |
+|---|---|---|---|---|---|---|---|
+| quiescent | - | iq_ua | quiescent: <= 8 uA | 7.438 (met) | 8.268 (missed) | 8.461 (missed) | 7.086 (met) |
+| loop | cload 150p, vout 1.65 | pm_deg | phase_margin: >= 45 deg | 53.97 (met) | 57.3 (met) | 58.42 (met) | 53.35 (met) |
+| settle | cload 150p | ts_us | settle_150p: <= 8 us | 4.695 (met) | 4.336 (met) | 4.41 (met) | 5.186 (met) |
+| wake | - | twake_us | wake: <= 30 us | 9.389 (met) | 9.564 (met) | 9.442 (met) | 9.567 (met) |
+| powerdown | - | ipd_na | powerdown: <= 100 nA | 5.309 (met) | 12.54 (met) | 5.975 (met) | 4.994 (met) |
+
+Against issue 14's at every crossing: the margin within 0.11 deg, the 150 pF settling within 0.01
+us, the wake 0.09-0.13 us faster, the power-down current within 0.14 nA and the quiescent current
+within 0.1 uA (the row is at tt).
+
 ## The earlier runs
 
 The first rework (commit 5c190a9, 06:38 UTC): phase margin 68-77 deg at +50 %, 150 pF overshoot at
