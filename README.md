@@ -2,10 +2,11 @@
 
 sapdrive is a trimmed class-AB rail-to-rail output buffer, a hard macro on SKY130's 5 V devices
 (nfet_g5v0d10v5, pfet_g5v0d10v5) for a microcontroller's DAC and reference pin. It drives 150 pF to
-1 nF off-chip from a 3.0-3.6 V supply at -40 to 85 C, draws at most 8 uA at rest, powers down to a
-high-impedance pin and wakes within 30 us. A 5-bit current DAC trims its offset in steps of 1.18
-mV. It rests on dynamic-current feedback: during a step, replicas of the output drive raise the
-input tails.
+1 nF off-chip from a 3.0-3.6 V supply at -40 to 85 C, draws 7.74 uA at rest at tt (the
+specification's limit there is 8 uA), and more at the fast corners and on some mismatch samples
+(datasheet, section 5), powers down to a high-impedance pin and wakes within 30 us. A 5-bit current
+DAC trims its offset in steps of 1.18 mV. It rests on dynamic-current feedback: during a step,
+replicas of the output drive raise the input tails.
 
 Every block is hand-written SPICE and every row of the specification is measured by a bench. The
 whole macro is drawn by klayout.db scripts (issue 14): the core (bias, input, select, output) in
@@ -114,6 +115,12 @@ now, so the mismatch samples are other dice than issue 14's (docs/notes.md 41, 6
 | Boosted pin current at a 1.2 V error, falling, pin held (R14) | at least 352, at most 1408 | 611.36 | uA | ss_cold | 611.36 | 794.47 | met | extracted core and DAC |
 | Boosted pin current at a 1.2 V error, rising, mismatch samples (R14) | at least 312, at most 1248 | 464.28 | uA | tt sample 6 | 464.28 | 769.22 | met | extracted core and DAC |
 | Boosted pin current at a 1.2 V error, falling, mismatch samples (R14) | at least 352, at most 1408 | 512.33 | uA | tt sample 26 | 512.33 | 902.3 | met | extracted core and DAC |
+
+Issue 21 added two reported rows that this table does not hold, quiescent_mm and quiescent_mm_fast:
+the rest current on mismatch samples, each pin judged at its sample's own offset, with no limit (the
+specification's 8 uA is the nominal die's at tt). `signoff sim signoff/sapdrive.toml quiescent -j
+7`, 2026-12-25 15:31-15:35 UTC: 7.07-8.30 uA on the 100 samples at tt, 13 of them above 8 uA, and
+7.79-9.23 uA on 30 samples each at ff_cold and ff_hot (docs/datasheet.md, sections 5 and 7).
 
 The drawn parts alone, each `signoff run` on this commit's layout, 2026-12-25 15:15-15:17 UTC (core
 and DAC) and 15:24-15:25 UTC (macro), all SIGNOFF PASS: the core (`signoff/core.toml`): DRC clean

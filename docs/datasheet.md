@@ -20,8 +20,8 @@ named); typ is tt. A dash is a figure that was not run.
 ## 1. Description
 
 sapdrive buffers a DAC or reference voltage from 0.3 to 2.7 V onto a pin loaded with 109 pF to
-1 nF (150 pF to 1 nF specified), from a 3.0-3.6 V supply at -40 to 85 C, with at most 8 uA at rest
-(tt) and 15 nA in power-down. The input stage is a pair of complementary pairs with tail switches;
+1 nF (150 pF to 1 nF specified), from a 3.0-3.6 V supply at -40 to 85 C, with 7.74 uA at rest at
+tt and 15 nA in power-down. The input stage is a pair of complementary pairs with tail switches;
 current selectors drive a split class-AB output stage: floor devices MOP1/MON1 that carry the rest
 loop at about 1 uA, and wide devices MOP2/MON2 that switch on beyond a dead zone of about 20 mV.
 The dynamic tail boost senses the floor devices' current through small replicas: above a
@@ -122,7 +122,8 @@ figures below the line "design figures" are not rows of the specification.
 
 | parameter | conditions | min | typ | max | unit | From | Run |
 |---|---|---:|---:|---:|---|---|---|
-| quiescent current, enabled | no load, inp 0.3, 1.65, 2.7 V (worst level); limit 8 uA at tt | 6.95 (ss_cold) | 7.74 | 8.57 (ff_hot) | uA | X | R1 (tt), R4 |
+| quiescent current, enabled | no load, inp 0.3, 1.65, 2.7 V (worst level), nominal die; limit 8 uA at tt | 6.95 (ss_cold) | 7.74 | 8.57 (ff_hot) | uA | X | R1 (tt), R4 |
+| quiescent current, mismatch samples | the same, each pin at its sample's own offset; 100 samples at tt, 30 at ff_cold and ff_hot | 7.07 (tt) | 7.70 (mean at tt) | 9.23 (ff_cold) | uA | X | R12 |
 | power-down current | en low, pin at 0.3, 1.65, 2.7 V; limit 100 nA at ff_hot | - | - | 14.3 (ff_hot) | nA | X | R1 |
 | settling to 3 mV, 0.3-2.7 V step, 150 pF | worse edge; limit 8 us | 3.57 (ff_cold) | 4.82 | 5.44 (ss_hot) | us | X | R1 |
 | settling to 3 mV, 0.3-2.7 V step, 1 nF | worse edge; limit 25 us (12 us typ, stretch: met) | 10.3 (ff_cold) | 11.94 | 13.4 (ss_cold) | us | X | R1 |
@@ -151,16 +152,17 @@ figures below the line "design figures" are not rows of the specification.
 | output noise, 1 Hz-10 MHz, estimate | the model: the open loop's input noise through L / (1 + L) | 78.7 (ss_cold) | 90.7 | 102.3 (ff_hot) | uV rms | M | R2 |
 | output noise density at 1 kHz | 150 pF, 1.65 V | 349 (ss_cold) | 381 | 423 (ff_hot) | nV/rtHz | X | R2 |
 
-The quiescent current is above 8 uA at the fast corners (8.43 uA at ff_cold, 8.57 uA at ff_hot, at
-2.7 V, run R4; 8.27 and 8.46 uA at the crossed corners ff 3.0 V 85 C and sf, run R8), where the
-specification sets no limit (its row is at tt); on a die at the fast corner the macro draws up to
-8.6 uA. The row's 7.74 uA at tt is the mean over the 20 us after the bench's step to 2.7 V, while
-the boost's release still decays (docs/notes.md 53, 54). The phase margin
-holds 45 deg down to 109 pF and is least at 1.65 V at every corner; below it falls quickly (42.5
-deg at 100 pF, run R3). With a DC load the boost engages: it lifts the input tails, which took the
-error with 20 uA drawn from 29-61 mV (issue 8) to 10-27 mV, and the loop bench reads a negative
-loop gain at 1 Hz with 2 uA drawn in 18 of 60 cases (the boost's own loop at a gain above 1 with
-the outer loop open); the closed loop shows no ripple in any load case.
+The specification's 8 uA is the nominal die's at tt. The nominal die at the fast corners draws up to
+8.6 uA (8.43 uA at ff_cold, 8.57 uA at ff_hot, at 2.7 V, run R4; 8.27 and 8.46 uA at the crossed
+corners ff 3.0 V 85 C and sf, run R8). Mismatch adds to this: at tt 13 of the 100 fixed-seed samples
+draw more than 8 uA (up to 8.30 uA), and at the fast corners the 30 samples draw 7.79-9.23 uA
+(ff_cold) and 8.08-9.09 uA (ff_hot; run R12). The nominal die's 7.74 uA at tt is the mean over the
+20 us after the bench's step to 2.7 V, while the boost's release still decays (docs/notes.md 53,
+54). The phase margin holds 45 deg down to 109 pF and is least at 1.65 V at every corner; below it
+falls quickly (42.5 deg at 100 pF, run R3). With a DC load the boost engages: it lifts the input
+tails, which took the error with 20 uA drawn from 29-61 mV (issue 8) to 10-27 mV, and the loop bench
+reads a negative loop gain at 1 Hz with 2 uA drawn in 18 of 60 cases (the boost's own loop at a gain
+above 1 with the outer loop open); the closed loop shows no ripple in any load case.
 
 ## 6. Offset and trim
 
@@ -215,6 +217,8 @@ wake are judged against each sample's own offset:
 | rest current of MOP1 | 1.65 V, tt | 30 | 0.73 | 0.94 | 0.5-2 uA | 30 of 30 | X |
 | rest current of MON1 | 1.65 V, tt | 30 | 0.73 | 0.94 | 0.5-2 uA | 30 of 30 | X |
 | residual offset after trim | tt, -40 to 85 C | 100 | 0.09 | 2.17 | at most 3.5 mV | 100 of 100 | X |
+| quiescent current | tt, inp 0.3, 1.65, 2.7 V (worst level), pin at its own offset (reported; run R12) | 100 | 7.07 | 8.30 | none (8 uA is the nominal die's) | 87 of 100 within 8 uA | X |
+| quiescent current | ff_cold and ff_hot, the same (reported; run R12) | 30 x 2 = 60 | 7.79 | 9.23 | none | | X |
 
 The boost's level is set by the copy's cap and unit counts, not by a loop gain near 1 (docs/notes.md
 49-53), so the slowest 1 nF sample settles in 19.3 us (36.2 us before issue 13) and the fastest
@@ -347,6 +351,7 @@ All on this commit's circuits, layout and benches, 2026-12-25, on 8 cores:
 | R9 | `make leakage` (docs/leakage.md) | 15:19 |
 | R10 | `signoff run signoff/trim.toml`: the drawn trim DAC alone (DRC, LVS, area, the row dac_dnl, its layout fault): SIGNOFF PASS | 15:15-15:17 |
 | R11 | `signoff run signoff/macro.toml`: the drawn macro (DRC, LVS, extraction, LEF, rebuilt, its rows on the whole macro extracted, two LEF faults): SIGNOFF PASS | 15:24-15:25 |
+| R12 | `signoff sim signoff/sapdrive.toml quiescent -j 7` (issue 21): the nominal die at tt and the reported rows quiescent_mm (100 samples at tt) and quiescent_mm_fast (30 at ff_cold and ff_hot), each pin at its sample's own offset | 15:31-15:35 |
 
 ## 14. Figures not met
 

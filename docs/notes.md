@@ -916,6 +916,18 @@ five corners (15:18 UTC), inp 0.3/1.65/2.7 V: tt 7.03/7.39/7.74, ss_cold 6.33/6.
 109 pF, as before. Pin leakage (`make leakage`, 15:19 UTC): at most 9.91 nA (ff, 3.6 V, 85 C, pin
 at 3.3 V), as before.
 
+## The rest current on mismatch samples (issue 21)
+
+The quiescent bench voided a sample whose pin sat more than 5 mV from its input, which a pre-trim
+offset of 5 mV sigma does, by the normal law, on about a third of the samples; with ownoff = 1 it
+first takes the sample's own offset at each level by an operating point and judges the pin against
+it, as the settle and wake benches do. Reported rows quiescent_mm (100 samples at tt) and
+quiescent_mm_fast (30 at ff_cold and ff_hot), `signoff sim signoff/sapdrive.toml quiescent -j 7`,
+2026-12-25 15:31-15:35 UTC, on issue 20's circuits: at tt 7.07-8.30 uA, mean 7.70 uA, 13 of 100
+above 8 uA (the nominal die 7.74 uA, the same run); at ff_cold 7.79-9.23 uA, mean 8.46 uA; at ff_hot
+8.08-9.09 uA, mean 8.59 uA. The specification's row is the nominal die's; the README and the
+datasheet state these beside it.
+
 ## Issue 13's rows and the pin leakage, on the release circuit (commit a3c0226)
 
 These figures are of the release circuit, commit a3c0226's cells and layout (the extracted core
