@@ -115,12 +115,19 @@ now, so the mismatch samples are other dice than issue 14's (docs/notes.md 41, 6
 | Boosted pin current at a 1.2 V error, falling, pin held (R14) | at least 352, at most 1408 | 611.36 | uA | ss_cold | 611.36 | 794.47 | met | extracted core and DAC |
 | Boosted pin current at a 1.2 V error, rising, mismatch samples (R14) | at least 312, at most 1248 | 464.28 | uA | tt sample 6 | 464.28 | 769.22 | met | extracted core and DAC |
 | Boosted pin current at a 1.2 V error, falling, mismatch samples (R14) | at least 352, at most 1408 | 512.33 | uA | tt sample 26 | 512.33 | 902.3 | met | extracted core and DAC |
+| Quiescent supply current, mismatch samples, own offset, reported (issue 21) | no limit | 7.4049 | uA | tt ownoff=1 sample 1 | 7.0694 | 8.296 | measured (stretch) | extracted core and DAC |
+| Quiescent supply current at the fast corners, mismatch samples, own offset, reported (issue 21) | no limit | 7.9877 | uA | ff_cold ownoff=1 sample 1 | 7.789 | 9.2281 | measured (stretch) | extracted core and DAC |
 
-Issue 21 added two reported rows that this table does not hold, quiescent_mm and quiescent_mm_fast:
-the rest current on mismatch samples, each pin judged at its sample's own offset, with no limit (the
-specification's 8 uA is the nominal die's at tt). `signoff sim signoff/sapdrive.toml quiescent -j
-7`, 2026-12-25 15:31-15:35 UTC: 7.07-8.30 uA on the 100 samples at tt, 13 of them above 8 uA, and
-7.79-9.23 uA on 30 samples each at ff_cold and ff_hot (docs/datasheet.md, sections 5 and 7).
+The last two rows, added by issue 21 after that run (quiescent_mm and quiescent_mm_fast: the rest
+current on mismatch samples, each pin judged at its sample's own offset, no limit, as the
+specification's 8 uA is the nominal die's at tt), are from CI's run below, and the same to the digit
+from `signoff sim signoff/sapdrive.toml quiescent -j 7`, 2026-12-25 15:31-15:35 UTC: 7.07-8.30 uA
+on the 100 samples at tt, 13 of them above 8 uA, and 7.79-9.23 uA on 30 samples each at ff_cold and
+ff_hot (docs/datasheet.md, sections 5 and 7). `.ci/run` on a clean clone of commit 2d0ebc2 (these
+circuits, layout and benches), with ../shared beside it and an empty HOME, 2026-12-25 15:36-15:59
+UTC: unit tests 262 passed; SIGNOFF OPEN for the macro's rows (every figure of this table to the
+digit; load_error and trim_range_model the open rows; the four planted faults caught) and SIGNOFF
+PASS for the drawn core, the drawn DAC and the drawn macro with its LEF; exit 0.
 
 The drawn parts alone, each `signoff run` on this commit's layout, 2026-12-25 15:15-15:17 UTC (core
 and DAC) and 15:24-15:25 UTC (macro), all SIGNOFF PASS: the core (`signoff/core.toml`): DRC clean
