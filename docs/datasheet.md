@@ -123,7 +123,6 @@ figures below the line "design figures" are not rows of the specification.
 | parameter | conditions | min | typ | max | unit | From | Run |
 |---|---|---:|---:|---:|---|---|---|
 | quiescent current, enabled | no load, inp 0.3, 1.65, 2.7 V (worst level), nominal die; limit 8 uA at tt | 6.95 (ss_cold) | 7.74 | 8.57 (ff_hot) | uA | X | R1 (tt), R4 |
-| quiescent current, mismatch samples | the same, each pin at its sample's own offset; 100 samples at tt, 30 at ff_cold and ff_hot | 7.07 (tt) | 7.70 (mean at tt) | 9.23 (ff_cold) | uA | X | R12 |
 | power-down current | en low, pin at 0.3, 1.65, 2.7 V; limit 100 nA at ff_hot | - | - | 14.3 (ff_hot) | nA | X | R1 |
 | settling to 3 mV, 0.3-2.7 V step, 150 pF | worse edge; limit 8 us | 3.57 (ff_cold) | 4.82 | 5.44 (ss_hot) | us | X | R1 |
 | settling to 3 mV, 0.3-2.7 V step, 1 nF | worse edge; limit 25 us (12 us typ, stretch: met) | 10.3 (ff_cold) | 11.94 | 13.4 (ss_cold) | us | X | R1 |
