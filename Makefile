@@ -13,7 +13,7 @@ MODEL_RUN := $(MODEL_DIR)/spec/model/tt
 CURVES    := build/curves
 
 .PHONY: deps step test signoff layout layout-trim extract model minload curves trim-yield blocks sweep \
-        crossings leakage macro macro-views clean
+        crossings leakage macro macro-views hvi-check clean
 
 # --- setup ----------------------------------------------------------------------------------------
 # the Python packages the project imports, where missing
@@ -128,6 +128,11 @@ macro: layout layout-trim
 macro-views: macro
 	mkdir -p lef && cp $(MACRO_LEF) lef/sapdrive.lef
 	python3 docs/plot_macro.py $(MACRO_GDS) docs/macro.png
+
+# hvi around every diffusion and tap by 0.18 um (diff/tap.22), which the sign-off's deck does not
+# check, on the drawn core, DAC and macro as built (make extract and make macro first)
+hvi-check:
+	python3 layout/hvi_check.py build/gds/sapdrive_core.gds build/gds/sapdrive_trim.gds $(MACRO_GDS)
 
 # --- housekeeping ---------------------------------------------------------------------------------
 clean:

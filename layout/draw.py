@@ -44,6 +44,7 @@ M4P     = 0.90    # metal4 column pitch
 TAPW    = 0.41    # tap strip of a ring
 RGAP    = 0.55    # ring tap to device diffusion, gate contact or poly
 SDE     = 0.15    # implant around diffusion (0.125)
+HVE     = 0.20    # hvi around diffusion or tap (diff/tap.22, 0.18)
 NWE     = 0.40    # nwell around p diffusion or n tap (0.33)
 CAPE    = 0.20    # metal3 bottom plate around capm (capm.3, 0.14)
 CAPG    = 2.00    # capm to capm (0.84); capm to unrelated metal3 (Magic's capm.11, 1.34)
@@ -77,6 +78,18 @@ class Layout:
 
     def bbox(self):
         return self.top.dbbox()
+
+    def hvi(self, top=None):
+        """hvi over the whole cell: its outline (up to top, where given), grown to HVE around
+        every diffusion and tap."""
+        b = self.top.dbbox()
+        if top is not None:
+            b = db.DBox(b.left, b.bottom, b.right, top)
+        for k in ("diff", "tap"):
+            d = self.top.dbbox(self.idx[k])
+            if not d.empty():
+                b += d.enlarged(HVE, HVE)
+        self.box("hvi", b.left, b.bottom, b.right, b.top)
 
     def write(self, path):
         self.ly.write(path)

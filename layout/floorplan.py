@@ -364,8 +364,7 @@ def build(name, rows, ports, path, caps=(), wide=(), wide_rows=(), joins=(), hvi
         top.cbox("via3", sx, yt1, V3, V3)
     top.top.flatten(True)
     if hvi:
-        b = top.top.dbbox()
-        top.box("hvi", b.left, b.bottom, b.right, b.top)
+        top.hvi()
     for c in list(ly.each_cell()):
         if c.cell_index() != top.top.cell_index():
             ly.delete_cell(c.cell_index())

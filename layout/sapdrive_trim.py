@@ -24,7 +24,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (CON, DENC, LIE, M1X, M1Y, M4W, NPCE, PENC, SDE, TAPW, V1, V3, Array,  # noqa: E402
+from draw import (CON, DENC, HVE, LIE, M1X, M1Y, M4W, NPCE, PENC, SDE, TAPW, V1, V3, Array,  # noqa: E402
                   Group, Layout, draw_ring, snap, stub)
 import floorplan  # noqa: E402
 
@@ -331,7 +331,7 @@ def build(path):
     rowh = max(e[4] for e in ends)
     # the array over it, as wide as the block
     ya = yrow + rowh + max([floorplan.NN_GAP] + [floorplan.NWE + NP_GAP for e in ends if e[0] == "p"])
-    xa = SDE
+    xa = HVE
     astubs, box, info = draw_array(L, xa, ya)
     stubs += astubs
     # the ring's vss: a stub on its bottom side, beside the N group's ring stub
@@ -344,12 +344,11 @@ def build(path):
     stubs.append(("vbt", xv, info["yg"]))
     L.cbox("via1", xv, info["yg"], V1, V1)
     L.cbox("m2", xv, info["yg"], M1X, M1Y)
-    ytop = box[3] + SDE
+    ytop = box[3] + HVE
     spx = columns(stubs, KEEP_X, SW_X + roww)
     track, spans = pack(stubs, spx, yrow + 0.25, box[3] - 0.25)
     wire(L, stubs, spx, track, spans, ytop)
-    b = L.bbox()
-    L.box("hvi", b.left, b.bottom, b.right, ytop)
+    L.hvi(ytop)
     L.write(path)
     return L, spx, track
 

@@ -706,11 +706,12 @@ docs/trim-yield.md. The lead is asked whether the row stands.
 "Issue 20's sign-off run" below is `signoff run signoff/sapdrive.toml -j 7` on issue 20's circuits
 (the trim unit at 7.5 nA, the keep-alive sinks at 84 nA, issue 14's layout otherwise; both leaves
 extracted), 2026-12-25 14:54-15:15 UTC, on 8 cores: every corner, 30 fixed-seed samples for the
-project's mismatch rows and 100 for the trim rows; the README's table is its table. Its spec group
-is OPEN: every locked row is met, every mismatch row is met, and load_error and trim_range_model
-are missed (listed with their reasons); its faults group caught all four. Issue 14's sign-off run
-(04:53-05:06 UTC, the unit at 11.5 nA) stands beside the figures in brackets; its mismatch samples
-are other dice (note 65).
+project's mismatch rows and 100 for the trim rows. Its spec group is OPEN: every locked row is met,
+every mismatch row is met, and load_error and trim_range_model are missed (listed with their
+reasons); its faults group caught all four. Issue 14's sign-off run (04:53-05:06 UTC, the unit at
+11.5 nA) stands beside the figures in brackets; its mismatch samples are other dice (note 65). The
+sign-off run on issue 24's layout (2026-12-26 07:25-07:47 UTC) gives every figure below to the digit
+("Runs on issue 24's layout"); the README's table is its table.
 
 What the extracted core and DAC hold: phase margin 55.7-86.6 deg at every corner, load and level
 (55.6); settle_150p 3.57-5.44 us (3.58-5.44) and settle_1n 10.3-13.4 us (10.3-13.4); settle_1n_typ
@@ -722,10 +723,10 @@ uA at ss_hot, 1 nF (231-379); the boost's level at a 1.2 V error 450-727 uA up a
 over the corners (the same) and 464-902 uA on 30 samples at tt (449-934); wake 8.1-10.7 us at 1.65
 V and 8.6-16.0 us at 0.3 and 2.7 V (8.2-10.8, 8.7-16.0); quiescent 7.74 uA at tt (7.75); trim step
 1.18 mV on the nominal die (1.84); trim residual at most 2.17 mV (2.31); power-down 14.3 nA at
-ff_hot (14.3); model_settle 1.04 % (1.06). The parts alone (2026-12-25 15:15-15:17 and 15:24-15:25
-UTC): the core SIGNOFF PASS, 7,907 um2; the DAC SIGNOFF PASS, 1,265 um2; the macro SIGNOFF PASS,
-9,936 um2, its settling rows on the whole macro extracted within 0.5 ns of the leaves' at tt
-(11.944 us).
+ff_hot (14.3); model_settle 1.04 % (1.06). The parts alone, on issue 24's layout (2026-12-26
+07:07-07:09 UTC): the core SIGNOFF PASS, 7,912 um2; the DAC SIGNOFF PASS, 1,270 um2; the macro
+SIGNOFF PASS, 9,945 um2, its settling rows on the whole macro extracted within 0.5 ns of the leaves'
+at tt (11.944 us).
 
 trim_range_model (project row of issue 8, the model's range at least 44 mV): 36.3 mV at tt (55.7).
 A step near 1 mV gives at most about 40 mV in 31 steps (note 67); the range covers every sample of
@@ -753,8 +754,8 @@ reads one: 41.6 deg least with 2 uA drawn (ff_cold, 1 nF, 0.3 V), 36.5 deg with 
 150 pF, 1.65 V; 36.6). Closed, the load rows show no ripple in any of their 24 cases (tt and
 ff_cold, 150 pF and 1 nF, +-20 uA, three levels). Listed.
 
-Area (issue 7 target, 8,000 um2): met in issue 14, 7,907 um2, 88.9 x 89.0 um (22,073 um2 before;
-notes 60-62). The macro: 9,936 um2 (target 10,000).
+Area (issue 7 target, 8,000 um2): met in issue 14, now 7,912 um2, 88.9 x 89.0 um (22,073 um2
+before; notes 60-62). The macro: 9,945 um2 (target 10,000).
 
 Via3 inside the core (core_current): six via3 (2.9 mA average) join each of the out, vdd and vss
 columns to its wide track in the output rows, against the 3.92 mA peak pin current; ten via3 on
@@ -928,6 +929,23 @@ above 8 uA (the nominal die 7.74 uA, the same run); at ff_cold 7.79-9.23 uA, mea
 8.08-9.09 uA, mean 8.59 uA. The specification's row is the nominal die's; the README and the
 datasheet state these beside it.
 
+## Runs on issue 24's layout
+
+Each leaf's hvi is its outline, 0.2 um or more around every diffusion and tap (HVE in
+layout/draw.py; diff/tap.22, 0.18 um): the core reaches 0.05 um lower at its bottom edge, the DAC
+is 0.1 um wider and 0.05 um taller, its array and wiring 0.05 um right of where they were against
+its switch row. The core's extraction is the same to the byte; the DAC's differs only in its wire
+capacitances, each within 5.3 aF (167.0 fF in all), its devices written in the same order, so the
+mismatch samples are the same dice. Rerun on it, 2026-12-26 UTC, on 8 cores: the sign-off run
+(07:25-07:47), the parts alone (07:07-07:09, SIGNOFF PASS), the model bench at every corner
+(07:12-07:15), the quiescent bench at every corner (07:12-07:13) and on mismatch samples
+(07:50-07:54), `make minload` (07:19-07:22), `make trim-yield` (07:12-07:14), `make crossings`
+(07:16-07:19), `make leakage` (07:16), `make blocks` (07:54) and `make curves` with `make step`
+(07:22-07:25). Every figure is issue 20's to its printed digit but three: the slewing level's
+first sample, 233.37 uA (233.36; a reported figure); the margin at 109 pF, ff_hot, 45.58 deg
+(45.59; the minimum load stays 109 pF); the power-down current at fs, 4.993 nA (4.994). The areas:
+7,912, 1,270 and 9,945 um2 (7,907, 1,265 and 9,936).
+
 ## Issue 13's rows and the pin leakage, on the release circuit (commit a3c0226)
 
 These figures are of the release circuit, commit a3c0226's cells and layout (the extracted core
@@ -1009,6 +1027,9 @@ powerdown bench's figures (ipin_*_na, ipd_na) carry the same conductances and ar
   `option gmin=1e-15` before an `op` leaves the devices' own leakage (note 45).
 - A mismatch sample seems to draw its shifts in the netlist's device order: moving devices in the
   layout changed every sample's figures (note 36), so sample N of two layouts are different dice.
+- The sign-off's KLayout deck does not check diff/tap.22 (hvi at least 0.18 um around every
+  diffusion and tap). `make hvi-check` (layout/hvi_check.py) checks it on the drawn core, DAC and
+  macro; CI runs it.
 
 ## Block notes
 
@@ -1237,11 +1258,12 @@ layout-trim`; picture `docs/layout_trim.png`).
   gate is contacted on a tab outwards, and its gate and drain are tied by li to the ring's li
   (vss), its source is on the source column (vss), so LVS drops it and the merged extraction
   leaves it out. The ends of each row need no dummy: every unit ends at its own drain contact.
-- Area: 84.3 x 15.0 um = 1,264.5 um2 (signoff's sapdrive_trim.area_um2; was 1,977 um2 as 27.8 x
+- Area: 84.4 x 15.05 um = 1,270.2 um2 (signoff's sapdrive_trim.area_um2; was 1,977 um2 as 27.8 x
   70.4 um in channels): from the bottom, the P group's well margin 0.4, the switch row 2.87, the
-  well and its gap to the array's ring 0.8, the array in its ring 10.78, its implant 0.15 um.
+  well and its gap to the array's ring 0.8, the array in its ring 10.78, hvi 0.2 um over its tap
+  (HVE; diff/tap.22, 0.18), as at its left and right.
   Wiring 167.0 fF (pex): vbt 66.8 fF (the sheets and the metal1 line), trima 7.2 fF, trimb 9.3 fF.
-- Figures of the DAC alone, extracted: `signoff run signoff/trim.toml` (2026-12-25 15:15-15:17
+- Figures of the DAC alone, extracted: `signoff run signoff/trim.toml` (2026-12-26 07:07-07:09
   UTC, SIGNOFF PASS: DRC clean in the KLayout deck and Magic's rules, LVS, pex, the planted fault
   trim_switch_swapped caught by LVS). Its bench trim_dac holds trima and trimb at vdd - 1 V, feeds
   a copy of MB5 (2/3.8) 0.15 uA for vbt and sweeps the 32 codes. Step 15.435 / 14.187 / 17.075 nA
@@ -1257,8 +1279,8 @@ layout-trim`; picture `docs/layout_trim.png`).
   same bench at 04:14-04:30 UTC: worst 2.307 mV, sigma 5.186 mV, steps 1.570 to 2.123 mV, codes 11
   to 24.
 - The routes between the DAC and the core are drawn in the macro (docs/macro.md, Checks): its
-  extraction adds about 8.2, 8.5 and 9.1 fF to trima, trimb and vbt over the two leaves, and 1.7 and
-  4.4 fF of coupling from out to trima and trimb (issue 20's `make macro`); the sign-off benches
+  extraction adds about 8.2, 8.5 and 9.0 fF to trima, trimb and vbt over the two leaves, and 1.7 and
+  4.4 fF of coupling from out to trima and trimb (`make macro`, 2026-12-26 07:06 UTC); the sign-off benches
   simulate the leaves alone, so these are in no row but macro_quiescent (signoff/pending,
   trim_routes).
 
@@ -1268,15 +1290,16 @@ the macro it is joined to out at the pin. trima and trimb are the input stage's 
 xb, where the trim DAC sinks its currents.
 
 Layout (issue 14, layout/sapdrive_core.py on layout/floorplan.py; notes 60-63): thirteen rows, each
-routed over itself, in stacks of one tap ring where rows share a kind and a ring net, 88.9 x 89.0
-um = 7,907 um2. Matching kept from issue 13's drawing: the N pair A B B A A B B A (now eight fingers
-of 10/2.5) on its tail with end dummies; the P pair A B B A A B B A in its own well on ibp; the loads
-and copies in four common-centroid islands; the summing diodes and the selector copies
-interdigitated; MRP/MBRP and MRN/MBRN at the centres of MOP1's and MON1's arrays; the boost's 40:1
-copies in halves about their diodes. Every port's metal4 column runs to the bottom edge.
+routed over itself, in stacks of one tap ring where rows share a kind and a ring net, 88.9 x 89.0 um
+= 7,912 um2, under one hvi 0.2 um or more around every diffusion and tap. Matching kept from issue
+13's drawing: the N pair A B B A A B B A (now eight fingers of 10/2.5) on its tail with end dummies;
+the P pair A B B A A B B A in its own well on ibp; the loads and copies in four common-centroid
+islands; the summing diodes and the selector copies interdigitated; MRP/MBRP and MRN/MBRN at the
+centres of MOP1's and MON1's arrays; the boost's 40:1 copies in halves about their diodes. Every
+port's metal4 column runs to the bottom edge.
 
 ### sapdrive
 The macro: the core with fb joined to out at the pin, and the trim DAC, whose currents go to the
 core's load nodes xa and xb. Drawn by layout/sapdrive_macro.py (issue 14): the DAC under the core,
-a metal3 channel between them, every pin on metal4 at the bottom edge; 90.26 x 110.09 um = 9,936
+a metal3 channel between them, every pin on metal4 at the bottom edge; 90.26 x 110.19 um = 9,945
 um2; its LEF lef/sapdrive.lef (docs/macro.md).

@@ -162,7 +162,7 @@ and stays inside 8 us; the quiescent current is within 0.01 uA of issue 13's (th
 ## The crossings on issue 20's circuits
 
 `make crossings` on issue 20's circuits (the trim unit at 7.5 nA, the keep-alive sinks on the load
-nodes at 84 nA), 2026-12-25 15:20-15:22 UTC, 153 s, the same cases:
+nodes at 84 nA) on this commit's layout, 2026-12-26 07:16-07:18 UTC, 156 s, the same cases:
 
 | bench | at | figure | locked row: limit | ss_hv_cold | ff_lv_hot | sf | fs |
 |---|---|---|---|---|---|---|---|
@@ -170,7 +170,7 @@ nodes at 84 nA), 2026-12-25 15:20-15:22 UTC, 153 s, the same cases:
 | loop | cload 150p, vout 1.65 | pm_deg | phase_margin: >= 45 deg | 53.97 (met) | 57.3 (met) | 58.42 (met) | 53.35 (met) |
 | settle | cload 150p | ts_us | settle_150p: <= 8 us | 4.695 (met) | 4.336 (met) | 4.41 (met) | 5.186 (met) |
 | wake | - | twake_us | wake: <= 30 us | 9.389 (met) | 9.564 (met) | 9.442 (met) | 9.567 (met) |
-| powerdown | - | ipd_na | powerdown: <= 100 nA | 5.309 (met) | 12.54 (met) | 5.975 (met) | 4.994 (met) |
+| powerdown | - | ipd_na | powerdown: <= 100 nA | 5.309 (met) | 12.54 (met) | 5.975 (met) | 4.993 (met) |
 
 Against issue 14's at every crossing: the margin within 0.11 deg, the 150 pF settling within 0.01
 us, the wake 0.09-0.13 us faster, the power-down current within 0.14 nA and the quiescent current
