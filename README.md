@@ -119,12 +119,16 @@ now, so the mismatch samples are other dice than issue 14's (docs/notes.md 41, 6
 | Boosted pin current at a 1.2 V error, rising, mismatch samples (R14) | at least 312, at most 1248 | 464.28 | uA | tt sample 6 | 464.28 | 769.22 | met | extracted core and DAC |
 | Boosted pin current at a 1.2 V error, falling, mismatch samples (R14) | at least 352, at most 1408 | 512.33 | uA | tt sample 26 | 512.33 | 902.3 | met | extracted core and DAC |
 
-The two rows of issue 21 (quiescent_mm and quiescent_mm_fast: the rest current on mismatch
-samples, each pin judged at its sample's own offset, no limit, as the specification's 8 uA is the
-nominal die's at tt) read 7.07-8.30 uA on the 100 samples at tt, 13 of them above 8 uA, and
-7.79-9.23 uA on 30 samples each at ff_cold and ff_hot; `signoff sim signoff/sapdrive.toml quiescent
--j 7`, 2026-12-26 07:50-07:54 UTC, gives the same to the digit (docs/datasheet.md, sections 5 and
-7).
+The two rows of issue 21 (quiescent_mm and quiescent_mm_fast: the rest current on mismatch samples,
+each pin judged at its sample's own offset, no limit, as the specification's 8 uA is the nominal
+die's at tt) read 7.07-8.30 uA on the 100 samples at tt, 13 of them above 8 uA, and 7.79-9.23 uA on
+30 samples each at ff_cold and ff_hot; `signoff sim signoff/sapdrive.toml quiescent -j 7`,
+2026-12-26 07:50-07:54 UTC, gives the same to the digit (docs/datasheet.md, sections 5 and 7).
+`.ci/run` on a clean clone of commit 39d2882 (these circuits, layout and benches), with ../shared
+beside it and an empty HOME, 2026-12-26 07:56-08:16 UTC: unit tests 268 passed; SIGNOFF OPEN for the
+macro's rows (this table to the digit; load_error and trim_range_model the open rows; the four
+planted faults caught), SIGNOFF PASS for the drawn core, the drawn DAC and the drawn macro with its
+LEF, and diff/tap.22 with 0 places in each (`make hvi-check`); exit 0.
 
 The drawn parts alone, each `signoff run` on this commit's layout, 2026-12-26 07:07-07:09 UTC (core,
 DAC and macro side by side, after `make extract` and `make macro`), all SIGNOFF PASS: the core
