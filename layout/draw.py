@@ -79,12 +79,9 @@ class Layout:
     def bbox(self):
         return self.top.dbbox()
 
-    def hvi(self, top=None):
-        """hvi over the whole cell: its outline (up to top, where given), grown to HVE around
-        every diffusion and tap."""
+    def hvi(self):
+        """hvi over the whole cell: its outline, grown to HVE around every diffusion and tap."""
         b = self.top.dbbox()
-        if top is not None:
-            b = db.DBox(b.left, b.bottom, b.right, top)
         for k in ("diff", "tap"):
             d = self.top.dbbox(self.idx[k])
             if not d.empty():

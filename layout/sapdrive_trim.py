@@ -348,7 +348,7 @@ def build(path):
     spx = columns(stubs, KEEP_X, SW_X + roww)
     track, spans = pack(stubs, spx, yrow + 0.25, box[3] - 0.25)
     wire(L, stubs, spx, track, spans, ytop)
-    L.hvi(ytop)
+    L.hvi()
     L.write(path)
     return L, spx, track
 

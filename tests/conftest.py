@@ -1,5 +1,5 @@
 # --------------------------------------------------------------------------------------------------
-# conftest.py: shared set-up: root on sys.path, cases, generator
+# conftest.py: shared set-up: root on sys.path, cases, generator, layout scripts as modules
 # --------------------------------------------------------------------------------------------------
 
 import importlib.util
@@ -13,6 +13,14 @@ CASES = ROOT / "tests" / "cases"
 
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
+
+
+def load_layout(name):
+    """A script of layout/ as a module (layout/ is no package)."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / "layout" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def _load_generator():

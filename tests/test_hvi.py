@@ -2,16 +2,12 @@
 # test_hvi.py: the stand-in check of diff/tap.22 (layout/hvi_check.py) on made-up cells: a tap
 # 0.20 um inside hvi passes, one 0.10 um inside or on hvi's edge is a miss, a cell with no hvi fails
 # --------------------------------------------------------------------------------------------------
-import importlib.util
-
 import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import load_layout
 
-spec = importlib.util.spec_from_file_location("hvi_check", ROOT / "layout" / "hvi_check.py")
-hvi_check = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(hvi_check)
+hvi_check = load_layout("hvi_check")
 
 
 def _cell(path, inset, hvi=True):

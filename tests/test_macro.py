@@ -2,24 +2,16 @@
 # test_macro.py: the macro's wiring and its LEF on made-up subcells (layout/sapdrive_macro.py,
 # layout/gds2lef.py): ports found from labels wherever they are, pins at the edge, wide nets wide
 # --------------------------------------------------------------------------------------------------
-import importlib.util
 import re
 
 import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, load_layout
 
 
-def _load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "layout" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-macro = _load("sapdrive_macro")
-gds2lef = _load("gds2lef")
+macro = load_layout("sapdrive_macro")
+gds2lef = load_layout("gds2lef")
 
 
 # ---- made-up subcells: metal4 columns, labelled, at places the test chooses ----------------------
